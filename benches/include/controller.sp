@@ -1,0 +1,78 @@
+* ------------------------------------------------------------------------------
+* controller.sp   bench controller buffers, bias source and read-out
+* ------------------------------------------------------------------------------
+
+* ------------------------------------------------------------------------------
+* ICW and phase buffers
+* ------------------------------------------------------------------------------
+* Every ICW bit and phase leaves the ideal 1 ns edge source through two kit
+* inverters, so the decoder sees real edges and a real driver.
+.subckt zinap_controller s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
++ s16 s17 spha sphb icw0 icw1 icw2 icw3 icw4 icw5 icw6 icw7 icw8 icw9 icw10
++ icw11 icw12 icw13 icw14 icw15 icw16 icw17 pha phb vdd vss
+xs0_1 s0_b s0    vdd vss sg13g2_inv_1
+xs0_2 icw0 s0_b vdd vss sg13g2_inv_1
+xs1_1 s1_b s1    vdd vss sg13g2_inv_1
+xs1_2 icw1 s1_b vdd vss sg13g2_inv_1
+xs2_1 s2_b s2    vdd vss sg13g2_inv_1
+xs2_2 icw2 s2_b vdd vss sg13g2_inv_1
+xs3_1 s3_b s3    vdd vss sg13g2_inv_1
+xs3_2 icw3 s3_b vdd vss sg13g2_inv_1
+xs4_1 s4_b s4    vdd vss sg13g2_inv_1
+xs4_2 icw4 s4_b vdd vss sg13g2_inv_1
+xs5_1 s5_b s5    vdd vss sg13g2_inv_1
+xs5_2 icw5 s5_b vdd vss sg13g2_inv_1
+xs6_1 s6_b s6    vdd vss sg13g2_inv_1
+xs6_2 icw6 s6_b vdd vss sg13g2_inv_1
+xs7_1 s7_b s7    vdd vss sg13g2_inv_1
+xs7_2 icw7 s7_b vdd vss sg13g2_inv_1
+xs8_1 s8_b s8    vdd vss sg13g2_inv_1
+xs8_2 icw8 s8_b vdd vss sg13g2_inv_1
+xs9_1 s9_b s9    vdd vss sg13g2_inv_1
+xs9_2 icw9 s9_b vdd vss sg13g2_inv_1
+xs10_1 s10_b s10    vdd vss sg13g2_inv_1
+xs10_2 icw10 s10_b vdd vss sg13g2_inv_1
+xs11_1 s11_b s11    vdd vss sg13g2_inv_1
+xs11_2 icw11 s11_b vdd vss sg13g2_inv_1
+xs12_1 s12_b s12    vdd vss sg13g2_inv_1
+xs12_2 icw12 s12_b vdd vss sg13g2_inv_1
+xs13_1 s13_b s13    vdd vss sg13g2_inv_1
+xs13_2 icw13 s13_b vdd vss sg13g2_inv_1
+xs14_1 s14_b s14    vdd vss sg13g2_inv_1
+xs14_2 icw14 s14_b vdd vss sg13g2_inv_1
+xs15_1 s15_b s15    vdd vss sg13g2_inv_1
+xs15_2 icw15 s15_b vdd vss sg13g2_inv_1
+xs16_1 s16_b s16    vdd vss sg13g2_inv_1
+xs16_2 icw16 s16_b vdd vss sg13g2_inv_1
+xs17_1 s17_b s17    vdd vss sg13g2_inv_1
+xs17_2 icw17 s17_b vdd vss sg13g2_inv_1
+xpha_1 spha_b spha  vdd vss sg13g2_inv_1
+xpha_2 pha  spha_b vdd vss sg13g2_inv_1
+xphb_1 sphb_b sphb  vdd vss sg13g2_inv_1
+xphb_2 phb  sphb_b vdd vss sg13g2_inv_1
+.ends zinap_controller
+
+* ------------------------------------------------------------------------------
+* bias current source
+* ------------------------------------------------------------------------------
+* 10 uA from the supply into ibias, with 100 Mohm of source resistance
+.subckt zinap_bias_source ibias vdd
+ibias vdd ibias 10u
+rbias vdd ibias 100meg
+.ends zinap_bias_source
+
+* ------------------------------------------------------------------------------
+* input source and read-out switch
+* ------------------------------------------------------------------------------
+* The input is a cascoded pixel source: 100 Mohm and 0.5 pF, with its
+* resistance returned to vref so that it delivers exactly IN at vref. Node
+* iin carries IN in volts per microampere. While enable is high the read-out
+* switch joins io to meter, where the deck's ammeter holds it at vref.
+.subckt zinap_port io vref iin enable meter
+bref  vref_copy 0   v = v(vref)
+bin   0 io          i = v(iin) * 1e-6
+rin   io vref_copy  100meg
+cin   io 0          0.5p
+sread io meter enable 0 readout_switch
+.model readout_switch sw vt=0.5 vh=0.1 ron=1 roff=1e13
+.ends zinap_port

@@ -15,7 +15,9 @@ ZINAP droop: +10 uA and -10 uA held 5 us deselected
 * ------------------------------------------------------------------------------
 * controller
 * ------------------------------------------------------------------------------
-vpha spha 0 pulse(0 {vdd} {0.05*tc} {tr} {tr} {0.25*tc-tr} {tc})
+* pha starts high, so that the operating point sees the clear cycle in phase A
+* with every hold node defined
+vpha spha 0 pulse({vdd} 0 {0.30*tc} {tr} {tr} {0.75*tc-tr} {tc})
 vphb sphb 0 pulse(0 {vdd} {0.35*tc} {tr} {tr} {0.575*tc-tr} {tc})
 * sio: cycles 1, 2, 3, 4, 29, 30
 vs0  s0  0 pwl(0 0 {tc} 0 {tc+tr} {vdd} {5*tc} {vdd} {5*tc+tr} 0 {29*tc} 0 {29*tc+tr} {vdd} {31*tc}

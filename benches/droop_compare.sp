@@ -15,7 +15,9 @@ ZINAP droop under compares: A and B held while E is compared 25 times
 * ------------------------------------------------------------------------------
 * controller
 * ------------------------------------------------------------------------------
-vpha spha 0 pulse(0 {vdd} {0.05*tc} {tr} {tr} {0.25*tc-tr} {tc})
+* pha starts high, so that the operating point sees the clear cycle in phase A
+* with every hold node defined
+vpha spha 0 pulse({vdd} 0 {0.30*tc} {tr} {tr} {0.75*tc-tr} {tc})
 vphb sphb 0 pulse(0 {vdd} {0.35*tc} {tr} {tr} {0.575*tc-tr} {tc})
 * sio: cycles 1, 2, 3, 4, 5, 31, 32
 vs0  s0  0 pwl(0 0 {tc} 0 {tc+tr} {vdd} {6*tc} {vdd} {6*tc+tr} 0 {31*tc} 0 {31*tc+tr} {vdd} {33*tc}

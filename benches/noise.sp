@@ -141,7 +141,7 @@ let noise_dotnoise_na = noise_gate * const.gm_f * 1e9
 
 * kT/C on the fine hold MIM of the register; leaving out Mf's own gate (about
 * 2 % of it) overstates the noise slightly
-let c_hold = 1.5e-15 * 33 * 33
+let c_hold = 1.5e-15 * 37 * 37
 let noise_ktc_na = sqrt(1.380649e-23 * const.kelvin / c_hold) * const.gm_f * 1e9
 echo "noise_dotnoise_na = $&noise_dotnoise_na"
 echo "noise_ktc_na = $&noise_ktc_na"

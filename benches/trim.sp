@@ -74,6 +74,7 @@ xregs bus park vref vcn vcp
 * ------------------------------------------------------------------------------
 xcomparator bus park az az_n cmp_out vdd vss zinap_comparator
 xdac bus trim0 trim1 trim2 trim3 trim_half cmp cmp_n vbn_dac vbp_dac vdd vss zinap_trim_dac
+xclamp bus park cmp cmp_n vbn_dac vbp_dac vdd vss zinap_bus_clamp
 * next stage: a kit inverter
 xsample cmp_sample cmp_out vdd vss sg13g2_inv_1
 

@@ -96,6 +96,43 @@ in the device model. ``rshunt=1e12`` in the simulator options converges it in
 seconds. It leaks 0.5 pA from a hold node at 0.5 V, which moves a held current
 by well under 1 nA over 5 us.
 
+1.10 Bus at a rail during compares
+----------------------------------
+
+During a compare the bus integrates the net current from park, and a
+full-scale current takes it to a rail within about 50 ns. The write switches
+of every held register are tapped on the bus side of its select switch, so one
+half of each then sees a Vgs of zero. Register A, holding -10 uA while
+register E was compared 25 times at +10 uA (5 us at ff_hot), moved by 212 nA
+(2.1 %FS against 1 %FS). The bus clamp (zinap_bus_clamp) copies two
+weak-inversion replica diodes whose sources sit on park, at a fifteenth of
+their width-to-length ratio. It carries about 6 nA net at park, which the trim
+removes with the rest of the offset, and holds 10 uA within 0.25 to 0.35 V of
+park at every corner. With it the same case moved by 21 nA (0.21 %FS). The
+clamps are enabled only in compare cycles, because in phase A the bus sits up
+to 0.2 V below vref by design.
+
+1.11 Sampled noise at ff_hot
+----------------------------
+
+The noise bench gave 30.7 nA at ff_hot with a 1.63 pF fine hold capacitor
+(limit 30 nA). Most of it is the channel noise of the fine write switch,
+raised by the light damping of the phase-B loop. Doubling that switch's width
+changed nothing (30.6 nA). A fine MIM of 37 um x 37 um (2.05 pF) lengthens
+tau_B to about 11.5 ns and gives 28.8 nA. The multiplier's fine capacitor
+follows the register's.
+
+1.12 Multiplier offset from the fine write switch
+-------------------------------------------------
+
+The multiplier's x1 read was 145 nA off, against about 15 nA for a register,
+because its fine write switch had a PMOS of half the NMOS width. With equal
+halves it reads 18 nA off, and the example program at tt drops from 1.2 %FS
+to 0.25 %FS. This is the first recorded attempt on the program's mismatch
+row, which went from 8.39 %FS to 7.42 %FS at its worst sample: the copy
+mismatch of the x1/2 and x1/4 branches still dominates (76 to 441 nA over five
+samples in the multiplier bench).
+
 2. Benches
 ==========
 

@@ -29,6 +29,7 @@ xcomparator bus park az az_n cmp_out vdd vss zinap_comparator
 xtrim_dac bus trim0 trim1 trim2 trim3 trim_half cmp cmp_n vbn_dac vbp_dac vdd
 + vss zinap_trim_dac
 xio_switch io bus sio sio_n vdd vss zinap_io_switch
+xbus_clamp bus park cmp cmp_n vbn_dac vbp_dac vdd vss zinap_bus_clamp
 
 * ------------------------------------------------------------------------------
 * estimated wire loads

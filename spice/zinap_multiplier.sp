@@ -103,12 +103,13 @@ XSwcp   gc    wa_n   bus   vdd  sg13_lv_pmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.
 XSrn    gf    wa     vref  vss  sg13_lv_nmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XSrp    gf    wa_n   vref  vdd  sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* fine write, small because its charge is the uncorrected error
+* fine write, equal halves as in the register: its charge is the one error
+* that phase B leaves, and a PMOS of half the width left M 145 nA off
 XSwfn   gf    wb     bus   vss  sg13_lv_nmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSwfp   gf    wb_n   bus   vdd  sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSwfp   gf    wb_n   bus   vdd  sg13_lv_pmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * hold capacitors as in the register
 XCc    gc    vss   cap_cmim w=26u l=26u
-XCf    gf    vdd   cap_cmim w=29u l=29u
+XCf    gf    vdd   cap_cmim w=37u l=37u
 
 .ends zinap_multiplier

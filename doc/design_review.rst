@@ -17,9 +17,63 @@ section 3, unless a row names another run.
 1. First review
 ===============
 
-Nine findings came from the first review.
+Nine findings came from the first review, and the table below holds them.
 
-REVIEW_TABLE_1
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by, with result
+   * - 1
+     - The x1/2 and x1/4 copies took their PMOS from the bias line, so they copied the coarse memory without its phase-B correction: 20 to 38 %FS into B and C.
+     - Blocks the function
+     - The copies are 4:2:1 units of both memories, on both hold gates.
+     - Rows multiplier_ratio (worst 5.5 nA at ff_hot) and program_tt, program (0.30 %FS; 0.57 %FS at ff_hot).
+   * - 2
+     - A deselected drain had no defined voltage, so hold switches lost their reverse bias (6.8 %FS of droop at ff_hot) and M's coarse gate was kicked on reselection.
+     - Misses droop and program
+     - Every memory drain, and every multiplier copy, parks on a line held at vref by class-AB followers.
+     - Row droop (0.19 %FS at ff_hot); the droop bench prints every off write switch's Vgs at 2.5 us (NMOS halves -0.38 V or lower, PMOS gates 0.47 V or more above their terminals at ff_hot).
+   * - 3
+     - A compare started from whatever the bus held, so back-to-back compares integrated a running sum and the threshold moved 0.6 uA over supply.
+     - Blocks conditional code and trim
+     - The inverter is coupled through a capacitor and auto-zeroed during pha while the bus is reset to park, with the DAC and the compared memories connected.
+     - Rows comparator_stability (91.4 degrees or more), compare_signs (0 wrong signs at every corner) and comparator_offset_trimmed (65 nA worst of 30 samples).
+   * - 4
+     - A sign-only search with code 8 as zero truncates, leaving up to one LSB (150 nA).
+     - Misses the trimmed offset
+     - A 75 nA sink (trim_half) is on during the search only.
+     - Row comparator_offset_trimmed over 30 samples (65 nA worst of 30 samples). The SystemVerilog search and its cases are not built yet.
+   * - 5
+     - Output conductance was in no error line: 0.55 uA per transfer at 11 uS uncascoded.
+     - Misses transfer and program
+     - Write switches tap the bus side of the select switch, both memories are cascoded, S_IO is 286 ohm at ss_cold (scratch switch deck), multiplier selects scale with branch weight.
+     - Row transfer_sd_error (0.060 %FS worst, at ff_hot); the transfer bench prints the end-of-phase-B bus at +-10 uA. A register reads 0.52 to 0.95 uS from the bus (one-register scratch bench, three corners, not committed).
+   * - 6
+     - Droop left out gate tunnelling: 135 pA on a 14 um2 gate at ff_hot, 5.7 %FS.
+     - Misses droop
+     - A 2 um2 coarse gate in strong inversion with 1.0 pF of MIM.
+     - Row droop (0.19 %FS at ff_hot).
+   * - 7
+     - The noise and settling lines contradicted each other (22 to 38 nA against 30 nA).
+     - Misses noise
+     - tau_B set near 11 to 13 ns, phase B of 115 ns. The fine MIM was later raised to 2.05 pF (design note 1.11).
+     - Row noise (28.7 nA worst, at ff_hot); the noise bench prints tau_B (11.6 to 13.3 ns).
+   * - 8
+     - Minimum-length switches are off at ss_cold near 0.45 to 0.65 V.
+     - Blocks the function at ss_cold
+     - Switches at L 0.3 um (19 kohm um for the NMOS at ss_cold against 192 kohm um at L 0.13 um).
+     - Rows transfer_sd_error and pattern at ss_cold (0.042 %FS and 0.39 %FS at ss_cold).
+   * - 9
+     - CPU time near the 30-minute aim, and the x1/4 fault caught by no short bench.
+     - Wastes margin
+     - The x1/4 fault aims at program_tt; the trim samples simulate only the blocks a compare needs.
+     - Fault check (the x1/4 patch fails program_tt, caught); CI wall time 27 minutes on 8 cores.
+
 
 2. Second review
 ================
@@ -27,9 +81,39 @@ REVIEW_TABLE_1
 Three cases came from a second reading of the plan and the specification.
 They are kept as rows or benches of the project's own configuration.
 
-REVIEW_TABLE_2
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by, with result
+   * - 10
+     - Compares drive the bus to a rail, where one half of every held register's write switches sees Vgs = 0. Register A holding -10 uA through 25 full-scale compares on E moved 212 nA (2.1 %FS) at ff_hot.
+     - Misses droop
+     - A bus clamp around park in compare cycles, from weak-inversion replicas (design note 1.10). The bus is still left floating when nothing is selected, which no case showed to matter.
+     - Own row droop_under_compares (0.21 %FS, 2.1 %FS before the clamp).
+   * - 11
+     - The multiplier copies are separate devices that must match its memory to 0.27 %, and only nominal devices ran the program.
+     - Misses program over mismatch
+     - Coarse units doubled in W and L, and the fine write switch balanced (design note 1.12). Still open: reaching 40 nA of copy mismatch needs about 40 times the unit area or a scheme that needs no matched copies.
+     - Own row program_mismatch, five samples at +-10 uA (7.42 %FS worst, missed), listed in signoff/pending.
+   * - 12
+     - The comparator read memories at the inverter's trip point instead of vref, an offset that moves with supply and with the number of memories selected.
+     - Misses the trimmed offset
+     - Fixed in the design: the inverter is coupled through a capacitor and the bus is reset to park (vref) during auto-zero.
+     - Row comparator_offset_trimmed (65 nA worst of 30 samples). The trim bench with one and two zero-written memories at both supply limits is not built yet and is listed in signoff/pending.
+
 
 3. Runs
 =======
 
-RUNS_TEXT
+Unless a row says otherwise, results are from ``make test`` on a clean clone
+on 2026-12-19 (``signoff run signoff/zinap.toml``, verdict SIGNOFF OPEN, 27
+minutes on 8 cores). Every figure there is from the schematic with estimated
+wire loads, because the register file is not drawn yet. The figures quoted
+before a fix (212 nA of droop under compares, 30.7 nA of noise, 8.39 %FS over
+mismatch) come from an earlier whole run of the same configuration on the same
+day.

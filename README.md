@@ -15,7 +15,8 @@ A cascoded coarse NMOS memory samples the bus current in phase A, and the
 cascoded fine PMOS memory, which is also the cell's 20 uA bias source, samples
 the coarse memory's residual error in phase B. The architecture follows
 P. Dudek and P. J. Hicks, "A CMOS General-Purpose Sampled-Data Analog
-Processing Element," IEEE Trans. Circuits and Systems II, 2000, Sec. II and III.
+Processing Element," IEEE Trans. Circuits and Systems II, vol. 47, no. 5, May
+2000, Sec. II and III.
 
 The supply is 1.08 to 1.32 V, the temperature 0 to 85 C and the clock 5 MHz.
 
@@ -30,14 +31,14 @@ The supply is 1.08 to 1.32 V, the temperature 0 to 85 C and the clock 5 MHz.
  +------------+          |   | park (AB     |           +------+-----+
                          |   | followers)   |                  |
                          |   +--------------+                  |
-  ============ analogue bus ===================================+=====
-     |  ^park      |  ^park      |             |
- +---v--------+ +--v---------+ +-v----------+ +v-----------+
- | regfile    | | multiplier | | comparator | | trim_dac   |
- | 6 x S2I    | | S2I M with | | coupled,   | | 4-bit 150nA|
- | cascoded   | | 4:2:1 N+P  | | auto-zeroed| | offset-bin | 
- | A..F       | | copies     | | 2 inverters| | + half LSB |
- +------------+ +------------+ +-----+------+ +-----^------+
+  ============ analogue bus ===================================+==============
+     |  ^park      |  ^park      |             |              |
+ +---v--------+ +--v---------+ +-v----------+ +v-----------+ +v-----------+
+ | regfile    | | multiplier | | comparator | | trim_dac   | | bus_clamp  |
+ | 6 x S2I    | | S2I M with | | coupled,   | | 4-bit 150nA| | park +-0.3V|
+ | cascoded   | | 4:2:1 N+P  | | auto-zeroed| | offset-bin | | in compares|
+ | A..F       | | copies     | | 2 inverters| | + half LSB | |            |
+ +------------+ +------------+ +-----+------+ +-----^------+ +------------+
                                      | cmp_out      | trim[3:0], trim_half
 ```
 
@@ -47,19 +48,53 @@ sizes cite the gm/ID, switch and gate-delay tables in `tables/`, which
 
 | Block | File | Contents |
 |---|---|---|
-| zinap_s2i_register | spice/zinap_s2i_register.sp | S2I memory, 1.0 pF coarse and 1.6 pF fine MIM, Kelvin-tapped write switches, select and park |
+| zinap_s2i_register | spice/zinap_s2i_register.sp | S2I memory, 1.0 pF coarse and 2.05 pF fine MIM, Kelvin-tapped write switches, select and park |
 | zinap_regfile | spice/zinap_regfile.sp | registers A to F on one bus |
 | zinap_multiplier | spice/zinap_multiplier.sp | S2I memory of four units with x1/2 and x1/4 copies of both memories |
 | zinap_comparator | spice/zinap_comparator.sp | two capacitor-coupled auto-zeroed inverters, bus reset to park during auto-zero |
 | zinap_trim_dac | spice/zinap_trim_dac.sp | offset-binary 4-bit DAC of 150 nA (code 8 = zero), 75 nA search sink |
 | zinap_bias | spice/zinap_bias.sp | vref, vcn, vcp, DAC references and the park followers from a 10 uA ibias |
 | zinap_io_switch | spice/zinap_io_switch.sp | S_IO transmission gate |
+| zinap_bus_clamp | spice/zinap_bus_clamp.sp | weak-inversion clamps that hold the bus within about 0.3 V of park in compares |
 | zinap_decoder | spice/zinap_decoder.sp | ICW and phases to switch drives, from kit sg13g2 cells |
 | zinap_core | spice/zinap_core.sp | the whole element with estimated wire loads |
 
 ## 2. Results
 
-RESULTS_TABLE
+The figures below come from `make test` (its `signoff run signoff/zinap.toml`) on a clean
+clone on 2026-12-19, which took 27 minutes on 8 cores. Every figure is from the schematic with
+estimated wire loads and junction areas. The worst value over the row's corners, inputs and
+samples is shown, with where it fell.
+
+| Row | Figure | Limit | Worst | Where | From | Status |
+|---|---|---|---|---|---|---|
+| program_tt | Program C against -0.25 IN, typical | at most 2.5 %FS | 0.30 %FS | tt, IN = -10 uA | schematic | met |
+| program | Program C against -0.25 IN, every corner | at most 2.5 %FS | 0.57 %FS | ff_hot, IN = -7.5 uA | schematic (register file not drawn yet) | met |
+| pattern | Six currents through M into A..F and back | at most 2.5 %FS | 0.44 %FS | ff_hot | schematic | met |
+| transfer_sd_error | Single-transfer signal-dependent error | at most 0.5 %FS | 0.060 %FS | ff_hot | schematic | met |
+| noise | Per-transfer noise (.noise and kT/C estimate) | at most 30 nA | 28.7 nA | ff_hot | schematic | met |
+| droop | Held-current droop over 5 us | at most 1 %FS | 0.19 %FS | ff_hot | schematic | met |
+| power | Supply power over the program | at most 400 uW | 247 uW | tt, IN = -10 uA | schematic | met |
+| comparator_stability | Auto-zero loop phase margin | at least 60 deg | 91.4 deg | ff_hot | schematic | met |
+| comparator_offset_trimmed | Offset after trim, 30 mismatch samples | at most 100 nA | 65 nA | tt, sample 10 | schematic | met |
+| comparator_offset_untrimmed | Offset before trim, 3 sigma about the mean | reported | -101 to +57 nA | tt, 30 samples | schematic | reported |
+| program_10mhz | Program at 10 MHz (stretch) | at most 2.5 %FS | 1.73 %FS | ff_hot, IN = -10 uA | schematic | met |
+| droop_under_compares | Droop while another register is compared 25 times (own row) | at most 1 %FS | 0.21 %FS | ff_hot | schematic | met |
+| program_mismatch | Program over 5 mismatch samples (own row) | at most 2.5 %FS | 7.42 %FS | tt, IN = -10 uA, sample 2 | schematic | missed, pending |
+| multiplier_ratio | x1/2 + x1/4 against 0.75 x1 (own row) | at most 40 nA | 5.5 nA | ff_hot | schematic | met |
+| compare_signs | Wrong signs for +5, +0.5, -0.5 uA (own row) | at most 0 | 0 | every corner | schematic | met |
+| model_agreement | Model against transistors | at most 0.5 %FS |  |  | model | not built, pending |
+| sobel | Model's Sobel edge map (stretch) | at most 5 % |  |  | model | not built |
+| sar_bench, sar_reset | Trim search bench failures, reset unknowns | 0 |  |  | logic | not built, pending |
+| sar_route, sar_slack_* | Trim search through the stock flow | 0 violations, slack at least 0 |  |  | logic | not built, pending |
+
+The multiplier check and the compare sequence are the project's own rows multiplier_ratio and
+compare_signs, and `make checks` runs their two benches alone at the three corners.
+
+Open items are listed, with their reasons, in `signoff/pending`. The register file is not drawn yet,
+so the rows that the specification judges on the extracted register file are met on the schematic
+only. The one missed figure is the program over mismatch: the x1/2 and x1/4 copies of the
+multiplier are separate devices and miss its memory by up to 441 nA in five samples.
 
 ## 3. Use
 
@@ -82,9 +117,9 @@ at the three corners, and `make tables` regenerates the sizing tables.
 
 ## 4. Instruction word
 
-The ICW has 18 bits. Bit 0 is sio, bits 1 to 6 are w_a to w_f, bits 7 to 12
-are s_a to s_f, bit 13 is w_m, bits 14 to 16 are s_m1, s_m2 and s_m4, and bit
-17 is cmp. The decoder closes a write switch only while its phase is high
+The ICW has 18 bits, icw0 to icw17 on the core. Bit 0 is sio, bits 1 to 6
+are w_a to w_f, bits 7 to 12 are s_a to s_f, bit 13 is w_m, bits 14 to 16 are
+s_m1, s_m2 and s_m4, and bit 17 is cmp. The decoder closes a write switch only while its phase is high
 (wa = w AND pha, wb = w AND phb) and a select for the whole cycle, so every
 write switch opens before any select switch. A compare cycle sets cmp and the
 s bits of the memories to compare, and cmp_out is high when the net current

@@ -139,9 +139,11 @@ noise v(xcore.xregfile.xc.gf) itest dec 40 1k 100g
 let noise_gate = onoise_total
 let noise_dotnoise_na = noise_gate * const.gm_f * 1e9
 
-* kT/C on the fine hold MIM of the register; leaving out Mf's own gate (about
-* 2 % of it) overstates the noise slightly
-let c_hold = 1.5e-15 * 37 * 37
+* kT/C on C's fine hold MIM, read from the netlist; leaving out Mf's own gate
+* (about 2 % of it) overstates the noise slightly
+let c_hold = @c.xcore.xregfile.xc.xcf.c1[capacitance]
+let c_hold_pf = c_hold * 1e12
+echo "c_hold_pf = $&c_hold_pf"
 let noise_ktc_na = sqrt(1.380649e-23 * const.kelvin / c_hold) * const.gm_f * 1e9
 echo "noise_dotnoise_na = $&noise_dotnoise_na"
 echo "noise_ktc_na = $&noise_ktc_na"

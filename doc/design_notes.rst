@@ -9,7 +9,8 @@ ZINAP design notes
 
 Each note records a failure met while the circuits and benches were designed,
 its cause and its fix. Figures are from schematic simulations at the corner
-named, run with ``signoff sim`` or with plain ngspice on the kit's models.
+named, run with ``signoff sim`` or with plain ngspice on the kit's models. A
+figure from a scratch deck that is not in the project says so.
 
 1. Circuits
 ===========
@@ -21,7 +22,7 @@ The first register read back -136 nA at tt for every input. The fine write
 switch had an NMOS of 2 um and a PMOS of 1 um, and its charge is the one error
 that phase B does not correct. Equal halves (2 um each) bring the constant
 error to -12 nA at tt. What is left moves with the corner (-50 nA at ss_cold,
-+77 nA at ff_hot in the one-register bench), and it is signal-independent, so
++77 nA at ff_hot in a one-register scratch deck), and it is signal-independent, so
 the example program cancels most of it.
 
 1.2 Cascode margins in phase A
@@ -102,15 +103,16 @@ by well under 1 nA over 5 us.
 During a compare the bus integrates the net current from park, and a
 full-scale current takes it to a rail within about 50 ns. The write switches
 of every held register are tapped on the bus side of its select switch, so one
-half of each then sees a Vgs of zero. Register A, holding -10 uA while
-register E was compared 25 times at +10 uA (5 us at ff_hot), moved by 212 nA
-(2.1 %FS against 1 %FS). The bus clamp (zinap_bus_clamp) copies two
-weak-inversion replica diodes whose sources sit on park, at a fifteenth of
-their width-to-length ratio. It carries about 6 nA net at park, which the trim
-removes with the rest of the offset, and holds 10 uA within 0.25 to 0.35 V of
-park at every corner. With it the same case moved by 21 nA (0.21 %FS). The
-clamps are enabled only in compare cycles, because in phase A the bus sits up
-to 0.2 V below vref by design.
+half of each then sees a Vgs of zero. Register A, written from +10 uA, moved
+by 212 nA (2.1 %FS against 1 %FS) while register E, also written from +10 uA,
+was compared 25 times (5 us at ff_hot, droop_compare bench). The bus clamp
+(zinap_bus_clamp) copies two weak-inversion replica diodes whose sources sit
+on park, at a fifteenth of their width-to-length ratio. In a scratch DC sweep
+it carries about 6 nA net at park, which the trim removes with the rest of the
+offset, and holds 10 uA within 0.25 to 0.35 V of park at every corner. With it
+the worse of the two held registers (B, written from -10 uA) moved by 21 nA
+(0.21 %FS). The clamps are enabled only in compare cycles, because in phase A
+the bus sits up to 0.2 V below vref by design.
 
 1.11 Sampled noise at ff_hot
 ----------------------------
@@ -119,8 +121,8 @@ The noise bench gave 30.7 nA at ff_hot with a 1.63 pF fine hold capacitor
 (limit 30 nA). Most of it is the channel noise of the fine write switch,
 raised by the light damping of the phase-B loop. Doubling that switch's width
 changed nothing (30.6 nA). A fine MIM of 37 um x 37 um (2.05 pF) lengthens
-tau_B to about 11.5 ns and gives 28.8 nA. The multiplier's fine capacitor
-follows the register's.
+tau_B to 11.6 ns at ff_hot (12.3 ns at tt, 13.3 ns at ss_cold) and gives
+28.7 nA. The multiplier's fine capacitor follows the register's.
 
 1.12 Multiplier offset from the fine write switch
 -------------------------------------------------

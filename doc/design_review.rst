@@ -91,7 +91,7 @@ They are kept as rows or benches of the project's own configuration.
      - Fix, or reason for none
      - Covered by, with result
    * - 10
-     - Compares drive the bus to a rail, where one half of every held register's write switches sees Vgs = 0. Register A holding -10 uA through 25 full-scale compares on E moved 212 nA (2.1 %FS) at ff_hot.
+     - Compares drive the bus to a rail, where one half of every held register's write switches sees Vgs = 0. Register A, written from +10 uA, moved 212 nA (2.1 %FS) at ff_hot while E, also at +10 uA, was compared 25 times.
      - Misses droop
      - A bus clamp around park in compare cycles, from weak-inversion replicas (design note 1.10). The bus is still left floating when nothing is selected, which no case showed to matter.
      - Own row droop_under_compares (0.21 %FS, 2.1 %FS before the clamp).

@@ -19,8 +19,8 @@ XCc   gc   vss  cap_cmim w=26u l=26u
 XMf   pf   gf   vdd  vdd  sg13_lv_pmos w=8u  l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * gm/ID above 14 at L 0.3 (gmid_pmos) leaves Mf its saturation margin at ff_hot
 XMcp  d    vcp  pf   vdd  sg13_lv_pmos w=16u l=0.3u as=5.44p ad=5.44p ps=32.68u pd=32.68u
-* 2.05 pF sets tau_B near 11.5 ns, which holds the sampled noise under 30 nA
-* at ff_hot (1.63 pF gave 30.7 nA)
+* 2.05 pF sets tau_B to 11.6 to 13.3 ns over the corners, which holds the
+* sampled noise under 30 nA at ff_hot (1.63 pF gave 30.7 nA)
 XCf   gf   vdd  cap_cmim w=37u l=37u
 
 * coarse write, gate of Mc to the bus

@@ -75,8 +75,8 @@ btemp temperature 0 v = temper
 .csparam supply = {vdd}
 
 .control
-save all @n.xcore.xregfile.xc.xmf.nsg13_lv_pmos[gm]
 let gm_f = 0
+let c_hold = 0
 let kelvin = 0
 op
 let held_xa_gc = v(xcore.xregfile.xa.gc)
@@ -122,29 +122,35 @@ alter vs13 dc = 0
 alter vs14 dc = 0
 op
 let const.kelvin = v(temperature) + 273.15
-let const.gm_f = @n.xcore.xregfile.xc.xmf.nsg13_lv_pmos[gm]
 let vbus = v(xcore.bus)
 echo "vbus_phase_b = $&vbus"
 
-* loop bandwidth seen by the fine gate
+* loop gain and bandwidth
+* The bus conductance at low frequency is C's diode-connected fine memory, so
+* gm_f comes from the gain and the loop capacitance from gm_f x tau_B. Device
+* parameters are not read, because the extraction renumbers devices.
 ac dec 40 1k 10g
+let gm_f = 1 / mag(v(xcore.bus)[0])
+let const.gm_f = gm_f
 let gain = mag(v(xcore.xregfile.xc.gf))
 let corner_gain = gain[0] / sqrt(2)
 meas ac f3db when gain = corner_gain fall=1
-let tau_b_ns = 1e9 / (2 * pi * f3db)
+let tau_b = 1 / (2 * pi * f3db)
+let const.c_hold = gm_f * tau_b
+let tau_b_ns = tau_b * 1e9
+let gm_f_us = gm_f * 1e6
+let c_hold_pf = const.c_hold * 1e12
+echo "gm_f_us = $&gm_f_us"
 echo "tau_b_ns = $&tau_b_ns"
+echo "c_hold_pf = $&c_hold_pf"
 
 * noise on the fine gate, integrated over the loop bandwidth
 noise v(xcore.xregfile.xc.gf) itest dec 40 1k 100g
 let noise_gate = onoise_total
 let noise_dotnoise_na = noise_gate * const.gm_f * 1e9
 
-* kT/C on C's fine hold MIM, read from the netlist; leaving out Mf's own gate
-* (about 2 % of it) overstates the noise slightly
-let c_hold = @c.xcore.xregfile.xc.xcf.c1[capacitance]
-let c_hold_pf = c_hold * 1e12
-echo "c_hold_pf = $&c_hold_pf"
-let noise_ktc_na = sqrt(1.380649e-23 * const.kelvin / c_hold) * const.gm_f * 1e9
+* kT/C on the whole loop capacitance
+let noise_ktc_na = sqrt(1.380649e-23 * const.kelvin / const.c_hold) * const.gm_f * 1e9
 echo "noise_dotnoise_na = $&noise_dotnoise_na"
 echo "noise_ktc_na = $&noise_ktc_na"
 let noise_na = noise_dotnoise_na

@@ -2,31 +2,42 @@
 # Makefile   ZINAP build, main job and tests
 # ------------------------------------------------------------------------------
 CONFIG  := signoff/zinap.toml
+REGFILE := signoff/regfile.toml
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
+GDSTK   := $(VENV)/.gdstk
+GDS     := build/gds/zinap_regfile.gds
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: program test unit signoff checks tables clean
+.PHONY: program test unit signoff checks tables layout layout-png clean
 
 # main job: the example program at typical, C against IN
-program:
+program: layout
 	signoff sim $(CONFIG) program --corner tt
 
-# everything CI runs
-test: unit signoff
+# everything CI runs; the rows simulate the extracted register file
+test: unit layout signoff
 
 unit: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
 signoff:
+	signoff run $(REGFILE)
 	signoff run $(CONFIG)
 
 # own checks at the three corners: multiplier ratio and compare signs
-checks:
+checks: layout
 	for corner in $(CORNERS); do \
 	    signoff sim $(CONFIG) multiplier --corner $$corner || exit 1; \
 	    signoff sim $(CONFIG) compare --corner $$corner || exit 1; \
 	done
+
+# register file layout (build/gds) and its picture for the datasheet
+layout: $(GDSTK)
+	$(PYTHON) layout/zinap_regfile.py
+
+layout-png: layout
+	GDS=$(GDS) PNG=doc/zinap_regfile_layout.png klayout -zz -r layout/layout_png.py
 
 # sizing tables (tables/*.txt)
 tables: $(PYTHON)
@@ -35,6 +46,10 @@ tables: $(PYTHON)
 $(PYTHON):
 	/usr/bin/python3 -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --no-cache-dir numpy pytest
+
+$(GDSTK): $(PYTHON)
+	$(VENV)/bin/pip install --quiet --no-cache-dir gdstk
+	touch $@
 
 clean:
 	rm -rf build

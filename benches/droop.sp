@@ -63,7 +63,7 @@ viin  iin  0 pwl(0 0 {tc} 0 {tc+tr} 10 {2*tc} 10 {2*tc+tr} -10 {3*tc} -10 {3*tc+
 vread read 0 pwl(0 0 {3*tc} 0 {3*tc+tr} 1 {5*tc} 1 {5*tc+tr} 0 {29*tc} 0 {29*tc+tr} 1)
 
 .save v(io) v(vref) i(vmeter) v(xcore.bus)
-.save v(xcore.xregfile.xa.d) v(xcore.xregfile.xa.gc) v(xcore.xregfile.xa.gf) v(xcore.xregfile.xb.d) v(xcore.xregfile.xb.gc) v(xcore.xregfile.xb.gf) v(xcore.wa_a) v(xcore.wa_n_a) v(xcore.wb_a) v(xcore.wb_n_a) v(xcore.wa_b) v(xcore.wa_n_b) v(xcore.wb_b) v(xcore.wb_n_b)
+.save v(xcore.xregfile.xa_d) v(xcore.xregfile.xa_gc) v(xcore.xregfile.xa_gf) v(xcore.xregfile.xb_d) v(xcore.xregfile.xb_gc) v(xcore.xregfile.xb_gf) v(xcore.wa_a) v(xcore.wa_n_a) v(xcore.wb_a) v(xcore.wb_n_a) v(xcore.wa_b) v(xcore.wa_n_b) v(xcore.wb_b) v(xcore.wb_n_b)
 
 .control
 tran 1n 6.2u
@@ -90,16 +90,18 @@ else
 end
 
 * held-node voltages and off write switches at 2.5 us
-meas tran hold_a_d find v(xcore.xregfile.xa.d) at=2.5u
-meas tran hold_a_gc find v(xcore.xregfile.xa.gc) at=2.5u
-meas tran hold_a_gf find v(xcore.xregfile.xa.gf) at=2.5u
+* The inner nets carry the extracted register file's flat names (xa_gc for the
+* schematic's xa.gc), so these probes need the extraction.
+meas tran hold_a_d find v(xcore.xregfile.xa_d) at=2.5u
+meas tran hold_a_gc find v(xcore.xregfile.xa_gc) at=2.5u
+meas tran hold_a_gf find v(xcore.xregfile.xa_gf) at=2.5u
 meas tran drive_wa_a find v(xcore.wa_a) at=2.5u
 meas tran drive_wa_n_a find v(xcore.wa_n_a) at=2.5u
 meas tran drive_wb_a find v(xcore.wb_a) at=2.5u
 meas tran drive_wb_n_a find v(xcore.wb_n_a) at=2.5u
-meas tran hold_b_d find v(xcore.xregfile.xb.d) at=2.5u
-meas tran hold_b_gc find v(xcore.xregfile.xb.gc) at=2.5u
-meas tran hold_b_gf find v(xcore.xregfile.xb.gf) at=2.5u
+meas tran hold_b_d find v(xcore.xregfile.xb_d) at=2.5u
+meas tran hold_b_gc find v(xcore.xregfile.xb_gc) at=2.5u
+meas tran hold_b_gf find v(xcore.xregfile.xb_gf) at=2.5u
 meas tran drive_wa_b find v(xcore.wa_b) at=2.5u
 meas tran drive_wa_n_b find v(xcore.wa_n_b) at=2.5u
 meas tran drive_wb_b find v(xcore.wb_b) at=2.5u

@@ -36,18 +36,21 @@ vread read 0 0
 * ------------------------------------------------------------------------------
 * hold pins, open until the held voltages are known
 * ------------------------------------------------------------------------------
+* An operating point holds no sampled charge, so the held gates are pinned.
+* They are reached by the extracted register file's flat net names (xc_gc for
+* the schematic's xc.gc), so this bench runs on the extraction only.
 vpin_en pin_en 0 0
-spin_xa_gc  xcore.xregfile.xa.gc       pin_xa_gc  pin_en 0 pin_switch
-spin_xa_gf  xcore.xregfile.xa.gf       pin_xa_gf  pin_en 0 pin_switch
-spin_xb_gc  xcore.xregfile.xb.gc       pin_xb_gc  pin_en 0 pin_switch
-spin_xb_gf  xcore.xregfile.xb.gf       pin_xb_gf  pin_en 0 pin_switch
-spin_xc_gc  xcore.xregfile.xc.gc       pin_xc_gc  pin_en 0 pin_switch
-spin_xd_gc  xcore.xregfile.xd.gc       pin_xd_gc  pin_en 0 pin_switch
-spin_xd_gf  xcore.xregfile.xd.gf       pin_xd_gf  pin_en 0 pin_switch
-spin_xe_gc  xcore.xregfile.xe.gc       pin_xe_gc  pin_en 0 pin_switch
-spin_xe_gf  xcore.xregfile.xe.gf       pin_xe_gf  pin_en 0 pin_switch
-spin_xf_gc  xcore.xregfile.xf.gc       pin_xf_gc  pin_en 0 pin_switch
-spin_xf_gf  xcore.xregfile.xf.gf       pin_xf_gf  pin_en 0 pin_switch
+spin_xa_gc  xcore.xregfile.xa_gc       pin_xa_gc  pin_en 0 pin_switch
+spin_xa_gf  xcore.xregfile.xa_gf       pin_xa_gf  pin_en 0 pin_switch
+spin_xb_gc  xcore.xregfile.xb_gc       pin_xb_gc  pin_en 0 pin_switch
+spin_xb_gf  xcore.xregfile.xb_gf       pin_xb_gf  pin_en 0 pin_switch
+spin_xc_gc  xcore.xregfile.xc_gc       pin_xc_gc  pin_en 0 pin_switch
+spin_xd_gc  xcore.xregfile.xd_gc       pin_xd_gc  pin_en 0 pin_switch
+spin_xd_gf  xcore.xregfile.xd_gf       pin_xd_gf  pin_en 0 pin_switch
+spin_xe_gc  xcore.xregfile.xe_gc       pin_xe_gc  pin_en 0 pin_switch
+spin_xe_gf  xcore.xregfile.xe_gf       pin_xe_gf  pin_en 0 pin_switch
+spin_xf_gc  xcore.xregfile.xf_gc       pin_xf_gc  pin_en 0 pin_switch
+spin_xf_gf  xcore.xregfile.xf_gf       pin_xf_gf  pin_en 0 pin_switch
 spin_m_gc   xcore.xmultiplier.gc       pin_m_gc   pin_en 0 pin_switch
 spin_m_gf   xcore.xmultiplier.gf       pin_m_gf   pin_en 0 pin_switch
 vpin_xa_gc  pin_xa_gc  0 0
@@ -79,17 +82,17 @@ let gm_f = 0
 let c_hold = 0
 let kelvin = 0
 op
-let held_xa_gc = v(xcore.xregfile.xa.gc)
-let held_xa_gf = v(xcore.xregfile.xa.gf)
-let held_xb_gc = v(xcore.xregfile.xb.gc)
-let held_xb_gf = v(xcore.xregfile.xb.gf)
-let held_xc_gc = v(xcore.xregfile.xc.gc)
-let held_xd_gc = v(xcore.xregfile.xd.gc)
-let held_xd_gf = v(xcore.xregfile.xd.gf)
-let held_xe_gc = v(xcore.xregfile.xe.gc)
-let held_xe_gf = v(xcore.xregfile.xe.gf)
-let held_xf_gc = v(xcore.xregfile.xf.gc)
-let held_xf_gf = v(xcore.xregfile.xf.gf)
+let held_xa_gc = v(xcore.xregfile.xa_gc)
+let held_xa_gf = v(xcore.xregfile.xa_gf)
+let held_xb_gc = v(xcore.xregfile.xb_gc)
+let held_xb_gf = v(xcore.xregfile.xb_gf)
+let held_xc_gc = v(xcore.xregfile.xc_gc)
+let held_xd_gc = v(xcore.xregfile.xd_gc)
+let held_xd_gf = v(xcore.xregfile.xd_gf)
+let held_xe_gc = v(xcore.xregfile.xe_gc)
+let held_xe_gf = v(xcore.xregfile.xe_gf)
+let held_xf_gc = v(xcore.xregfile.xf_gc)
+let held_xf_gf = v(xcore.xregfile.xf_gf)
 let held_m_gc = v(xcore.xmultiplier.gc)
 let held_m_gf = v(xcore.xmultiplier.gf)
 alter vpin_xa_gc dc = $&held_xa_gc
@@ -132,7 +135,7 @@ echo "vbus_phase_b = $&vbus"
 ac dec 40 1k 10g
 let gm_f = 1 / mag(v(xcore.bus)[0])
 let const.gm_f = gm_f
-let gain = mag(v(xcore.xregfile.xc.gf))
+let gain = mag(v(xcore.xregfile.xc_gf))
 let corner_gain = gain[0] / sqrt(2)
 meas ac f3db when gain = corner_gain fall=1
 let tau_b = 1 / (2 * pi * f3db)
@@ -145,7 +148,7 @@ echo "tau_b_ns = $&tau_b_ns"
 echo "c_hold_pf = $&c_hold_pf"
 
 * noise on the fine gate, integrated over the loop bandwidth
-noise v(xcore.xregfile.xc.gf) itest dec 40 1k 100g
+noise v(xcore.xregfile.xc_gf) itest dec 40 1k 100g
 let noise_gate = onoise_total
 let noise_dotnoise_na = noise_gate * const.gm_f * 1e9
 

@@ -6,7 +6,7 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: program test unit signoff checks tables clean
+.PHONY: program test unit signoff checks crossings tables clean
 
 # main job: the example program at typical, C against IN
 program:
@@ -27,6 +27,18 @@ checks:
 	    signoff sim $(CONFIG) multiplier --corner $$corner || exit 1; \
 	    signoff sim $(CONFIG) compare --corner $$corner || exit 1; \
 	done
+
+# crossed corners, outside CI: records for the design notes, section 4
+CROSSINGS   := corners/crossings.toml
+CROSS_ALL   := ss_hot_low,ff_cold_high,ff_hot_low,sf_cold_low,sf_hot_low,fs_cold_low,fs_hot_low,tt_rc_wcs,tt_rc_bcs
+CROSS_HOT   := ss_hot_low,ff_hot_low,sf_hot_low,fs_hot_low
+
+crossings:
+	signoff validate $(CROSSINGS)
+	signoff sim $(CROSSINGS) transfer compare --corner $(CROSS_ALL) --out build/sim_crossings_transfer -j 2
+	signoff sim $(CROSSINGS) multiplier comparator --corner $(CROSS_ALL) --out build/sim_crossings_multiplier -j 2
+	signoff sim $(CROSSINGS) droop --corner $(CROSS_HOT) --out build/sim_crossings_droop -j 2
+	signoff sim $(CROSSINGS) trim --corner $(CROSS_ALL) --samples 0 --out build/sim_crossings_trim -j 2
 
 # sizing tables (tables/*.txt)
 tables: $(PYTHON)

@@ -42,7 +42,7 @@ cwire   bus 0 0.3p
 
 xdut  bus park az az_n cmp_out vdd vss zinap_comparator
 xdac  bus trim0 trim1 trim2 trim3 trim_half cmp cmp_n vbn_dac vbp_dac vdd vss zinap_trim_dac
-xclamp bus park cmp cmp_n vbn_dac vbp_dac vdd vss zinap_bus_clamp
+xclamp bus park cmp cmp_n vss vdd vbn_dac vbp_dac vdd vss zinap_bus_clamp
 cload cmp_out 0 5f
 
 * ------------------------------------------------------------------------------

@@ -8,7 +8,7 @@ ZINAP compare sequence: right signs for +5, +0.5 and -0.5 uA
 * timing
 * ------------------------------------------------------------------------------
 * cycle 0 clear, 1..3 compare IN = +5, +0.5, -0.5 uA, 4 A<-+5 uA,
-* 5 B<-+0.5 uA, 6 C<--0.5 uA, 7..9 compare A, B, C
+* 5 B<-+0.5 uA, 6 C<--0.5 uA, 7..9 compare A, B, C, 10 idle
 .param tc = 200n
 .param tr = 1n
 
@@ -66,10 +66,10 @@ viin  iin  0 pwl(0 0 {tc} 0 {tc+tr} 5 {2*tc} 5 {2*tc+tr} 0.5 {3*tc} 0.5 {3*tc+tr
 + {7*tc} -0.5 {7*tc+tr} 0)
 vread read 0 0
 
-.save v(cmp_out) v(xcore.bus) v(vdd)
+.save v(cmp_out) v(xcore.bus) v(xcore.park) v(vdd)
 
 .control
-tran 1n 2u
+tran 1n 2.2u
 * cmp_out is high when the net current flows into the bus: an input of +IN
 * raises the bus, a register written from +IN sinks it and lowers the bus
 compose expects values 1 1 0 0 0 1
@@ -96,5 +96,24 @@ foreach cycle 1 2 3 7 8 9
   let k = k + 1
 end
 echo "wrong_signs = $&wrong"
+
+* idle park: the compare of C leaves the bus near a clamp level, and the idle
+* cycle must bring it back to park
+let bus_compare = 1e99
+let park_compare = 1e99
+let bus_idle = 1e99
+let park_idle = 1e99
+meas tran bus_compare find v(xcore.bus) at=1995n
+meas tran park_compare find v(xcore.park) at=1995n
+meas tran bus_idle find v(xcore.bus) at=2195n
+meas tran park_idle find v(xcore.park) at=2195n
+if bus_idle > 1e98 | park_idle > 1e98 | bus_compare > 1e98 | park_compare > 1e98
+  echo "compare: an idle measure failed"
+else
+  let compare_offset_mv = (bus_compare - park_compare) * 1e3
+  let idle_park_uv = abs(bus_idle - park_idle) * 1e6
+  echo "bus_from_park_compare_mv = $&compare_offset_mv"
+  echo "idle_park_uv = $&idle_park_uv"
+end
 .endc
 .end

@@ -7,6 +7,7 @@
 .param code_bits = 8
 .param half = 0
 .param iin_na = 0
+.param selected = 0
 
 * ------------------------------------------------------------------------------
 * supplies and bias
@@ -18,13 +19,31 @@ rbias  vdd ibias 100meg
 xbias  ibias vref vcn vcp park vbn_dac vbp_dac vdd vss zinap_bias
 
 * ------------------------------------------------------------------------------
+* timing
+* ------------------------------------------------------------------------------
+* A shortened clear, then a write of zero into A and into B on their own when
+* the parameter selected asks for them, then one compare cycle. Phase A of the
+* clear is settled in the operating point. Writes and compares keep the 5 MHz
+* cycle, because a phase B of 75 ns left a register 110 nA off.
+.param tclear = 40n
+.param twrite = 200n
+.param ta     = {tclear}
+.param tb     = {tclear + twrite}
+.param tcmp   = {tclear + selected*twrite}
+.param tstop  = {tcmp + 200n}
+.param one    = {min(selected, 1)}
+.param two    = {max(selected - 1, 0)}
+
+* ------------------------------------------------------------------------------
 * compare cycle: cmp for the whole cycle, az = cmp AND pha from 10 to 60 ns
 * ------------------------------------------------------------------------------
-* Each drive is buffered by two kit inverters, so the 1 ns edges are real gates.
-vcmp_in cmp_in 0 pwl(0 0 1n {vdd})
+* az is also high for the first nanosecond, so the operating point sees the
+* comparator in auto-zero with in1 and in2 defined.
+vcmp_in cmp_in 0 pwl(0 0 {tcmp} 0 {tcmp+1n} {vdd})
 xcmp_a  cmp_n  cmp_in vdd vss sg13g2_inv_1
 xcmp_b  cmp    cmp_n  vdd vss sg13g2_inv_1
-vaz_in  az_in  0 pwl(0 0 10n 0 11n {vdd} 60n {vdd} 61n 0)
+vaz_in  az_in  0 pwl(0 {vdd} 1n {vdd} 2n 0 {tcmp+10n} 0 {tcmp+11n} {vdd} {tcmp+60n} {vdd}
++ {tcmp+61n} 0)
 xaz_a   az_n   az_in  vdd vss sg13g2_inv_1
 xaz_b   az     az_n   vdd vss sg13g2_inv_1
 
@@ -43,26 +62,46 @@ xtrim0 trim0     trim0_in vdd vss sg13g2_inv_1
 xhalf  trim_half half_in  vdd vss sg13g2_inv_1
 
 * ------------------------------------------------------------------------------
-* bus: input source, wiring, deselected register file
+* bus: input source, wiring, register file
 * ------------------------------------------------------------------------------
-* The source returns to vref and steps on with the cycle, so the bus starts
-* every run near vref, as it does after a write, whatever the test current.
-iin     0 bus pwl(0 0 1n {iin_na*1n})
+* The source returns to vref and steps on with the compare cycle, so the bus
+* starts it near vref, as it does after a write, whatever the test current.
+iin     0 bus pwl(0 0 {tcmp} 0 {tcmp+1n} {iin_na*1n})
 rsource bus vref 100meg
 csource bus 0 0.5p
 cwire   bus 0 0.3p
 
-* The registers store J in the operating point (coarse write, all selected),
-* then wa opens at 0 ns and sel at 2 ns, so they are deselected for the compare.
-vwa   wa    0 pwl(0 {vdd} 1n 0)
-vwan  wa_n  0 pwl(0 0 1n {vdd})
-vwb   wb    0 0
-vwbn  wb_n  0 {vdd}
-vsel  sel   0 pwl(0 {vdd} 2n {vdd} 3n 0)
-vseln sel_n 0 pwl(0 0 2n 0 3n {vdd})
+* All six registers are in phase A of the clear from the operating point to
+* 30 ns, with no phase B. A joint clear leaves each register its own mismatch error and zeroes
+* only their sum, so A and B are then written from the empty bus one at a time.
+vwa    wa      0 pwl(0 {vdd} 30n {vdd} 31n 0)
+vwan   wa_n    0 pwl(0 0 30n 0 31n {vdd})
+vwb    wb      0 0
+vwbn   wb_n    0 {vdd}
+vsel   sel     0 pwl(0 {vdd} {tclear} {vdd} {tclear+1n} 0)
+vseln  sel_n   0 pwl(0 0 {tclear} 0 {tclear+1n} {vdd})
+
+vwaa   wa_a    0 pwl(0 {vdd} 30n {vdd} 31n 0 {ta+10n} 0 {ta+11n} {vdd*one} {ta+60n} {vdd*one} {ta+61n} 0)
+vwana  wa_n_a  0 pwl(0 0 30n 0 31n {vdd} {ta+10n} {vdd} {ta+11n} {vdd*(1-one)} {ta+60n} {vdd*(1-one)}
++ {ta+61n} {vdd})
+vwba   wb_a    0 pwl(0 0 {ta+70n} 0 {ta+71n} {vdd*one} {ta+185n} {vdd*one} {ta+186n} 0)
+vwbna  wb_n_a  0 pwl(0 {vdd} {ta+70n} {vdd} {ta+71n} {vdd*(1-one)} {ta+185n} {vdd*(1-one)} {ta+186n} {vdd})
+vsela  sel_a   0 pwl(0 {vdd} {ta} {vdd} {ta+1n} {vdd*one} {tb} {vdd*one} {tb+1n} {vdd*(one-two)}
++ {tb+twrite} {vdd*(one-two)} {tb+twrite+1n} {vdd*one})
+vselna sel_n_a 0 pwl(0 0 {ta} 0 {ta+1n} {vdd*(1-one)} {tb} {vdd*(1-one)} {tb+1n} {vdd*(1-one+two)}
++ {tb+twrite} {vdd*(1-one+two)} {tb+twrite+1n} {vdd*(1-one)})
+
+vwab   wa_b    0 pwl(0 {vdd} 30n {vdd} 31n 0 {tb+10n} 0 {tb+11n} {vdd*two} {tb+60n} {vdd*two} {tb+61n} 0)
+vwanb  wa_n_b  0 pwl(0 0 30n 0 31n {vdd} {tb+10n} {vdd} {tb+11n} {vdd*(1-two)} {tb+60n} {vdd*(1-two)}
++ {tb+61n} {vdd})
+vwbb   wb_b    0 pwl(0 0 {tb+70n} 0 {tb+71n} {vdd*two} {tb+185n} {vdd*two} {tb+186n} 0)
+vwbnb  wb_n_b  0 pwl(0 {vdd} {tb+70n} {vdd} {tb+71n} {vdd*(1-two)} {tb+185n} {vdd*(1-two)} {tb+186n} {vdd})
+vselb  sel_b   0 pwl(0 {vdd} {ta} {vdd} {ta+1n} 0 {tb} 0 {tb+1n} {vdd*two})
+vselnb sel_n_b 0 pwl(0 0 {ta} 0 {ta+1n} {vdd} {tb} {vdd} {tb+1n} {vdd*(1-two)})
+
 xregs bus park vref vcn vcp
-+ wa wa_n wb wb_n sel sel_n
-+ wa wa_n wb wb_n sel sel_n
++ wa_a wa_n_a wb_a wb_n_a sel_a sel_n_a
++ wa_b wa_n_b wb_b wb_n_b sel_b sel_n_b
 + wa wa_n wb wb_n sel sel_n
 + wa wa_n wb wb_n sel sel_n
 + wa wa_n wb wb_n sel sel_n
@@ -74,12 +113,21 @@ xregs bus park vref vcn vcp
 * ------------------------------------------------------------------------------
 xcomparator bus park az az_n cmp_out vdd vss zinap_comparator
 xdac bus trim0 trim1 trim2 trim3 trim_half cmp cmp_n vbn_dac vbp_dac vdd vss zinap_trim_dac
-xclamp bus park cmp cmp_n vbn_dac vbp_dac vdd vss zinap_bus_clamp
+xclamp bus park cmp cmp_n vss vdd vbn_dac vbp_dac vdd vss zinap_bus_clamp
 * next stage: a kit inverter
 xsample cmp_sample cmp_out vdd vss sg13g2_inv_1
 
+.csparam clear_time = {tclear}
+.csparam write_time = {twrite}
+
 .control
 save v(cmp_out) v(bus) v(park) v(vref)
+set clear_time = "$&clear_time"
+set write_time = "$&write_time"
+let stop = $clear_time + 200e-9
+set run_stop = "$&stop"
+let decide = $clear_time + 195e-9
+set decide_at = "$&decide"
 
 * ------------------------------------------------------------------------------
 * trim search, MSB first with the half-LSB sink on
@@ -93,9 +141,9 @@ while $weight >= 1
   set trial = "$&trial"
   alterparam code_bits = $trial
   reset
-  tran 4n 200n
+  tran 4n $run_stop
   let decision = -10
-  meas tran decision find v(cmp_out) at=195n
+  meas tran decision find v(cmp_out) at=$decide_at
   if decision < -5
     echo "error: cmp_out not read in the search"
     quit 1
@@ -111,34 +159,78 @@ echo "trim_code = $code"
 * ------------------------------------------------------------------------------
 * offset: input current where cmp_out flips, by bisection
 * ------------------------------------------------------------------------------
+* Pass 0 takes code 8 and pass 1 the trimmed code. Passes 2 to 5 keep the code
+* and move the supply to 1.08 V and 1.32 V with one and then two zero-written
+* registers selected. Each of these runs includes its writes, so it costs two or
+* three cycles, and its bisection takes 3 steps over +-40 nA (10 nA each),
+* centred 30 nA lower for every selected register, which is what a zero-written
+* register adds at tt.
 * The search leaves the flip at code 8 within 80 nA of (code - 8) x 150 nA, and
 * the flip after trim within one DAC step error of that result less the same
 * amount. The bisections start in those windows, 5 steps over +-80 nA and 4 over
-* +-40 nA (5 nA each). A result in an edge step is redone over +-1.5 uA in
-* 10 steps (2.9 nA).
+* +-40 nA (5 nA each), and passes 2 to 5 start from the trimmed flip. A result in an edge step is redone over +-1.5 uA in 10
+* steps (2.9 nA).
 alterparam half = 0
-foreach pass 0 1
+set offset_supply = 0
+foreach pass 0 1 2 3 4 5
   if $pass = 0
     alterparam code_bits = 8
     let centre = ($code - 8)*150
-    let width = 80
+    set centre_na = "$&centre"
+    set width_na = 80
     set steps = 5
-  else
+    set edge_margin = 3
+  end
+  if $pass = 1
     alterparam code_bits = $code
     let centre = $offset_before - ($code - 8)*150
-    let width = 40
+    set centre_na = "$&centre"
+    set width_na = 40
     set steps = 4
+    set edge_margin = 3
   end
-  let edge = centre - width
+  if $pass >= 2
+    set width_na = 40
+    set steps = 3
+    set edge_margin = 6
+  end
+  if $pass = 2
+    alterparam vdd = 1.08
+    alterparam selected = 1
+    let centre = $flip_trimmed - 30
+    set centre_na = "$&centre"
+    let stop = $clear_time + $write_time + 200e-9
+    set run_stop = "$&stop"
+    let decide = $clear_time + $write_time + 195e-9
+    set decide_at = "$&decide"
+  end
+  if $pass = 3
+    alterparam vdd = 1.32
+  end
+  if $pass = 4
+    alterparam selected = 2
+    let centre = $flip_trimmed - 60
+    set centre_na = "$&centre"
+    let stop = $clear_time + 2*$write_time + 200e-9
+    set run_stop = "$&stop"
+    let decide = $clear_time + 2*$write_time + 195e-9
+    set decide_at = "$&decide"
+  end
+  if $pass = 5
+    alterparam vdd = 1.08
+  end
+  let edge = $centre_na - $width_na
   set low_na = "$&edge"
-  let edge = centre + width
+  let edge = $centre_na + $width_na
   set high_na = "$&edge"
   set window = 0
   while $window < 2
     if $window = 1
       echo "flip in an edge step of the window, widening"
-      set low_na = -1500
-      set high_na = 1500
+      let edge = $centre_na - 1500
+      set low_na = "$&edge"
+      let edge = $centre_na + 1500
+      set high_na = "$&edge"
       set steps = 10
     end
     set start_low = $low_na
@@ -149,9 +241,9 @@ foreach pass 0 1
       set mid_na = "$&mid"
       alterparam iin_na = $mid_na
       reset
-      tran 4n 200n
+      tran 4n $run_stop
       let decision = -10
-      meas tran decision find v(cmp_out) at=195n
+      meas tran decision find v(cmp_out) at=$decide_at
       if decision < -5
         echo "error: cmp_out not read in the bisection"
         quit 1
@@ -168,7 +260,7 @@ foreach pass 0 1
     set flip_na = "$&flip"
     let margin = min(abs(flip - $start_low), abs(flip - $start_high))
     let next = $window + 1
-    if margin > 3
+    if margin > $edge_margin
       let next = 2
     end
     set window = "$&next"
@@ -176,12 +268,23 @@ foreach pass 0 1
   let flip = $flip_na
   if $pass = 0
     set offset_before = "$&flip"
-  else
+  end
+  if $pass = 1
+    set flip_trimmed = "$&flip"
     let flip = abs(flip)
     set offset_after = "$&flip"
+  end
+  if $pass >= 2
+    let supply = v(vdd)[0]
+    echo "pass $pass at $&supply V: flip $flip_na nA"
+    if abs(flip) > $offset_supply
+      let flip = abs(flip)
+      set offset_supply = "$&flip"
+    end
   end
 end
 echo "offset_before_na = $offset_before"
 echo "offset_after_na = $offset_after"
+echo "offset_supply_na = $offset_supply"
 .endc
 .end

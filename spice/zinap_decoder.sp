@@ -5,6 +5,8 @@
 * 16 s_m4, 17 cmp. Each write drive is the ICW bit ANDed with its phase as a
 * NAND (the complement) and an inverter (the drive), so the pair switches one
 * gate delay apart. Selects follow the ICW directly and are two inverters deep.
+* idle is asserted when no s bit of A..F or M, no sio and no cmp is set, so the
+* bus clamp block ties the bus to park between programs.
 
 .subckt zinap_decoder icw0 icw1 icw2 icw3 icw4 icw5 icw6 icw7 icw8 icw9 icw10
 + icw11 icw12 icw13 icw14 icw15 icw16 icw17 pha phb
@@ -12,7 +14,7 @@
 + wa_c wa_n_c wb_c wb_n_c sel_c sel_n_c wa_d wa_n_d wb_d wb_n_d sel_d sel_n_d
 + wa_e wa_n_e wb_e wb_n_e sel_e sel_n_e wa_f wa_n_f wb_f wb_n_f sel_f sel_n_f
 + wa_m wa_n_m wb_m wb_n_m sm1 sm1_n sm2 sm2_n sm4 sm4_n sio sio_n cmp cmp_n
-+ az az_n vdd vss
++ az az_n idle idle_n vdd vss
 
 * ------------------------------------------------------------------------------
 * phase buffers
@@ -105,5 +107,14 @@ xcmp_n     cmp_n  icw17       vdd vss sg13g2_inv_2
 xcmp       cmp    cmp_n       vdd vss sg13g2_inv_2
 xaz_nand   az_n   icw17 pha_b vdd vss sg13g2_nand2_2
 xaz_inv    az     az_n        vdd vss sg13g2_inv_2
+
+* ------------------------------------------------------------------------------
+* idle park
+* ------------------------------------------------------------------------------
+xidle_nor1 idle_a icw0  icw7  icw8  icw9  vdd vss sg13g2_nor4_1
+xidle_nor2 idle_b icw10 icw11 icw12 icw14 vdd vss sg13g2_nor4_1
+xidle_nor3 idle_c icw15 icw16 icw17       vdd vss sg13g2_nor3_1
+xidle_nand idle_n idle_a idle_b idle_c    vdd vss sg13g2_nand3_1
+xidle_inv  idle   idle_n                  vdd vss sg13g2_inv_2
 
 .ends zinap_decoder

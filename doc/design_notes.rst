@@ -135,6 +135,37 @@ row, which went from 8.39 %FS to 7.42 %FS at its worst sample: the copy
 mismatch of the x1/2 and x1/4 branches still dominates (76 to 441 nA over five
 samples in the multiplier bench).
 
+1.13 Bus floating between programs
+---------------------------------
+
+With no memory, no input and no compare on the bus, nothing held the bus, and
+after a compare it stayed where the compare left it. In the compare bench at tt
+the bus sat 108 mV above park at the end of the compare of C. The decoder now
+makes an idle drive and its complement (kit NOR and NAND cells over the s bits
+of A to F and M, sio and cmp), and the bus clamp block holds a park switch
+sized as a register's select switch. After one idle cycle the bus is 6 uV from
+park (compare bench, tt, schematic).
+
+1.14 A joint clear zeroes only the sum
+--------------------------------------
+
+In the clear word every coarse gate and every fine gate of A to F shares the
+bus, so the memories write their sum to zero and each keeps its own mismatch.
+In the trim bench at tt, mismatch sample 19, register A read about +155 nA and
+A with B about -290 nA after a joint clear. A register that must hold zero is
+written from the empty bus on its own. A program overwrites every register
+before it reads it, so the program rows are not affected.
+
+1.15 Zero-written registers in a compare
+----------------------------------------
+
+A register written from the empty bus on its own adds about +30 nA to the bus
+in a compare (trim bench, tt, nominal devices, code 8: flip at -15 nA with no
+register, -45 nA with A, -73 nA with A and B). With the 1.20 V code kept, the
+worst of the four supply cases is 92.6 nA at 1.08 V with two registers
+selected, against 100 nA, with nominal devices. The same run over the 30
+mismatch samples has not been made yet.
+
 2. Benches
 ==========
 
@@ -165,3 +196,70 @@ over analyses keeps its state in the ``const`` plot or in ``set`` variables.
 ``alter`` on a PWL source is lost at ``reset``, so the trim search uses
 ``alterparam``. A row parameter must appear literally as ``{name}`` in a deck
 (for example ``.param fclk = {fclk_mhz}``).
+
+2.4 Trim bench operating point
+------------------------------
+
+The trim bench's operating point converged only through the transient
+fallback at mismatch sample 19 (gmin and source stepping failed in each of its
+13 runs, about 4.8 s an operating point). The comparator's in1 and in2 were
+floating there, because az was low at t = 0. The bench now holds az high for
+the first nanosecond, so the operating point sees the comparator in auto-zero
+with every hold node defined, while all registers are in phase A of a clear.
+The compare cycle follows a shortened clear of 40 ns. Sample 19 and the
+nominal run now converge by dynamic gmin stepping with no fallback.
+
+2.5 Short phase B in a bench write
+----------------------------------
+
+A first version of the trim bench wrote zero into A with a phase B of 75 ns,
+and A then added about 110 nA to the bus in a compare at tt. With a phase B of
+195 ns it added 20 nA. The writes in the trim bench keep the 5 MHz cycle
+(phase B from 70 to 185 ns).
+
+
+3. Crossed corners
+==================
+
+The locked corners pair the slow process with the low supply and the cold end,
+and the fast process with the high supply and the hot end. The specification's
+ranges also allow the crossings below, which ``corners/crossings.toml`` adds to
+the locked corners. It lies outside ``signoff/`` so CI never runs it, and
+``make crossings`` runs each block's shortest bench there with
+``signoff sim``. These runs are records and gate nothing.
+
+.. table:: Crossed corners
+
+   ==============  =======  ======  ======  ==============
+   Corner          Process  Supply  Temp    Res, cap
+   ==============  =======  ======  ======  ==============
+   ss_hot_low      ss       1.08 V  85 C    typical
+   ff_cold_high    ff       1.32 V  0 C     typical
+   ff_hot_low      ff       1.08 V  85 C    typical
+   sf_cold_low     sf       1.08 V  0 C     typical
+   sf_hot_low      sf       1.08 V  85 C    typical
+   fs_cold_low     fs       1.08 V  0 C     typical
+   fs_hot_low      fs       1.08 V  85 C    typical
+   tt_rc_wcs       tt       1.2 V   27 C    wcs
+   tt_rc_bcs       tt       1.2 V   27 C    bcs
+   ==============  =======  ======  ======  ==============
+
+The benches are transfer for the register file, the decoder and the I/O
+switch, multiplier for the multiplier, comparator and compare for the
+comparator and the bus clamp, trim (nominal devices) for the DAC, and droop at
+the four hot crossings. The bias block is in every bench.
+
+The results so far are from the schematic with estimated wire loads, nominal
+devices, made by
+
+``signoff sim corners/crossings.toml transfer --corner ss_hot_low,ff_hot_low --out build/sim_crossings_transfer -j 1``
+
+.. table:: Crossed-corner results
+
+   ==============  ========  ==================  ==============  ==========
+   Corner          Bench     Figure              Limit           Result
+   ==============  ========  ==================  ==============  ==========
+   ss_hot_low      transfer  sd_error_pct        at most 0.5 %FS 0.030, met
+   ==============  ========  ==================  ==============  ==========
+
+Every other crossing and bench of ``make crossings`` has not been run yet.

@@ -144,7 +144,10 @@ the bus sat 108 mV above park at the end of the compare of C. The decoder now
 makes an idle drive and its complement (kit NOR and NAND cells over the s bits
 of A to F and M, sio and cmp), and the bus clamp block holds a park switch
 sized as a register's select switch. After one idle cycle the bus is 6 uV from
-park (compare bench, tt, schematic).
+park (compare bench, tt, schematic), which is the own row idle_park. With the
+switch in place, at tt the transfer bench gives 0.0065 %FS, the program
+0.30 %FS at IN = -10 uA and 0.25 %FS at +10 uA, and the compare sequence no
+wrong sign.
 
 1.14 A joint clear zeroes only the sum
 --------------------------------------

@@ -263,6 +263,7 @@ devices, made by
    Corner          Bench     Figure              Limit           Result
    ==============  ========  ==================  ==============  ==========
    ss_hot_low      transfer  sd_error_pct        at most 0.5 %FS 0.030, met
+   ff_hot_low      transfer  sd_error_pct        at most 0.5 %FS 0.0099, met
    ==============  ========  ==================  ==============  ==========
 
 Every other crossing and bench of ``make crossings`` has not been run yet.

@@ -102,5 +102,7 @@ cest_cmp        cmp      vss 20f
 cest_cmp_n      cmp_n    vss 20f
 cest_az         az       vss 20f
 cest_az_n       az_n     vss 20f
+cest_idle       idle     vss 20f
+cest_idle_n     idle_n   vss 20f
 
 .ends zinap_core

@@ -10,19 +10,19 @@ Vss       vss  0    0
 * ibias from a real source
 Ibias     vdd  ibias 10u
 Rbias     vdd  ibias 100meg
-Xbias     ibias vref vcn vcp park vbn_dac vbp_dac vdd vss zinap_bias
+Xbias     ibias vref vref_m vcn vcp park vbn_dac vbp_dac vdd vss zinap_bias
 
 * ------------------------------------------------------------------------------
 * multiplier under test
 * ------------------------------------------------------------------------------
 
-Xdut      bus park vref vcn vcp wa wa_n wb wb_n sm1 sm1_n sm2 sm2_n sm4 sm4_n vdd vss zinap_multiplier
+Xdut      bus park vref_m vcn vcp wa wa_n wb wb_n sm1 sm1_n sm2 sm2_n sm4 sm4_n vdd vss zinap_multiplier
 
 * ------------------------------------------------------------------------------
 * bus: input source, wiring and read-out ammeter
 * ------------------------------------------------------------------------------
 
-* input source, IN in write cycles and zero in reads
+* input source, IN in write cycles and zero in reads; the first cycle clears M
 Iin       vss  bus  PWL(
 + 0n 0u  200n 0u  201n -10u  400n -10u  401n 0u  800n 0u
 + 801n -5u  1000n -5u  1001n 0u  2000n 0u  2001n 5u  2200n 5u
@@ -50,7 +50,7 @@ Vread read 0 PWL(
 * ------------------------------------------------------------------------------
 
 Vsm1 sm1_pwl 0 PWL(
-+ 0n 0  200n 0  201n {vdd}  600n {vdd}  601n 0  800n 0
++ 0n {vdd}  600n {vdd}  601n 0  800n 0
 + 801n {vdd}  1200n {vdd}  1201n 0  1400n 0  1401n {vdd}  1800n {vdd}
 + 1801n 0  2000n 0  2001n {vdd}  2400n {vdd}  2401n 0  2600n 0
 + 2601n {vdd}  3000n {vdd}  3001n 0
@@ -58,7 +58,7 @@ Vsm1 sm1_pwl 0 PWL(
 Xsm1_1    sm1_mid sm1_pwl vdd vss sg13g2_inv_1
 Xsm1_2    sm1 sm1_mid vdd vss sg13g2_inv_1
 Vsm1_n sm1_n_pwl 0 PWL(
-+ 0n {vdd}  200n {vdd}  201n 0  600n 0  601n {vdd}  800n {vdd}
++ 0n 0  600n 0  601n {vdd}  800n {vdd}
 + 801n 0  1200n 0  1201n {vdd}  1400n {vdd}  1401n 0  1800n 0
 + 1801n {vdd}  2000n {vdd}  2001n 0  2400n 0  2401n {vdd}  2600n {vdd}
 + 2601n 0  3000n 0  3001n {vdd}
@@ -101,7 +101,7 @@ Xsm4_n_1    sm4_n_mid sm4_n_pwl vdd vss sg13g2_inv_1
 Xsm4_n_2    sm4_n sm4_n_mid vdd vss sg13g2_inv_1
 
 Vwa wa_pwl 0 PWL(
-+ 0n 0  210n 0  211n {vdd}  260n {vdd}  261n 0  810n 0
++ 0n 0  10n 0  11n {vdd}  60n {vdd}  61n 0  210n 0  211n {vdd}  260n {vdd}  261n 0  810n 0
 + 811n {vdd}  860n {vdd}  861n 0  1410n 0  1411n {vdd}  1460n {vdd}
 + 1461n 0  2010n 0  2011n {vdd}  2060n {vdd}  2061n 0  2610n 0
 + 2611n {vdd}  2660n {vdd}  2661n 0
@@ -109,7 +109,7 @@ Vwa wa_pwl 0 PWL(
 Xwa_1    wa_mid wa_pwl vdd vss sg13g2_inv_1
 Xwa_2    wa wa_mid vdd vss sg13g2_inv_1
 Vwa_n wa_n_pwl 0 PWL(
-+ 0n {vdd}  210n {vdd}  211n 0  260n 0  261n {vdd}  810n {vdd}
++ 0n {vdd}  10n {vdd}  11n 0  60n 0  61n {vdd}  210n {vdd}  211n 0  260n 0  261n {vdd}  810n {vdd}
 + 811n 0  860n 0  861n {vdd}  1410n {vdd}  1411n 0  1460n 0
 + 1461n {vdd}  2010n {vdd}  2011n 0  2060n 0  2061n {vdd}  2610n {vdd}
 + 2611n 0  2660n 0  2661n {vdd}
@@ -118,7 +118,7 @@ Xwa_n_1    wa_n_mid wa_n_pwl vdd vss sg13g2_inv_1
 Xwa_n_2    wa_n wa_n_mid vdd vss sg13g2_inv_1
 
 Vwb wb_pwl 0 PWL(
-+ 0n 0  270n 0  271n {vdd}  385n {vdd}  386n 0  870n 0
++ 0n 0  70n 0  71n {vdd}  185n {vdd}  186n 0  270n 0  271n {vdd}  385n {vdd}  386n 0  870n 0
 + 871n {vdd}  985n {vdd}  986n 0  1470n 0  1471n {vdd}  1585n {vdd}
 + 1586n 0  2070n 0  2071n {vdd}  2185n {vdd}  2186n 0  2670n 0
 + 2671n {vdd}  2785n {vdd}  2786n 0
@@ -126,7 +126,7 @@ Vwb wb_pwl 0 PWL(
 Xwb_1    wb_mid wb_pwl vdd vss sg13g2_inv_1
 Xwb_2    wb wb_mid vdd vss sg13g2_inv_1
 Vwb_n wb_n_pwl 0 PWL(
-+ 0n {vdd}  270n {vdd}  271n 0  385n 0  386n {vdd}  870n {vdd}
++ 0n {vdd}  70n {vdd}  71n 0  185n 0  186n {vdd}  270n {vdd}  271n 0  385n 0  386n {vdd}  870n {vdd}
 + 871n 0  985n 0  986n {vdd}  1470n {vdd}  1471n 0  1585n 0
 + 1586n {vdd}  2070n {vdd}  2071n 0  2185n 0  2186n {vdd}  2670n {vdd}
 + 2671n 0  2785n 0  2786n {vdd}
@@ -144,6 +144,7 @@ tran 0.2n 3200n
 let failed = 0
 let mult_error_max_na = 0
 let x1_error_max_na = 0
+let copy_error_na = 0
 let i_x1_m10 = 1e30
 let v_x1_m10 = 1e30
 meas tran i_x1_m10 avg i(Vmeter) from=580n to=600n
@@ -216,33 +217,54 @@ if i_x24_p10 > 1e29 or v_x24_p10 > 1e29
 end
 
 * memory current into the bus, less the source resistance's share
+* copy_error_na keeps its sign, so that its spread over samples can be taken
 let x1_m10 = -(i_x1_m10 - v_x1_m10 / 100meg)
 let x24_m10 = -(i_x24_m10 - v_x24_m10 / 100meg)
-let mult_m10_na = abs(x24_m10 - 0.75 * x1_m10) * 1e9
+let copy_m10_na = (x24_m10 - 0.75 * x1_m10) * 1e9
+let mult_m10_na = abs(copy_m10_na)
+if abs(copy_m10_na) > abs(copy_error_na)
+  let copy_error_na = copy_m10_na
+end
 let x1err_m10_na = (x1_m10 - (10e-6)) * 1e9
 let mult_error_max_na = max(mult_error_max_na, mult_m10_na)
 let x1_error_max_na = max(x1_error_max_na, abs(x1err_m10_na))
 let x1_m5 = -(i_x1_m5 - v_x1_m5 / 100meg)
 let x24_m5 = -(i_x24_m5 - v_x24_m5 / 100meg)
-let mult_m5_na = abs(x24_m5 - 0.75 * x1_m5) * 1e9
+let copy_m5_na = (x24_m5 - 0.75 * x1_m5) * 1e9
+let mult_m5_na = abs(copy_m5_na)
+if abs(copy_m5_na) > abs(copy_error_na)
+  let copy_error_na = copy_m5_na
+end
 let x1err_m5_na = (x1_m5 - (5e-6)) * 1e9
 let mult_error_max_na = max(mult_error_max_na, mult_m5_na)
 let x1_error_max_na = max(x1_error_max_na, abs(x1err_m5_na))
 let x1_0 = -(i_x1_0 - v_x1_0 / 100meg)
 let x24_0 = -(i_x24_0 - v_x24_0 / 100meg)
-let mult_0_na = abs(x24_0 - 0.75 * x1_0) * 1e9
+let copy_0_na = (x24_0 - 0.75 * x1_0) * 1e9
+let mult_0_na = abs(copy_0_na)
+if abs(copy_0_na) > abs(copy_error_na)
+  let copy_error_na = copy_0_na
+end
 let x1err_0_na = (x1_0 - (0e-6)) * 1e9
 let mult_error_max_na = max(mult_error_max_na, mult_0_na)
 let x1_error_max_na = max(x1_error_max_na, abs(x1err_0_na))
 let x1_p5 = -(i_x1_p5 - v_x1_p5 / 100meg)
 let x24_p5 = -(i_x24_p5 - v_x24_p5 / 100meg)
-let mult_p5_na = abs(x24_p5 - 0.75 * x1_p5) * 1e9
+let copy_p5_na = (x24_p5 - 0.75 * x1_p5) * 1e9
+let mult_p5_na = abs(copy_p5_na)
+if abs(copy_p5_na) > abs(copy_error_na)
+  let copy_error_na = copy_p5_na
+end
 let x1err_p5_na = (x1_p5 - (-5e-6)) * 1e9
 let mult_error_max_na = max(mult_error_max_na, mult_p5_na)
 let x1_error_max_na = max(x1_error_max_na, abs(x1err_p5_na))
 let x1_p10 = -(i_x1_p10 - v_x1_p10 / 100meg)
 let x24_p10 = -(i_x24_p10 - v_x24_p10 / 100meg)
-let mult_p10_na = abs(x24_p10 - 0.75 * x1_p10) * 1e9
+let copy_p10_na = (x24_p10 - 0.75 * x1_p10) * 1e9
+let mult_p10_na = abs(copy_p10_na)
+if abs(copy_p10_na) > abs(copy_error_na)
+  let copy_error_na = copy_p10_na
+end
 let x1err_p10_na = (x1_p10 - (-10e-6)) * 1e9
 let mult_error_max_na = max(mult_error_max_na, mult_p10_na)
 let x1_error_max_na = max(x1_error_max_na, abs(x1err_p10_na))
@@ -256,12 +278,18 @@ echo "mult_error_m5_na = $&mult_m5_na"
 echo "mult_error_0_na = $&mult_0_na"
 echo "mult_error_p5_na = $&mult_p5_na"
 echo "mult_error_p10_na = $&mult_p10_na"
+echo "copy_m10_na = $&copy_m10_na"
+echo "copy_m5_na = $&copy_m5_na"
+echo "copy_0_na = $&copy_0_na"
+echo "copy_p5_na = $&copy_p5_na"
+echo "copy_p10_na = $&copy_p10_na"
 echo "x1_error_m10_na = $&x1err_m10_na"
 echo "x1_error_m5_na = $&x1err_m5_na"
 echo "x1_error_0_na = $&x1err_0_na"
 echo "x1_error_p5_na = $&x1err_p5_na"
 echo "x1_error_p10_na = $&x1err_p10_na"
 echo "mult_error_max_na = $&mult_error_max_na"
+echo "copy_error_na = $&copy_error_na"
 echo "x1_error_max_na = $&x1_error_max_na"
 .endc
 

@@ -2,33 +2,33 @@
 * zinap_multiplier.sp   S2I memory M with x1/2 and x1/4 copies
 * ------------------------------------------------------------------------------
 
-.subckt zinap_multiplier bus park vref vcn vcp wa wa_n wb wb_n sm1 sm1_n sm2 sm2_n sm4 sm4_n vdd vss
+.subckt zinap_multiplier bus park vref_m vcn vcp wa wa_n wb wb_n sm1 sm1_n sm2 sm2_n sm4 sm4_n vdd vss
 
-* Every unit is its own instance, so that each draws its own mismatch. The units
-* are the register's quarter devices, the coarse ones scaled by 2 in W and L to
-* halve their mismatch. The fine units keep the register's L, because J is set
-* by the vref replica, which is drawn at L 0.5.
+* Every unit is its own instance, so that each draws its own mismatch. The
+* units are long, about 54 um2 (NMOS) and 52 um2 (PMOS), to buy matching with
+* area at the register's gm/ID. The fine units take their J from their own
+* replica (vref_m), drawn at their L.
 
 * ------------------------------------------------------------------------------
 * memory M, x1 output
 * ------------------------------------------------------------------------------
 
-* coarse units, 5 uA each at gm/ID 7.5, L 2 (gmid_nmos)
-XMc1a   nc1   gc     vss   vss  sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMc1b   nc1   gc     vss   vss  sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMc1c   nc1   gc     vss   vss  sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMc1d   nc1   gc     vss   vss  sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* coarse units, 5 uA each at gm/ID 7, L 12 (gmid_nmos)
+XMc1a   nc1   gc     vss   vss  sg13_lv_nmos w=4.5u l=12u as=1.53p ad=1.53p ps=9.68u pd=9.68u
+XMc1b   nc1   gc     vss   vss  sg13_lv_nmos w=4.5u l=12u as=1.53p ad=1.53p ps=9.68u pd=9.68u
+XMc1c   nc1   gc     vss   vss  sg13_lv_nmos w=4.5u l=12u as=1.53p ad=1.53p ps=9.68u pd=9.68u
+XMc1d   nc1   gc     vss   vss  sg13_lv_nmos w=4.5u l=12u as=1.53p ad=1.53p ps=9.68u pd=9.68u
 * a quarter of the register's cascode each, gm/ID above 15 at L 0.3 (gmid_nmos)
 XMcn1a  d1    vcn    nc1   vss  sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMcn1b  d1    vcn    nc1   vss  sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMcn1c  d1    vcn    nc1   vss  sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMcn1d  d1    vcn    nc1   vss  sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* fine units, 5 uA each at gm/ID 10, L 0.5 (gmid_pmos)
-XMf1a   pf1   gf     vdd   vdd  sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMf1b   pf1   gf     vdd   vdd  sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMf1c   pf1   gf     vdd   vdd  sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMf1d   pf1   gf     vdd   vdd  sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* fine units, 5 uA each at gm/ID 10, L 4 (gmid_pmos)
+XMf1a   pf1   gf     vdd   vdd  sg13_lv_pmos w=13u l=4u as=4.42p ad=4.42p ps=26.68u pd=26.68u
+XMf1b   pf1   gf     vdd   vdd  sg13_lv_pmos w=13u l=4u as=4.42p ad=4.42p ps=26.68u pd=26.68u
+XMf1c   pf1   gf     vdd   vdd  sg13_lv_pmos w=13u l=4u as=4.42p ad=4.42p ps=26.68u pd=26.68u
+XMf1d   pf1   gf     vdd   vdd  sg13_lv_pmos w=13u l=4u as=4.42p ad=4.42p ps=26.68u pd=26.68u
 * a quarter of the register's cascode each, gm/ID above 14 at L 0.3 (gmid_pmos)
 XMcp1a  d1    vcp    pf1   vdd  sg13_lv_pmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMcp1b  d1    vcp    pf1   vdd  sg13_lv_pmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -47,15 +47,15 @@ XSp1p   d1    sm1    park  vdd  sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.
 * ------------------------------------------------------------------------------
 
 * coarse units on the coarse gate
-XMc2a   nc2   gc     vss   vss  sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMc2b   nc2   gc     vss   vss  sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMc2a   nc2   gc     vss   vss  sg13_lv_nmos w=4.5u l=12u as=1.53p ad=1.53p ps=9.68u pd=9.68u
+XMc2b   nc2   gc     vss   vss  sg13_lv_nmos w=4.5u l=12u as=1.53p ad=1.53p ps=9.68u pd=9.68u
 * NMOS cascodes
 XMcn2a  d2    vcn    nc2   vss  sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMcn2b  d2    vcn    nc2   vss  sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * fine units on the fine gate
-XMf2a   pf2   gf     vdd   vdd  sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMf2b   pf2   gf     vdd   vdd  sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMf2a   pf2   gf     vdd   vdd  sg13_lv_pmos w=13u l=4u as=4.42p ad=4.42p ps=26.68u pd=26.68u
+XMf2b   pf2   gf     vdd   vdd  sg13_lv_pmos w=13u l=4u as=4.42p ad=4.42p ps=26.68u pd=26.68u
 * PMOS cascodes
 XMcp2a  d2    vcp    pf2   vdd  sg13_lv_pmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMcp2b  d2    vcp    pf2   vdd  sg13_lv_pmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -72,12 +72,12 @@ XSp2p   d2    sm2    park  vdd  sg13_lv_pmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=
 * ------------------------------------------------------------------------------
 
 * coarse units on the coarse gate
-XMc4a   nc4   gc     vss   vss  sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMc4a   nc4   gc     vss   vss  sg13_lv_nmos w=4.5u l=12u as=1.53p ad=1.53p ps=9.68u pd=9.68u
 * NMOS cascodes
 XMcn4a  d4    vcn    nc4   vss  sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * fine units on the fine gate
-XMf4a   pf4   gf     vdd   vdd  sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMf4a   pf4   gf     vdd   vdd  sg13_lv_pmos w=13u l=4u as=4.42p ad=4.42p ps=26.68u pd=26.68u
 * PMOS cascodes
 XMcp4a  d4    vcp    pf4   vdd  sg13_lv_pmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
@@ -99,17 +99,18 @@ XSp4p   d4    sm4    park  vdd  sg13_lv_pmos w=0.25u l=0.3u as=0.085p ad=0.085p 
 XSwcn   gc    wa     bus   vss  sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XSwcp   gc    wa_n   bus   vdd  sg13_lv_pmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* fine reference, rewritten in phase B
-XSrn    gf    wa     vref  vss  sg13_lv_nmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XSrp    gf    wa_n   vref  vdd  sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* fine reference at the coarse write's width, because the unit gates load it
+* with 2.8 pF; its charge is rewritten in phase B
+XSrn    gf    wa     vref_m vss  sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XSrp    gf    wa_n   vref_m vdd  sg13_lv_pmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * fine write, equal halves as in the register: its charge is the one error
 * that phase B leaves, and a PMOS of half the width left M 145 nA off
 XSwfn   gf    wb     bus   vss  sg13_lv_nmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XSwfp   gf    wb_n   bus   vdd  sg13_lv_pmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* hold capacitors as in the register
-XCc    gc    vss   cap_cmim w=26u l=26u
-XCf    gf    vdd   cap_cmim w=37u l=37u
+* The unit gates hold M (3.0 pF coarse, 2.8 pF fine at tt) without MIM, so
+* phase A settles in time. Their tunnelling over two cycles is budgeted in the
+* program error.
 
 .ends zinap_multiplier

@@ -15,15 +15,17 @@ import numpy as np
 
 HERE = pathlib.Path(__file__).resolve().parent
 LENGTHS = ["0.13", "0.3", "0.5", "1", "2"]
+# long units for the multiplier's matched copies
+GMID_LENGTHS = LENGTHS + ["4", "8", "12"]
 GM_ID = [6, 8, 10, 12, 15, 20]
 CORNERS = {"tt": ("mos_tt", 27, 1.2), "ss_cold": ("mos_ss", 0, 1.08), "ff_hot": ("mos_ff", 85, 1.32)}
 
 
-def run_deck(name, corner, workdir):
+def run_deck(name, corner, workdir, lengths=LENGTHS):
     lib, temp, vdd = CORNERS[corner]
     text = (HERE / name).read_text()
     text = text.replace("{corner}", lib).replace("{temp}", str(temp)).replace("{vdd}", str(vdd)).replace("{vhalf}", str(vdd / 2))
-    text = text.replace("{lengths}", " ".join(LENGTHS))
+    text = text.replace("{lengths}", " ".join(lengths))
     deck = workdir / name
     deck.write_text(text)
     env = dict(os.environ, PDK="ihp-sg13g2")
@@ -61,7 +63,7 @@ def write_gmid(workdir, out):
     for kind in ("nmos", "pmos"):
         lines = [f"# sg13_lv_{kind}, tt 27 C, |VDS| = 0.3 V, W = 1 um; made by tables/make_tables.py",
                  f"# {'L_um':>6} {'gm/ID':>6} {'VGS_V':>7} {'ID/W_uA':>9} {'gm/gds':>7} {'fT_GHz':>7} {'VTH_V':>6}"]
-        for length in LENGTHS:
+        for length in GMID_LENGTHS:
             for row in gmid_rows(workdir / f"{kind}_{length}.dat"):
                 if row is None:
                     continue
@@ -75,7 +77,7 @@ def main():
     with tempfile.TemporaryDirectory() as tmp:
         workdir = pathlib.Path(tmp)
         shutil.copy(pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", workdir)
-        run_deck("sweep.sp", "tt", workdir)
+        run_deck("sweep.sp", "tt", workdir, GMID_LENGTHS)
         write_gmid(workdir, out)
 
         lines = ["# switch on-resistance per um of width, terminals at 0.55 V, gate at the rail; made by tables/make_tables.py",

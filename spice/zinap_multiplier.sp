@@ -5,24 +5,25 @@
 .subckt zinap_multiplier bus park vref_m vcn vcp wa wa_n wb wb_n sm1 sm1_n sm2 sm2_n sm4 sm4_n vdd vss
 
 * Every unit is its own instance, so that each draws its own mismatch. The
-* units are long, about 54 um2 (NMOS) and 52 um2 (PMOS), to buy matching with
-* area at the register's gm/ID. The fine units take their J from their own
-* replica (vref_m), drawn at their L.
+* units are long, 96 um2 (NMOS) and 52 um2 (PMOS), to buy matching with area
+* at the register's gm/ID. The fine units take their J from their own replica
+* (vref_m), drawn at their L.
 
 * ------------------------------------------------------------------------------
 * memory M, x1 output
 * ------------------------------------------------------------------------------
 
-* coarse units, 5 uA each at gm/ID 7, L 12 (gmid_nmos)
-XMc1a   nc1   gc     vss   vss  sg13_lv_nmos w=4.5u l=12u as=1.53p ad=1.53p ps=9.68u pd=9.68u
-XMc1b   nc1   gc     vss   vss  sg13_lv_nmos w=4.5u l=12u as=1.53p ad=1.53p ps=9.68u pd=9.68u
-XMc1c   nc1   gc     vss   vss  sg13_lv_nmos w=4.5u l=12u as=1.53p ad=1.53p ps=9.68u pd=9.68u
-XMc1d   nc1   gc     vss   vss  sg13_lv_nmos w=4.5u l=12u as=1.53p ad=1.53p ps=9.68u pd=9.68u
-* a quarter of the register's cascode each, gm/ID above 15 at L 0.3 (gmid_nmos)
-XMcn1a  d1    vcn    nc1   vss  sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMcn1b  d1    vcn    nc1   vss  sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMcn1c  d1    vcn    nc1   vss  sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMcn1d  d1    vcn    nc1   vss  sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* coarse units, 5 uA each at gm/ID 7, L 16 (gmid_nmos)
+XMc1a   nc1   gc     vss   vss  sg13_lv_nmos w=6u l=16u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMc1b   nc1   gc     vss   vss  sg13_lv_nmos w=6u l=16u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMc1c   nc1   gc     vss   vss  sg13_lv_nmos w=6u l=16u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMc1d   nc1   gc     vss   vss  sg13_lv_nmos w=6u l=16u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* three quarters of the register's cascode each, so Mc keeps 50 mV of
+* saturation margin at ss_cold for 7.5 uA a unit
+XMcn1a  d1    vcn    nc1   vss  sg13_lv_nmos w=12u l=0.3u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMcn1b  d1    vcn    nc1   vss  sg13_lv_nmos w=12u l=0.3u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMcn1c  d1    vcn    nc1   vss  sg13_lv_nmos w=12u l=0.3u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMcn1d  d1    vcn    nc1   vss  sg13_lv_nmos w=12u l=0.3u as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
 * fine units, 5 uA each at gm/ID 10, L 4 (gmid_pmos)
 XMf1a   pf1   gf     vdd   vdd  sg13_lv_pmos w=13u l=4u as=4.42p ad=4.42p ps=26.68u pd=26.68u
@@ -47,11 +48,11 @@ XSp1p   d1    sm1    park  vdd  sg13_lv_pmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.
 * ------------------------------------------------------------------------------
 
 * coarse units on the coarse gate
-XMc2a   nc2   gc     vss   vss  sg13_lv_nmos w=4.5u l=12u as=1.53p ad=1.53p ps=9.68u pd=9.68u
-XMc2b   nc2   gc     vss   vss  sg13_lv_nmos w=4.5u l=12u as=1.53p ad=1.53p ps=9.68u pd=9.68u
+XMc2a   nc2   gc     vss   vss  sg13_lv_nmos w=6u l=16u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMc2b   nc2   gc     vss   vss  sg13_lv_nmos w=6u l=16u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 * NMOS cascodes
-XMcn2a  d2    vcn    nc2   vss  sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMcn2b  d2    vcn    nc2   vss  sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMcn2a  d2    vcn    nc2   vss  sg13_lv_nmos w=12u l=0.3u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XMcn2b  d2    vcn    nc2   vss  sg13_lv_nmos w=12u l=0.3u as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
 * fine units on the fine gate
 XMf2a   pf2   gf     vdd   vdd  sg13_lv_pmos w=13u l=4u as=4.42p ad=4.42p ps=26.68u pd=26.68u
@@ -72,9 +73,9 @@ XSp2p   d2    sm2    park  vdd  sg13_lv_pmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=
 * ------------------------------------------------------------------------------
 
 * coarse units on the coarse gate
-XMc4a   nc4   gc     vss   vss  sg13_lv_nmos w=4.5u l=12u as=1.53p ad=1.53p ps=9.68u pd=9.68u
+XMc4a   nc4   gc     vss   vss  sg13_lv_nmos w=6u l=16u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 * NMOS cascodes
-XMcn4a  d4    vcn    nc4   vss  sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMcn4a  d4    vcn    nc4   vss  sg13_lv_nmos w=12u l=0.3u as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
 * fine units on the fine gate
 XMf4a   pf4   gf     vdd   vdd  sg13_lv_pmos w=13u l=4u as=4.42p ad=4.42p ps=26.68u pd=26.68u
@@ -89,7 +90,7 @@ XSp4n   d4    sm4_n  park  vss  sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=
 XSp4p   d4    sm4    park  vdd  sg13_lv_pmos w=0.25u l=0.3u as=0.085p ad=0.085p ps=1.18u pd=1.18u
 
 * ------------------------------------------------------------------------------
-* write switches and hold capacitance
+* write switches
 * ------------------------------------------------------------------------------
 
 * The write switches tap the bus side of the x1 select, so the select drop is the
@@ -109,7 +110,7 @@ XSrp    gf    wa_n   vref_m vdd  sg13_lv_pmos w=2u l=0.3u as=0.68p ad=0.68p ps=4
 XSwfn   gf    wb     bus   vss  sg13_lv_nmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XSwfp   gf    wb_n   bus   vdd  sg13_lv_pmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* The unit gates hold M (3.0 pF coarse, 2.8 pF fine at tt) without MIM, so
+* The unit gates hold M (5.3 pF coarse, 2.8 pF fine at tt) without MIM, so
 * phase A settles in time. Their tunnelling over two cycles is budgeted in the
 * program error.
 

@@ -16,7 +16,7 @@ import numpy as np
 HERE = pathlib.Path(__file__).resolve().parent
 LENGTHS = ["0.13", "0.3", "0.5", "1", "2"]
 # long units for the multiplier's matched copies
-GMID_LENGTHS = LENGTHS + ["4", "8", "12"]
+GMID_LENGTHS = LENGTHS + ["4", "8", "12", "16"]
 GM_ID = [6, 8, 10, 12, 15, 20]
 CORNERS = {"tt": ("mos_tt", 27, 1.2), "ss_cold": ("mos_ss", 0, 1.08), "ff_hot": ("mos_ff", 85, 1.32)}
 

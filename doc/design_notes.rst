@@ -135,6 +135,109 @@ row, which went from 8.39 %FS to 7.42 %FS at its worst sample: the copy
 mismatch of the x1/2 and x1/4 branches still dominates (76 to 441 nA over five
 samples in the multiplier bench).
 
+1.13 Multiplier matching
+------------------------
+
+The x1/2 and x1/4 copies of M must follow its x1 output, and every unit is a
+separate device, so the copy error is set by unit mismatch. The units are now
+long devices at the register's gm/ID, with matching bought by area. The fine
+units take their gate voltage in phase A from their own replica (vref_m in the
+bias block, two fine units and two unit cascodes at 10 uA), so J stays at
+20 uA although their L differs from the register's. The unit gates hold M
+without MIM, and the fine reference switch has the coarse write's width.
+
+The units of the final design are listed below.
+
+============  ============  ========  ===============  ==========================
+Unit          W x L (um)    Area      gm/ID at 5 uA    Source of the size
+============  ============  ========  ===============  ==========================
+Coarse NMOS   6 x 16        96 um2    7                gmid_nmos, L 16
+NMOS cascode  12 x 0.3      3.6 um2   above 15         margin at ss_cold (1.15)
+Fine PMOS     13 x 4        52 um2    10               gmid_pmos, L 4
+PMOS cascode  4 x 0.3       1.2 um2   above 14         as before
+============  ============  ========  ===============  ==========================
+
+The copy error of x1/2 + x1/4 against 0.75 x1 is sqrt(5.25) x I_unit x
+(gm/ID x sigma_VT + sigma_beta) for each device type, with the two types and
+the geometry spreads added as squares. The kit's mismatch library gives
+sigma_VT of 3.9 mV um (NMOS) and 2.2 mV um (PMOS) over sqrt(WL), sigma_beta of
+0.5 % um and 0.33 % um over sqrt(WL), and a spread of 4 nm in W and 2 nm in L
+on every device. The terms for the final units are given below in nA of copy
+error. The NMOS column is taken at 5 uA a unit (IN = 0) and, in parentheses,
+at 7.5 uA a unit and gm/ID about 5.7, where IN = +10 uA in the multiplier
+testbench puts it.
+
+==================  ===============  ===========
+Term                NMOS             PMOS
+==================  ===============  ===========
+Threshold           31.9 (39.0)      35.0
+Mobility            5.8 (8.8)        5.2
+Width spread        7.6 (11.5)       3.5
+Length spread       1.4 (2.1)        5.7
+==================  ===============  ===========
+
+The prediction is 56 nA at IN = 0 and 64 nA at IN = +10 uA, against 70 nA.
+Three attempts are recorded, and each copy sigma below is the sample sigma of
+copy_error_na (the signed error at the IN of the five where it is largest) in
+the multiplier testbench over 10 fixed-seed samples at tt, on the schematic.
+
+=======  ===========================  ==============  =========================
+Attempt  Units (NMOS, PMOS)           Copy sigma      Program over mismatch
+=======  ===========================  ==============  =========================
+1        1 x 2, 2 x 0.5 (note 1.12)   76 to 441 nA    7.42 %FS, 5 samples
+2        4.5 x 12, 13 x 4             73.6 nA         not run
+3        6 x 16, 13 x 4               65.9 nA         1.29 %FS, 10 samples
+=======  ===========================  ==============  =========================
+
+Attempt 1 gave the spread of five samples, not a sigma. Attempt 2 predicted
+66 nA at IN = 0 and 77 nA at +10 uA. In attempt 3 the sample sigma was
+33.7 nA at IN = -10 uA, 51.6 nA at IN = 0 and 62.7 nA at +10 uA, which follows
+the prediction. The same 10 seeds gave 64.2 nA at ss_cold and 72.4 nA at
+ff_hot, so the copy row holds at tt with little margin and would not hold at
+ff_hot. The program over mismatch (``signoff sim signoff/zinap.toml program
+--corner tt --samples 10 --at iin_ua=-10,10``) gave 0.06 to 1.29 %FS over
+its 20 values, with the worst at IN = -10 uA, sample 1.
+
+The larger gates cost settling and hold. M's coarse gate carries 5.3 pF and
+its fine gate 2.8 pF at tt. In the multiplier testbench at ss_cold, phase A
+leaves up to 4.3 uA for phase B to take, above the fine memory's budgeted
++-2 uA, and the fine current still moved by at most 26 nA in the last 20 ns
+of phase B (a scratch copy of the testbench with probes added). Gate tunnelling at ff_hot is 527 pA into a coarse unit at 5 uA
+(1.04 nA at 7.5 uA) and 174 pA out of a fine unit, from a scratch DC sweep of
+one unit of each kind. Over a two-cycle hold (400 ns) this moves the coarse
+current by -9 to -66 nA and the fine current by -28 nA, and the two partly
+cancel in the stored current, which moves by +19 to -38 nA. The program at
+ff_hot went from 0.57 %FS at IN = -10 uA and 0.56 %FS at IN = 0 with the
+attempt-1 multiplier (a scratch run of the earlier netlist) to 0.94 %FS and
+0.77 %FS.
+
+1.14 Fine reference kick in the multiplier testbench
+----------------------------------------------------
+
+The first run of the resized multiplier drove the bus to -0.09 V in its first
+write at tt. The multiplier testbench had no clear cycle, so the fine gate
+started 150 mV from vref_m, and connecting its 2.8 pF kicked the replica node
+by 60 mV. The replica recovers with about (2.8 pF + its own gates) / gm, near
+40 ns at 10 uA, so J reached only 8 uA in phase A and the coarse memory had
+to sink less than nothing. The testbench now starts with a clear cycle, like
+the others, and M's fine reference switch has the coarse write switch's width
+(W 4 um NMOS, 2 um PMOS), which its rewritten charge allows. At ss_cold the
+first writes after the clear still find J near 12 uA in phase A, and the
+fine memory takes the difference in phase B. The program testbench starts
+with every hold node defined in the operating point, so it does not see this.
+
+1.15 Coarse unit margin at ss_cold
+----------------------------------
+
+With the register's quarter cascode (W 4 um) on every coarse unit, the
+coarse unit had no saturation margin (vds 0.273 V against vdsat 0.274 V) at
+the end of phase B for IN = +10 uA at ss_cold, because a long unit at about
+gm/ID 5.7 has a larger vdsat than the register's L 1 um memory. Cascodes of
+W 12 um raise its drain, and the margins at the end of phase B at ss_cold are
+now 72 mV (coarse unit), 48 mV (NMOS cascode), 70 mV (fine unit) and 215 mV
+(PMOS cascode) at IN = +10 uA. At IN = -10 uA they are 296, 54, 103 and
+127 mV, with the coarse unit nearly off because of note 1.14.
+
 2. Benches
 ==========
 

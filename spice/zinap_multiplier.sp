@@ -110,8 +110,8 @@ XSrp    gf    wa_n   vref_m vdd  sg13_lv_pmos w=2u l=0.3u as=0.68p ad=0.68p ps=4
 XSwfn   gf    wb     bus   vss  sg13_lv_nmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XSwfp   gf    wb_n   bus   vdd  sg13_lv_pmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* The unit gates hold M (5.3 pF coarse, 2.8 pF fine at tt) without MIM, so
-* phase A settles in time. Their tunnelling over two cycles is budgeted in the
-* program error.
+* No hold MIM: the unit gates hold M (5.3 pF coarse, 2.8 pF fine at tt), and
+* more capacitance would slow phases A and B. Their tunnelling moves the stored
+* current by +19 to -38 nA over two cycles at ff_hot.
 
 .ends zinap_multiplier

@@ -144,7 +144,8 @@ long devices at the register's gm/ID, with matching bought by area. The fine
 units take their gate voltage in phase A from their own replica (vref_m in the
 bias block, two fine units and two unit cascodes at 10 uA), so J stays at
 20 uA although their L differs from the register's. The unit gates hold M
-without MIM, and the fine reference switch has the coarse write's width.
+without MIM, and the fine reference switch has the coarse write's width. The
+replica's 10 uA raises the program's power at tt from 247 uW to 257 uW.
 
 The units of the final design are listed below.
 

@@ -38,7 +38,7 @@ XMfr   prep    vref    vdd     vdd     sg13_lv_pmos w=4u   l=0.5u as=1.36p ad=1.
 XMcpr  vref    vcp     prep    vdd     sg13_lv_pmos w=8u   l=0.3u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * ------------------------------------------------------------------------------
-* vref_m, two of the multiplier's fine units and a cascode at 10 uA
+* vref_m, two of the multiplier's fine units and their cascodes at 10 uA
 * ------------------------------------------------------------------------------
 
 * M's fine units are drawn at L 4, so they need their own gate voltage for J

@@ -199,18 +199,18 @@ ff_hot. The program over mismatch (``signoff sim signoff/zinap.toml program
 --corner tt --samples 10 --at iin_ua=-10,10``) gave 0.06 to 1.29 %FS over
 its 20 values, with the worst at IN = -10 uA, sample 1.
 
-The larger gates cost settling and hold. M's coarse gate carries 5.3 pF and
-its fine gate 2.8 pF at tt. In the multiplier testbench at ss_cold, phase A
-leaves up to 4.3 uA for phase B to take, above the fine memory's budgeted
-+-2 uA, and the fine current still moved by at most 26 nA in the last 20 ns
-of phase B (a scratch copy of the testbench with probes added). Gate tunnelling at ff_hot is 527 pA into a coarse unit at 5 uA
-(1.04 nA at 7.5 uA) and 174 pA out of a fine unit, from a scratch DC sweep of
-one unit of each kind. Over a two-cycle hold (400 ns) this moves the coarse
-current by -9 to -66 nA and the fine current by -28 nA, and the two partly
-cancel in the stored current, which moves by +19 to -38 nA. The program at
-ff_hot went from 0.57 %FS at IN = -10 uA and 0.56 %FS at IN = 0 with the
-attempt-1 multiplier (a scratch run of the earlier netlist) to 0.94 %FS and
-0.77 %FS.
+The larger gates cost settling and hold. M's coarse gate has 5.3 pF and its
+fine gate 2.8 pF at tt. In the multiplier testbench at ss_cold, phase A leaves
+up to 4.3 uA for phase B to take, above the fine memory's budgeted +-2 uA, and
+the fine current still moved by at most 26 nA in the last 20 ns of phase B (a
+scratch copy of the testbench with probes added). Gate tunnelling at ff_hot is
+527 pA into a coarse unit at 5 uA (1.04 nA at 7.5 uA) and 174 pA out of a fine
+unit, from a scratch DC sweep of one unit of each kind. Over a two-cycle hold
+(400 ns) this moves the coarse current by -9 to -66 nA and the fine current by
+-28 nA, and the two partly cancel in the stored current, which moves by +19 to
+-38 nA. The program at ff_hot went from 0.57 %FS at IN = -10 uA and 0.56 %FS
+at IN = 0 with the attempt-1 multiplier (a scratch run of the earlier netlist)
+to 0.94 %FS and 0.77 %FS.
 
 1.14 Fine reference kick in the multiplier testbench
 ----------------------------------------------------

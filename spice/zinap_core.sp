@@ -39,7 +39,7 @@ xbus_clamp bus park cmp cmp_n idle idle_n vbn_dac vbp_dac vdd vss zinap_bus_clam
 * bus: about 100 um from the register file's end to the multiplier, the
 * comparator, the DAC and S_IO
 cest_bus      bus      vss 20f
-* park, vref, vcn, vcp: about 100 um each from the bias block to the register
+* park, vref, vref_m, vcn, vcp: about 100 um each from the bias block to the register
 * file's end and along the multiplier
 cest_park     park     vss 20f
 cest_vref     vref     vss 20f

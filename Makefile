@@ -21,7 +21,7 @@ test: unit layout signoff
 unit: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	signoff run $(REGFILE)
 	signoff run $(CONFIG)
 

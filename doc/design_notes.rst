@@ -165,3 +165,46 @@ over analyses keeps its state in the ``const`` plot or in ``set`` variables.
 ``alter`` on a PWL source is lost at ``reset``, so the trim search uses
 ``alterparam``. A row parameter must appear literally as ``{name}`` in a deck
 (for example ``.param fclk = {fclk_mhz}``).
+
+3. Layout
+=========
+
+The register file is drawn by ``layout/zinap_regfile.py`` (``make layout``).
+One register cell of 66.0 um by 38.2 um holds the coarse plate (26 um square,
+bottom plate on vss) beside the fine plate (37 um square, bottom plate on
+vdd), with the 14 devices in two rows underneath. Six cells are placed in a
+row. Figures below are from ``signoff run signoff/regfile.toml`` and
+``signoff sim`` on the extracted register file, as each note says.
+
+3.1 Plate packing and area
+--------------------------
+
+LVS reports the register file at 15,146 um2, over the plan's 14,000 um2. The
+fine plate sets the cell height (37 um and the Metal5 enclosure of 0.6 um at
+both edges), and the coarse plate beside it leaves a strip of about 11 um by
+26 um that only the plate vias use, because no Via4 may sit within 0.81 um of
+a MIM. Two square plates of 26 um and 37 um with their enclosures and spacing
+cannot fit the 2,333 um2 per register that 14,000 um2 allows, so no cell that
+is repeated six times meets the line. A tiling that stacks two fine plates
+against three coarse plates (74 um against 78 um) would, but its cells would
+no longer be identical. The area is listed as an open item.
+
+3.2 Plate coupling between neighbours
+-------------------------------------
+
+The extraction gives 1.7 fF between one register's fine top plate and the
+next register's coarse top plate, whose TopMetal1 edges face each other 2.1 um
+apart along 26 um. A write that moves the neighbour's coarse gate from -10 to
++10 uA (about 140 mV) shifts the held fine gate by about 0.12 mV, which is
+about 23 nA of held current at the fine memory's 200 uS. No shield was drawn,
+because a grounded TopMetal1 strip between the plates needs 4.9 um of gap. The
+pattern row, in which each register holds while the others are written, is the
+run that covers it.
+
+3.3 Bench time
+--------------
+
+The register-file bench (36 cycles after the clear) took 5.3 minutes at tt
+with a 1 ns step and 4.5 minutes with 2 ns, with every read within 0.2 nA of
+the other. The step was kept at 2 ns. Most of the time goes to the switching
+of the kit's logic cells, not to the step.

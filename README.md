@@ -49,7 +49,7 @@ sizes cite the gm/ID, switch and gate-delay tables in `tables/`, which
 | Block | File | Contents |
 |---|---|---|
 | zinap_s2i_register | spice/zinap_s2i_register.sp | S2I memory, 1.0 pF coarse and 2.05 pF fine MIM, Kelvin-tapped write switches, select and park |
-| zinap_regfile | spice/zinap_regfile.sp | registers A to F on one bus |
+| zinap_regfile | spice/zinap_regfile.sp, layout/zinap_regfile.py | registers A to F on one bus, drawn |
 | zinap_multiplier | spice/zinap_multiplier.sp | S2I memory of four units with x1/2 and x1/4 copies of both memories |
 | zinap_comparator | spice/zinap_comparator.sp | two capacitor-coupled auto-zeroed inverters, bus reset to park during auto-zero |
 | zinap_trim_dac | spice/zinap_trim_dac.sp | offset-binary 4-bit DAC of 150 nA (code 8 = zero), 75 nA search sink |
@@ -91,10 +91,33 @@ samples is shown, with where it fell.
 The multiplier check and the compare sequence are the project's own rows multiplier_ratio and
 compare_signs, and `make checks` runs their two benches alone at the three corners.
 
-Open items are listed, with their reasons, in `signoff/pending`. The register file is not drawn yet,
-so the rows that the specification judges on the extracted register file are met on the schematic
-only. The one missed figure is the program over mismatch: the x1/2 and x1/4 copies of the
+Open items are listed, with their reasons, in `signoff/pending`. The table above is from the
+schematic. The register file is now drawn, and every row of `signoff/zinap.toml` simulates its
+extracted layout (section 2.1). The one missed figure is the program over mismatch: the x1/2 and x1/4 copies of the
 multiplier are separate devices and miss its memory by up to 441 nA in five samples.
+
+### 2.1 Register file layout
+
+The register file is drawn by a gdstk script, one register cell of 66.0 um by 38.2 um placed six
+times in a row, with every device under its two hold plates. The picture below shows the active
+area, poly, Metal1 to Metal4, NWell and the plate outlines.
+
+![Register file layout](doc/zinap_regfile_layout.png)
+
+The figures below come from `signoff run signoff/regfile.toml` and from `signoff sim` on
+`signoff/zinap.toml` at tt, on 2026-12-20, all with the extracted register file (capacitance only)
+and the rest as schematic.
+
+| Check or row | Figure | Limit | Result | Where |
+|---|---|---|---|---|
+| DRC | errors in the kit's KLayout deck | 0 | 0 | |
+| LVS | match against the schematic | match | match | |
+| area | zinap_regfile.area_um2 | 14,000 um2 (plan) | 15,146 um2 | over, pending |
+| regfile_sd_error | every register written from +-10 uA, against 0 | at most 0.5 %FS | 0.133 %FS | ss_cold, register A |
+| transfer_sd_error | single transfer | at most 0.5 %FS | 0.021 %FS | tt |
+| program_tt | C against -0.25 IN, IN = -10 and +10 uA | at most 2.5 %FS | 0.36 %FS | tt, IN = -10 uA |
+| power | supply power over the program | at most 400 uW | 253 uW | tt, IN = -10 uA |
+| program_10mhz | program at 10 MHz, IN = -10 and +10 uA | at most 2.5 %FS | 0.88 %FS | tt, IN = -10 uA |
 
 ## 3. Use
 
@@ -108,9 +131,18 @@ Main job, the example program at typical (prints C against IN):
 
     make program
 
-Tests (Python unit tests, then `signoff run signoff/zinap.toml`):
+Register file layout (installs gdstk into the project's venv, build/venv, and
+writes build/gds/zinap_regfile.gds):
+
+    make layout
+
+Tests (Python unit tests, the layout, then `signoff run` on
+signoff/regfile.toml and signoff/zinap.toml):
 
     make test
+
+`make layout-png` redraws doc/zinap_regfile_layout.png from the GDS with
+KLayout in batch mode.
 
 `make checks` runs the project's own multiplier and compare-sequence benches
 at the three corners, and `make tables` regenerates the sizing tables.

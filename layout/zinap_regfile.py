@@ -1,7 +1,6 @@
 # ------------------------------------------------------------------------------
 # zinap_regfile.py   register file layout, six S2I registers
 # ------------------------------------------------------------------------------
-import math
 import pathlib
 
 import gdstk
@@ -280,9 +279,6 @@ def register_cell():
             wire(cell, METAL2, 0.0, y, CELL_WIDTH, y, RAIL_WIDTH if net in ("vss", "vdd") else TRACK_WIDTH)
         else:
             wire(cell, METAL2, min(xs), y, max(xs), y, TRACK_WIDTH)
-    for net in ("vcn", "vcp", "vref"):
-        channel = N_GATE_TRACK if net == "vcn" else P_GATE_TRACK if net == "vcp" else SD_TRACK
-        wire(cell, METAL2, 0.0, channel[net], CELL_WIDTH, channel[net], TRACK_WIDTH)
 
     # bus and park on Metal4
     for net in STACKED:

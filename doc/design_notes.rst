@@ -208,3 +208,14 @@ The register-file bench (36 cycles after the clear) took 5.3 minutes at tt
 with a 1 ns step and 4.5 minutes with 2 ns, with every read within 0.2 nA of
 the other. The step was kept at 2 ns. Most of the time goes to the switching
 of the kit's logic cells, not to the step.
+
+3.4 Inner-node probes on the extraction
+---------------------------------------
+
+With the register file's layout key set, the droop bench stopped with "no such
+vector as v(xcore.xregfile.xa.d)" at ff_hot, and its run was voided. The
+extracted register file is one flat subcircuit whose inner nets carry other
+names, so the saved and measured hold-node voltages of registers A and B are
+gone. The noise bench reads device parameters and pins hold nodes in the same
+way. Neither bench was changed here, and both rows are listed as open until
+they probe only nets that the layout labels.

@@ -72,6 +72,8 @@ RISER_X      = {"vss": 1.5, "gc": 5.6, "gf": 22.5, "vdd": 26.3}
 # devices: name, type, x, W per finger, L, fingers, net of each diffusion column
 # and gate net. Column nets alternate source and drain.
 # ------------------------------------------------------------------------------
+# NMOS and PMOS never share an x range, because both rows run their source and
+# drain stubs on Metal1 into the one channel between them.
 DEVICES = [
     ("Mc",   "n",  3.0, 2.0, 1.0, 1, ["vss", "nc"],                "gc"),
     ("Swcn", "n",  6.6, 4.0, 0.3, 1, ["gc", "bus"],                "wa"),
@@ -232,6 +234,8 @@ def register_cell():
     cell = gdstk.Cell("zinap_regfile_register")
     tracks = {}
 
+    # Every bus and park terminal gets its own stack up to Metal4, so the Kelvin
+    # taps of the write switches never share the select switch's wire.
     def connect(net, x, edge, channel):
         track = channel[net]
         wire(cell, METAL1, x, edge, x, track, 0.26)

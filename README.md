@@ -105,8 +105,8 @@ area, poly, Metal1 to Metal4, NWell and the plate outlines.
 ![Register file layout](doc/zinap_regfile_layout.png)
 
 The figures below come from `signoff run signoff/regfile.toml` and from `signoff sim` on
-`signoff/zinap.toml` at tt, on 2026-12-20, all with the extracted register file (capacitance only)
-and the rest as schematic.
+`signoff/zinap.toml` at the corners named, on 2026-12-20, all with the extracted register file
+(capacitance only) and the rest as schematic.
 
 | Check or row | Figure | Limit | Result | Where |
 |---|---|---|---|---|
@@ -114,10 +114,16 @@ and the rest as schematic.
 | LVS | match against the schematic | match | match | |
 | area | zinap_regfile.area_um2 | 14,000 um2 (plan) | 15,146 um2 | over, pending |
 | regfile_sd_error | every register written from +-10 uA, against 0 | at most 0.5 %FS | 0.133 %FS | ss_cold, register A |
-| transfer_sd_error | single transfer | at most 0.5 %FS | 0.021 %FS | tt |
+| transfer_sd_error | single transfer | at most 0.5 %FS | 0.089 %FS | ss_cold (tt 0.021, ff_hot 0.049) |
 | program_tt | C against -0.25 IN, IN = -10 and +10 uA | at most 2.5 %FS | 0.36 %FS | tt, IN = -10 uA |
 | power | supply power over the program | at most 400 uW | 253 uW | tt, IN = -10 uA |
 | program_10mhz | program at 10 MHz, IN = -10 and +10 uA | at most 2.5 %FS | 0.88 %FS | tt, IN = -10 uA |
+| pattern | six currents through M into A..F and back | at most 2.5 %FS | 0.22 %FS | tt |
+| droop_under_compares | droop while another register is compared | at most 1 %FS | 0.16 %FS | ff_hot |
+| droop, noise | | | voided | the benches probe inner nets by schematic names, pending |
+
+The program and pattern rows were run at tt only, and the comparator, trim, multiplier and
+compare rows were not run on the extraction.
 
 ## 3. Use
 

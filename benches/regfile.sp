@@ -20,7 +20,7 @@ ZINAP register file alone: A to F each written with +10, -10 and 0 uA and read b
 vdd    vdd    0 {vdd}
 vdd_b  vdd_b  0 {vdd}
 xibias ibias vdd zinap_bias_source
-xbias  ibias vref vcn vcp park vbn_dac vbp_dac vdd 0 zinap_bias
+xbias  ibias vref vref_m vcn vcp park vbn_dac vbp_dac vdd 0 zinap_bias
 
 xctl s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 spha sphb
 + icw0 icw1 icw2 icw3 icw4 icw5 icw6 icw7 icw8 icw9 icw10 icw11 icw12 icw13

@@ -1,7 +1,6 @@
 # ------------------------------------------------------------------------------
 # zinap_regfile.py   register file layout, six S2I registers
 # ------------------------------------------------------------------------------
-import math
 import pathlib
 
 import gdstk
@@ -73,6 +72,8 @@ RISER_X      = {"vss": 1.5, "gc": 5.6, "gf": 22.5, "vdd": 26.3}
 # devices: name, type, x, W per finger, L, fingers, net of each diffusion column
 # and gate net. Column nets alternate source and drain.
 # ------------------------------------------------------------------------------
+# NMOS and PMOS never share an x range, because both rows run their source and
+# drain stubs on Metal1 into the one channel between them.
 DEVICES = [
     ("Mc",   "n",  3.0, 2.0, 1.0, 1, ["vss", "nc"],                "gc"),
     ("Swcn", "n",  6.6, 4.0, 0.3, 1, ["gc", "bus"],                "wa"),
@@ -233,6 +234,8 @@ def register_cell():
     cell = gdstk.Cell("zinap_regfile_register")
     tracks = {}
 
+    # Every bus and park terminal gets its own stack up to Metal4, so the Kelvin
+    # taps of the write switches never share the select switch's wire.
     def connect(net, x, edge, channel):
         track = channel[net]
         wire(cell, METAL1, x, edge, x, track, 0.26)
@@ -280,9 +283,6 @@ def register_cell():
             wire(cell, METAL2, 0.0, y, CELL_WIDTH, y, RAIL_WIDTH if net in ("vss", "vdd") else TRACK_WIDTH)
         else:
             wire(cell, METAL2, min(xs), y, max(xs), y, TRACK_WIDTH)
-    for net in ("vcn", "vcp", "vref"):
-        channel = N_GATE_TRACK if net == "vcn" else P_GATE_TRACK if net == "vcp" else SD_TRACK
-        wire(cell, METAL2, 0.0, channel[net], CELL_WIDTH, channel[net], TRACK_WIDTH)
 
     # bus and park on Metal4
     for net in STACKED:

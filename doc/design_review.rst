@@ -93,21 +93,63 @@ They are kept as rows or benches of the project's own configuration.
    * - 10
      - Compares drive the bus to a rail, where one half of every held register's write switches sees Vgs = 0. Register A, written from +10 uA, moved 212 nA (2.1 %FS) at ff_hot while E, also at +10 uA, was compared 25 times.
      - Misses droop
-     - A bus clamp around park in compare cycles, from weak-inversion replicas (design note 1.10). The bus is still left floating when nothing is selected, which no case showed to matter.
-     - Own row droop_under_compares (0.21 %FS, 2.1 %FS before the clamp).
+     - A bus clamp around park in compare cycles, from weak-inversion replicas (design note 1.10). A park switch in the clamp block ties the bus to park when no memory, input or compare is on it (design note 1.13).
+     - Own rows droop_under_compares (0.21 %FS, 2.1 %FS before the clamp) and idle_park (bus within 10 mV of park after an idle cycle).
    * - 11
      - The multiplier copies are separate devices that must match its memory to 0.27 %, and only nominal devices ran the program.
      - Misses program over mismatch
-     - Coarse units doubled in W and L, and the fine write switch balanced (design note 1.12). Still open: reaching 40 nA of copy mismatch needs about 40 times the unit area or a scheme that needs no matched copies.
-     - Own row program_mismatch, five samples at +-10 uA (7.42 %FS worst, missed), listed in signoff/pending.
+     - Units of 96 um2 (NMOS) and 52 um2 (PMOS) at the register's gm/ID, with their own vref replica (design notes 1.12 and 1.16).
+     - Own row program_mismatch, ten samples at +-10 uA (RESULT_PM), and own row multiplier_copy_sigma (RESULT_CS).
    * - 12
      - The comparator read memories at the inverter's trip point instead of vref, an offset that moves with supply and with the number of memories selected.
      - Misses the trimmed offset
      - Fixed in the design: the inverter is coupled through a capacitor and the bus is reset to park (vref) during auto-zero.
-     - Row comparator_offset_trimmed (65 nA worst of 30 samples). The trim bench with one and two zero-written memories at both supply limits is not built yet and is listed in signoff/pending.
+     - Row comparator_offset_trimmed (RESULT_TRIM) and own row trim_over_supply, the code found at 1.20 V kept at 1.08 V and 1.32 V with one and two zero-written registers selected (RESULT_TOS).
 
 
-3. Runs
+3. Review of the revised plan
+=============================
+
+One reviewer read the revised plan with the landed netlists and benches and
+worked five cases by hand. The table below holds them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by, with result
+   * - 13
+     - The noise bench read gm and the hold capacitance from device parameters and pinned hold nodes by their schematic paths, so its run was voided once the register file was extracted.
+     - Blocks a met row
+     - gm_f comes from the bus conductance at low frequency and the loop capacitance from gm_f x tau_B. The held gates must still be pinned, because an operating point holds no sampled charge, so they are reached by the extraction's flat net names (design note 3.4).
+     - Row noise on the extracted register file (RESULT_NOISE).
+   * - 14
+     - The resized multiplier's PMOS units could not reach their gm/ID while their gates sampled the register's vref replica, and the budget left out the mobility term and the width spread.
+     - Misses program over mismatch
+     - M's PMOS units have their own replica (vref_m) at their own length, and the budget in design note 1.16 carries both mismatch terms and the width spread (64 nA predicted at +10 uA).
+     - Own rows multiplier_copy_sigma (RESULT_CS) and program_mismatch (RESULT_PM).
+   * - 15
+     - NMOS units in strong inversion put Mc and its cascode in triode at ss_cold, and a larger gate adds tunnelling over a two-cycle hold.
+     - Misses program at ss_cold
+     - Units at gm/ID 7 with 12 um cascodes. At ss_cold and IN = +10 uA the margins at the end of phase B are 72 mV (unit) and 48 mV (cascode), 2 mV under the 50 mV budget, and M's stored current moves by +19 to -38 nA over 400 ns at ff_hot (design notes 1.16 and 1.18).
+     - Row program at ss_cold and ff_hot (RESULT_PROG).
+   * - 16
+     - A model with one shared offset cannot follow M's own offset, which reaches C with weight 3/4, and a noise term left in against noiseless transients adds 55 nA.
+     - Misses model_agreement
+     - Offsets fitted for each kind of memory and each output of M, and no noise term against the transistors.
+     - Not built yet: the model and its agreement row are listed in signoff/pending.
+   * - 17
+     - The extracted register file, ten program samples, the model bench and more faults add at least 80 CPU-minutes to CI.
+     - Wastes margin
+     - New faults aim at the transfer bench and at LVS, and the register-file bench keeps to one run a corner.
+     - CI wall time in the README (RESULT_CI).
+
+
+4. Runs
 =======
 
 Unless a row says otherwise, results are from ``make test`` on a clean clone

@@ -162,14 +162,18 @@ echo "trim_code = $code"
 * Pass 0 takes code 8 and pass 1 the trimmed code. Passes 2 to 5 keep the code
 * and move the supply to 1.08 V and 1.32 V with one and then two zero-written
 * registers selected. Each of these runs includes its writes, so it costs two or
-* three cycles, and its bisection takes 3 steps over +-40 nA (10 nA each),
-* centred 30 nA lower for every selected register, which is what a zero-written
-* register adds at tt.
+* three cycles, and its bisection takes 3 steps over +-40 nA (10 nA each).
+* Each supply pass is centred on the nearest case already measured, 30 nA lower
+* for one more selected register, which is what a zero-written register adds at
+* tt. At 1.32 V the second register added almost nothing with nominal devices,
+* so pass 4 is centred on pass 3 itself.
 * The search leaves the flip at code 8 within 80 nA of (code - 8) x 150 nA, and
 * the flip after trim within one DAC step error of that result less the same
 * amount. The bisections start in those windows, 5 steps over +-80 nA and 4 over
-* +-40 nA (5 nA each), and passes 2 to 5 start from the trimmed flip. A result in an edge step is redone over +-1.5 uA in 10
-* steps (2.9 nA).
+* +-40 nA (5 nA each).
+* A flip in an edge step is searched again around that edge over four times the
+* width, with two more steps to keep the resolution, and then over +-1.5 uA in
+* 10 steps (2.9 nA).
 alterparam half = 0
 set offset_supply = 0
 foreach pass 0 1 2 3 4 5
@@ -206,11 +210,11 @@ foreach pass 0 1 2 3 4 5
   end
   if $pass = 3
     alterparam vdd = 1.32
+    set centre_na = $flip_one_low
   end
   if $pass = 4
     alterparam selected = 2
-    let centre = $flip_trimmed - 60
-    set centre_na = "$&centre"
+    set centre_na = $flip_one_high
     let stop = $clear_time + 2*$write_time + 200e-9
     set run_stop = "$&stop"
     let decide = $clear_time + 2*$write_time + 195e-9
@@ -218,15 +222,33 @@ foreach pass 0 1 2 3 4 5
   end
   if $pass = 5
     alterparam vdd = 1.08
+    let centre = $flip_one_low - 30
+    set centre_na = "$&centre"
   end
   let edge = $centre_na - $width_na
   set low_na = "$&edge"
   let edge = $centre_na + $width_na
   set high_na = "$&edge"
   set window = 0
-  while $window < 2
+  while $window < 3
     if $window = 1
       echo "flip in an edge step of the window, widening"
+      let edge = $start_low
+      if $flip_na > $centre_na
+        let edge = $start_high
+      end
+      set centre_na = "$&edge"
+      let wider = 4*$width_na
+      set width_na = "$&wider"
+      let edge = $centre_na - $width_na
+      set low_na = "$&edge"
+      let edge = $centre_na + $width_na
+      set high_na = "$&edge"
+      let next = $steps + 2
+      set steps = "$&next"
+    end
+    if $window = 2
+      echo "flip in an edge step again, widening to +-1.5 uA"
       let edge = $centre_na - 1500
       set low_na = "$&edge"
       let edge = $centre_na + 1500
@@ -261,7 +283,7 @@ foreach pass 0 1 2 3 4 5
     let margin = min(abs(flip - $start_low), abs(flip - $start_high))
     let next = $window + 1
     if margin > $edge_margin
-      let next = 2
+      let next = 3
     end
     set window = "$&next"
   end
@@ -273,6 +295,12 @@ foreach pass 0 1 2 3 4 5
     set flip_trimmed = "$&flip"
     let flip = abs(flip)
     set offset_after = "$&flip"
+  end
+  if $pass = 2
+    set flip_one_low = $flip_na
+  end
+  if $pass = 3
+    set flip_one_high = $flip_na
   end
   if $pass >= 2
     let supply = v(vdd)[0]

@@ -165,9 +165,37 @@ before it reads it, so the program rows are not affected.
 A register written from the empty bus on its own adds about +30 nA to the bus
 in a compare (trim bench, tt, nominal devices, code 8: flip at -15 nA with no
 register, -45 nA with A, -73 nA with A and B). With the 1.20 V code kept, the
-worst of the four supply cases is 92.6 nA at 1.08 V with two registers
-selected, against 100 nA, with nominal devices. The same run over the 30
-mismatch samples has not been made yet.
+worst of the four supply cases was 92.6 nA at 1.08 V with two registers
+selected, against 100 nA, with nominal devices and the schematic register
+file.
+
+With the extracted register file the trim bench was run over the 30 fixed-seed
+mismatch samples at tt on commit 883a9cf with
+
+``signoff sim signoff/zinap.toml trim --corner tt --samples 30 --out build/sim_trim30 -j 2``
+
+and every sample meets both limits. The results are given in the table below.
+The supply cases are bisected in 10 nA steps, so the flip of sample 15 lies
+between 90 and 100 nA.
+
+.. table:: Trim over 30 mismatch samples at tt, extracted register file
+
+   ===========================  ===========  =================  ==========
+   Figure                       Limit        Worst              Where
+   ===========================  ===========  =================  ==========
+   offset after trim            100 nA       70 nA (code 7)     sample 16
+   offset over supply           100 nA       95 nA              sample 15
+   offset before trim           reported     -24.5 nA mean,     all
+                                             27.4 nA sigma
+   ===========================  ===========  =================  ==========
+
+The worst supply case is 1.08 V with A and B selected in 26 of the 30
+samples, and 1.32 V with A and B in the four whose trimmed flip is positive.
+A second selected register moves the flip by -5 to -25 nA at 1.08 V and by +5
+to +25 nA at 1.32 V. The search picked code 7 for samples 13 and 16, whose flips at
+code 8 were -72.5 and -67.5 nA, and code 8 for every other sample. The nominal
+run on the same commit gives code 8, -17.5 nA before trim, 15 nA after and
+65 nA over supply.
 
 2. Benches
 ==========
@@ -219,6 +247,24 @@ A first version of the trim bench wrote zero into A with a phase B of 75 ns,
 and A then added about 110 nA to the bus in a compare at tt. With a phase B of
 195 ns it added 20 nA. The writes in the trim bench keep the 5 MHz cycle
 (phase B from 70 to 185 ns).
+
+2.6 Trim bisection windows
+--------------------------
+
+The supply passes were first centred on the trimmed flip, 30 nA lower for
+every selected register. With the extracted register file at tt and nominal
+devices the second register added +7.5 nA at 1.32 V, so that flip fell in the
+edge step of its window. The bench then widened to +-1.5 uA in 10 further runs
+of three cycles each, and one sample took 5 min 19 s of CPU against 3 min 22 s
+without the widening.
+
+Each supply pass now starts from the nearest case already measured (1.32 V
+with A from 1.08 V with A, 1.32 V with A and B from 1.32 V with A, and 1.08 V
+with A and B 30 nA below 1.08 V with A). A flip in an edge step is searched
+again around that edge over four times the width with two more steps, and only
+then over +-1.5 uA. Over the 30 samples at tt the supply passes never widened.
+Samples 13 and 16 widened once at code 8 because their search ended at code 7.
+The run took 110 min of CPU, 3 min 40 s a sample.
 
 
 3. Crossed corners

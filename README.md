@@ -27,9 +27,9 @@ The supply is 1.08 to 1.32 V, the temperature 0 to 85 C and the clock 5 MHz.
       |                             |                          |
  +----v-------+              +------v-------+           +------v-----+
  | decoder    |--drives--+   | bias         |           | io_switch  |
- | ICW x phase|          |   | vref vcn vcp |           | S_IO       |
- +------------+          |   | park (AB     |           +------+-----+
-                         |   | followers)   |                  |
+ | ICW x phase|          |   | vref vref_m  |           | S_IO       |
+ +------------+          |   | vcn vcp park |           +------+-----+
+                         |   | (AB follower)|                  |
                          |   +--------------+                  |
   ============ analogue bus ===================================+==============
      |  ^park      |  ^park      |             |              |
@@ -37,7 +37,7 @@ The supply is 1.08 to 1.32 V, the temperature 0 to 85 C and the clock 5 MHz.
  | regfile    | | multiplier | | comparator | | trim_dac   | | bus_clamp  |
  | 6 x S2I    | | S2I M with | | coupled,   | | 4-bit 150nA| | park +-0.3V|
  | cascoded   | | 4:2:1 N+P  | | auto-zeroed| | offset-bin | | in compares|
- | A..F       | | copies     | | 2 inverters| | + half LSB | |            |
+ | A..F drawn | | copies     | | 2 inverters| | + half LSB | | idle park  |
  +------------+ +------------+ +-----+------+ +-----^------+ +------------+
                                      | cmp_out      | trim[3:0], trim_half
 ```
@@ -50,14 +50,14 @@ sizes cite the gm/ID, switch and gate-delay tables in `tables/`, which
 |---|---|---|
 | zinap_s2i_register | spice/zinap_s2i_register.sp | S2I memory, 1.0 pF coarse and 2.05 pF fine MIM, Kelvin-tapped write switches, select and park |
 | zinap_regfile | spice/zinap_regfile.sp, layout/zinap_regfile.py | registers A to F on one bus, drawn |
-| zinap_multiplier | spice/zinap_multiplier.sp | S2I memory of four units with x1/2 and x1/4 copies of both memories |
+| zinap_multiplier | spice/zinap_multiplier.sp | S2I memory of four units with x1/2 and x1/4 copies of both memories, units of 96 um2 (NMOS) and 52 um2 (PMOS) for matching |
 | zinap_comparator | spice/zinap_comparator.sp | two capacitor-coupled auto-zeroed inverters, bus reset to park during auto-zero |
 | zinap_trim_dac | spice/zinap_trim_dac.sp | offset-binary 4-bit DAC of 150 nA (code 8 = zero), 75 nA search sink |
-| zinap_bias | spice/zinap_bias.sp | vref, vcn, vcp, DAC references and the park followers from a 10 uA ibias |
+| zinap_bias | spice/zinap_bias.sp | vref, the multiplier's vref_m, vcn, vcp, DAC references and the park followers from a 10 uA ibias |
 | zinap_io_switch | spice/zinap_io_switch.sp | S_IO transmission gate |
-| zinap_bus_clamp | spice/zinap_bus_clamp.sp | weak-inversion clamps that hold the bus within about 0.3 V of park in compares |
-| zinap_decoder | spice/zinap_decoder.sp | ICW and phases to switch drives, from kit sg13g2 cells |
-| zinap_core | spice/zinap_core.sp | the whole element with estimated wire loads |
+| zinap_bus_clamp | spice/zinap_bus_clamp.sp | weak-inversion clamps that hold the bus within about 0.3 V of park in compares, and the switch that parks the idle bus |
+| zinap_decoder | spice/zinap_decoder.sp | ICW and phases to switch drives and the idle drive, from kit sg13g2 cells |
+| zinap_core | spice/zinap_core.sp | the whole element with estimated wire loads on the routes outside the register file |
 
 ## 2. Results
 

@@ -128,8 +128,9 @@ compare rows were not run on the extraction.
 ## 3. Use
 
 The project needs `signoff`, the sign-off command of this design flow, with
-ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT` (both come with the
-machine), plus GNU make and Python 3 with venv. Only a `signoff run` whose last
+ngspice 45, KLayout, Magic, Netgen and the IHP SG13G2 kit under `$PDK_ROOT`
+(all come with the machine), plus GNU make and Python 3 with venv. gdstk,
+numpy and pytest are installed into the project's venv (build/venv) by make. Only a `signoff run` whose last
 line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
 failed stands on the pending list `signoff/pending`.
 

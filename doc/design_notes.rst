@@ -298,18 +298,127 @@ switch, multiplier for the multiplier, comparator and compare for the
 comparator and the bus clamp, trim (nominal devices) for the DAC, and droop at
 the four hot crossings. The bias block is in every bench.
 
-The results so far are from the schematic with estimated wire loads, nominal
-devices, made by
+The results below are from the extracted register file with every other block
+on the schematic and nominal devices. The rows at tt, ss_cold and ff_hot come
+from the sign-off configuration and the others from the crossed corners. The
+runs were made with the commands below, each with ``-j 1``. The transfer runs
+at the seven crossings other than ss_hot_low and ff_hot_low ran on commit
+fd213d8, the comparator runs and the compare run at the crossings on 883a9cf,
+and the rest on d2103f8.
+These commits differ only in the trim bench, the reading of idle_park_uv and
+the notes.
 
-``signoff sim corners/crossings.toml transfer --corner ss_hot_low,ff_hot_low --out build/sim_crossings_transfer -j 1``
+::
+
+   signoff sim corners/crossings.toml transfer --corner ff_cold_high,sf_cold_low,sf_hot_low,fs_cold_low,fs_hot_low,tt_rc_wcs,tt_rc_bcs --out build/sim_x_transfer
+   signoff sim corners/crossings.toml transfer --corner ss_hot_low,ff_hot_low --samples 0 --out build/sim_x_transfer_hot
+   signoff sim signoff/zinap.toml comparator --corner tt,ss_cold,ff_hot --out build/sim_comparator3
+   signoff sim corners/crossings.toml comparator --corner CROSS_ALL --out build/sim_x_comparator
+   signoff sim signoff/zinap.toml compare --corner ss_cold,ff_hot --out build/sim_compare2b
+   signoff sim corners/crossings.toml compare --corner CROSS_ALL --out build/sim_x_compare
+   signoff sim corners/crossings.toml droop --corner CROSS_HOT --samples 0 --out build/sim_x_droop
+   signoff sim corners/crossings.toml trim --corner CROSS_ALL --samples 0 --out build/sim_x_trim_a (and _b)
+   signoff sim corners/crossings.toml multiplier --corner CROSS_ALL --samples 0 --out build/sim_x_mult_a (_b, _c)
+
+CROSS_ALL and CROSS_HOT stand for the lists of the same names in the
+Makefile. The trim and multiplier runs split the nine crossings over two or
+three output folders.
+
+The results are given in the table below. Every figure meets its limit except
+the trim over supply at fs_cold_low.
 
 .. table:: Crossed-corner results
 
-   ==============  ========  ==================  ==============  ==========
-   Corner          Bench     Figure              Limit           Result
-   ==============  ========  ==================  ==============  ==========
-   ss_hot_low      transfer  sd_error_pct        at most 0.5 %FS 0.030, met
-   ff_hot_low      transfer  sd_error_pct        at most 0.5 %FS 0.0099, met
-   ==============  ========  ==================  ==============  ==========
+   ============  ==========  =================  ================  ====================
+   Corner        Bench       Figure             Limit             Result
+   ============  ==========  =================  ================  ====================
+   ss_hot_low    transfer    sd_error_pct       at most 0.5 %FS   0.079, met
+   ff_cold_high  transfer    sd_error_pct       at most 0.5 %FS   0.033, met
+   ff_hot_low    transfer    sd_error_pct       at most 0.5 %FS   0.014, met
+   sf_cold_low   transfer    sd_error_pct       at most 0.5 %FS   0.045, met
+   sf_hot_low    transfer    sd_error_pct       at most 0.5 %FS   0.043, met
+   fs_cold_low   transfer    sd_error_pct       at most 0.5 %FS   0.057, met
+   fs_hot_low    transfer    sd_error_pct       at most 0.5 %FS   0.056, met
+   tt_rc_wcs     transfer    sd_error_pct       at most 0.5 %FS   0.028, met
+   tt_rc_bcs     transfer    sd_error_pct       at most 0.5 %FS   0.016, met
+   ss_cold       compare     wrong_signs        at most 0         0, met
+   ss_cold       compare     idle_park_uv       at most 10000 uV  8.1, met
+   ff_hot        compare     wrong_signs        at most 0         0, met
+   ff_hot        compare     idle_park_uv       at most 10000 uV  8.0, met
+   ss_hot_low    compare     wrong_signs        at most 0         0, met
+   ss_hot_low    compare     idle_park_uv       at most 10000 uV  1.6, met
+   ff_cold_high  compare     wrong_signs        at most 0         0, met
+   ff_cold_high  compare     idle_park_uv       at most 10000 uV  11.2, met
+   ff_hot_low    compare     wrong_signs        at most 0         0, met
+   ff_hot_low    compare     idle_park_uv       at most 10000 uV  4.1, met
+   sf_cold_low   compare     wrong_signs        at most 0         0, met
+   sf_cold_low   compare     idle_park_uv       at most 10000 uV  2.4, met
+   sf_hot_low    compare     wrong_signs        at most 0         0, met
+   sf_hot_low    compare     idle_park_uv       at most 10000 uV  4.2, met
+   fs_cold_low   compare     wrong_signs        at most 0         0, met
+   fs_cold_low   compare     idle_park_uv       at most 10000 uV  0.7, met
+   fs_hot_low    compare     wrong_signs        at most 0         0, met
+   fs_hot_low    compare     idle_park_uv       at most 10000 uV  0.3, met
+   tt_rc_wcs     compare     wrong_signs        at most 0         0, met
+   tt_rc_wcs     compare     idle_park_uv       at most 10000 uV  2.2, met
+   tt_rc_bcs     compare     wrong_signs        at most 0         0, met
+   tt_rc_bcs     compare     idle_park_uv       at most 10000 uV  2.5, met
+   tt            comparator  phase_margin_deg   at least 60 deg   93.1, met
+   ss_cold       comparator  phase_margin_deg   at least 60 deg   96.1, met
+   ff_hot        comparator  phase_margin_deg   at least 60 deg   91.4, met
+   ss_hot_low    comparator  phase_margin_deg   at least 60 deg   95.8, met
+   ff_cold_high  comparator  phase_margin_deg   at least 60 deg   91.8, met
+   ff_hot_low    comparator  phase_margin_deg   at least 60 deg   93.6, met
+   sf_cold_low   comparator  phase_margin_deg   at least 60 deg   91.9, met
+   sf_hot_low    comparator  phase_margin_deg   at least 60 deg   93.1, met
+   fs_cold_low   comparator  phase_margin_deg   at least 60 deg   96.3, met
+   fs_hot_low    comparator  phase_margin_deg   at least 60 deg   95.9, met
+   tt_rc_wcs     comparator  phase_margin_deg   at least 60 deg   94.2, met
+   tt_rc_bcs     comparator  phase_margin_deg   at least 60 deg   92.1, met
+   ss_hot_low    droop       droop_pct          at most 1 %FS     0.057, met
+   ff_hot_low    droop       droop_pct          at most 1 %FS     0.135, met
+   sf_hot_low    droop       droop_pct          at most 1 %FS     0.116, met
+   fs_hot_low    droop       droop_pct          at most 1 %FS     0.092, met
+   ss_hot_low    trim        offset_after_na    at most 100 nA    5, met
+   ss_hot_low    trim        offset_supply_na   at most 100 nA    45, met
+   ff_cold_high  trim        offset_after_na    at most 100 nA    35, met
+   ff_cold_high  trim        offset_supply_na   at most 100 nA    65, met
+   ff_hot_low    trim        offset_after_na    at most 100 nA    25, met
+   ff_hot_low    trim        offset_supply_na   at most 100 nA    55, met
+   sf_cold_low   trim        offset_after_na    at most 100 nA    5, met
+   sf_cold_low   trim        offset_supply_na   at most 100 nA    25, met
+   sf_hot_low    trim        offset_after_na    at most 100 nA    20, met
+   sf_hot_low    trim        offset_supply_na   at most 100 nA    25, met
+   fs_cold_low   trim        offset_after_na    at most 100 nA    15, met
+   fs_cold_low   trim        offset_supply_na   at most 100 nA    105 to 107.5, missed
+   fs_hot_low    trim        offset_after_na    at most 100 nA    20, met
+   fs_hot_low    trim        offset_supply_na   at most 100 nA    95 to 97.5, met
+   tt_rc_wcs     trim        offset_after_na    at most 100 nA    15, met
+   tt_rc_wcs     trim        offset_supply_na   at most 100 nA    65, met
+   ss_hot_low    multiplier  mult_error_max_na  at most 40 nA     3.6, met
+   ff_cold_high  multiplier  mult_error_max_na  at most 40 nA     3.7, met
+   ff_hot_low    multiplier  mult_error_max_na  at most 40 nA     5.3, met
+   sf_cold_low   multiplier  mult_error_max_na  at most 40 nA     3.3, met
+   sf_hot_low    multiplier  mult_error_max_na  at most 40 nA     4.2, met
+   fs_cold_low   multiplier  mult_error_max_na  at most 40 nA     3.1, met
+   ============  ==========  =================  ================  ====================
 
-Every other crossing and bench of ``make crossings`` has not been run yet.
+The trim bench finds its code at the corner's own supply and then moves the
+supply to 1.08 V and 1.32 V. Its supply cases are bisected in 10 nA steps, so
+the two figures nearest the limit were checked by a scratch rerun of that case
+alone, from the same netlist in plain ngspice with the input stepped by
+2.5 nA. At fs_cold_low the worst case is 1.08 V with A and B selected, and the
+flip lies between -107.5 and -105 nA, which misses 100 nA. At fs_hot_low the
+same case lies between -97.5 and -95 nA. Going from A alone to A and B at
+1.08 V moves the flip by -45 nA at fs_cold_low and -35 nA at fs_hot_low,
+against -25 nA at tt with nominal devices. This is the zero error of a
+zero-written register, which grows at the fs crossings. It belongs to the
+register and is most likely the fine write switch charge of note 1.1, which
+moves with the corner. It has not been traced further. The register is not
+changed here, so the miss is listed as an open item. The trim over supply has not been
+run over mismatch samples at any crossing.
+
+The multiplier rows are for the multiplier as it stands in commit d2103f8,
+before its resizing, so they will have to be repeated on the resized
+multiplier. On the schematic register file the transfer bench gave 0.030 %FS
+at ss_hot_low and 0.0099 %FS at ff_hot_low.

@@ -304,9 +304,8 @@ from the sign-off configuration and the others from the crossed corners. The
 runs were made with the commands below, each with ``-j 1``. The transfer runs
 at the seven crossings other than ss_hot_low and ff_hot_low ran on commit
 fd213d8, the comparator runs and the compare run at the crossings on 883a9cf,
-and the rest on d2103f8.
-These commits differ only in the trim bench, the reading of idle_park_uv and
-the notes.
+and the rest on d2103f8. These commits differ only in the trim bench, the
+reading of idle_park_uv and the notes.
 
 ::
 
@@ -395,16 +394,21 @@ the trim over supply at fs_cold_low.
    fs_hot_low    trim        offset_supply_na   at most 100 nA    95 to 97.5, met
    tt_rc_wcs     trim        offset_after_na    at most 100 nA    15, met
    tt_rc_wcs     trim        offset_supply_na   at most 100 nA    65, met
+   tt_rc_bcs     trim        offset_after_na    at most 100 nA    20, met
+   tt_rc_bcs     trim        offset_supply_na   at most 100 nA    70, met
    ss_hot_low    multiplier  mult_error_max_na  at most 40 nA     3.6, met
    ff_cold_high  multiplier  mult_error_max_na  at most 40 nA     3.7, met
    ff_hot_low    multiplier  mult_error_max_na  at most 40 nA     5.3, met
    sf_cold_low   multiplier  mult_error_max_na  at most 40 nA     3.3, met
    sf_hot_low    multiplier  mult_error_max_na  at most 40 nA     4.2, met
    fs_cold_low   multiplier  mult_error_max_na  at most 40 nA     3.1, met
+   fs_hot_low    multiplier  mult_error_max_na  at most 40 nA     3.9, met
+   tt_rc_wcs     multiplier  mult_error_max_na  at most 40 nA     2.6, met
+   tt_rc_bcs     multiplier  mult_error_max_na  at most 40 nA     2.8, met
    ============  ==========  =================  ================  ====================
 
 The trim bench finds its code at the corner's own supply and then moves the
-supply to 1.08 V and 1.32 V. Its supply cases are bisected in 10 nA steps, so
+supply to 1.08 V and 1.32 V. The search picks code 8 at every crossing. Its supply cases are bisected in 10 nA steps, so
 the two figures nearest the limit were checked by a scratch rerun of that case
 alone, from the same netlist in plain ngspice with the input stepped by
 2.5 nA. At fs_cold_low the worst case is 1.08 V with A and B selected, and the
@@ -415,8 +419,8 @@ against -25 nA at tt with nominal devices. This is the zero error of a
 zero-written register, which grows at the fs crossings. It belongs to the
 register and is most likely the fine write switch charge of note 1.1, which
 moves with the corner. It has not been traced further. The register is not
-changed here, so the miss is listed as an open item. The trim over supply has not been
-run over mismatch samples at any crossing.
+changed here, so the miss is listed as an open item. The trim over supply has not
+been run over mismatch samples at any crossing.
 
 The multiplier rows are for the multiplier as it stands in commit d2103f8,
 before its resizing, so they will have to be repeated on the resized

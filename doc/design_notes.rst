@@ -136,7 +136,7 @@ mismatch of the x1/2 and x1/4 branches still dominates (76 to 441 nA over five
 samples in the multiplier bench).
 
 1.13 Bus floating between programs
----------------------------------
+----------------------------------
 
 With no memory, no input and no compare on the bus, nothing held the bus, and
 after a compare it stayed where the compare left it. In the compare bench at tt

@@ -487,11 +487,12 @@ reading of idle_park_uv and the notes.
    signoff sim corners/crossings.toml compare --corner CROSS_ALL --out build/sim_x_compare
    signoff sim corners/crossings.toml droop --corner CROSS_HOT --samples 0 --out build/sim_x_droop
    signoff sim corners/crossings.toml trim --corner CROSS_ALL --samples 0 --out build/sim_x_trim_a (and _b)
-   signoff sim corners/crossings.toml multiplier --corner CROSS_ALL --samples 0 --out build/sim_x_mult_a (_b, _c)
+   signoff sim corners/crossings.toml multiplier --corner CROSS_ALL --samples 0 --out build/sim_x_mult -j 6
 
 CROSS_ALL and CROSS_HOT stand for the lists of the same names in the
-Makefile. The trim and multiplier runs split the nine crossings over two or
-three output folders.
+Makefile. The trim runs split the nine crossings over two output folders. The
+multiplier runs were made on commit c30adca, with the multiplier sized for
+matching (note 1.16).
 
 The results are given in the table below. Every figure meets its limit except
 the trim over supply at fs_cold_low.
@@ -566,15 +567,15 @@ the trim over supply at fs_cold_low.
    tt_rc_wcs     trim        offset_supply_na   at most 100 nA    65, met
    tt_rc_bcs     trim        offset_after_na    at most 100 nA    20, met
    tt_rc_bcs     trim        offset_supply_na   at most 100 nA    70, met
-   ss_hot_low    multiplier  mult_error_max_na  at most 40 nA     3.6, met
-   ff_cold_high  multiplier  mult_error_max_na  at most 40 nA     3.7, met
-   ff_hot_low    multiplier  mult_error_max_na  at most 40 nA     5.3, met
-   sf_cold_low   multiplier  mult_error_max_na  at most 40 nA     3.3, met
-   sf_hot_low    multiplier  mult_error_max_na  at most 40 nA     4.2, met
-   fs_cold_low   multiplier  mult_error_max_na  at most 40 nA     3.1, met
-   fs_hot_low    multiplier  mult_error_max_na  at most 40 nA     3.9, met
-   tt_rc_wcs     multiplier  mult_error_max_na  at most 40 nA     2.6, met
-   tt_rc_bcs     multiplier  mult_error_max_na  at most 40 nA     2.8, met
+   ss_hot_low    multiplier  mult_error_max_na  at most 40 nA     3.7, met
+   ff_cold_high  multiplier  mult_error_max_na  at most 40 nA     9.2, met
+   ff_hot_low    multiplier  mult_error_max_na  at most 40 nA     17.3, met
+   sf_cold_low   multiplier  mult_error_max_na  at most 40 nA     3.8, met
+   sf_hot_low    multiplier  mult_error_max_na  at most 40 nA     6.4, met
+   fs_cold_low   multiplier  mult_error_max_na  at most 40 nA     6.0, met
+   fs_hot_low    multiplier  mult_error_max_na  at most 40 nA     11.9, met
+   tt_rc_wcs     multiplier  mult_error_max_na  at most 40 nA     3.4, met
+   tt_rc_bcs     multiplier  mult_error_max_na  at most 40 nA     3.4, met
    ============  ==========  =================  ================  ====================
 
 The trim bench finds its code at the corner's own supply and then moves the
@@ -592,7 +593,5 @@ moves with the corner. It has not been traced further. The register is not
 changed here, so the miss is listed as an open item. The trim over supply has not
 been run over mismatch samples at any crossing.
 
-The multiplier rows are for the multiplier as it stands in commit d2103f8,
-before its resizing, so they will have to be repeated on the resized
-multiplier. On the schematic register file the transfer bench gave 0.030 %FS
+On the schematic register file the transfer bench gave 0.030 %FS
 at ss_hot_low and 0.0099 %FS at ff_hot_low.

@@ -301,6 +301,16 @@ now 72 mV (coarse unit), 48 mV (NMOS cascode), 70 mV (fine unit) and 215 mV
 (PMOS cascode) at IN = +10 uA. At IN = -10 uA they are 296, 54, 103 and
 127 mV, with the coarse unit nearly off because of note 1.17.
 
+1.19 Program at 10 MHz after the multiplier sizing
+--------------------------------------------------
+
+The stretch row program_10mhz was met at 1.73 %FS before the multiplier was
+sized for matching. In the clean-clone run of 2026-12-20 it missed at ff_hot,
+3.22 %FS worst at IN = -10 uA, with 3 of its 27 values over 2.5 %FS. The 5 MHz
+rows are met at every corner (0.83 %FS worst). The cause has not been traced.
+The row gates nothing and is recorded as missed.
+
+
 2. Benches
 ==========
 
@@ -369,6 +379,16 @@ again around that edge over four times the width with two more steps, and only
 then over +-1.5 uA. Over the 30 samples at tt the supply passes never widened.
 Samples 13 and 16 widened once at code 8 because their search ended at code 7.
 The run took 110 min of CPU, 3 min 40 s a sample.
+
+
+2.7 Multiplier bench operating point
+------------------------------------
+
+In the clean-clone run of 2026-12-20 the multiplier bench's operating point
+at one corner converged only through ngspice's transient fallback (a sign-off
+note). The bench starts with a clear cycle, and its figures met both of its
+rows. The start has not been reworked yet, so a node may be unsettled at
+t = 0 in that run.
 
 
 3. Layout

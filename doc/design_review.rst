@@ -32,47 +32,47 @@ Nine findings came from the first review, and the table below holds them.
      - The x1/2 and x1/4 copies took their PMOS from the bias line, so they copied the coarse memory without its phase-B correction: 20 to 38 %FS into B and C.
      - Blocks the function
      - The copies are 4:2:1 units of both memories, on both hold gates.
-     - Rows multiplier_ratio (worst 5.5 nA at ff_hot) and program_tt, program (0.30 %FS; 0.57 %FS at ff_hot).
+     - Rows multiplier_ratio (worst 22.7 nA at ff_hot) and program_tt, program (0.41 %FS; 0.83 %FS at ff_hot).
    * - 2
      - A deselected drain had no defined voltage, so hold switches lost their reverse bias (6.8 %FS of droop at ff_hot) and M's coarse gate was kicked on reselection.
      - Misses droop and program
      - Every memory drain, and every multiplier copy, parks on a line held at vref by class-AB followers.
-     - Row droop (0.19 %FS at ff_hot); the droop bench prints every off write switch's Vgs at 2.5 us (NMOS halves -0.38 V or lower, PMOS gates 0.47 V or more above their terminals at ff_hot).
+     - Row droop (0.145 %FS at ff_hot); the droop bench prints every off write switch's Vgs at 2.5 us (NMOS halves -0.38 V or lower, PMOS gates 0.47 V or more above their terminals at ff_hot).
    * - 3
      - A compare started from whatever the bus held, so back-to-back compares integrated a running sum and the threshold moved 0.6 uA over supply.
      - Blocks conditional code and trim
      - The inverter is coupled through a capacitor and auto-zeroed during pha while the bus is reset to park, with the DAC and the compared memories connected.
-     - Rows comparator_stability (91.4 degrees or more), compare_signs (0 wrong signs at every corner) and comparator_offset_trimmed (65 nA worst of 30 samples).
+     - Rows comparator_stability (91.4 degrees or more), compare_signs (0 wrong signs at every corner) and comparator_offset_trimmed (60 nA worst of 30 samples).
    * - 4
      - A sign-only search with code 8 as zero truncates, leaving up to one LSB (150 nA).
      - Misses the trimmed offset
      - A 75 nA sink (trim_half) is on during the search only.
-     - Row comparator_offset_trimmed over 30 samples (65 nA worst of 30 samples). The SystemVerilog search and its cases are not built yet.
+     - Row comparator_offset_trimmed over 30 samples (60 nA worst of 30 samples). The SystemVerilog search and its cases are not built yet.
    * - 5
      - Output conductance was in no error line: 0.55 uA per transfer at 11 uS uncascoded.
      - Misses transfer and program
      - Write switches tap the bus side of the select switch, both memories are cascoded, S_IO is 286 ohm at ss_cold (scratch switch deck), multiplier selects scale with branch weight.
-     - Row transfer_sd_error (0.060 %FS worst, at ff_hot); the transfer bench prints the end-of-phase-B bus at +-10 uA. A register reads 0.52 to 0.95 uS from the bus (one-register scratch bench, three corners, not committed).
+     - Row transfer_sd_error (0.121 %FS worst, at ss_cold); the transfer bench prints the end-of-phase-B bus at +-10 uA. A register reads 0.52 to 0.95 uS from the bus (one-register scratch bench, three corners, not committed).
    * - 6
      - Droop left out gate tunnelling: 135 pA on a 14 um2 gate at ff_hot, 5.7 %FS.
      - Misses droop
      - A 2 um2 coarse gate in strong inversion with 1.0 pF of MIM.
-     - Row droop (0.19 %FS at ff_hot).
+     - Row droop (0.145 %FS at ff_hot).
    * - 7
      - The noise and settling lines contradicted each other (22 to 38 nA against 30 nA).
      - Misses noise
      - tau_B set near 11 to 13 ns, phase B of 115 ns. The fine MIM was later raised to 2.05 pF (design note 1.11).
-     - Row noise (28.7 nA worst, at ff_hot); the noise bench prints tau_B (11.6 to 13.3 ns).
+     - Row noise (28.6 nA worst, at ff_hot); the noise bench prints tau_B.
    * - 8
      - Minimum-length switches are off at ss_cold near 0.45 to 0.65 V.
      - Blocks the function at ss_cold
      - Switches at L 0.3 um (19 kohm um for the NMOS at ss_cold against 192 kohm um at L 0.13 um).
-     - Rows transfer_sd_error and pattern at ss_cold (0.042 %FS and 0.39 %FS at ss_cold).
+     - Rows transfer_sd_error and pattern at ss_cold (0.121 %FS and 0.54 %FS at ss_cold).
    * - 9
      - CPU time near the 30-minute aim, and the x1/4 fault caught by no short bench.
      - Wastes margin
      - The x1/4 fault aims at program_tt; the trim samples simulate only the blocks a compare needs.
-     - Fault check (the x1/4 patch fails program_tt, caught); CI wall time 27 minutes on 8 cores.
+     - Fault check (the x1/4 patch fails program_tt, caught); CI wall time in section 4.
 
 
 2. Second review
@@ -94,17 +94,17 @@ They are kept as rows or benches of the project's own configuration.
      - Compares drive the bus to a rail, where one half of every held register's write switches sees Vgs = 0. Register A, written from +10 uA, moved 212 nA (2.1 %FS) at ff_hot while E, also at +10 uA, was compared 25 times.
      - Misses droop
      - A bus clamp around park in compare cycles, from weak-inversion replicas (design note 1.10). A park switch in the clamp block ties the bus to park when no memory, input or compare is on it (design note 1.13).
-     - Own rows droop_under_compares (0.21 %FS, 2.1 %FS before the clamp) and idle_park (bus within 10 mV of park after an idle cycle).
+     - Own rows droop_under_compares (0.159 %FS, 2.1 %FS before the clamp) and idle_park (bus within 10 mV of park after an idle cycle).
    * - 11
      - The multiplier copies are separate devices that must match its memory to 0.27 %, and only nominal devices ran the program.
      - Misses program over mismatch
      - Units of 96 um2 (NMOS) and 52 um2 (PMOS) at the register's gm/ID, with their own vref replica (design notes 1.12 and 1.16).
-     - Own row program_mismatch, ten samples at +-10 uA (RESULT_PM), and own row multiplier_copy_sigma (RESULT_CS).
+     - Own row program_mismatch, ten samples at +-10 uA (1.62 %FS worst of 20 values, met), and own row multiplier_copy_sigma (65.9 nA over 10 samples at tt, met).
    * - 12
      - The comparator read memories at the inverter's trip point instead of vref, an offset that moves with supply and with the number of memories selected.
      - Misses the trimmed offset
      - Fixed in the design: the inverter is coupled through a capacitor and the bus is reset to park (vref) during auto-zero.
-     - Row comparator_offset_trimmed (RESULT_TRIM) and own row trim_over_supply, the code found at 1.20 V kept at 1.08 V and 1.32 V with one and two zero-written registers selected (RESULT_TOS).
+     - Row comparator_offset_trimmed (60 nA worst of 30 samples) and own row trim_over_supply, the code found at 1.20 V kept at 1.08 V and 1.32 V with one and two zero-written registers selected (90 nA worst of 30 samples at tt, met; at the crossed corner fs_cold_low with nominal devices 105 to 107.5 nA, missed and listed in signoff/pending).
 
 
 3. Review of the revised plan
@@ -126,17 +126,17 @@ worked five cases by hand. The table below holds them.
      - The noise bench read gm and the hold capacitance from device parameters and pinned hold nodes by their schematic paths, so its run was voided once the register file was extracted.
      - Blocks a met row
      - gm_f comes from the bus conductance at low frequency and the loop capacitance from gm_f x tau_B. The held gates must still be pinned, because an operating point holds no sampled charge, so they are reached by the extraction's flat net names (design note 3.4).
-     - Row noise on the extracted register file (RESULT_NOISE).
+     - Row noise on the extracted register file (23.0 to 28.6 nA over the three corners, worst at ff_hot, met).
    * - 14
      - The resized multiplier's PMOS units could not reach their gm/ID while their gates sampled the register's vref replica, and the budget left out the mobility term and the width spread.
      - Misses program over mismatch
      - M's PMOS units have their own replica (vref_m) at their own length, and the budget in design note 1.16 carries both mismatch terms and the width spread (64 nA predicted at +10 uA).
-     - Own rows multiplier_copy_sigma (RESULT_CS) and program_mismatch (RESULT_PM).
+     - Own rows multiplier_copy_sigma (65.9 nA over 10 samples at tt, met) and program_mismatch (1.62 %FS worst of 20 values, met).
    * - 15
      - NMOS units in strong inversion put Mc and its cascode in triode at ss_cold, and a larger gate adds tunnelling over a two-cycle hold.
      - Misses program at ss_cold
      - Units at gm/ID 7 with 12 um cascodes. At ss_cold and IN = +10 uA the margins at the end of phase B are 72 mV (unit) and 48 mV (cascode), 2 mV under the 50 mV budget, and M's stored current moves by +19 to -38 nA over 400 ns at ff_hot (design notes 1.16 and 1.18).
-     - Row program at ss_cold and ff_hot (RESULT_PROG).
+     - Row program at ss_cold and ff_hot (0.83 %FS worst, at ff_hot and IN = -10 uA, met).
    * - 16
      - A model with one shared offset cannot follow M's own offset, which reaches C with weight 3/4, and a noise term left in against noiseless transients adds 55 nA.
      - Misses model_agreement
@@ -146,16 +146,17 @@ worked five cases by hand. The table below holds them.
      - The extracted register file, ten program samples, the model bench and more faults add at least 80 CPU-minutes to CI.
      - Wastes margin
      - New faults aim at the transfer bench and at LVS, and the register-file bench keeps to one run a corner.
-     - CI wall time in the README (RESULT_CI).
+     - CI wall time in the README (50 minutes on 8 cores, over the 30-minute aim).
 
 
 4. Runs
 =======
 
 Unless a row says otherwise, results are from ``make test`` on a clean clone
-on 2026-12-19 (``signoff run signoff/zinap.toml``, verdict SIGNOFF OPEN, 27
-minutes on 8 cores). Every figure there is from the schematic with estimated
-wire loads, because the register file is not drawn yet. The figures quoted
-before a fix (212 nA of droop under compares, 30.7 nA of noise, 8.39 %FS over
-mismatch) come from an earlier whole run of the same configuration on the same
-day.
+on 2026-12-20 (``.ci/run``, 50 minutes on 8 cores). It ran ``signoff run
+signoff/regfile.toml`` (SIGNOFF PASS) and ``signoff run signoff/zinap.toml``
+(SIGNOFF OPEN). Every bench that contains the register file simulated its
+extraction (capacitance only), and every other block its schematic with
+estimated wire loads. The figures quoted before a fix (212 nA of droop under
+compares, 30.7 nA of noise, 8.39 %FS and 7.42 %FS over mismatch) come from
+earlier whole runs of the schematic on 2026-12-19.

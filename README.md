@@ -61,40 +61,51 @@ sizes cite the gm/ID, switch and gate-delay tables in `tables/`, which
 
 ## 2. Results
 
-The figures below come from `make test` (its `signoff run signoff/zinap.toml`) on a clean
-clone on 2026-12-19, which took 27 minutes on 8 cores. Every figure is from the schematic with
-estimated wire loads and junction areas. The worst value over the row's corners, inputs and
-samples is shown, with where it fell.
+The figures below come from `make test` on a clean clone on 2026-12-20 (`.ci/run`, 50
+minutes on 8 cores, which is over the 30-minute aim). It runs `signoff run` on
+signoff/regfile.toml (SIGNOFF PASS) and on signoff/zinap.toml (SIGNOFF OPEN, everything that
+failed is on the pending list). Every bench that contains the register file simulates its
+extraction (capacitance only), and every other block is simulated from its schematic, with
+estimated wire loads on the routes outside the register file and junction areas on every
+device. The comparator and multiplier benches contain no register file. The worst value over the row's corners,
+inputs and samples is shown, with where it fell.
 
 | Row | Figure | Limit | Worst | Where | From | Status |
 |---|---|---|---|---|---|---|
-| program_tt | Program C against -0.25 IN, typical | at most 2.5 %FS | 0.30 %FS | tt, IN = -10 uA | schematic | met |
-| program | Program C against -0.25 IN, every corner | at most 2.5 %FS | 0.57 %FS | ff_hot, IN = -7.5 uA | schematic (register file not drawn yet) | met |
-| pattern | Six currents through M into A..F and back | at most 2.5 %FS | 0.44 %FS | ff_hot | schematic | met |
-| transfer_sd_error | Single-transfer signal-dependent error | at most 0.5 %FS | 0.060 %FS | ff_hot | schematic | met |
-| noise | Per-transfer noise (.noise and kT/C estimate) | at most 30 nA | 28.7 nA | ff_hot | schematic | met |
-| droop | Held-current droop over 5 us | at most 1 %FS | 0.19 %FS | ff_hot | schematic | met |
-| power | Supply power over the program | at most 400 uW | 247 uW | tt, IN = -10 uA | schematic | met |
+| program_tt | Program C against -0.25 IN, typical | at most 2.5 %FS | 0.41 %FS | tt, IN = -10 uA | extracted register file | met |
+| program | Program C against -0.25 IN, every corner | at most 2.5 %FS | 0.83 %FS | ff_hot, IN = -10 uA | extracted register file | met |
+| pattern | Six currents through M into A..F and back | at most 2.5 %FS | 0.54 %FS | ss_cold | extracted register file | met |
+| transfer_sd_error | Single-transfer signal-dependent error | at most 0.5 %FS | 0.121 %FS | ss_cold | extracted register file | met |
+| noise | Per-transfer noise (.noise and kT/C estimate) | at most 30 nA | 28.6 nA | ff_hot | extracted register file | met |
+| droop | Held-current droop over 5 us | at most 1 %FS | 0.145 %FS | ff_hot | extracted register file | met |
+| power | Supply power over the program | at most 400 uW | 263 uW | tt, IN = -10 uA | extracted register file | met |
 | comparator_stability | Auto-zero loop phase margin | at least 60 deg | 91.4 deg | ff_hot | schematic | met |
-| comparator_offset_trimmed | Offset after trim, 30 mismatch samples | at most 100 nA | 65 nA | tt, sample 10 | schematic | met |
-| comparator_offset_untrimmed | Offset before trim, 3 sigma about the mean | reported | -101 to +57 nA | tt, 30 samples | schematic | reported |
-| program_10mhz | Program at 10 MHz (stretch) | at most 2.5 %FS | 1.73 %FS | ff_hot, IN = -10 uA | schematic | met |
-| droop_under_compares | Droop while another register is compared 25 times (own row) | at most 1 %FS | 0.21 %FS | ff_hot | schematic | met |
-| program_mismatch | Program over 5 mismatch samples (own row) | at most 2.5 %FS | 7.42 %FS | tt, IN = -10 uA, sample 2 | schematic | missed, pending |
-| multiplier_ratio | x1/2 + x1/4 against 0.75 x1 (own row) | at most 40 nA | 5.5 nA | ff_hot | schematic | met |
-| compare_signs | Wrong signs for +5, +0.5, -0.5 uA (own row) | at most 0 | 0 | every corner | schematic | met |
-| model_agreement | Model against transistors | at most 0.5 %FS |  |  | model | not built, pending |
-| sobel | Model's Sobel edge map (stretch) | at most 5 % |  |  | model | not built |
-| sar_bench, sar_reset | Trim search bench failures, reset unknowns | 0 |  |  | logic | not built, pending |
-| sar_route, sar_slack_* | Trim search through the stock flow | 0 violations, slack at least 0 |  |  | logic | not built, pending |
+| comparator_offset_trimmed | Offset after trim, 30 mismatch samples | at most 100 nA | 60 nA | tt, sample 6 | extracted register file | met |
+| comparator_offset_untrimmed | Offset before trim, 3 sigma about the mean | reported | -83 to +66 nA | tt, 30 samples | extracted register file | reported |
+| program_10mhz | Program at 10 MHz (stretch) | at most 2.5 %FS | 3.22 %FS | ff_hot, IN = -10 uA | extracted register file | missed (3 of 27 values), gates nothing |
+| regfile_sd_error | Each of A to F from +-10 uA and back (signoff/regfile.toml) | at most 0.5 %FS | 0.139 %FS | ss_cold | extracted register file | met |
+| droop_under_compares | Droop while another register is compared 25 times (own row) | at most 1 %FS | 0.159 %FS | ff_hot | extracted register file | met |
+| program_mismatch | Program over 10 mismatch samples at +-10 uA (own row) | at most 2.5 %FS | 1.62 %FS | tt, IN = -10 uA, sample 10 | extracted register file | met |
+| multiplier_ratio | x1/2 + x1/4 against 0.75 x1 (own row) | at most 40 nA | 22.7 nA | ff_hot | schematic | met |
+| multiplier_copy_sigma | Sigma of that copy error over 10 samples (own row) | at most 70 nA | 65.9 nA | tt | schematic | met |
+| compare_signs | Wrong signs for +5, +0.5, -0.5 uA (own row) | at most 0 | 0 | every corner | extracted register file | met |
+| idle_park | Bus from park after an idle cycle (own row) | at most 10 mV | 7.7 uV | ff_hot | extracted register file | met |
+| trim_over_supply | Trimmed offset at 1.08 and 1.32 V with one and two zero-written registers (own row) | at most 100 nA | 90 nA | tt, sample 6 | extracted register file | met |
+| model_agreement | Model against transistors | at most 0.5 %FS | | | model | not built, pending |
+| sobel | Model's Sobel edge map (stretch) | at most 5 % | | | model | not built |
+| sar_bench, sar_reset | Trim search bench failures, reset unknowns | 0 | | | logic | not built, pending |
+| sar_route, sar_slack_* | Trim search through the stock flow | 0 violations, slack at least 0 | | | logic | not built, pending |
 
-The multiplier check and the compare sequence are the project's own rows multiplier_ratio and
-compare_signs, and `make checks` runs their two benches alone at the three corners.
+The planted faults are caught: the x1/4 branch built from two units fails program_tt, register
+A's fine write switch driven by pha fails transfer_sd_error, and the layout script with the fine write
+switch's NMOS tap drawn to the drain side of the select switch (in the one register cell, so in
+all six) fails LVS in signoff/regfile.toml.
 
-Open items are listed, with their reasons, in `signoff/pending`. The table above is from the
-schematic. The register file is now drawn, and every row of `signoff/zinap.toml` simulates its
-extracted layout (section 2.1). The one missed figure is the program over mismatch: the x1/2 and x1/4 copies of the
-multiplier are separate devices and miss its memory by up to 441 nA in five samples.
+The multiplier check and the compare sequence are the project's own rows, and `make checks`
+runs their two benches alone at the three corners. Open items are listed, with their reasons, in
+`signoff/pending`. The stretch row program_10mhz, met at 1.73 %FS before the multiplier was
+sized for matching, now misses at ff_hot. Its cause has not been traced. The crossed corners (design notes, section 4) are records made
+outside CI, and the trim over supply misses there at fs_cold_low.
 
 ### 2.1 Register file layout
 
@@ -104,26 +115,10 @@ area, poly, Metal1 to Metal4, NWell and the plate outlines.
 
 ![Register file layout](doc/zinap_regfile_layout.png)
 
-The figures below come from `signoff run signoff/regfile.toml` and from `signoff sim` on
-`signoff/zinap.toml` at the corners named, on 2026-12-20, all with the extracted register file
-(capacitance only) and the rest as schematic.
-
-| Check or row | Figure | Limit | Result | Where |
-|---|---|---|---|---|
-| DRC | errors in the kit's KLayout deck | 0 | 0 | |
-| LVS | match against the schematic | match | match | |
-| area | zinap_regfile.area_um2 | 14,000 um2 (plan) | 15,146 um2 | over, pending |
-| regfile_sd_error | every register written from +-10 uA, against 0 | at most 0.5 %FS | 0.133 %FS | ss_cold, register A |
-| transfer_sd_error | single transfer | at most 0.5 %FS | 0.089 %FS | ss_cold (tt 0.021, ff_hot 0.049) |
-| program_tt | C against -0.25 IN, IN = -10 and +10 uA | at most 2.5 %FS | 0.36 %FS | tt, IN = -10 uA |
-| power | supply power over the program | at most 400 uW | 253 uW | tt, IN = -10 uA |
-| program_10mhz | program at 10 MHz, IN = -10 and +10 uA | at most 2.5 %FS | 0.88 %FS | tt, IN = -10 uA |
-| pattern | six currents through M into A..F and back | at most 2.5 %FS | 0.22 %FS | tt |
-| droop_under_compares | droop while another register is compared | at most 1 %FS | 0.16 %FS | ff_hot |
-| droop, noise | | | voided | the benches probe inner nets by schematic names, pending |
-
-The program and pattern rows were run at tt only, and the comparator, trim, multiplier and
-compare rows were not run on the extraction.
+signoff/regfile.toml checks it in the same clean-clone run: zero DRC errors in the kit's KLayout
+deck and an LVS match, with a drawn area of 15,146 um2 (396.0 um by 38.2 um). That is over the
+plan's 14,000 um2, because two square plates of 26 and 37 um in one repeated cell cannot pack
+tighter (design notes, 3.1), and it is listed in `signoff/pending`.
 
 ## 3. Use
 

@@ -384,8 +384,8 @@ The run took 110 min of CPU, 3 min 40 s a sample.
 2.7 Multiplier bench operating point
 ------------------------------------
 
-In the clean-clone run of 2026-12-20 the multiplier bench's operating point
-at one corner converged only through ngspice's transient fallback (a sign-off
+In the clean-clone run of 2026-12-20 an operating point of the multiplier
+bench converged only through ngspice's transient fallback (a sign-off
 note). The bench starts with a clear cycle, and its figures met both of its
 rows. The start has not been reworked yet, so a node may be unsettled at
 t = 0 in that run.

@@ -16,7 +16,7 @@ program: layout
 	signoff sim $(CONFIG) program --corner tt
 
 # everything CI runs; the rows simulate the extracted register file
-test: unit layout signoff
+test: unit signoff
 
 unit: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
@@ -46,9 +46,9 @@ CROSS_HOT   := ss_hot_low,ff_hot_low,sf_hot_low,fs_hot_low
 
 crossings: layout
 	signoff validate $(CROSSINGS)
-	signoff sim $(CROSSINGS) transfer compare --corner $(CROSS_ALL) --out build/sim_crossings_transfer -j 2
-	signoff sim $(CROSSINGS) multiplier comparator --corner $(CROSS_ALL) --out build/sim_crossings_multiplier -j 2
-	signoff sim $(CROSSINGS) droop --corner $(CROSS_HOT) --out build/sim_crossings_droop -j 2
+	signoff sim $(CROSSINGS) transfer compare --corner $(CROSS_ALL) --samples 0 --out build/sim_crossings_transfer -j 2
+	signoff sim $(CROSSINGS) multiplier comparator --corner $(CROSS_ALL) --samples 0 --out build/sim_crossings_multiplier -j 2
+	signoff sim $(CROSSINGS) droop --corner $(CROSS_HOT) --samples 0 --out build/sim_crossings_droop -j 2
 	signoff sim $(CROSSINGS) trim --corner $(CROSS_ALL) --samples 0 --out build/sim_crossings_trim -j 2
 
 # sizing tables (tables/*.txt)

@@ -9,7 +9,8 @@ GDSTK   := $(VENV)/.gdstk
 GDS     := build/gds/zinap_regfile.gds
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: program test unit signoff checks crossings tables layout layout-png clean
+.PHONY: program test unit signoff checks crossings tables layout layout-png \
+        sar-bench sar-flow clean
 
 # main job: the example program at typical, C against IN
 program: layout
@@ -38,6 +39,13 @@ layout: $(GDSTK)
 
 layout-png: layout
 	GDS=$(GDS) PNG=doc/zinap_regfile_layout.png klayout -zz -r layout/layout_png.py
+
+# trim search: testbench and reset test in Icarus, then the stock flow
+sar-bench:
+	signoff sim $(CONFIG) sar_bench --out build/sim_sar_bench -j 2
+
+sar-flow:
+	signoff sim $(CONFIG) sar_flow --out build/sim_sar_flow -j 2
 
 # crossed corners, outside CI: records for the design notes, section 4
 CROSSINGS   := corners/crossings.toml

@@ -22,9 +22,15 @@ test: unit signoff
 unit: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
+# The two configurations share no files, so the register file's runs in the
+# background while the whole element's holds the terminal. Both verdicts print.
 signoff: layout
-	signoff run $(REGFILE)
-	signoff run $(CONFIG)
+	@mkdir -p build
+	signoff run $(REGFILE) > build/signoff_regfile.log 2>&1 & regfile=$$!; \
+	signoff run $(CONFIG); element=$$?; \
+	wait $$regfile; status=$$?; \
+	echo "== signoff run $(REGFILE)"; cat build/signoff_regfile.log; \
+	[ $$element -eq 0 ] && [ $$status -eq 0 ]
 
 # own checks at the three corners: multiplier ratio and compare signs
 checks: layout

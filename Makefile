@@ -6,11 +6,12 @@ REGFILE := signoff/regfile.toml
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 GDSTK   := $(VENV)/.gdstk
+MPL     := $(VENV)/.matplotlib
 GDS     := build/gds/zinap_regfile.gds
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: program test unit signoff checks crossings tables layout layout-png \
-        sar-bench sar-flow clean
+.PHONY: program test unit signoff checks crossings tables figures layout \
+        layout-png sar-bench sar-flow clean
 
 # main job: the example program at typical, C against IN
 program: layout
@@ -46,6 +47,12 @@ layout: $(GDSTK)
 layout-png: layout
 	GDS=$(GDS) PNG=doc/zinap_regfile_layout.png klayout -zz -r layout/layout_png.py
 
+# datasheet plots from the benches (doc/*.png), outside CI
+FIGURE_CORES ?= 2
+
+figures: layout $(MPL)
+	$(PYTHON) doc/figures/make_figures.py -j $(FIGURE_CORES)
+
 # trim search: testbench and reset test in Icarus, then the stock flow
 sar-bench:
 	signoff sim $(CONFIG) sar_bench --out build/sim_sar_bench -j 2
@@ -75,6 +82,10 @@ $(PYTHON):
 
 $(GDSTK): $(PYTHON)
 	$(VENV)/bin/pip install --quiet --no-cache-dir gdstk
+	touch $@
+
+$(MPL): $(PYTHON)
+	$(VENV)/bin/pip install --quiet --no-cache-dir matplotlib
 	touch $@
 
 clean:

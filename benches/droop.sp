@@ -89,6 +89,11 @@ else
   echo "droop_pct = $&droop_pct"
 end
 
+* hold-node waveforms for the datasheet figure
+set wr_singlescale
+set wr_vecnames
+wrdata droop_hold.txt i(vmeter) v(xcore.xregfile.xa_gc) v(xcore.xregfile.xa_gf) v(xcore.xregfile.xb_gc) v(xcore.xregfile.xb_gf)
+
 * held-node voltages and off write switches at 2.5 us
 * The inner nets carry the extracted register file's flat names (xa_gc for the
 * schematic's xa.gc), so these probes need the extraction.

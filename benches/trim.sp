@@ -3,9 +3,9 @@
 * trim.sp   trim search and comparator offset
 * ------------------------------------------------------------------------------
 
-* search state, set by alterparam
+* run state, set by alterparam
+.param search = 1
 .param code_bits = 8
-.param half = 0
 .param iin_na = 0
 .param selected = 0
 
@@ -27,6 +27,7 @@ xbias  ibias vref vref_m vcn vcp park vbn_dac vbp_dac vdd vss zinap_bias
 * cycle, because a phase B of 75 ns left a register 110 nA off.
 .param tclear = 40n
 .param twrite = 200n
+.param tcycle = 200n
 .param ta     = {tclear}
 .param tb     = {tclear + twrite}
 .param tcmp   = {tclear + selected*twrite}
@@ -39,22 +40,14 @@ xbias  ibias vref vref_m vcn vcp park vbn_dac vbp_dac vdd vss zinap_bias
 * ------------------------------------------------------------------------------
 * az is also high for the first nanosecond, so the operating point sees the
 * comparator in auto-zero with in1 and in2 defined.
-vcmp_in cmp_in 0 pwl(0 0 {tcmp} 0 {tcmp+1n} {vdd})
 xcmp_a  cmp_n  cmp_in vdd vss sg13g2_inv_1
 xcmp_b  cmp    cmp_n  vdd vss sg13g2_inv_1
-vaz_in  az_in  0 pwl(0 {vdd} 1n {vdd} 2n 0 {tcmp+10n} 0 {tcmp+11n} {vdd} {tcmp+60n} {vdd}
-+ {tcmp+61n} 0)
 xaz_a   az_n   az_in  vdd vss sg13g2_inv_1
 xaz_b   az     az_n   vdd vss sg13g2_inv_1
 
 * ------------------------------------------------------------------------------
-* trim code, static, through one kit inverter each
+* trim code, through one kit inverter each
 * ------------------------------------------------------------------------------
-vtrim3_in trim3_in 0 {vdd*(1 - floor(code_bits/8))}
-vtrim2_in trim2_in 0 {vdd*(1 - floor(code_bits/4) + 2*floor(code_bits/8))}
-vtrim1_in trim1_in 0 {vdd*(1 - floor(code_bits/2) + 2*floor(code_bits/4))}
-vtrim0_in trim0_in 0 {vdd*(1 - code_bits + 2*floor(code_bits/2))}
-vhalf_in  half_in  0 {vdd*(1 - half)}
 xtrim3 trim3     trim3_in vdd vss sg13g2_inv_1
 xtrim2 trim2     trim2_in vdd vss sg13g2_inv_1
 xtrim1 trim1     trim1_in vdd vss sg13g2_inv_1
@@ -117,44 +110,115 @@ xclamp bus park cmp cmp_n vss vdd vbn_dac vbp_dac vdd vss zinap_bus_clamp
 * next stage: a kit inverter
 xsample cmp_sample cmp_out vdd vss sg13g2_inv_1
 
+* ------------------------------------------------------------------------------
+* trim search logic, or a static code and one compare cycle
+* ------------------------------------------------------------------------------
+* Both branches follow every other instance, so a mismatch sample draws the
+* same values for the blocks in the search run and in the bisections.
+.if (search == 1)
+* The RTL runs from the compiled image in the run folder. Its clock rises where
+* the ICW cycles start, and the first edge after reset takes start, so the four
+* compare cycles begin at tcmp. cmp is also high for the first nanosecond with
+* pha, so the operating point sees the comparator in auto-zero.
+vclk    clk       0 pulse(0 {vdd} {tcmp-1n} 1n 1n {tcycle/2-1n} {tcycle})
+vrst    rst_n     0 pwl(0 0 5n 0 6n {vdd})
+vstart  start     0 pwl(0 0 10n 0 11n {vdd} {tcmp+60n} {vdd} {tcmp+61n} 0)
+vop     op_cmp    0 pwl(0 {vdd} 1n {vdd} 2n 0)
+vpha_op pha_op    0 pwl(0 {vdd} 1n {vdd} 2n 0)
+vpha_in pha_in    pha_op pulse(0 {vdd} {tcmp+9.5n} 1n 1n 49n {tcycle})
+
+.model logic_in  adc_bridge(in_low = {vdd/2} in_high = {vdd/2})
+.model logic_out dac_bridge(out_low = 0 out_high = {vdd})
+.model trim_sar  d_cosim simulation = "ivlng" sim_args = ["zinap_trim_sar.vvp"]
+.model word_or   d_or
+.model bit_not   d_inverter
+
+ain   [clk rst_n start cmp_out op_cmp] [d_clk d_rst_n d_start d_cmp_out d_op] logic_in
+asar  [d_clk d_rst_n d_start d_cmp_out]
++     [d_trim3 d_trim2 d_trim1 d_trim0 d_half d_icw_cmp d_busy d_done] trim_sar
+aword [d_icw_cmp d_op] d_cmp word_or
+aout  [d_trim3 d_trim2 d_trim1 d_trim0 d_half d_cmp d_busy d_done]
++     [trim3_rtl trim2_rtl trim1_rtl trim0_rtl half_rtl cmp_in busy done] logic_out
+
+* The DAC's inverters above take the complement, as the static code does.
+xtrim3_n trim3_in trim3_rtl vdd vss sg13g2_inv_1
+xtrim2_n trim2_in trim2_rtl vdd vss sg13g2_inv_1
+xtrim1_n trim1_in trim1_rtl vdd vss sg13g2_inv_1
+xtrim0_n trim0_in trim0_rtl vdd vss sg13g2_inv_1
+xhalf_n  half_in  half_rtl  vdd vss sg13g2_inv_1
+
+* az = cmp AND pha, as the decoder makes it
+xpha_a   pha_n    pha_in    vdd vss sg13g2_inv_1
+xpha_b   pha      pha_n     vdd vss sg13g2_inv_1
+xaz_and  az_in    cmp       pha vdd vss sg13g2_and2_1
+.else
+vtrim3_in trim3_in 0 {vdd*(1 - floor(code_bits/8))}
+vtrim2_in trim2_in 0 {vdd*(1 - floor(code_bits/4) + 2*floor(code_bits/8))}
+vtrim1_in trim1_in 0 {vdd*(1 - floor(code_bits/2) + 2*floor(code_bits/4))}
+vtrim0_in trim0_in 0 {vdd*(1 - code_bits + 2*floor(code_bits/2))}
+vhalf_in  half_in  0 {vdd}
+vcmp_in   cmp_in   0 pwl(0 0 {tcmp} 0 {tcmp+1n} {vdd})
+vaz_in    az_in    0 pwl(0 {vdd} 1n {vdd} 2n 0 {tcmp+10n} 0 {tcmp+11n} {vdd} {tcmp+60n} {vdd}
++ {tcmp+61n} 0)
+.endif
+
 .csparam clear_time = {tclear}
 .csparam write_time = {twrite}
+.csparam cycle_time = {tcycle}
+.csparam compare_start = {tcmp}
 
 .control
-save v(cmp_out) v(bus) v(park) v(vref)
+save v(vdd) v(cmp_out) v(bus) v(park) v(vref) v(trim3_rtl) v(trim2_rtl) v(trim1_rtl)
++ v(trim0_rtl) v(busy) v(done)
 set clear_time = "$&clear_time"
 set write_time = "$&write_time"
+set cycle_time = "$&cycle_time"
+set compare_start = "$&compare_start"
+
+* ------------------------------------------------------------------------------
+* trim search by the RTL
+* ------------------------------------------------------------------------------
+* Reset, the clear word, then start with no memory and no input on the bus.
+* The code is read 5 ns after the edge that ends the fourth compare.
+shell iverilog -g2012 -o zinap_trim_sar.vvp $ROOT/rtl/zinap_trim_sar.sv
+alterparam iin_na = 0
+let read = $compare_start + 4*$cycle_time + 5e-9
+set read_at = "$&read"
+let stop = $compare_start + 4*$cycle_time + 10e-9
+set run_stop = "$&stop"
+tran 4n $run_stop
+let bit3 = -10
+let bit2 = -10
+let bit1 = -10
+let bit0 = -10
+let finished = -10
+let searching = -10
+meas tran bit3 find v(trim3_rtl) at=$read_at
+meas tran bit2 find v(trim2_rtl) at=$read_at
+meas tran bit1 find v(trim1_rtl) at=$read_at
+meas tran bit0 find v(trim0_rtl) at=$read_at
+meas tran finished find v(done) at=$read_at
+meas tran searching find v(busy) at=$read_at
+let threshold = 0.5*v(vdd)[0]
+if bit3 < -5 | bit2 < -5 | bit1 < -5 | bit0 < -5 | finished < -5 | searching < -5
+  echo "error: the search outputs were not read"
+  quit 1
+end
+if finished < threshold | searching > threshold
+  echo "error: the trim search did not finish in four compare cycles"
+  quit 1
+end
+let code = 8*(bit3 gt threshold) + 4*(bit2 gt threshold) + 2*(bit1 gt threshold) + (bit0 gt threshold)
+set code = "$&code"
+echo "trim_code = $code"
+
+* The logic leaves the netlist for the bisections, because the Icarus engine
+* cannot restart after a reset.
+alterparam search = 0
 let stop = $clear_time + 200e-9
 set run_stop = "$&stop"
 let decide = $clear_time + 195e-9
 set decide_at = "$&decide"
-
-* ------------------------------------------------------------------------------
-* trim search, MSB first with the half-LSB sink on
-* ------------------------------------------------------------------------------
-set code = 0
-set weight = 8
-alterparam half = 1
-alterparam iin_na = 0
-while $weight >= 1
-  let trial = $code + $weight
-  set trial = "$&trial"
-  alterparam code_bits = $trial
-  reset
-  tran 4n $run_stop
-  let decision = -10
-  meas tran decision find v(cmp_out) at=$decide_at
-  if decision < -5
-    echo "error: cmp_out not read in the search"
-    quit 1
-  end
-  if decision < 0.5*v(vdd)[0]
-    set code = $trial
-  end
-  let next = floor($weight/2)
-  set weight = "$&next"
-end
-echo "trim_code = $code"
 
 * ------------------------------------------------------------------------------
 * offset: input current where cmp_out flips, by bisection
@@ -174,7 +238,6 @@ echo "trim_code = $code"
 * A flip in an edge step is searched again around that edge over four times the
 * width, with two more steps to keep the resolution, and then over +-1.5 uA in
 * 10 steps (2.9 nA).
-alterparam half = 0
 set offset_supply = 0
 foreach pass 0 1 2 3 4 5
   if $pass = 0

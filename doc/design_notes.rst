@@ -615,3 +615,61 @@ been run over mismatch samples at any crossing.
 
 On the schematic register file the transfer bench gave 0.030 %FS
 at ss_hot_low and 0.0099 %FS at ff_hot_low.
+
+
+5. Trim logic
+=============
+
+The trim search is one SystemVerilog module. Its testbench and reset test run
+in Icarus 13 against a behavioural comparator and DAC, the stock
+OpenROAD flow places and routes it, and the trim bench runs the same RTL inside
+ngspice through d_cosim against the transistor comparator and DAC. Figures are
+from ``signoff sim signoff/zinap.toml sar_bench sar_flow`` and
+``signoff sim signoff/zinap.toml trim``.
+
+5.1 Unknown bits in Icarus
+--------------------------
+
+The reset test first counted every check as unknown, because Icarus 13
+returned 1 from ``$isunknown`` on any concatenation, even a fully known one.
+The test now finds unknown bits by reduction (``(^{...}) === 1'bx``). Icarus
+also has no unpacked structs, so the testbench keeps its cases in parallel
+arrays.
+
+5.2 Hold uncertainty in the stock flow
+--------------------------------------
+
+A clock uncertainty of 0.25 ns set without ``-setup`` applied to hold as
+well, and the flow added 18 delay cells for 10 flip-flops, 1.2 ns of them on
+the cmp_out path. That input arrives 195 ns into the 200 ns cycle, so the
+delay cells ate a quarter of its window. The uncertainty is now set for each
+check, 0.25 ns for setup and 0.05 ns for hold, and the flow adds no delay cell.
+The worst slack is then the hold slack, 0.382 ns at the slow corner and 0.132 ns
+at the fast one, with setup slack of 4.28 and 4.57 ns.
+
+5.3 d_cosim after a reset
+-------------------------
+
+The trim bench's bisections rerun the circuit with ``reset``. The Icarus
+engine cannot restart, and after a reset the d_cosim instance came back with no
+ports and only a warning. The logic and its bridges therefore sit under
+``.if (search == 1)``, and the control section sets search to 0 after the
+search run, so every bisection run drives the code from static sources.
+ngspice also cuts trtol to 1 when XSPICE devices are present, which doubled
+the time steps of one variant of the bench. The search run is short, so the
+bench keeps the default there.
+
+5.4 Bisection inside one transient
+----------------------------------
+
+A variant of the trim bench stopped one transient after each decision and
+stepped the input for the next compare cycle, in place of a fresh run for each
+bisection step. It cut the nominal sample from 128 s to 79 s of CPU, but every
+offset read about 7.5 nA higher, and sample 6's trim over supply moved from 90
+to 107.5 nA. The variant differed in three ways: cmp was high in the operating
+point, az came from a buffered pha through an AND gate, and the compares ran
+back to back with the DAC connected. A run with one fresh transient for each
+step under the same variant gave the same shift, so the stepping is not its
+cause. The cause has not been traced. The bench keeps the fresh run for each
+bisection step, driven as before, and the shift is listed as an open item
+because it bears on trim_over_supply, whose worst sample has 10 nA of margin.

@@ -33,12 +33,14 @@ class FigureError(Exception):
 # ------------------------------------------------------------------------------
 # runs and logs
 # ------------------------------------------------------------------------------
-def simulate(bench, corners, out, jobs, samples=0, reuse=False):
+def simulate(bench, corners, out, jobs, samples=0, reuse=False, at=None):
     """Runs one bench with signoff sim into out, unless reuse finds its logs."""
     if reuse and list(out.glob("spec/*/*/run.log")):
         return
     command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners),
                "--samples", str(samples), "--out", str(out.relative_to(ROOT)), "-j", str(jobs)]
+    if at:
+        command += ["--at", at]
     print(" ".join(command), flush=True)
     result = subprocess.run(command, cwd=ROOT)
     if result.returncode != 0:
@@ -66,7 +68,7 @@ def run_folder(out, bench, name):
 
 def program_points(out, corner):
     points = []
-    for folder in sorted((out / "spec" / "program").glob(f"{corner}_fclk_mhz_5_iin_ua_*")):
+    for folder in sorted((out / "spec" / "program").glob(f"{corner}_fclk_mhz_5*_iin_ua_*")):
         iin = float(folder.name.rsplit("_", 1)[1])
         points.append((iin, figure_value(folder / "run.log", "c_out_ua")))
     if len(points) < 3:
@@ -226,7 +228,8 @@ def main():
 
     try:
         program = RUNS / "program"
-        simulate("program", CORNERS, program, arguments.jobs, reuse=arguments.reuse)
+        simulate("program", CORNERS, program, arguments.jobs, reuse=arguments.reuse,
+                 at="fclk_mhz=5")
         plot_program(program)
 
         transfer = RUNS / "transfer"

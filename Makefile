@@ -9,7 +9,8 @@ GDSTK   := $(VENV)/.gdstk
 GDS     := build/gds/zinap_regfile.gds
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: program test unit signoff checks crossings tables layout layout-png clean
+.PHONY: program test unit signoff checks crossings tables layout layout-png model-linearity model-trim \
+        sobel-png clean
 
 # main job: the example program at typical, C against IN
 program: layout
@@ -51,13 +52,30 @@ crossings: layout
 	signoff sim $(CROSSINGS) droop --corner $(CROSS_HOT) --samples 0 --out build/sim_crossings_droop -j 2
 	signoff sim $(CROSSINGS) trim --corner $(CROSS_ALL) --samples 0 --out build/sim_crossings_trim -j 2
 
+# model records outside CI; the linearity takes the parameters that the model
+# bench fits at tt
+MODEL_RUN := build/sim_model_records
+SOBEL_RUN := build/sim_sobel_png
+
+model-linearity: layout
+	signoff sim $(CONFIG) model --corner tt --out $(MODEL_RUN) -j 1
+	$(PYTHON) model/records.py linearity $(MODEL_RUN)/spec/model/tt/parameters.json --steps 1000
+
+model-trim: $(PYTHON)
+	$(PYTHON) model/records.py trim --count 1000 --seed 1
+
+# Sobel edge maps for the datasheet
+sobel-png: layout
+	signoff sim $(CONFIG) sobel --corner tt --out $(SOBEL_RUN) -j 1
+	$(PYTHON) model/sobel_png.py $(SOBEL_RUN)/spec/sobel/tt/sobel_maps.npz doc/sobel_maps.png
+
 # sizing tables (tables/*.txt)
 tables: $(PYTHON)
 	$(PYTHON) tables/make_tables.py
 
 $(PYTHON):
 	/usr/bin/python3 -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --no-cache-dir numpy pytest
+	$(VENV)/bin/pip install --quiet --no-cache-dir numpy scipy matplotlib pytest
 
 $(GDSTK): $(PYTHON)
 	$(VENV)/bin/pip install --quiet --no-cache-dir gdstk

@@ -50,7 +50,7 @@ layout-png: layout
 # datasheet plots from the benches (doc/*.png), outside CI
 FIGURE_CORES ?= 2
 
-figures: layout $(MPL)
+figures: layout-png sobel-png $(MPL)
 	$(PYTHON) doc/figures/make_figures.py -j $(FIGURE_CORES)
 
 # trim search: testbench and reset test in Icarus, then the stock flow

@@ -673,3 +673,43 @@ step under the same variant gave the same shift, so the stepping is not its
 cause. The cause has not been traced. The bench keeps the fresh run for each
 bisection step, driven as before, and the shift is listed as an open item
 because it bears on trim_over_supply, whose worst sample has 10 nA of margin.
+
+
+6. Model
+========
+
+The model's parameters are fitted by the model bench from one 20-cycle block
+transient through zinap_core at IN = -10, 0 and +10 uA, the noise bench's deck
+and the example program at the same three inputs. Figures are from
+``signoff sim signoff/zinap.toml model --corner tt`` (and ss_cold, ff_hot) on
+the extracted register file.
+
+6.1 Register A moves while M is written and read
+------------------------------------------------
+
+The block transient reads A again five cycles after M was written from it and
+read at each weight. A's output moved by 10.6 nA/us at tt, 19.8 nA/us at
+ss_cold and 8.4 nA/us at ff_hot (A holding -10 uA), several times the
+deselected droop of about 3 nA/us at ff_hot in the droop bench. The cause has
+not been traced. The cycles in between select A once and move the bus, so it
+may be a disturbance of the held gates rather than leakage. The model carries
+the measured figure as its droop rate, so the program on the model includes
+it.
+
+6.2 Ratio error of the x1/4 output
+----------------------------------
+
+M's x1/4 output has the largest ratio error, -0.41 % at ff_hot against
+-0.22 % for x1/2 and -0.14 % at tt. It lies well inside the multiplier_ratio
+row, but it is the main gain term of the program on the model at ff_hot,
+where the model's own program error is largest (0.75 %FS).
+
+6.3 Bench time
+--------------
+
+The model bench takes 5.6 to 5.9 minutes of CPU at each corner, over the plan's
+share of about 4. The three transistor programs take about 175 s and the block
+transient about 150 s. The planted fault aimed at the model's own row runs the
+bench again at each corner, so the model adds about 34 CPU-minutes to CI.
+Dropping the x1 reads from the block transient would save about 22 s a corner
+and lose the fit of M's x1 offset, so they were kept.

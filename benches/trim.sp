@@ -118,26 +118,24 @@ xsample cmp_sample cmp_out vdd vss sg13g2_inv_1
 .if (search == 1)
 * The RTL runs from the compiled image in the run folder. Its clock rises where
 * the ICW cycles start, and the first edge after reset takes start, so the four
-* compare cycles begin at tcmp. cmp is also high for the first nanosecond with
-* pha, so the operating point sees the comparator in auto-zero.
+* compare cycles begin at tcmp. az is also high for the first nanosecond with
+* cmp low, as in the static branch, so the operating point sees the comparator
+* in auto-zero with the DAC off the bus. With cmp high there instead, the
+* operating point needed ngspice's transient fallback in a third of the samples.
 vclk    clk       0 pulse(0 {vdd} {tcmp-1n} 1n 1n {tcycle/2-1n} {tcycle})
 vrst    rst_n     0 pwl(0 0 5n 0 6n {vdd})
 vstart  start     0 pwl(0 0 10n 0 11n {vdd} {tcmp+60n} {vdd} {tcmp+61n} 0)
-vop     op_cmp    0 pwl(0 {vdd} 1n {vdd} 2n 0)
-vpha_op pha_op    0 pwl(0 {vdd} 1n {vdd} 2n 0)
-vpha_in pha_in    pha_op pulse(0 {vdd} {tcmp+9.5n} 1n 1n 49n {tcycle})
+vop     op_az     0 pwl(0 {vdd} 1n {vdd} 2n 0)
+vpha_in pha_in    0 pulse(0 {vdd} {tcmp+9.5n} 1n 1n 49n {tcycle})
 
 .model logic_in  adc_bridge(in_low = {vdd/2} in_high = {vdd/2})
 .model logic_out dac_bridge(out_low = 0 out_high = {vdd})
 .model trim_sar  d_cosim simulation = "ivlng" sim_args = ["zinap_trim_sar.vvp"]
-.model word_or   d_or
-.model bit_not   d_inverter
 
-ain   [clk rst_n start cmp_out op_cmp] [d_clk d_rst_n d_start d_cmp_out d_op] logic_in
+ain   [clk rst_n start cmp_out] [d_clk d_rst_n d_start d_cmp_out] logic_in
 asar  [d_clk d_rst_n d_start d_cmp_out]
 +     [d_trim3 d_trim2 d_trim1 d_trim0 d_half d_icw_cmp d_busy d_done] trim_sar
-aword [d_icw_cmp d_op] d_cmp word_or
-aout  [d_trim3 d_trim2 d_trim1 d_trim0 d_half d_cmp d_busy d_done]
+aout  [d_trim3 d_trim2 d_trim1 d_trim0 d_half d_icw_cmp d_busy d_done]
 +     [trim3_rtl trim2_rtl trim1_rtl trim0_rtl half_rtl cmp_in busy done] logic_out
 
 * The DAC's inverters above take the complement, as the static code does.
@@ -150,7 +148,8 @@ xhalf_n  half_in  half_rtl  vdd vss sg13g2_inv_1
 * az = cmp AND pha, as the decoder makes it
 xpha_a   pha_n    pha_in    vdd vss sg13g2_inv_1
 xpha_b   pha      pha_n     vdd vss sg13g2_inv_1
-xaz_and  az_in    cmp       pha vdd vss sg13g2_and2_1
+xaz_and  az_cmp   cmp       pha vdd vss sg13g2_and2_1
+xaz_op   az_in    az_cmp    op_az vdd vss sg13g2_or2_1
 .else
 vtrim3_in trim3_in 0 {vdd*(1 - floor(code_bits/8))}
 vtrim2_in trim2_in 0 {vdd*(1 - floor(code_bits/4) + 2*floor(code_bits/8))}

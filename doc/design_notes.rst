@@ -659,6 +659,14 @@ ngspice also cuts trtol to 1 when XSPICE devices are present, which doubled
 the time steps of one variant of the bench. The search run is short, so the
 bench keeps the default there.
 
+In the first clean-clone run with the logic in the bench, the search run's
+operating point converged only by ngspice's transient fallback in 9 of the 30
+samples, because cmp was held high there to put the comparator in auto-zero,
+which also connected the DAC and the clamps. The search run now holds cmp low
+and forces az high for the first nanosecond through a kit OR gate, as the
+static branch does, and sample 1, one of the nine, then converged directly with
+the same code and offsets.
+
 5.4 Bisection inside one transient
 ----------------------------------
 

@@ -123,9 +123,11 @@ tighter (design notes, 3.1), and it is listed in `signoff/pending`.
 ## 3. Use
 
 The project needs `signoff`, the sign-off command of this design flow, with
-ngspice 45, KLayout, Magic, Netgen and the IHP SG13G2 kit under `$PDK_ROOT`
-(all come with the machine), plus GNU make and Python 3 with venv. gdstk,
-numpy and pytest are installed into the project's venv (build/venv) by make. Only a `signoff run` whose last
+ngspice 45 (with XSPICE and its Icarus bridge), KLayout, Magic, Netgen, Icarus
+Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` and the
+IHP SG13G2 kit under `$PDK_ROOT` (all come with the machine), plus GNU make and
+Python 3 with venv. gdstk, numpy, scipy, matplotlib and pytest are installed
+into the project's venv (build/venv) by make. Only a `signoff run` whose last
 line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
 failed stands on the pending list `signoff/pending`.
 
@@ -133,21 +135,26 @@ Main job, the example program at typical (prints C against IN):
 
     make program
 
-Register file layout (installs gdstk into the project's venv, build/venv, and
-writes build/gds/zinap_regfile.gds):
-
-    make layout
-
-Tests (Python unit tests, the layout, then `signoff run` on
-signoff/regfile.toml and signoff/zinap.toml):
+Tests (the model's unit tests, the layout, then `signoff run` on
+signoff/regfile.toml and signoff/zinap.toml side by side):
 
     make test
 
-`make layout-png` redraws doc/zinap_regfile_layout.png from the GDS with
-KLayout in batch mode.
+Other targets are listed below.
 
-`make checks` runs the project's own multiplier and compare-sequence benches
-at the three corners, and `make tables` regenerates the sizing tables.
+| Target | What it does |
+|---|---|
+| `make layout` | writes the register file's GDS to build/gds (installs gdstk) |
+| `make figures` | runs the benches and draws the datasheet's plots into doc/ |
+| `make model-linearity`, `make model-trim` | the model's records outside CI |
+| `make sar-bench`, `make sar-flow` | the trim search's testbench, and the stock flow on it |
+| `make checks` | the own multiplier and compare-sequence benches at the three corners |
+| `make crossings` | the crossed corners, records outside CI |
+| `make tables` | regenerates the sizing tables |
+
+The datasheet is [doc/datasheet.rst](doc/datasheet.rst). It gives the pins,
+the instruction word and its timing, the electrical characteristics with their
+sources, the main curves, the trim procedure and the model.
 
 ## 4. Instruction word
 

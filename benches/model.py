@@ -17,25 +17,23 @@ def label(iin_ua):
     return f"{'m' if iin_ua < 0 else 'p' if iin_ua > 0 else ''}{abs(iin_ua):.0f}"
 
 
-def transistor_program(iin_ua, workdir):
-    """C of benches/program.sp at 5 MHz, in amperes."""
-    name = f"program_{label(iin_ua)}"
+def program_deck(iin_ua):
+    """benches/program.sp at 5 MHz and one input."""
     body = fit.deck_body(fit.ROOT / "benches" / "program.sp")
-    deck = fit.wrap("ZINAP model bench: example program", body, {"fclk_mhz": 5, "iin_ua": iin_ua})
-    text, cpu = fit.run_deck(name, deck, workdir)
-    return fit.figures(text, ["c_out_ua"], name)["c_out_ua"] * 1e-6, cpu
+    return fit.wrap("ZINAP model bench: example program", body, {"fclk_mhz": 5, "iin_ua": iin_ua})
 
 
 def main():
     workdir = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     corner = os.environ.get("SIGNOFF_CORNER", "?")
+    programs = {f"program_{label(iin_ua)}": program_deck(iin_ua) for iin_ua in PROGRAM_INPUTS_UA}
     try:
-        params, reads, mismatch, cpu = fit.simulate_and_fit(workdir)
+        # the transistor programs run beside the block decks
+        params, reads, mismatch, cpu, outputs = fit.simulate_and_fit(workdir, extra=programs)
         measured = {}
         for iin_ua in PROGRAM_INPUTS_UA:
-            measured[iin_ua], seconds = transistor_program(iin_ua, workdir)
-            cpu[f"program_{label(iin_ua)}"] = seconds
-            print(f"cpu_program_{label(iin_ua)}_s = {seconds:.1f}")
+            name = f"program_{label(iin_ua)}"
+            measured[iin_ua] = fit.figures(outputs[name], ["c_out_ua"], name)["c_out_ua"] * 1e-6
     except (fit.SimulationError, OSError, ValueError, KeyError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

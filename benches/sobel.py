@@ -34,7 +34,7 @@ def test_image(size=SIZE):
 def main():
     workdir = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        params, reads, mismatch, cpu = fit.simulate_and_fit(workdir)
+        params, reads, mismatch, cpu, _ = fit.simulate_and_fit(workdir)
         netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
         dac_sigma, _ = fit.dac_unit_sigma(netlist)
     except (fit.SimulationError, OSError, ValueError, KeyError) as error:

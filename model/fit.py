@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # fit.py   block simulations and the fit of the model parameters
 # ------------------------------------------------------------------------------
+import concurrent.futures
 import math
 import os
 import pathlib
@@ -106,23 +107,34 @@ def wrap(title, body, params=None):
 
 
 def run_deck(name, text, workdir):
-    """Run one deck in workdir; returns (log text, CPU seconds)."""
+    """Run one deck in workdir; returns (log text, CPU seconds of that ngspice)."""
     workdir = pathlib.Path(workdir)
     deck = workdir / f"{name}.sp"
     log = workdir / f"{name}.log"
     deck.write_text(text)
-    before = os.times()
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=ROOT, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    after = os.times()
-    cpu = (after.children_user - before.children_user) + (after.children_system - before.children_system)
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=ROOT, stdout=handle,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
     output = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exited with {result.returncode}, see {log}")
+    if process.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exited with {process.returncode}, see {log}")
     if "Simulation interrupted" in output or "no simulations run" in output:
         raise SimulationError(f"{name}: ngspice stopped, see {log}")
     return output, cpu
+
+
+def run_decks(decks, workdir):
+    """Run several decks side by side, one single-threaded ngspice each.
+
+    Returns {name: (log text, CPU seconds)}. The first failure raises once
+    every run has ended.
+    """
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        futures = {name: pool.submit(run_deck, name, text, workdir) for name, text in decks.items()}
+        return {name: future.result() for name, future in futures.items()}
 
 
 def figures(text, names, source="simulation"):
@@ -310,21 +322,28 @@ def dac_unit_sigma(netlist_text, kit_root=None):
 # ------------------------------------------------------------------------------
 # the whole fit at one corner
 # ------------------------------------------------------------------------------
-def simulate_and_fit(workdir, log=print):
-    """Block deck and noise deck at the signoff corner; returns (Parameters, reads, cpu)."""
+def simulate_and_fit(workdir, log=print, extra=None):
+    """Block deck and noise deck at the signoff corner, with any extra decks beside them.
+
+    Returns (Parameters, reads, mismatch, cpu, outputs), where outputs holds the
+    log text of each extra deck by name.
+    """
     workdir = pathlib.Path(workdir)
-    cpu = {}
     cycles = block_cycles()
-    text, cpu["blocks"] = run_deck("blocks", wrap("ZINAP model blocks", block_deck(cycles)), workdir)
+    decks = {"blocks": wrap("ZINAP model blocks", block_deck(cycles)),
+             "noise": wrap("ZINAP model noise", deck_body(ROOT / "benches" / "noise.sp"))}
+    decks.update(extra or {})
+    results = run_decks(decks, workdir)
+    cpu = {name: seconds for name, (_, seconds) in results.items()}
+
     names = [name for _, _, name in cycles if name]
-    reads = figures(text, names, "blocks")
-    text, cpu["noise"] = run_deck("noise", wrap("ZINAP model noise", deck_body(ROOT / "benches" / "noise.sp")),
-                                  workdir)
-    noise_na = figures(text, ["noise_na"], "noise")["noise_na"]
+    reads = figures(results["blocks"][0], names, "blocks")
+    noise_na = figures(results["noise"][0], ["noise_na"], "noise")["noise_na"]
     params = fit_parameters(reads, noise_na)
     netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     mismatch = multiplier_mismatch(netlist)
     params.copy_sigma = mismatch["copy_sigma"]
     for name, seconds in cpu.items():
         log(f"cpu_{name}_s = {seconds:.1f}")
-    return params, reads, mismatch, cpu
+    outputs = {name: results[name][0] for name in (extra or {})}
+    return params, reads, mismatch, cpu, outputs

@@ -180,6 +180,8 @@ def plot_droop(out):
     time_us = [t * 1e6 for t in time]
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5.2), sharex=True)
     top.plot(time_us, [i * 1e6 for i in current], linewidth=0.8)
+    # the switching spikes of the read-out cycles run to hundreds of uA
+    top.set_ylim(-15, 15)
     top.set_ylabel("read-out current (uA)")
     top.set_title(f"Held current at ff_hot: A {reads['droop_a_na']:+.1f} nA, "
                   f"B {reads['droop_b_na']:+.1f} nA over 5 us", fontsize=10)

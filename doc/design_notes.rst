@@ -721,3 +721,9 @@ transient about 150 s. The planted fault aimed at the model's own row runs the
 bench again at each corner, so the model adds about 34 CPU-minutes to CI.
 Dropping the x1 reads from the block transient would save about 22 s a corner
 and lose the fit of M's x1 offset, so they were kept.
+
+In the first clean-clone run the faults ran side by side after the rows, and
+the model's fault was the last to end, 10.4 minutes after they started,
+because the bench ran its five decks one after the other. The bench now runs
+them side by side, each ngspice on one thread, which took the model bench at tt
+from about 5.7 to 2.3 minutes of wall time with the same figures.

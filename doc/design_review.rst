@@ -141,21 +141,21 @@ worked five cases by hand. The table below holds them.
      - A model with one shared offset cannot follow M's own offset, which reaches C with weight 3/4, and a noise term left in against noiseless transients adds 55 nA.
      - Misses model_agreement
      - Offsets fitted for each kind of memory and each output of M, and no noise term against the transistors.
-     - Not built yet: the model and its agreement row are listed in signoff/pending.
+     - Row model_agreement on the model bench (0.261 %FS worst, at tt and IN = -10 uA, met at the three corners), and the model test in which +100 nA of M offset moves C by 75 nA.
    * - 17
      - The extracted register file, ten program samples, the model bench and more faults add at least 80 CPU-minutes to CI.
      - Wastes margin
-     - New faults aim at the transfer bench and at LVS, and the register-file bench keeps to one run a corner.
-     - CI wall time in the README (50 minutes on 8 cores, over the 30-minute aim).
+     - The layout fault aims at LVS and the logic fault at the Icarus testbench. The model fault must aim at the model's own row, so the model bench runs its five decks side by side, and the two configurations run together.
+     - CI wall time in the README (33 minutes on 8 cores, over the 30-minute aim, against 50 minutes before the model and the trim logic were added).
 
 
 4. Runs
 =======
 
 Unless a row says otherwise, results are from ``make test`` on a clean clone
-on 2026-12-20 (``.ci/run``, 50 minutes on 8 cores). It ran ``signoff run
-signoff/regfile.toml`` (SIGNOFF PASS) and ``signoff run signoff/zinap.toml``
-(SIGNOFF OPEN). Every bench that contains the register file simulated its
+of commit e5781b3 on 2026-12-20 (``.ci/run``, 33 minutes on 8 cores). It ran
+``signoff run signoff/regfile.toml`` and ``signoff run signoff/zinap.toml``,
+and both ended in SIGNOFF PASS. Every bench that contains the register file simulated its
 extraction (capacitance only), and every other block its schematic with
 estimated wire loads. The figures quoted before a fix (212 nA of droop under
 compares, 30.7 nA of noise, 8.39 %FS and 7.42 %FS over mismatch) come from

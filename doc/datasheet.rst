@@ -1,0 +1,489 @@
+..
+   ------------------------------------------------------------------------------
+   datasheet.rst   ZINAP processing element datasheet
+   ------------------------------------------------------------------------------
+
+==============================================
+ZINAP switched-current processing element
+==============================================
+
+1. Description
+==============
+
+ZINAP is one analogue processing element of a pixel-parallel vision array,
+built as a hard macro on IHP SG13G2 from the kit's thin-oxide devices
+(sg13_lv_nmos, sg13_lv_pmos). It executes one 18-bit instruction-code word
+(ICW) a clock cycle on currents of up to +-10 uA. Seven current memories share
+one analogue bus: six registers (A to F) and the multiplier memory M. Every
+transfer inverts the sign of the current, addition is summation on the bus,
+and multiplication by 1/4 to 7/4 reads binary-weighted copies of M. An
+auto-zeroed inverter comparator gives the sign of the bus current, and a 4-bit
+trim DAC of 150 nA LSB removes its offset. The I/O switch joins the bus to the
+macro's one analogue port.
+
+Each memory is an S2I cell (J. B. Hughes and K. W. Moulding, "S2I: A
+switched-current technique for high performance," Electronics Letters, 1993).
+A cascoded coarse NMOS memory samples the bus current in phase A, and the
+cascoded fine PMOS memory, which is also the cell's 20 uA bias source, samples
+the coarse memory's residual error in phase B. The instruction set follows
+P. Dudek and P. J. Hicks, "A CMOS General-Purpose Sampled-Data Analog
+Processing Element," IEEE Trans. Circuits and Systems II, vol. 47, no. 5, May
+2000, Sections II and III.
+
+The supply is 1.08 to 1.32 V, the temperature 0 to 85 C and the clock 5 MHz.
+
+The blocks and the trim logic are shown below.
+
+::
+
+    icw[17:0] pha phb               ibias                        io
+         |                            |                           |
+    +----v-------+             +------v-------+            +------v-----+
+    | decoder    |--drives--+  | bias         |            | io_switch  |
+    | ICW x phase|          |  | vref vref_m  |            | S_IO       |
+    +------------+          |  | vcn vcp park |            +------+-----+
+                            |  +--------------+                   |
+     =========== analogue bus =====================================+========
+        |  ^park      |  ^park      |              |              |
+    +---v--------+ +--v---------+ +-v----------+ +-v----------+ +-v----------+
+    | regfile    | | multiplier | | comparator | | trim_dac   | | bus_clamp  |
+    | 6 x S2I    | | S2I M with | | coupled,   | | 4-bit 150nA| | park +-0.3V|
+    | A..F       | | 4:2:1 N+P  | | auto-zeroed| | offset-bin | | in compares|
+    | drawn      | | copies     | | 2 inverters| | + half LSB | | idle park  |
+    +------------+ +------------+ +-----+------+ +-----^------+ +------------+
+                                        | cmp_out      | trim[3:0], trim_half
+                                        v              |
+                                  +-----+--------------+-----+
+                                  | zinap_trim_sar (logic)   |
+                                  +--------------------------+
+
+2. Pins
+=======
+
+The macro's pins are listed below. The logic inputs take full-swing levels
+from the kit's standard cells, and the ICW and both phases are buffered by the
+controller.
+
+.. table:: Pins
+
+   ============  =========  ===================================================
+   Pin           Direction  Function
+   ============  =========  ===================================================
+   io            analogue   current input and read-out, held at vref by the
+                            source or the ammeter (+-10 uA full scale)
+   ibias         analogue   10 uA bias current into the macro from vdd
+   vref          output     memory reference voltage (about 0.66 V at tt),
+                            for the read-out ammeter and the input source
+   icw0..icw17   input      instruction-code word, bit order in section 3
+   pha           input      phase A (coarse write, auto-zero in a compare)
+   phb           input      phase B (fine write)
+   cmp_out       output     comparator decision, high when the net bus current
+                            flows into the bus, valid at 195 ns
+   trim0..trim3  input      comparator trim code, offset binary (8 is zero)
+   trim_half     input      75 nA half-LSB sink, asserted only during the
+                            trim search
+   vdd, vss      supply     1.08 to 1.32 V
+   ============  =========  ===================================================
+
+3. Instruction word and timing
+==============================
+
+The ICW has 18 bits. A w bit writes its memory and an s bit selects a memory
+onto the bus for the whole cycle. The writing memory takes the negated sum of
+the currents on the bus, so every memory that touches the bus has its s bit
+set, the writer included.
+
+.. table:: ICW bits
+
+   =====  ===========  ==============================================
+   Bit    Name         Function
+   =====  ===========  ==============================================
+   0      sio          I/O switch, io to the bus
+   1..6   w_a..w_f     write register A..F
+   7..12  s_a..s_f     select register A..F
+   13     w_m          write M
+   14     s_m1         select M at weight 1
+   15     s_m2         select M at weight 1/2
+   16     s_m4         select M at weight 1/4
+   17     cmp          compare cycle (auto-zero in phase A)
+   =====  ===========  ==============================================
+
+The decoder closes a write switch only while its phase is high
+(wa = w AND pha, wb = w AND phb) and the selects for the whole cycle, so every
+write switch opens before any select switch does. When nothing touches the bus,
+the bus clamp ties it to park. The cycle at 5 MHz is given below, and it
+scales with the period.
+
+.. table:: Cycle timing at 5 MHz
+
+   =====================================================  ============
+   Event                                                  Time
+   =====================================================  ============
+   ICW changes, selects close                             0 ns
+   pha high (coarse write, auto-zero in a compare)        10 to 60 ns
+   phb high (fine write)                                  70 to 185 ns
+   compare evaluates                                      60 to 190 ns
+   cmp_out valid, sampled by the controller               195 ns
+   cycle ends                                             200 ns
+   =====================================================  ============
+
+After reset the controller issues the clear word, which writes a zero into
+every memory. The example program below computes C = -0.25 IN and is the
+program that the main rows are judged on.
+
+.. table:: Example program
+
+   =====  ================  =======  ===================================
+   Cycle  Operation         ICW      Bits set
+   =====  ================  =======  ===================================
+   0      clear             0x07FFE  w_a..w_f, s_a..s_f, w_m, s_m1
+   1      A <- IN           0x00083  sio, w_a, s_a
+   2      M <- A            0x06080  w_m, s_m1, s_a
+   3      B <- M/2 + M/4    0x18104  w_b, s_b, s_m2, s_m4
+   4      D <- A            0x00490  w_d, s_d, s_a
+   5      C <- B + D        0x00708  w_c, s_c, s_b, s_d
+   6      read C            0x00201  sio, s_c
+   =====  ================  =======  ===================================
+
+A compare cycle sets cmp and the s bits of the memories to compare, with no w
+bit. The compare word with nothing else on the bus is 0x20000.
+
+4. Electrical characteristics
+=============================
+
+The characteristics below come from the clean-clone CI run of commit
+e5781b3 on 2026-12-20 (``.ci/run``, which runs ``signoff run`` on both
+configurations). Each figure is the worst over the corners, inputs and samples
+of its row. The corners are tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, 0 C,
+worst-case resistors and capacitors) and ff_hot (ff, 1.32 V, 85 C,
+best-case). Mismatch rows draw fixed-seed samples at tt. "Extracted" means the
+register file simulated from its drawn layout (capacitance only) with every
+other block from its schematic with junction areas and estimated wire loads.
+
+.. table:: Main function and accuracy
+
+   =========================  ===============  ============  =========  ==================  ===========
+   Parameter                  Condition        Limit         Worst      Where               Source
+   =========================  ===============  ============  =========  ==================  ===========
+   Program error, C + IN/4    5 MHz, tt        <= 2.5 %FS    0.41 %FS   IN = -10 uA         extracted
+   Program error              5 MHz, corners   <= 2.5 %FS    0.83 %FS   ff_hot, -10 uA      extracted
+   Program error, mismatch    10 samples       <= 2.5 %FS    1.62 %FS   sample 10, -10 uA   extracted
+   Program error (stretch)    10 MHz, corners  <= 2.5 %FS    3.22 %FS   ff_hot, -10 uA      extracted
+   Register pattern           six currents     <= 2.5 %FS    0.54 %FS   ss_cold             extracted
+   Transfer signal-dependent  +-10 uA          <= 0.5 %FS    0.121 %FS  ss_cold             extracted
+   error
+   Each register A to F       +-10 uA          <= 0.5 %FS    0.139 %FS  ss_cold             extracted
+   Noise per transfer         .noise and kT/C  <= 30 nA      28.6 nA    ff_hot              extracted
+   Droop over 5 us            ff_hot           <= 1 %FS      0.145 %FS  ff_hot              extracted
+   Droop under 25 compares    ff_hot           <= 1 %FS      0.159 %FS  ff_hot              extracted
+   Multiplier ratio           x1/2 + x1/4      <= 40 nA      22.7 nA    ff_hot              schematic
+   Multiplier copy sigma      10 samples       <= 70 nA      65.9 nA    tt                  schematic
+   Supply power               program, tt      <= 400 uW     263 uW     IN = -10 uA         extracted
+   =========================  ===============  ============  =========  ==================  ===========
+
+The comparator, its trim and the bus park are characterised in the table
+below.
+
+.. table:: Comparator and trim
+
+   =========================  ================  ============  ==========  ==================  ===========
+   Parameter                  Condition         Limit         Worst       Where               Source
+   =========================  ================  ============  ==========  ==================  ===========
+   Auto-zero loop phase       .ac loop gain     >= 60 deg     91.4 deg    ff_hot              schematic
+   margin
+   Offset before trim         30 samples, tt    reported      -83 to +66  3 sigma about the   extracted
+                                                              nA          mean
+   Offset after trim          30 samples, tt    <= 100 nA     60 nA       sample 6            extracted
+   Offset over supply after   1.08 and 1.32 V,  <= 100 nA     90 nA       sample 6            extracted
+   trim                       one and two
+                              registers
+   Wrong compare signs        +5, +0.5,         0             0           every corner        extracted
+                              -0.5 uA
+   Idle bus from park         after a compare   <= 10 mV      7.7 uV      ff_hot              extracted
+   =========================  ================  ============  ==========  ==================  ===========
+
+The model and the trim logic are judged by the rows below.
+
+.. table:: Model and logic
+
+   =========================  ================  ============  ==========  ==================  ===========
+   Parameter                  Condition         Limit         Worst       Where               Source
+   =========================  ================  ============  ==========  ==================  ===========
+   Model against transistors  program, IN =     <= 0.5 %FS    0.261 %FS   tt, IN = -10 uA     model
+                              -10, 0, +10 uA
+   Model's own program error  same, noise off   <= 2.5 %FS    0.747 %FS   ff_hot              model
+   Sobel edge map (stretch)   40 x 40 image     <= 5 % rms    1.68 %      tt                  model
+   Trim search testbench      9 cases, both     0 failures    0           Icarus              logic
+                              orders
+   Unknown outputs after      reset test        0             0           Icarus              logic
+   reset
+   Route violations           stock flow        0             0           ihp-sg13g2          layout
+   Worst slack, slow library  5 % derate        >= 0 ns       0.382 ns    hold                layout
+   Worst slack, fast library  5 % derate        >= 0 ns       0.132 ns    hold                layout
+   =========================  ================  ============  ==========  ==================  ===========
+
+The stretch row at 10 MHz misses at ff_hot for the three most negative inputs.
+Its cause has not been traced (design notes, 1.19).
+
+
+5. Typical curves
+=================
+
+The curves below were drawn by ``make figures`` from ``signoff sim`` runs of
+the program, transfer and droop benches made on 2026-12-20 on commits 8b5bdb2
+and 9b06b06, which have the circuits and benches of commit e5781b3, and
+from the trim bench's 30 samples in the CI run of section 4. The register file
+is extracted from its layout (capacitance only), every other block comes from
+its schematic, and devices are nominal unless a caption says otherwise. Each
+plot names its run in its caption.
+
+The program output follows -0.25 IN at the three corners. Its error is
+largest at ff_hot, 0.57 %FS at zero input and 0.83 %FS at -10 uA.
+
+.. image:: zinap_program.png
+   :alt: Program output C and its error against IN at tt, ss_cold and ff_hot
+
+The single-transfer error against IN carries an offset that depends on the
+corner (about +16 nA at ss_cold and -48 nA at ff_hot at zero input), and it
+moves by at most 12 nA from that value over the full scale (0.121 %FS, at
+ss_cold).
+
+.. image:: zinap_transfer.png
+   :alt: Single-transfer error against IN at tt, ss_cold and ff_hot
+
+At ff_hot a held current droops by at most 14.5 nA (0.145 %FS) over 5 us, and the
+plot shows the read-out and the change of the four hold nodes of A and B.
+
+.. image:: zinap_droop.png
+   :alt: Held current and hold-node voltages against time at ff_hot
+
+The comparator's offset is shown before trim (signed, code 8) and after trim
+(magnitude) for the 30 mismatch samples at tt.
+
+.. image:: zinap_trim_offset.png
+   :alt: Comparator offset before and after trim over 30 mismatch samples
+
+The register file is drawn as one register cell of 66.0 um by 38.2 um placed
+six times. The picture shows the active area, poly, Metal1 to Metal4, NWell
+and the outlines of the two hold plates of each cell.
+
+.. image:: zinap_regfile_layout.png
+   :alt: Register file layout
+
+The Sobel program of the reference's Fig. 6 runs on the model, on a 40 by 40
+test image made in code, with each element's comparator offset and M's copy
+mismatch drawn with a fixed seed and the noise term on.
+
+.. image:: sobel_maps.png
+   :alt: Sobel input, ideal and model edge maps
+
+
+6. Comparator trim
+==================
+
+The comparator's offset is trimmed once, in production test, by a
+successive-approximation search in logic (zinap_trim_sar, SystemVerilog). The
+search drives the DAC's code and the half-LSB sink, and asks the controller
+for one compare cycle a bit. Its ports are listed below.
+
+.. table:: Trim search ports
+
+   ==========  =========  ====================================================
+   Port        Direction  Function
+   ==========  =========  ====================================================
+   clk         input      ICW clock, one edge a cycle
+   rst_n       input      asynchronous reset, active low, code to 8
+   start       input      starts a search when not busy
+   cmp_out     input      the comparator's decision, taken at the edge that
+                          ends each compare cycle
+   trim[3:0]   output     DAC code, offset binary (8 is zero)
+   trim_half   output     75 nA sink, asserted during the search only
+   icw_cmp     output     the controller issues the compare word this cycle
+   busy        output     search in progress
+   done        output     final code held
+   ==========  =========  ====================================================
+
+The tester sequence is run at 1.20 V and 27 C:
+
+1. Assert rst_n low, then release it. The code is 8 and trim_half is low.
+2. Issue the clear word (0x07FFE), so that every memory holds zero.
+3. Assert start for one cycle with no memory and no input on the bus.
+4. For each of the next four cycles icw_cmp is high, and the controller
+   issues the compare word 0x20000 with nothing else selected. The search
+   tries each bit from the MSB with the 75 nA sink on, and keeps the bit when
+   cmp_out is low (the net current still flows out of the bus).
+5. After the fourth compare, trim_half is released, done is asserted and the
+   final code is held until the next reset or start.
+
+The half-LSB sink centres the search, so the residual after trim lies within
++-75 nA for an ideal DAC, and within the 100 nA limit with the DAC's 25 nA
+step error.
+
+The search was checked in three ways, listed below.
+
+.. table:: Trim search checks
+
+   ==========================  ==========================================================
+   Check                       Result
+   ==========================  ==========================================================
+   Icarus testbench            offsets of +-20, +-130, +74 and -76 nA, two cases with a
+                               25 nA DAC step error and one with start held, run forward
+                               then backward without reset: 0 failures, every residual
+                               within +-75 nA (within 100 nA with the step error)
+   Reset test                  power-up with unknown inputs, reset mid-search and after
+                               done: no unknown output
+   Stock flow                  46 cells, no route violation, worst slack 0.382 ns (slow)
+                               and 0.132 ns (fast) with a 5 % derate, both hold
+   In the trim bench           the RTL runs in ngspice through d_cosim (Icarus) against
+                               the transistor comparator and DAC, 30 samples at tt
+   ==========================  ==========================================================
+
+The flow constrains the ports to a fifth of the 200 ns cycle, except cmp_out,
+whose input delay is 195 ns because the comparator decides that late in the
+compare cycle.
+
+
+7. Behavioural model
+====================
+
+The behavioural model (``model/zinap_model.py``, Python with numpy and scipy)
+treats every transfer as the negated sum of the bus currents with the errors
+that the block simulations measure:
+
+.. math::
+
+   i_{out} = -\Big(\sum i_{bus}\Big)(1 + g) + d_{si} + d_{sd}(i) + r_{droop}\,t_{hold} + n
+
+where d_sd(i) is a polynomial in i / 10 uA. A register write has g = 0 and its
+own d_si. M is fitted at each of its outputs, because the example program
+cancels an offset that every register shares while M's own offset reaches C
+with a weight of 3/4. M's copy mismatch enters as a random gain and offset per
+processing element, and n is Gaussian with the noise bench's sigma. n is zero
+whenever the model is compared with the transistors, whose transients are
+noiseless.
+
+The model bench fits every parameter at the corner it runs, from one 20-cycle
+transient through zinap_core (A written from IN and read, M written from A and
+read at each weight, A read again after five cycles) at IN = -10, 0 and
++10 uA, and from the noise bench's deck. It then runs the example program on
+the model and on the transistors at the same three inputs. The fitted
+parameters of the run named in section 4 are listed below.
+
+.. table:: Fitted model parameters
+
+   ==========================  ===========  ===========  ===========
+   Parameter                   tt           ss_cold      ff_hot
+   ==========================  ===========  ===========  ===========
+   Register d_si               0.37 nA      23.8 nA      -59.8 nA
+   Register d_sd, c1 and c2    3.51, 3.44   3.06, 2.32   2.97, 7.04
+                               nA           nA           nA
+   M d_sd, c1 and c2           -14.0,       -22.8,       3.47,
+                               -7.81 nA     -0.24 nA     -9.25 nA
+   M d_si at x1, x1/2, x1/4    42.3, 22.0,  50.9, 27.0,  21.9, 15.6,
+                               13.5 nA      18.3 nA      11.5 nA
+   M g at x1/2, x1/4           -0.084,      -0.082,      -0.221,
+                               -0.141 %     -0.131 %     -0.410 %
+   Noise sigma                 25.6 nA      23.0 nA      28.6 nA
+   Droop rate                  -10.6 nA/us  -19.8 nA/us  -8.4 nA/us
+   Copy-mismatch sigma         55.8 nA      55.8 nA      55.8 nA
+   Agreement with transistors  0.261 %FS    0.200 %FS    0.119 %FS
+   Model's own program error   0.309 %FS    0.284 %FS    0.747 %FS
+   ==========================  ===========  ===========  ===========
+
+
+M's copy-mismatch sigma is computed from the kit's mismatch coefficients and
+M's unit sizes as read from the netlist (NMOS units 6 um by 16 um, PMOS units
+13 um by 4 um). It gives 55.8 nA for the x1/2 + x1/4 copy error,
+against 65.9 nA measured over 10 mismatch samples at tt by the
+multiplier bench (row multiplier_copy_sigma). With ten samples that estimate
+is uncertain by about 23 %.
+
+The model is used as below. ``Parameters`` holds the fitted errors of one
+corner, and every function returns currents in amperes.
+
+::
+
+   import sys
+   sys.path.insert(0, "model")
+   import zinap_model as zm
+
+   params = zm.Parameters(register_si=0.4e-9, register_sd=(3.5e-9, 3.4e-9))
+   c = zm.example_program(-10e-6, params)          # about 2.5e-6
+   error = zm.program_error_pct(-10e-6, c)
+
+``make model-linearity`` runs the model bench at tt and sweeps one transfer
+over +-10 uA in 1000 steps on the fitted model. ``make model-trim`` runs the
+trim search on 1000 model elements. Their results are records made outside
+CI.
+
+.. table:: Records on the model
+
+   ===============================  ==================================================
+   Record                           Result
+   ===============================  ==================================================
+   Transfer linearity, 1000 steps   worst signal-dependent error 6.95 nA (0.070 %FS) at +10 uA, tt
+   Trimmed offset, 1000 elements    worst 75.2 nA, one element over 75 nA, none over
+                                    100 nA; 99 % within 65.1 nA; codes 7, 8 and 9
+                                    for 1, 993 and 6 elements
+   ===============================  ==================================================
+
+The trim record draws the untrimmed offset with a mean of -8.5 nA and a sigma
+of 24.8 nA, from the trim bench's -83 to +66 nA (3 sigma about the mean, 30
+samples at tt in the clean-clone run of 2026-12-20), and the DAC units with a
+relative sigma of 1.80 %, computed from the unit's size (1 um by 4 um PMOS at
+gm/ID 14.5) and the kit's coefficients. The linearity record interpolates the
+polynomial fitted through three inputs, so its worst error falls on a fitted
+end point. Both records were made on commit 4e8e51e. Its circuits, model and
+fitting equations are those of commit e5781b3, which only runs the fit's decks
+side by side.
+
+
+8. Area and power
+=================
+
+Only the register file is drawn. Its cell is 66.0 um by 38.2 um, with every
+device under its two MIM plates, and the six cells take 396.0 um by 38.2 um
+(15,146 um2 by LVS), over the plan's 14,000 um2 (section 9). The other blocks
+are simulated from their schematics and have no drawn area yet. The trim
+search placed and routed by the stock flow has 46 cells of the kit's library
+(10 flip-flops) in 916 um2 of placed cell area, on a 140 um by 140 um die that
+the flow's power ring sets.
+
+The supply power over the example program at tt is 263 uW (limit 400 uW),
+and 215 to 313 uW over the three corners in the program runs of section 5.
+Seven memories at J = 20 uA take 140 uA of it, and the rest goes to the
+multiplier's copies, the bias and cascode references, the park followers, the
+comparator and the DAC.
+
+9. Open items
+=============
+
+Every row of the specification is met in the CI run of section 4 except the
+stretch row at 10 MHz, which gates nothing. The items below are open and stand
+on the pending list ``signoff/pending``, which CI prints.
+
+.. table:: Open items
+
+   ========================  ==================================================================
+   Item                      State
+   ========================  ==================================================================
+   Register file area        15,146 um2 drawn against the plan's 14,000 um2, because two
+                             square plates of 26 and 37 um in one repeated cell cannot pack
+                             tighter (design notes, 3.1)
+   4 x 4 array               not built: 16 elements with a neighbour bus
+   Trim over supply at a     105 to 107.5 nA at fs, 0 C, 1.08 V with two zero-written
+   crossed corner            registers selected (limit 100 nA), nominal devices, outside CI
+                             (design notes, section 4)
+   Trim bench variant        bisections run back to back in one transient read every offset
+                             about 7.5 nA higher, which would put sample 6 over supply at
+                             107.5 nA; cause not traced (design notes, 5.4)
+   ========================  ==================================================================
+
+Other figures that miss a plan budget but no row of the specification are
+recorded in the design notes. These are the program at 10 MHz (3.22 %FS at
+ff_hot, note 1.19), the multiplier's NMOS cascode margin at ss_cold (48 mV
+against 50 mV), what phase A of M leaves at ss_cold (up to 4.3 uA against
+2 uA), the trim bench's 128 s of CPU a sample (tt, nominal devices) against
+60 s, the model bench's 5.7 CPU-minutes a corner against about four, and the
+CI run's wall time of 33 minutes against the aim of 30 minutes.
+

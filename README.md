@@ -58,17 +58,20 @@ sizes cite the gm/ID, switch and gate-delay tables in `tables/`, which
 | zinap_bus_clamp | spice/zinap_bus_clamp.sp | weak-inversion clamps that hold the bus within about 0.3 V of park in compares, and the switch that parks the idle bus |
 | zinap_decoder | spice/zinap_decoder.sp | ICW and phases to switch drives and the idle drive, from kit sg13g2 cells |
 | zinap_core | spice/zinap_core.sp | the whole element with estimated wire loads on the routes outside the register file |
+| zinap_trim_sar | rtl/zinap_trim_sar.sv | successive-approximation trim search in SystemVerilog, with its testbench in benches/sar and its stock-flow script in flow/sar |
+| model | model/zinap_model.py | behavioural model of the transfers, the example program and the Sobel program, fitted by model/fit.py |
 
 ## 2. Results
 
-The figures below come from `make test` on a clean clone on 2026-12-20 (`.ci/run`, 50
-minutes on 8 cores, which is over the 30-minute aim). It runs `signoff run` on
-signoff/regfile.toml (SIGNOFF PASS) and on signoff/zinap.toml (SIGNOFF OPEN, everything that
-failed is on the pending list). Every bench that contains the register file simulates its
-extraction (capacitance only), and every other block is simulated from its schematic, with
-estimated wire loads on the routes outside the register file and junction areas on every
-device. The comparator and multiplier benches contain no register file. The worst value over the row's corners,
-inputs and samples is shown, with where it fell.
+The figures below come from `make test` on a clean clone of commit e5781b3 on
+2026-12-20 (`.ci/run`, 33 minutes on 8 cores, which is over the 30-minute aim). It runs
+`signoff run` on signoff/regfile.toml and on signoff/zinap.toml side by side, and both end in
+SIGNOFF PASS. Every bench that contains the register file simulates its extraction
+(capacitance only), and every other block is simulated from its schematic, with estimated
+wire loads on the routes outside the register file and junction areas on every device. The
+comparator and multiplier benches contain no register file. The worst value over the row's
+corners, inputs and samples is shown, with where it fell. The datasheet
+([doc/datasheet.rst](doc/datasheet.rst)) gives the full tables and curves.
 
 | Row | Figure | Limit | Worst | Where | From | Status |
 |---|---|---|---|---|---|---|
@@ -82,8 +85,14 @@ inputs and samples is shown, with where it fell.
 | comparator_stability | Auto-zero loop phase margin | at least 60 deg | 91.4 deg | ff_hot | schematic | met |
 | comparator_offset_trimmed | Offset after trim, 30 mismatch samples | at most 100 nA | 60 nA | tt, sample 6 | extracted register file | met |
 | comparator_offset_untrimmed | Offset before trim, 3 sigma about the mean | reported | -83 to +66 nA | tt, 30 samples | extracted register file | reported |
+| model_agreement | Model against transistors, program at -10, 0, +10 uA | at most 0.5 %FS | 0.261 %FS | tt, IN = -10 uA | model, fitted on the extracted register file | met |
+| sar_bench, sar_reset | Trim search testbench failures, unknown outputs after reset | 0 | 0, 0 | Icarus | logic | met |
+| sar_route | Route violations of the trim search, stock flow | 0 | 0 | ihp-sg13g2 | layout | met |
+| sar_slack_slow, sar_slack_fast | Worst slack, 5 % derate | at least 0 ns | 0.382 ns, 0.132 ns | hold | layout | met |
 | program_10mhz | Program at 10 MHz (stretch) | at most 2.5 %FS | 3.22 %FS | ff_hot, IN = -10 uA | extracted register file | missed (3 of 27 values), gates nothing |
+| sobel | Model's Sobel edge map (stretch) | at most 5 % | 1.68 % | tt | model | met |
 | regfile_sd_error | Each of A to F from +-10 uA and back (signoff/regfile.toml) | at most 0.5 %FS | 0.139 %FS | ss_cold | extracted register file | met |
+| model_program | Model's own program error (own row) | at most 2.5 %FS | 0.747 %FS | ff_hot | model | met |
 | droop_under_compares | Droop while another register is compared 25 times (own row) | at most 1 %FS | 0.159 %FS | ff_hot | extracted register file | met |
 | program_mismatch | Program over 10 mismatch samples at +-10 uA (own row) | at most 2.5 %FS | 1.62 %FS | tt, IN = -10 uA, sample 10 | extracted register file | met |
 | multiplier_ratio | x1/2 + x1/4 against 0.75 x1 (own row) | at most 40 nA | 22.7 nA | ff_hot | schematic | met |
@@ -91,21 +100,20 @@ inputs and samples is shown, with where it fell.
 | compare_signs | Wrong signs for +5, +0.5, -0.5 uA (own row) | at most 0 | 0 | every corner | extracted register file | met |
 | idle_park | Bus from park after an idle cycle (own row) | at most 10 mV | 7.7 uV | ff_hot | extracted register file | met |
 | trim_over_supply | Trimmed offset at 1.08 and 1.32 V with one and two zero-written registers (own row) | at most 100 nA | 90 nA | tt, sample 6 | extracted register file | met |
-| model_agreement | Model against transistors | at most 0.5 %FS | | | model | not built, pending |
-| sobel | Model's Sobel edge map (stretch) | at most 5 % | | | model | not built |
-| sar_bench, sar_reset | Trim search bench failures, reset unknowns | 0 | | | logic | not built, pending |
-| sar_route, sar_slack_* | Trim search through the stock flow | 0 violations, slack at least 0 | | | logic | not built, pending |
 
-The planted faults are caught: the x1/4 branch built from two units fails program_tt, register
-A's fine write switch driven by pha fails transfer_sd_error, and the layout script with the fine write
-switch's NMOS tap drawn to the drain side of the select switch (in the one register cell, so in
-all six) fails LVS in signoff/regfile.toml.
+The four planted faults are caught: the x1/4 branch built from two units fails program_tt
+(25.6 %FS), register A's fine write switch driven by pha fails transfer_sd_error (21.5 %FS)
+and, as a second entry, the model's own program row (65.8 %FS), and trim_half held after the
+search fails sar_bench (62 failed checks). The layout script with the fine write switch's
+NMOS tap drawn to the drain side of the select switch fails LVS in signoff/regfile.toml.
 
-The multiplier check and the compare sequence are the project's own rows, and `make checks`
-runs their two benches alone at the three corners. Open items are listed, with their reasons, in
-`signoff/pending`. The stretch row program_10mhz, met at 1.73 %FS before the multiplier was
-sized for matching, now misses at ff_hot. Its cause has not been traced. The crossed corners (design notes, section 4) are records made
-outside CI, and the trim over supply misses there at fs_cold_low.
+The trim bench runs the trim search RTL inside ngspice through d_cosim (Icarus) against the
+transistor comparator and DAC. The model takes its parameters from block simulations that
+its bench runs at the same corner, and the datasheet lists them. Open items, with their
+reasons, are listed in `signoff/pending`: the register file's area, the 4x4 array, the trim
+over supply at a crossed corner (a record outside CI) and an untraced 7.5 nA shift of a trim
+bench variant. The stretch row program_10mhz, met at 1.73 %FS before the multiplier was sized
+for matching, misses at ff_hot, and its cause has not been traced.
 
 ### 2.1 Register file layout
 
@@ -145,7 +153,8 @@ Other targets are listed below.
 | Target | What it does |
 |---|---|
 | `make layout` | writes the register file's GDS to build/gds (installs gdstk) |
-| `make figures` | runs the benches and draws the datasheet's plots into doc/ |
+| `make figures` | runs the benches and draws the datasheet's plots into doc/, the layout picture and the Sobel maps included |
+| `make layout-png` | redraws doc/zinap_regfile_layout.png from the GDS with KLayout in batch mode |
 | `make model-linearity`, `make model-trim` | the model's records outside CI |
 | `make sar-bench`, `make sar-flow` | the trim search's testbench, and the stock flow on it |
 | `make checks` | the own multiplier and compare-sequence benches at the three corners |

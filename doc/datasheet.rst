@@ -477,6 +477,8 @@ on the pending list ``signoff/pending``, which CI prints.
    Trim bench variant        bisections run back to back in one transient read every offset
                              about 7.5 nA higher, which would put sample 6 over supply at
                              107.5 nA; cause not traced (design notes, 5.4)
+   CI wall time              33 minutes on 8 cores against the aim of 30, for about 230
+                             CPU-minutes of simulation
    ========================  ==================================================================
 
 Other figures that miss a plan budget but no row of the specification are
@@ -484,6 +486,5 @@ recorded in the design notes. These are the program at 10 MHz (3.22 %FS at
 ff_hot, note 1.19), the multiplier's NMOS cascode margin at ss_cold (48 mV
 against 50 mV), what phase A of M leaves at ss_cold (up to 4.3 uA against
 2 uA), the trim bench's 128 s of CPU a sample (tt, nominal devices) against
-60 s, the model bench's 5.7 CPU-minutes a corner against about four, and the
-CI run's wall time of 33 minutes against the aim of 30 minutes.
+60 s, and the model bench's 5.7 CPU-minutes a corner against about four.
 

@@ -111,8 +111,8 @@ The trim bench runs the trim search RTL inside ngspice through d_cosim (Icarus) 
 transistor comparator and DAC. The model takes its parameters from block simulations that
 its bench runs at the same corner, and the datasheet lists them. Open items, with their
 reasons, are listed in `signoff/pending`: the register file's area, the 4x4 array, the trim
-over supply at a crossed corner (a record outside CI) and an untraced 7.5 nA shift of a trim
-bench variant. The stretch row program_10mhz, met at 1.73 %FS before the multiplier was sized
+over supply at a crossed corner (a record outside CI), an untraced 7.5 nA shift of a trim
+bench variant and the CI wall time. The stretch row program_10mhz, met at 1.73 %FS before the multiplier was sized
 for matching, misses at ff_hot, and its cause has not been traced.
 
 ### 2.1 Register file layout

@@ -459,7 +459,8 @@ comparator and the DAC.
 =============
 
 Every row of the specification is met in the CI run of section 4 except the
-stretch row at 10 MHz, which gates nothing. The items below are open and stand
+stretch row at 10 MHz (3.22 %FS at ff_hot, cause not traced, design notes
+1.19), which gates nothing. The items below are open and stand
 on the pending list ``signoff/pending``, which CI prints.
 
 .. table:: Open items
@@ -482,8 +483,8 @@ on the pending list ``signoff/pending``, which CI prints.
    ========================  ==================================================================
 
 Other figures that miss a plan budget but no row of the specification are
-recorded in the design notes. These are the program at 10 MHz (3.22 %FS at
-ff_hot, note 1.19), the multiplier's NMOS cascode margin at ss_cold (48 mV
+recorded in the design notes. These are the multiplier's NMOS cascode margin
+at ss_cold (48 mV
 against 50 mV), what phase A of M leaves at ss_cold (up to 4.3 uA against
 2 uA), the trim bench's 128 s of CPU a sample (tt, nominal devices) against
 60 s, and the model bench's 5.7 CPU-minutes a corner against about four.

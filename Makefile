@@ -6,7 +6,6 @@ REGFILE := signoff/regfile.toml
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 GDSTK   := $(VENV)/.gdstk
-MPL     := $(VENV)/.matplotlib
 GDS     := build/gds/zinap_regfile.gds
 CORNERS := tt ss_cold ff_hot
 
@@ -50,7 +49,7 @@ layout-png: layout
 # datasheet plots from the benches (doc/*.png), outside CI
 FIGURE_CORES ?= 2
 
-figures: layout-png sobel-png $(MPL)
+figures: layout-png sobel-png
 	$(PYTHON) doc/figures/make_figures.py -j $(FIGURE_CORES)
 
 # trim search: testbench and reset test in Icarus, then the stock flow
@@ -99,10 +98,6 @@ $(PYTHON):
 
 $(GDSTK): $(PYTHON)
 	$(VENV)/bin/pip install --quiet --no-cache-dir gdstk
-	touch $@
-
-$(MPL): $(PYTHON)
-	$(VENV)/bin/pip install --quiet --no-cache-dir matplotlib
 	touch $@
 
 clean:

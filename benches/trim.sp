@@ -38,8 +38,8 @@ xbias  ibias vref vref_m vcn vcp park vbn_dac vbp_dac vdd vss zinap_bias
 * ------------------------------------------------------------------------------
 * compare cycle: cmp for the whole cycle, az = cmp AND pha from 10 to 60 ns
 * ------------------------------------------------------------------------------
-* az is also high for the first nanosecond, so the operating point sees the
-* comparator in auto-zero with in1 and in2 defined.
+* cmp_in and az_in are driven at the end of the netlist, by the search logic or
+* by static sources.
 xcmp_a  cmp_n  cmp_in vdd vss sg13g2_inv_1
 xcmp_b  cmp    cmp_n  vdd vss sg13g2_inv_1
 xaz_a   az_n   az_in  vdd vss sg13g2_inv_1

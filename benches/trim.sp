@@ -2,7 +2,8 @@
 * ------------------------------------------------------------------------------
 * trim.sp   trim search and comparator offset
 * ------------------------------------------------------------------------------
-* reduced element (trim_bus.sp); benches/trim_core.sp runs the same on zinap_core
-.param core = 0
+* reduced element of trim_bus.sp; trim_compare.sp runs the same on zinap_core
+.param element = 0
+.param fine = 0
 .include benches/include/trim_search.sp
 .end

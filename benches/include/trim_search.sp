@@ -1,8 +1,9 @@
 * ------------------------------------------------------------------------------
 * trim_search.sp   trim search and comparator offset, body
 * ------------------------------------------------------------------------------
-* The deck that includes this file sets core: 1 runs zinap_core behind the
-* bench controller, 0 the reduced element of trim_bus.sp.
+* The deck that includes this file sets element (1 runs zinap_core behind the
+* bench controller, 0 the reduced element of trim_bus.sp) and fine (two more
+* steps in every bisection).
 .include benches/include/controller.sp
 .include benches/include/trim_bus.sp
 .include spice/zinap_core.sp
@@ -66,7 +67,7 @@ vs15  s15  0 0
 * ------------------------------------------------------------------------------
 * element
 * ------------------------------------------------------------------------------
-.if (core == 1)
+.if (element == 1)
 xctl s0 s1 s2 s3 s3 s3 s3 s7 s8 s9 s9 s9 s9 s13 s14 s15 s15 s17 spha sphb
 + icw0 icw1 icw2 icw3 icw4 icw5 icw6 icw7 icw8 icw9 icw10 icw11 icw12 icw13
 + icw14 icw15 icw16 icw17 pha phb vdd 0 zinap_controller
@@ -137,10 +138,12 @@ vs17      s17      0 pwl(0 0 {tcmp} 0 {tcmp+tr} {vdd})
 .endif
 
 .csparam cycle_time = {tc}
+.csparam fine_steps = {2*fine}
 
 .control
 save v(vdd) v(cmp_out) v(trim3_rtl) v(trim2_rtl) v(trim1_rtl) v(trim0_rtl) v(busy) v(done)
 set cycle_time = "$&cycle_time"
+set fine_steps = "$&fine_steps"
 shell iverilog -g2012 -o zinap_trim_sar.vvp $ROOT/rtl/zinap_trim_sar.sv
 
 * ------------------------------------------------------------------------------
@@ -250,6 +253,8 @@ foreach run 0 1 2
       end
     end
 
+    let more = $steps + $fine_steps
+    set steps = "$&more"
     let edge = $centre_na - $width_na
     set low_na = "$&edge"
     let edge = $centre_na + $width_na

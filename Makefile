@@ -59,7 +59,7 @@ sar-bench:
 sar-flow:
 	signoff sim $(CONFIG) sar_flow --out build/sim_sar_flow -j 2
 
-# crossed corners, outside CI: records for the design notes, section 4
+# crossed corners, outside CI: records for the design notes, sections 4 and 8
 CROSSINGS   := corners/crossings.toml
 CROSS_ALL   := ss_hot_low,ff_cold_high,ff_hot_low,sf_cold_low,sf_hot_low,fs_cold_low,fs_hot_low,tt_rc_wcs,tt_rc_bcs
 CROSS_HOT   := ss_hot_low,ff_hot_low,sf_hot_low,fs_hot_low
@@ -70,6 +70,7 @@ crossings: layout
 	signoff sim $(CROSSINGS) multiplier comparator --corner $(CROSS_ALL) --samples 0 --out build/sim_crossings_multiplier -j 2
 	signoff sim $(CROSSINGS) droop --corner $(CROSS_HOT) --samples 0 --out build/sim_crossings_droop -j 2
 	signoff sim $(CROSSINGS) trim --corner $(CROSS_ALL) --samples 0 --out build/sim_crossings_trim -j 2
+	signoff sim $(CROSSINGS) trim_compare --corner tt --samples 0 --at core=0,1 --out build/sim_crossings_trim_compare -j 2
 
 # model records outside CI; the linearity takes the parameters that the model
 # bench fits at tt

@@ -680,7 +680,9 @@ back to back with the DAC connected. A run with one fresh transient for each
 step under the same variant gave the same shift, so the stepping is not its
 cause. The cause has not been traced. The bench keeps the fresh run for each
 bisection step, driven as before, and the shift is listed as an open item
-because it bears on trim_over_supply, whose worst sample has 10 nA of margin.
+because it bears on trim_over_supply, whose worst sample has 10 nA of margin. The bench that
+replaced it, in which every decision follows a full cycle, is described in
+section 8.
 
 
 6. Model
@@ -727,3 +729,117 @@ the model's fault was the last to end, 10.4 minutes after they started,
 because the bench ran its five decks one after the other. The bench now runs
 them side by side, each ngspice on one thread, which took the model bench at tt
 from about 5.7 to 2.3 minutes of wall time with the same figures.
+
+
+8. Trim on the element's bus and simulation time
+================================================
+
+The trim rows (comparator_offset_trimmed, comparator_offset_untrimmed and
+trim_over_supply) come from ``benches/trim.sp``. It simulates the element of
+``benches/include/trim_bus.sp``, which holds the blocks and estimated wire
+loads of zinap_core with the decoder cut down to the cells that the bench's
+words use: the clear word, writes of A and B, and compares. The multiplier is
+on the bus and parked after the clear, the I/O switch is open with the pixel
+source (100 Mohm, 0.5 pF) on io, and ``cest_bus`` and the drive-line loads are
+those of zinap_core. The test current of the bisections enters the bus from an
+ideal source that adds no load.
+
+Each sample takes three transients at tt, each starting from the clear word.
+
+.. table:: Transients of one trim sample
+
+   ===  ======  ==============================================  ===========================
+   Run  Supply  Words after the clear                           Cases bisected
+   ===  ======  ==============================================  ===========================
+   0    1.20 V  start, four compares of the search, then the    trimmed flip, then code 8
+                bench's compares                                where the code is not 8
+   1    1.08 V  write A, write B, compares                      A, then A and B
+   2    1.32 V  write A, write B, compares                      A, then A and B
+   ===  ======  ==============================================  ===========================
+
+A transient stops at every cycle edge from the bench's first compare on. The
+control section reads cmp_out at 195 ns of the compare that ended, sets the
+test current for the next compare with ``alter`` and resumes, so every
+decision comes from a compare that follows a full cycle, as a tester's
+compare does. The search in run 0 is zinap_trim_sar in Icarus through
+d_cosim, after reset, the clear word and start with no memory and no input on
+the bus, at 1.20 V and 27 C. Its compare bit and the bench's are ORed into the
+ICW's cmp bit by a kit gate. Where the code found is not 8, the logic is then
+held in reset, which gives code 8 with the search sink off, for the untrimmed
+offset. The steps and windows are those of note 2.6.
+
+8.1 Reduced element against zinap_core
+--------------------------------------
+
+``benches/trim_compare.sp`` runs the same body on either element with two more
+steps in every bisection, so the trimmed flip is resolved to 1.25 nA and the
+supply cases to 2.5 nA. The two runs below were made on commit 5ab490a at tt
+with nominal devices and reltol 1e-3, from a copy of the crossed-corner
+configuration with the same options and benches, and correspond to
+
+``signoff sim corners/crossings.toml trim_compare --corner tt --samples 0 --at core=0,1``
+
+The flips of the two elements are compared in the table below (extracted
+register file, every other block from its schematic).
+
+.. table:: Trim flips of the reduced element and of zinap_core, tt, nominal devices
+
+   ==========================  ============  ===============  ==========
+   Case                        zinap_core    Reduced element  Difference
+   ==========================  ============  ===============  ==========
+   1.20 V, search's code (8)   +3.1 nA       -0.6 nA          3.8 nA
+   1.08 V, A                   -28.1 nA      -24.4 nA         3.8 nA
+   1.08 V, A and B             -56.9 nA      -53.1 nA         3.8 nA
+   1.32 V, A                   +9.4 nA       +10.6 nA         1.3 nA
+   1.32 V, A and B             +15.6 nA      +16.9 nA         1.3 nA
+   ==========================  ============  ===============  ==========
+
+Every case agrees within 3.8 nA. The search found code 8 on both. The core
+run took 237 CPU-seconds and the reduced one 148. With the trim bench's own
+steps (commit 9231f8b, same options) zinap_core read +2.5 nA at code 8 and
+47.5 nA over supply, and the reduced element -2.5 nA and 52.5 nA. The earlier
+bench, with 0.8 pF wired onto the bus and no multiplier, read -17.5 nA at
+code 8 and 65 nA over supply (note 1.15).
+
+8.2 Compare history
+-------------------
+
+A decision depends on the compares before it. In the core run with the
+trim bench's own steps, the first compare with A and B selected at 1.08 V
+read low at -52.5 nA, while the run with finer steps read high at -53.1 nA in
+its fourth compare of that case, so the two flips were -47.5 and -56.9 nA.
+The first of these compares was the first after B's select closed again. The
+tester's compares carry the same history, and the bench keeps it, but a
+single supply case should be read as about +-5 nA beyond its bisection step.
+
+8.3 Bench time
+--------------
+
+The earlier bench took 128 CPU-seconds for a nominal sample at reltol 1e-4
+(note 5.4), with a fresh transient and operating point for each of its 21
+bisection steps. The present bench has three operating points a sample and
+about 28 cycles of 200 ns, but its element has 367 transistors against about
+265, so a cycle costs more. The CPU of one nominal sample at tt is given in
+the table below (``signoff sim signoff/zinap.toml trim --corner tt --samples 0
+-j 1`` under ``/usr/bin/time``, on a machine shared with other runs).
+
+.. table:: CPU of one nominal trim sample at tt
+
+   ==============================  ==========  =======  ====================
+   Bench                           Options     CPU      Commit
+   ==============================  ==========  =======  ====================
+   fresh transient for each step   reltol 1e-4 128 s    (note 5.4)
+   one transient a run             reltol 1e-4 176 s    5ab490a
+   one transient a run             reltol 1e-3 102 s    9231f8b
+   ==============================  ==========  =======  ====================
+
+Four set-up choices were priced on scratch copies of the generated deck in
+plain ngspice. ngspice cuts trtol to 1 wherever XSPICE devices are present,
+and the search transient (clear and four compares) then took 42 s at
+reltol 1e-3. ``option xtrtol=7`` keeps the default for it and took 21 s with the
+same code. Issuing phb only in the cycles that write took five static compare
+cycles from 40 s to 34 s at reltol 1e-4, and reltol 1e-3 took them to 22 s.
+A maximum step of 10 ns in place of 4 ns gave the same flips in every case and
+no saving (150 s against 147 s with the finer steps of note 8.1), because the
+steps cluster at the phase edges. The sample stays over the aim of about
+60 CPU-seconds.

@@ -806,11 +806,12 @@ code 8 and 65 nA over supply (note 1.15).
 
 A decision depends on the compares before it. In the core run with the
 trim bench's own steps, the first compare with A and B selected at 1.08 V
-read low at -52.5 nA, while the run with finer steps read high at -53.1 nA in
-its fourth compare of that case, so the two flips were -47.5 and -56.9 nA.
-The first of these compares was the first after B's select closed again. The
-tester's compares carry the same history, and the bench keeps it, but a
-single supply case should be read as about +-5 nA beyond its bisection step.
+read low at -52.5 nA, while the run with finer steps read high at -53.1 nA and
+at -55.6 nA in its fourth and fifth compares of that case, so the two flips
+were -47.5 and -56.9 nA. The first of these compares was the first after B's
+select closed again. The tester's compares carry the same history, and the
+bench keeps it, so a supply case is uncertain by at least 3 nA beyond its
+bisection step.
 
 8.3 Bench time
 --------------
@@ -825,13 +826,13 @@ the table below (``signoff sim signoff/zinap.toml trim --corner tt --samples 0
 
 .. table:: CPU of one nominal trim sample at tt
 
-   ==============================  ==========  =======  ====================
-   Bench                           Options     CPU      Commit
-   ==============================  ==========  =======  ====================
-   fresh transient for each step   reltol 1e-4 128 s    (note 5.4)
-   one transient a run             reltol 1e-4 176 s    5ab490a
-   one transient a run             reltol 1e-3 102 s    9231f8b
-   ==============================  ==========  =======  ====================
+   ==============================  ===========  =======  ==================
+   Bench                           Options      CPU      Commit
+   ==============================  ===========  =======  ==================
+   fresh transient for each step   reltol 1e-4  128 s    (note 5.4)
+   one transient a run             reltol 1e-4  176 s    5ab490a
+   one transient a run             reltol 1e-3  102 s    9231f8b
+   ==============================  ===========  =======  ==================
 
 Four set-up choices were priced on scratch copies of the generated deck in
 plain ngspice. ngspice cuts trtol to 1 wherever XSPICE devices are present,
@@ -841,5 +842,157 @@ same code. Issuing phb only in the cycles that write took five static compare
 cycles from 40 s to 34 s at reltol 1e-4, and reltol 1e-3 took them to 22 s.
 A maximum step of 10 ns in place of 4 ns gave the same flips in every case and
 no saving (150 s against 147 s with the finer steps of note 8.1), because the
-steps cluster at the phase edges. The sample stays over the aim of about
-60 CPU-seconds.
+steps cluster at the phase edges.
+
+reltol 1e-3 is not accurate enough for this bench. Run 0 alone, with the
+finer steps of note 8.1 and nominal devices at tt, read the trimmed flip at
+-0.6 nA with reltol 1e-3 and at +6.9 nA with both 1e-4 and 1e-5 (scratch
+copies of the generated deck of commit 5ab490a that differ only in reltol).
+The supply cases read the same at 1e-3 and 1e-4 with the bench's own steps.
+The bench therefore sets reltol 1e-4 in its control section from commit
+63b80d0, where the configuration sets 1e-3 (note 8.7), and a nominal sample
+costs about 176 CPU-seconds. That is over the earlier bench's 128 s and over
+the aim of about 60 s, because the bus now carries the whole element's load.
+
+8.4 Trim over 30 samples
+------------------------
+
+The trim bench was run over the 30 fixed-seed mismatch samples at tt on
+commit 5ab490a, with reltol 1e-3 in the configuration and in the bench, with
+
+``signoff sim signoff/zinap.toml trim --corner tt --samples 30 --out build/sim_trim30 -j 1``
+
+and every sample meets both limits. The results are given in the table below
+(extracted register file, every other block from its schematic).
+
+.. table:: Trim over 30 mismatch samples at tt, commit 5ab490a, reltol 1e-3
+
+   ===========================  ===========  =================  ==========
+   Figure                       Limit        Result             Where
+   ===========================  ===========  =================  ==========
+   offset after trim            100 nA       67.5 nA (code 8)   sample 23
+   offset over supply           100 nA       97.5 nA            sample 3
+   offset before trim           reported     +9.5 nA mean,      all
+                                             81.0 nA 3 sigma
+   ===========================  ===========  =================  ==========
+
+The search kept code 8 in every sample. The worst supply case is 1.08 V with
+A and B in sample 3, whose flip went from -27.5 nA trimmed to -52.5 nA with A
+and -97.5 nA with A and B. The run took 3,249 CPU-seconds, 108 s a sample.
+Samples are not comparable by number with note 1.15, because the element now
+has more devices to draw. The bench of commit 63b80d0 runs at reltol 1e-4 and
+has not been run over the 30 samples, which would take about 88 CPU-minutes.
+Note 8.3 shows a 7.5 nA difference between the two tolerances in the trimmed
+flip at tt, so the supply figure of sample 3 is within that of the limit.
+
+8.5 Crossed corners
+-------------------
+
+The two fs crossings nearest the limit in section 4 were run again on the
+present bench, on commit 63b80d0 with nominal devices, with
+
+``signoff sim corners/crossings.toml trim --corner fs_cold_low,fs_hot_low --samples 0 --out build/sim_x_trim -j 1``
+
+which took 223 CPU-seconds for both. The flips of each case are given in the
+table below. The search runs at the corner's own supply (1.08 V) and kept
+code 8 at both.
+
+.. table:: Trim flips at the fs crossings, nominal devices
+
+   ===========  =======  ========  ========  =============  ========  =============
+   Corner       Limit    Trimmed   1.08 V A  1.08 V A, B    1.32 V A  1.32 V A, B
+   ===========  =======  ========  ========  =============  ========  =============
+   fs_cold_low  100 nA   +2.5 nA   -52.5 nA  -107.5 nA      -12.5 nA  -27.5 nA
+   fs_hot_low   100 nA   +2.5 nA   -42.5 nA  -77.5 nA       -12.5 nA  -7.5 nA
+   ===========  =======  ========  ========  =============  ========  =============
+
+The trim over supply still misses at fs_cold_low with 107.5 nA. Each
+zero-written register selected at 1.08 V moves the flip by about -55 nA there
+and by about -35 to -45 nA at fs_hot_low, against -25 to -30 nA at tt
+(note 8.1), so the miss comes from the zero error of the registers, not from
+the comparator or the trim. The registers are not changed here, and the miss
+stays an open item.
+
+8.6 The earlier bisection shift
+-------------------------------
+
+Note 5.4 records a variant that read every offset about 7.5 nA higher when its
+bisection steps ran in one transient. Three runs of the reduced element at tt
+with nominal devices, code 8 and steps of 1.25 nA over +-80 nA, all at
+reltol 1e-3, compare the ways a decision can be reached. Two of them are
+scratch decks made from the generated deck of commit 5ab490a, with a fresh
+transient and operating point for each step.
+
+.. table:: Flip at code 8 by the compare that precedes the decision
+
+   ==================================================  ==========
+   Decision taken in                                   Flip
+   ==================================================  ==========
+   one transient, after the search's four compares     -0.6 nA
+   a fresh transient, first compare after full clear   +3.1 nA
+   a fresh transient, first compare after 40 ns clear  +1.9 nA
+   ==================================================  ==========
+
+The compares before a decision move it by up to 3.8 nA here (note 8.2), and
+the shortened clear of the earlier bench by 1.3 nA. Neither accounts for the
+7.5 nA of note 5.4, and the bench of that note no longer exists, so its cause
+is not known. The present bench takes every decision as the tester does, in a
+compare that follows other full cycles.
+
+8.7 Simulation tolerance
+------------------------
+
+Both configurations now set ``method=gear reltol=1e-3 rshunt=1e12`` in place
+of reltol 1e-4. Each figure that the change can move was simulated with both
+values on commit 5ab490a, whose decks other than the trim bench's are those of
+e5781b3. The runs at 1e-3 used copies of the configurations that differ only
+in reltol, with
+
+``signoff sim CONFIG BENCH --corner tt,ss_cold,ff_hot --samples 0 -j 1``
+
+(the program with ``--at fclk_mhz=5 --at iin_ua=-10,0,10``, the droop at
+ff_hot alone), and the runs at 1e-4 are the price runs of note 8.8 at tt and
+the same commands at ss_cold and ff_hot. The results are given in the table
+below. The register file is the extraction in every bench that holds it.
+
+TOLERANCE_TABLE
+
+Every figure moves by at most TOLERANCE_WORST, and the program's power by at
+most 0.07 uW. The noise is the same to the last digit, because it comes from
+.noise at an operating point. The trim bench is the exception (note 8.3) and
+keeps reltol 1e-4 in its own control section. Other options were not tried:
+trtol, chgtol and the matrix solver keep their defaults, and no bench's
+maximum step was changed, because each is set by the deck's own tran line.
+
+8.8 CPU of the CI
+-----------------
+
+Every bench was priced once at tt on commit 5ab490a (with the configuration's
+reltol 1e-4 of that time) with
+
+``/usr/bin/time -f "%U %S %e" signoff sim signoff/zinap.toml BENCH --corner tt --samples 0 --out build/price_BENCH -j 1``
+
+(the program at ``--at fclk_mhz=5 --at iin_ua=-10`` alone, the register file
+from ``signoff/regfile.toml``). The machine was shared with other runs, and the
+program took 100 CPU-seconds here against 79 s on an idle machine. The model
+and Sobel benches were not priced, because each runs its block decks side by
+side. The model's share is the 5.7 CPU-minutes a corner of note 6.3, and the
+Sobel bench's is estimated from its block decks alone. The runs of each bench
+in CI are counted from the configuration: the program runs 27 times for the
+program row (program_tt and power share its runs at tt), 27 times at 10 MHz,
+20 times for program_mismatch and 9 times for the x1/4 fault, and the trim
+bench runs its 30 samples and its nominal run at each corner. The ratio is
+the CPU at reltol 1e-3 over that at 1e-4 for the same runs at the three
+corners (note 8.7). The table below gives the result.
+
+CPU_TABLE
+
+The prices sum to CPU_NOW CPU-minutes for the present set-up against the 230
+and 239 measured in the two clean-clone runs, so they read about CPU_SCALE
+times high, from the shared machine and from the 10 MHz runs, which are
+counted at the 5 MHz price. Scaled by the same factor, the set-up chosen here
+comes to about CPU_PROJ CPU-minutes, with the trim bench the largest share.
+With the trim bench at reltol 1e-3 as well it would be about CPU_ALT. The
+program's tran line caps its step at 1 ns, and a cap of 5 ns cut a run from
+79 s to 70 s while moving error_pct by 0.009 %FS (Tool notes for ZINAP,
+ngspice). The program deck keeps its 1 ns cap.

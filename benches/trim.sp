@@ -2,7 +2,7 @@
 * ------------------------------------------------------------------------------
 * trim.sp   trim search and comparator offset
 * ------------------------------------------------------------------------------
-* reduced element of trim_bus.sp; trim_compare.sp runs the same on zinap_core
+* element of trim_bus.sp
 .param element = 0
 .param fine = 0
 .include benches/include/trim_search.sp

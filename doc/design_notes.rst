@@ -766,7 +766,10 @@ d_cosim, after reset, the clear word and start with no memory and no input on
 the bus, at 1.20 V and 27 C. Its compare bit and the bench's are ORed into the
 ICW's cmp bit by a kit gate. Where the code found is not 8, the logic is then
 held in reset, which gives code 8 with the search sink off, for the untrimmed
-offset. The steps and windows are those of note 2.6.
+offset. The windows follow note 2.6, with three changes. The trimmed flip
+comes first, centred on zero with 5 steps over +-80 nA. The flip at code 8 is
+centred on the trimmed flip plus (code - 8) x 150 nA with 4 steps over
++-40 nA, and 1.32 V with A is centred on the trimmed flip.
 
 8.1 Reduced element against zinap_core
 --------------------------------------
@@ -794,12 +797,14 @@ register file, every other block from its schematic).
    1.32 V, A and B             +15.6 nA      +16.9 nA         1.3 nA
    ==========================  ============  ===============  ==========
 
-Every case agrees within 3.8 nA. The search found code 8 on both. The core
+Every case agrees within 3.8 nA. The search found code 8 on both. Both
+elements ran at the same tolerance, so the comparison holds although reltol
+1e-3 reads the trimmed flip low (note 8.3). The core
 run took 237 CPU-seconds and the reduced one 148. With the trim bench's own
 steps (commit 9231f8b, same options) zinap_core read +2.5 nA at code 8 and
 47.5 nA over supply, and the reduced element -2.5 nA and 52.5 nA. The earlier
 bench, with 0.8 pF wired onto the bus and no multiplier, read -17.5 nA at
-code 8 and 65 nA over supply (note 1.15).
+code 8 and 65 nA over supply at reltol 1e-4 (note 1.15).
 
 8.2 Compare history
 -------------------
@@ -955,14 +960,53 @@ ff_hot alone), and the runs at 1e-4 are the price runs of note 8.8 at tt and
 the same commands at ss_cold and ff_hot. The results are given in the table
 below. The register file is the extraction in every bench that holds it.
 
-TOLERANCE_TABLE
+.. table:: Figures at reltol 1e-4 and 1e-3
 
-Every figure moves by at most TOLERANCE_WORST, and the program's power by at
-most 0.07 uW. The noise is the same to the last digit, because it comes from
-.noise at an operating point. The trim bench is the exception (note 8.3) and
-keeps reltol 1e-4 in its own control section. Other options were not tried:
-trtol, chgtol and the matrix solver keep their defaults, and no bench's
-maximum step was changed, because each is set by the deck's own tran line.
+   ==================================== ================== ========== ==========
+   Figure                               Corner, IN         1e-4       1e-3
+   ==================================== ================== ========== ==========
+   program error_pct (%FS)              tt, -10 uA         0.4147     0.4114
+   program error_pct (%FS)              tt, +0 uA          0.2658     0.2614
+   program error_pct (%FS)              tt, +10 uA         0.1863     0.1835
+   program error_pct (%FS)              ss_cold, -10 uA    0.2437     0.2388
+   program error_pct (%FS)              ss_cold, +0 uA     0.0982     0.0907
+   program error_pct (%FS)              ss_cold, +10 uA    0.0997     0.0993
+   program error_pct (%FS)              ff_hot, -10 uA     0.8272     0.8537
+   program error_pct (%FS)              ff_hot, +0 uA      0.5720     0.5807
+   program error_pct (%FS)              ff_hot, +10 uA     0.4277     0.4130
+   transfer sd_error_pct (%FS)          tt                 0.0184     0.0188
+   transfer sd_error_pct (%FS)          ss_cold            0.1211     0.1210
+   transfer sd_error_pct (%FS)          ff_hot             0.0763     0.0798
+   pattern error_pct (%FS)              tt                 0.2622     0.2671
+   pattern error_pct (%FS)              ss_cold            0.5443     0.5426
+   pattern error_pct (%FS)              ff_hot             0.4415     0.4484
+   noise noise_na (nA)                  tt                 25.61      25.61
+   noise noise_na (nA)                  ss_cold            22.98      22.98
+   noise noise_na (nA)                  ff_hot             28.58      28.58
+   droop droop_pct (%FS)                ff_hot             0.1448     0.1450
+   compare wrong_signs                  tt                 0          0
+   compare wrong_signs                  ss_cold            0          0
+   compare wrong_signs                  ff_hot             0          0
+   compare idle_park_uv (uV)            tt                 1.8        2.0
+   compare idle_park_uv (uV)            ss_cold            7.0        7.2
+   compare idle_park_uv (uV)            ff_hot             7.7        7.7
+   multiplier mult_error_max_na (nA)    tt                 3.43       2.90
+   multiplier mult_error_max_na (nA)    ss_cold            1.88       2.20
+   multiplier mult_error_max_na (nA)    ff_hot             22.70      22.71
+   regfile sd_error_pct (%FS)           tt                 0.0592     0.0596
+   regfile sd_error_pct (%FS)           ss_cold            0.1391     0.1400
+   regfile sd_error_pct (%FS)           ff_hot             0.0584     0.0595
+   ==================================== ================== ========== ==========
+
+Every figure moves by at most 0.027 %FS where it is given in %FS (the
+program at ff_hot and -10 uA), by 0.53 nA in the multiplier ratio and by
+0.2 uV in the idle park, and the program's power by at most 0.07 uW. The
+noise is the same to the last digit, because it comes from .noise at an
+operating point. The trim bench is the exception (note 8.3) and keeps
+reltol 1e-4 in its own control section. No other option was tried on these
+benches. trtol,
+chgtol and the matrix solver stay at their defaults, and no bench's maximum
+step was changed, because each is set by the deck's own tran line.
 
 8.8 CPU of the CI
 -----------------
@@ -983,16 +1027,40 @@ program row (program_tt and power share its runs at tt), 27 times at 10 MHz,
 20 times for program_mismatch and 9 times for the x1/4 fault, and the trim
 bench runs its 30 samples and its nominal run at each corner. The ratio is
 the CPU at reltol 1e-3 over that at 1e-4 for the same runs at the three
-corners (note 8.7). The table below gives the result.
+corners (note 8.7). In the table below a run's CPU is in seconds at tt and
+reltol 1e-4, and the present and chosen set-ups are in CPU-minutes. The chosen
+set-up is reltol 1e-3 in both configurations with the trim bench of this
+section at reltol 1e-4.
 
-CPU_TABLE
+.. table:: CPU of the CI by bench, CPU-minutes at the prices measured here
 
-The prices sum to CPU_NOW CPU-minutes for the present set-up against the 230
-and 239 measured in the two clean-clone runs, so they read about CPU_SCALE
+   ============== ===== ========= ========== ====== ========== ==========================
+   Bench          Runs  CPU a run Present    Ratio  Chosen     Source of the ratio
+   ============== ===== ========= ========== ====== ========== ==========================
+   program        83    100       138.7      0.58   80.2       measured
+   trim           33    128       70.4       1.38   96.8       note 5.4, 176 s at 1e-4
+   model          6     342       34.2       0.58   19.8       note 6.3, program ratio
+   transfer       6     375       37.5       0.61   23.0       measured
+   regfile        3     317       15.8       0.63   10.0       measured
+   pattern        3     253       12.7       0.67   8.5        measured
+   multiplier     13    47        10.2       1.01   10.2       measured
+   compare        3     163       8.2        0.66   5.4        measured
+   droop_compare  1     390       6.5        0.54   3.5        droop ratio
+   droop          1     279       4.7        0.54   2.5        measured at ff_hot
+   sobel          1     165       2.8        0.58   1.6        estimated, program ratio
+   sar_flow       1     115       1.9        1.00   1.9        no simulation
+   noise          3     22        1.1        0.79   0.9        measured
+   comparator     3     2         0.1        1.00   0.1        ac only
+   sar_bench      2     2         0.1        1.00   0.1        Icarus
+   total                          345               265
+   ============== ===== ========= ========== ====== ========== ==========================
+
+The prices sum to 345 CPU-minutes for the present set-up against the 230
+and 239 measured in the two clean-clone runs, so they read about 1.47
 times high, from the shared machine and from the 10 MHz runs, which are
 counted at the 5 MHz price. Scaled by the same factor, the set-up chosen here
-comes to about CPU_PROJ CPU-minutes, with the trim bench the largest share.
-With the trim bench at reltol 1e-3 as well it would be about CPU_ALT. The
+comes to about 180 CPU-minutes, with the trim bench the largest share.
+With the trim bench at reltol 1e-3 as well it would be about 155. The
 program's tran line caps its step at 1 ns, and a cap of 5 ns cut a run from
 79 s to 70 s while moving error_pct by 0.009 %FS (Tool notes for ZINAP,
 ngspice). The program deck keeps its 1 ns cap.

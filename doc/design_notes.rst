@@ -1004,9 +1004,9 @@ program at ff_hot and -10 uA), by 0.53 nA in the multiplier ratio and by
 noise is the same to the last digit, because it comes from .noise at an
 operating point. The trim bench is the exception (note 8.3) and keeps
 reltol 1e-4 in its own control section. No other option was tried on these
-benches. trtol,
-chgtol and the matrix solver stay at their defaults, and no bench's maximum
-step was changed, because each is set by the deck's own tran line.
+benches. trtol, chgtol and the matrix solver stay at their defaults, and no
+bench's maximum step was changed, because each is set by the deck's own tran
+line.
 
 8.8 CPU of the CI
 -----------------

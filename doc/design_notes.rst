@@ -680,7 +680,9 @@ back to back with the DAC connected. A run with one fresh transient for each
 step under the same variant gave the same shift, so the stepping is not its
 cause. The cause has not been traced. The bench keeps the fresh run for each
 bisection step, driven as before, and the shift is listed as an open item
-because it bears on trim_over_supply, whose worst sample has 10 nA of margin.
+because it bears on trim_over_supply, whose worst sample has 10 nA of margin. The bench that
+replaced it, in which every decision follows a full cycle, is described in
+section 8.
 
 
 6. Model
@@ -727,3 +729,338 @@ the model's fault was the last to end, 10.4 minutes after they started,
 because the bench ran its five decks one after the other. The bench now runs
 them side by side, each ngspice on one thread, which took the model bench at tt
 from about 5.7 to 2.3 minutes of wall time with the same figures.
+
+
+8. Trim on the element's bus and simulation time
+================================================
+
+The trim rows (comparator_offset_trimmed, comparator_offset_untrimmed and
+trim_over_supply) come from ``benches/trim.sp``. It simulates the element of
+``benches/include/trim_bus.sp``, which holds the blocks and estimated wire
+loads of zinap_core with the decoder cut down to the cells that the bench's
+words use: the clear word, writes of A and B, and compares. The multiplier is
+on the bus and parked after the clear, the I/O switch is open with the pixel
+source (100 Mohm, 0.5 pF) on io, and ``cest_bus`` and the drive-line loads are
+those of zinap_core. The test current of the bisections enters the bus from an
+ideal source that adds no load.
+
+Each sample takes three transients at tt, each starting from the clear word.
+
+.. table:: Transients of one trim sample
+
+   ===  ======  ==============================================  ===========================
+   Run  Supply  Words after the clear                           Cases bisected
+   ===  ======  ==============================================  ===========================
+   0    1.20 V  start, four compares of the search, then the    trimmed flip, then code 8
+                bench's compares                                where the code is not 8
+   1    1.08 V  write A, write B, compares                      A, then A and B
+   2    1.32 V  write A, write B, compares                      A, then A and B
+   ===  ======  ==============================================  ===========================
+
+A transient stops at every cycle edge from the bench's first compare on. The
+control section reads cmp_out at 195 ns of the compare that ended, sets the
+test current for the next compare with ``alter`` and resumes, so every
+decision comes from a compare that follows a full cycle, as a tester's
+compare does. The search in run 0 is zinap_trim_sar in Icarus through
+d_cosim, after reset, the clear word and start with no memory and no input on
+the bus, at 1.20 V and 27 C. Its compare bit and the bench's are ORed into the
+ICW's cmp bit by a kit gate. Where the code found is not 8, the logic is then
+held in reset, which gives code 8 with the search sink off, for the untrimmed
+offset. The windows follow note 2.6, with three changes. The trimmed flip
+comes first, centred on zero with 5 steps over +-80 nA. The flip at code 8 is
+centred on the trimmed flip plus (code - 8) x 150 nA with 4 steps over
++-40 nA, and 1.32 V with A is centred on the trimmed flip.
+
+8.1 Reduced element against zinap_core
+--------------------------------------
+
+``benches/trim_compare.sp`` runs the same body on either element with two more
+steps in every bisection, so the trimmed flip is resolved to 1.25 nA and the
+supply cases to 2.5 nA. The two runs below were made on commit 5ab490a at tt
+with nominal devices and reltol 1e-3, from a copy of the crossed-corner
+configuration with the same options and benches, and correspond to
+
+``signoff sim corners/crossings.toml trim_compare --corner tt --samples 0 --at core=0,1``
+
+The flips of the two elements are compared in the table below (extracted
+register file, every other block from its schematic).
+
+.. table:: Trim flips of the reduced element and of zinap_core, tt, nominal devices
+
+   ==========================  ============  ===============  ==========
+   Case                        zinap_core    Reduced element  Difference
+   ==========================  ============  ===============  ==========
+   1.20 V, search's code (8)   +3.1 nA       -0.6 nA          3.8 nA
+   1.08 V, A                   -28.1 nA      -24.4 nA         3.8 nA
+   1.08 V, A and B             -56.9 nA      -53.1 nA         3.8 nA
+   1.32 V, A                   +9.4 nA       +10.6 nA         1.3 nA
+   1.32 V, A and B             +15.6 nA      +16.9 nA         1.3 nA
+   ==========================  ============  ===============  ==========
+
+Every case agrees within 3.8 nA. The search found code 8 on both. Both
+elements ran at the same tolerance, so the comparison holds although reltol
+1e-3 reads the trimmed flip low (note 8.3). The core
+run took 237 CPU-seconds and the reduced one 148. With the trim bench's own
+steps (commit 9231f8b, same options) zinap_core read +2.5 nA at code 8 and
+47.5 nA over supply, and the reduced element -2.5 nA and 52.5 nA. The earlier
+bench, with 0.8 pF wired onto the bus and no multiplier, read -17.5 nA at
+code 8 and 65 nA over supply at reltol 1e-4 (note 1.15).
+
+8.2 Compare history
+-------------------
+
+A decision depends on the compares before it. In the core run with the
+trim bench's own steps, the first compare with A and B selected at 1.08 V
+read low at -52.5 nA, while the run with finer steps read high at -53.1 nA and
+at -55.6 nA in its fourth and fifth compares of that case, so the two flips
+were -47.5 and -56.9 nA. The first of these compares was the first after B's
+select closed again. The tester's compares carry the same history, and the
+bench keeps it, so a supply case is uncertain by at least 3 nA beyond its
+bisection step.
+
+8.3 Bench time
+--------------
+
+The earlier bench took 128 CPU-seconds for a nominal sample at reltol 1e-4
+(note 5.4), with a fresh transient and operating point for each of its 21
+bisection steps. The present bench has three operating points a sample and
+about 28 cycles of 200 ns, but its element has 367 transistors against about
+265, so a cycle costs more. The CPU of one nominal sample at tt is given in
+the table below (``signoff sim signoff/zinap.toml trim --corner tt --samples 0
+-j 1`` under ``/usr/bin/time``, on a machine shared with other runs).
+
+.. table:: CPU of one nominal trim sample at tt
+
+   ==============================  ===========  =======  ==================
+   Bench                           Options      CPU      Commit
+   ==============================  ===========  =======  ==================
+   fresh transient for each step   reltol 1e-4  128 s    (note 5.4)
+   one transient a run             reltol 1e-4  176 s    5ab490a
+   one transient a run             reltol 1e-3  102 s    9231f8b
+   ==============================  ===========  =======  ==================
+
+Four set-up choices were priced on scratch copies of the generated deck in
+plain ngspice. ngspice cuts trtol to 1 wherever XSPICE devices are present,
+and the search transient (clear and four compares) then took 42 s at
+reltol 1e-3. ``option xtrtol=7`` keeps the default for it and took 21 s with the
+same code. Issuing phb only in the cycles that write took five static compare
+cycles from 40 s to 34 s at reltol 1e-4, and reltol 1e-3 took them to 22 s.
+A maximum step of 10 ns in place of 4 ns gave the same flips in every case and
+no saving (150 s against 147 s with the finer steps of note 8.1), because the
+steps cluster at the phase edges.
+
+reltol 1e-3 is not accurate enough for this bench. Run 0 alone, with the
+finer steps of note 8.1 and nominal devices at tt, read the trimmed flip at
+-0.6 nA with reltol 1e-3 and at +6.9 nA with both 1e-4 and 1e-5 (scratch
+copies of the generated deck of commit 5ab490a that differ only in reltol).
+The supply cases read the same at 1e-3 and 1e-4 with the bench's own steps.
+The bench therefore sets reltol 1e-4 in its control section from commit
+63b80d0, where the configuration sets 1e-3 (note 8.7), and a nominal sample
+costs about 176 CPU-seconds. That is over the earlier bench's 128 s and over
+the aim of about 60 s, because the bus now carries the whole element's load.
+
+8.4 Trim over 30 samples
+------------------------
+
+The trim bench was run over the 30 fixed-seed mismatch samples at tt on
+commit 5ab490a, with reltol 1e-3 in the configuration and in the bench, with
+
+``signoff sim signoff/zinap.toml trim --corner tt --samples 30 --out build/sim_trim30 -j 1``
+
+and every sample meets both limits. The results are given in the table below
+(extracted register file, every other block from its schematic).
+
+.. table:: Trim over 30 mismatch samples at tt, commit 5ab490a, reltol 1e-3
+
+   ===========================  ===========  =================  ==========
+   Figure                       Limit        Result             Where
+   ===========================  ===========  =================  ==========
+   offset after trim            100 nA       67.5 nA (code 8)   sample 23
+   offset over supply           100 nA       97.5 nA            sample 3
+   offset before trim           reported     +9.5 nA mean,      all
+                                             81.0 nA 3 sigma
+   ===========================  ===========  =================  ==========
+
+The search kept code 8 in every sample. The worst supply case is 1.08 V with
+A and B in sample 3, whose flip went from -27.5 nA trimmed to -52.5 nA with A
+and -97.5 nA with A and B. The run took 3,249 CPU-seconds, 108 s a sample.
+Samples are not comparable by number with note 1.15, because the element now
+has more devices to draw. The bench of commit 63b80d0 runs at reltol 1e-4 and
+has not been run over the 30 samples, which would take about 88 CPU-minutes.
+Note 8.3 shows a 7.5 nA difference between the two tolerances in the trimmed
+flip at tt, so the supply figure of sample 3 is within that of the limit.
+
+8.5 Crossed corners
+-------------------
+
+The two fs crossings nearest the limit in section 4 were run again on the
+present bench, on commit 63b80d0 with nominal devices, with
+
+``signoff sim corners/crossings.toml trim --corner fs_cold_low,fs_hot_low --samples 0 --out build/sim_x_trim -j 1``
+
+which took 223 CPU-seconds for both. The flips of each case are given in the
+table below. The search runs at the corner's own supply (1.08 V) and kept
+code 8 at both.
+
+.. table:: Trim flips at the fs crossings, nominal devices
+
+   ===========  =======  ========  ========  =============  ========  =============
+   Corner       Limit    Trimmed   1.08 V A  1.08 V A, B    1.32 V A  1.32 V A, B
+   ===========  =======  ========  ========  =============  ========  =============
+   fs_cold_low  100 nA   +2.5 nA   -52.5 nA  -107.5 nA      -12.5 nA  -27.5 nA
+   fs_hot_low   100 nA   +2.5 nA   -42.5 nA  -77.5 nA       -12.5 nA  -7.5 nA
+   ===========  =======  ========  ========  =============  ========  =============
+
+The trim over supply still misses at fs_cold_low with 107.5 nA. Each
+zero-written register selected at 1.08 V moves the flip by about -55 nA there
+and by about -35 to -45 nA at fs_hot_low, against -25 to -30 nA at tt
+(note 8.1), so the miss comes from the zero error of the registers, not from
+the comparator or the trim. The registers are not changed here, and the miss
+stays an open item.
+
+8.6 The earlier bisection shift
+-------------------------------
+
+Note 5.4 records a variant that read every offset about 7.5 nA higher when its
+bisection steps ran in one transient. Three runs of the reduced element at tt
+with nominal devices, code 8 and steps of 1.25 nA over +-80 nA, all at
+reltol 1e-3, compare the ways a decision can be reached. Two of them are
+scratch decks made from the generated deck of commit 5ab490a, with a fresh
+transient and operating point for each step.
+
+.. table:: Flip at code 8 by the compare that precedes the decision
+
+   ==================================================  ==========
+   Decision taken in                                   Flip
+   ==================================================  ==========
+   one transient, after the search's four compares     -0.6 nA
+   a fresh transient, first compare after full clear   +3.1 nA
+   a fresh transient, first compare after 40 ns clear  +1.9 nA
+   ==================================================  ==========
+
+The compares before a decision move it by up to 3.8 nA here (note 8.2), and
+the shortened clear of the earlier bench by 1.3 nA. Neither accounts for the
+7.5 nA of note 5.4, and the bench of that note no longer exists, so its cause
+is not known. The present bench takes every decision as the tester does, in a
+compare that follows other full cycles.
+
+8.7 Simulation tolerance
+------------------------
+
+Both configurations now set ``method=gear reltol=1e-3 rshunt=1e12`` in place
+of reltol 1e-4. Each figure that the change can move was simulated with both
+values on commit 5ab490a, whose decks other than the trim bench's are those of
+e5781b3. The runs at 1e-3 used copies of the configurations that differ only
+in reltol, with
+
+``signoff sim CONFIG BENCH --corner tt,ss_cold,ff_hot --samples 0 -j 1``
+
+(the program with ``--at fclk_mhz=5 --at iin_ua=-10,0,10``, the droop at
+ff_hot alone), and the runs at 1e-4 are the price runs of note 8.8 at tt and
+the same commands at ss_cold and ff_hot. The results are given in the table
+below. The register file is the extraction in every bench that holds it.
+
+.. table:: Figures at reltol 1e-4 and 1e-3
+
+   ==================================== ================== ========== ==========
+   Figure                               Corner, IN         1e-4       1e-3
+   ==================================== ================== ========== ==========
+   program error_pct (%FS)              tt, -10 uA         0.4147     0.4114
+   program error_pct (%FS)              tt, +0 uA          0.2658     0.2614
+   program error_pct (%FS)              tt, +10 uA         0.1863     0.1835
+   program error_pct (%FS)              ss_cold, -10 uA    0.2437     0.2388
+   program error_pct (%FS)              ss_cold, +0 uA     0.0982     0.0907
+   program error_pct (%FS)              ss_cold, +10 uA    0.0997     0.0993
+   program error_pct (%FS)              ff_hot, -10 uA     0.8272     0.8537
+   program error_pct (%FS)              ff_hot, +0 uA      0.5720     0.5807
+   program error_pct (%FS)              ff_hot, +10 uA     0.4277     0.4130
+   transfer sd_error_pct (%FS)          tt                 0.0184     0.0188
+   transfer sd_error_pct (%FS)          ss_cold            0.1211     0.1210
+   transfer sd_error_pct (%FS)          ff_hot             0.0763     0.0798
+   pattern error_pct (%FS)              tt                 0.2622     0.2671
+   pattern error_pct (%FS)              ss_cold            0.5443     0.5426
+   pattern error_pct (%FS)              ff_hot             0.4415     0.4484
+   noise noise_na (nA)                  tt                 25.61      25.61
+   noise noise_na (nA)                  ss_cold            22.98      22.98
+   noise noise_na (nA)                  ff_hot             28.58      28.58
+   droop droop_pct (%FS)                ff_hot             0.1448     0.1450
+   compare wrong_signs                  tt                 0          0
+   compare wrong_signs                  ss_cold            0          0
+   compare wrong_signs                  ff_hot             0          0
+   compare idle_park_uv (uV)            tt                 1.8        2.0
+   compare idle_park_uv (uV)            ss_cold            7.0        7.2
+   compare idle_park_uv (uV)            ff_hot             7.7        7.7
+   multiplier mult_error_max_na (nA)    tt                 3.43       2.90
+   multiplier mult_error_max_na (nA)    ss_cold            1.88       2.20
+   multiplier mult_error_max_na (nA)    ff_hot             22.70      22.71
+   regfile sd_error_pct (%FS)           tt                 0.0592     0.0596
+   regfile sd_error_pct (%FS)           ss_cold            0.1391     0.1400
+   regfile sd_error_pct (%FS)           ff_hot             0.0584     0.0595
+   ==================================== ================== ========== ==========
+
+Every figure moves by at most 0.027 %FS where it is given in %FS (the
+program at ff_hot and -10 uA), by 0.53 nA in the multiplier ratio and by
+0.2 uV in the idle park, and the program's power by at most 0.07 uW. The
+noise is the same to the last digit, because it comes from .noise at an
+operating point. The trim bench is the exception (note 8.3) and keeps
+reltol 1e-4 in its own control section. No other option was tried on these
+benches. trtol, chgtol and the matrix solver stay at their defaults, and no
+bench's maximum step was changed, because each is set by the deck's own tran
+line.
+
+8.8 CPU of the CI
+-----------------
+
+Every bench was priced once at tt on commit 5ab490a (with the configuration's
+reltol 1e-4 of that time) with
+
+``/usr/bin/time -f "%U %S %e" signoff sim signoff/zinap.toml BENCH --corner tt --samples 0 --out build/price_BENCH -j 1``
+
+(the program at ``--at fclk_mhz=5 --at iin_ua=-10`` alone, the register file
+from ``signoff/regfile.toml``). The machine was shared with other runs, and the
+program took 100 CPU-seconds here against 79 s on an idle machine. The model
+and Sobel benches were not priced, because each runs its block decks side by
+side. The model's share is the 5.7 CPU-minutes a corner of note 6.3, and the
+Sobel bench's is estimated from its block decks alone. The runs of each bench
+in CI are counted from the configuration: the program runs 27 times for the
+program row (program_tt and power share its runs at tt), 27 times at 10 MHz,
+20 times for program_mismatch and 9 times for the x1/4 fault, and the trim
+bench runs its 30 samples and its nominal run at each corner. The ratio is
+the CPU at reltol 1e-3 over that at 1e-4 for the same runs at the three
+corners (note 8.7). In the table below a run's CPU is in seconds at tt and
+reltol 1e-4, and the present and chosen set-ups are in CPU-minutes. The chosen
+set-up is reltol 1e-3 in both configurations with the trim bench of this
+section at reltol 1e-4.
+
+.. table:: CPU of the CI by bench, CPU-minutes at the prices measured here
+
+   ============== ===== ========= ========== ====== ========== ==========================
+   Bench          Runs  CPU a run Present    Ratio  Chosen     Source of the ratio
+   ============== ===== ========= ========== ====== ========== ==========================
+   program        83    100       138.7      0.58   80.2       measured
+   trim           33    128       70.4       1.38   96.8       note 5.4, 176 s at 1e-4
+   model          6     342       34.2       0.58   19.8       note 6.3, program ratio
+   transfer       6     375       37.5       0.61   23.0       measured
+   regfile        3     317       15.8       0.63   10.0       measured
+   pattern        3     253       12.7       0.67   8.5        measured
+   multiplier     13    47        10.2       1.01   10.2       measured
+   compare        3     163       8.2        0.66   5.4        measured
+   droop_compare  1     390       6.5        0.54   3.5        droop ratio
+   droop          1     279       4.7        0.54   2.5        measured at ff_hot
+   sobel          1     165       2.8        0.58   1.6        estimated, program ratio
+   sar_flow       1     115       1.9        1.00   1.9        no simulation
+   noise          3     22        1.1        0.79   0.9        measured
+   comparator     3     2         0.1        1.00   0.1        ac only
+   sar_bench      2     2         0.1        1.00   0.1        Icarus
+   total                          345               265
+   ============== ===== ========= ========== ====== ========== ==========================
+
+The prices sum to 345 CPU-minutes for the present set-up against the 230
+and 239 measured in the two clean-clone runs, so they read about 1.47
+times high, from the shared machine and from the 10 MHz runs, which are
+counted at the 5 MHz price. Scaled by the same factor, the set-up chosen here
+comes to about 180 CPU-minutes, with the trim bench the largest share.
+With the trim bench at reltol 1e-3 as well it would be about 155. The
+program's tran line caps its step at 1 ns, and a cap of 5 ns cut a run from
+79 s to 70 s while moving error_pct by 0.009 %FS (Tool notes for ZINAP,
+ngspice). The program deck keeps its 1 ns cap.

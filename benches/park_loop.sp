@@ -1,0 +1,375 @@
+park driver loop gain
+* ------------------------------------------------------------------------------
+* park_loop.sp   loop gain of the park driver in the core's load
+* ------------------------------------------------------------------------------
+* The loop is broken between the driver's output and its sense input, which
+* is a gate. Two AC runs inject first a voltage in series and then a current
+* at the break (the general double-injection method), so the loading of both
+* sides is kept. The same arithmetic runs on two known loops of ideal
+* elements, the comparator bench's, whose margins are 90.5 and 70.9 degrees
+* by hand calculation.
+*
+* Every memory is parked with its hold gates pinned off (coarse gate at vss,
+* fine gate at vdd), so park carries the drains, park switches and junctions
+* of all seven memories. Their held current is replaced by a DC load on park
+* of 0, +77.5 and -77.5 uA in three runs.
+
+* ------------------------------------------------------------------------------
+* supplies and bias
+* ------------------------------------------------------------------------------
+vdd    vdd  0 {vdd}
+vss    vss  0 0
+ibias  vdd ibias 10u
+rbias  vdd ibias 100meg
+xbias  ibias vref vref_m vcn vcp park_bias vbn_dac vbp_dac vdd vss zinap_bias
+
+* driver under test, sense apart from park
+xdut   vref sense park xbias.vbp vbn_dac vbp_dac vdd vss zinap_park_driver
+
+* ------------------------------------------------------------------------------
+* drives: every memory parked, bus idle on park, no compare
+* ------------------------------------------------------------------------------
+von    on   0 {vdd}
+voff   off  0 0
+xregfile bus park vref vcn vcp off on off on off on off on off on off on
++ off on off on off on off on off on off on
++ off on off on off on off on off on off on vdd vss zinap_regfile
+xmultiplier bus park vref_m vcn vcp off on off on off on off on off on vdd vss
++ zinap_multiplier
+xcomparator bus park off on cmp_out vdd vss zinap_comparator
+xtrim_dac bus off off off on off off on vbn_dac vbp_dac vdd vss zinap_trim_dac
+xio_switch io bus off on vdd vss zinap_io_switch
+xbus_clamp bus park off on on off vbn_dac vbp_dac vdd vss zinap_bus_clamp
+cload_out cmp_out 0 5f
+
+* input source behind the open I/O switch
+rsource io 0 100meg
+csource io 0 0.5p
+
+* wiring between blocks, as estimated in the core
+cest_bus  bus  0 20f
+cest_park park 0 20f
+
+* hold gates pinned off
+vpin_a_gc xregfile.xa_gc 0 0
+vpin_a_gf xregfile.xa_gf 0 {vdd}
+vpin_b_gc xregfile.xb_gc 0 0
+vpin_b_gf xregfile.xb_gf 0 {vdd}
+vpin_c_gc xregfile.xc_gc 0 0
+vpin_c_gf xregfile.xc_gf 0 {vdd}
+vpin_d_gc xregfile.xd_gc 0 0
+vpin_d_gf xregfile.xd_gf 0 {vdd}
+vpin_e_gc xregfile.xe_gc 0 0
+vpin_e_gf xregfile.xe_gf 0 {vdd}
+vpin_f_gc xregfile.xf_gc 0 0
+vpin_f_gf xregfile.xf_gf 0 {vdd}
+vpin_m_gc xmultiplier.gc 0 0
+vpin_m_gf xmultiplier.gf 0 {vdd}
+
+* held current of the parked memories
+iload  0 park dc 0
+
+* ------------------------------------------------------------------------------
+* break: series voltage and shunt current
+* ------------------------------------------------------------------------------
+vinj   sense park dc 0 ac 0
+iinj   0 park     dc 0 ac 0
+
+* ------------------------------------------------------------------------------
+* known loops: transconductor, output pole, resistive feedback
+* ------------------------------------------------------------------------------
+* one pole: gm 100 uS, 1 Mohm, 100 fF, feedback 1 kohm into 1 fF
+gk1    k1out 0 k1in 0 100u
+rk1out k1out 0 1meg
+ck1out k1out 0 100f
+vk1inj k1mid k1out dc 0 ac 0
+ik1inj 0 k1out     dc 0 ac 0
+rk1fb  k1mid k1in 1k
+ck1in  k1in  0 1f
+
+* two poles: output 20 fF, feedback 50 kohm into 200 fF
+gk2    k2out 0 k2in 0 100u
+rk2out k2out 0 1meg
+ck2out k2out 0 20f
+vk2inj k2mid k2out dc 0 ac 0
+ik2inj 0 k2out     dc 0 ac 0
+rk2fb  k2mid k2in 50k
+ck2in  k2in  0 200f
+
+.control
+* vectors live in the plot of the last analysis, so the figures of each load
+* are kept in set variables
+
+* ------------------------------------------------------------------------------
+* parked load none
+* ------------------------------------------------------------------------------
+alter iload dc = 0
+op
+let offset_mv = (v(park) - v(vref)) * 1000
+echo "park at none: $&offset_mv mV from vref"
+set offset_none = "$&offset_mv"
+
+* first run: voltage in series
+alter vinj   ac = 1
+alter vk1inj ac = 1
+alter vk2inj ac = 1
+alter iinj   ac = 0
+alter ik1inj ac = 0
+alter ik2inj ac = 0
+ac dec 50 1k 10g
+
+* second run: current into the break
+alter vinj   ac = 0
+alter vk1inj ac = 0
+alter vk2inj ac = 0
+alter iinj   ac = 1
+alter ik1inj ac = 1
+alter ik2inj ac = 1
+ac dec 50 1k 10g
+alter iinj   ac = 0
+alter ik1inj ac = 0
+alter ik2inj ac = 0
+
+* loop gain from both runs
+let tv   = -ac1.v(park)/ac1.v(sense)
+let tvk1 = -ac1.v(k1out)/ac1.v(k1mid)
+let tvk2 = -ac1.v(k2out)/ac1.v(k2mid)
+let ti   = (1 + i(vinj))/(-i(vinj))
+let tik1 = (1 + i(vk1inj))/(-i(vk1inj))
+let tik2 = (1 + i(vk2inj))/(-i(vk2inj))
+let t   = (tv*ti - 1)/(tv + ti + 2)
+let tk1 = (tvk1*tik1 - 1)/(tvk1 + tik1 + 2)
+let tk2 = (tvk2*tik2 - 1)/(tvk2 + tik2 + 2)
+let mag_t = mag(t)
+let phase_t = 180/pi*cph(t)
+let mag_k1 = mag(tk1)
+let phase_k1 = 180/pi*cph(tk1)
+let mag_k2 = mag(tk2)
+let phase_k2 = 180/pi*cph(tk2)
+let gain = -1
+let ugf = -1
+let ph = 0
+meas ac gain find mag_t at=1k
+meas ac ugf when mag_t=1 fall=1
+meas ac ph find phase_t at=ugf
+let pm = 180 + ph
+if ugf <= 0 | gain <= 1
+  echo "park loop: no unity-gain crossing found"
+  let pm = 0
+end
+let ugf_k1 = -1
+let ph_k1 = 0
+meas ac ugf_k1 when mag_k1=1 fall=1
+meas ac ph_k1 find phase_k1 at=ugf_k1
+let pm_k1 = 180 + ph_k1
+let ugf_k2 = -1
+let ph_k2 = 0
+meas ac ugf_k2 when mag_k2=1 fall=1
+meas ac ph_k2 find phase_k2 at=ugf_k2
+let pm_k2 = 180 + ph_k2
+echo "park at none: phase margin $&pm deg at $&ugf Hz, loop gain $&gain at 1 kHz"
+
+* the method must reproduce both known loops, or no margin is reported
+if ugf_k1 <= 0 | ugf_k2 <= 0 | abs(pm_k1 - 90.5) > 1 | abs(pm_k2 - 70.9) > 1
+  echo "error: known loops not reproduced"
+  let pm = 0
+end
+set pm_none = "$&pm"
+set ugf_none = "$&ugf"
+set gain_none = "$&gain"
+set pm_k1_none = "$&pm_k1"
+set pm_k2_none = "$&pm_k2"
+
+* ------------------------------------------------------------------------------
+* parked load +77.5 uA
+* ------------------------------------------------------------------------------
+alter iload dc = 77.5u
+op
+let offset_mv = (v(park) - v(vref)) * 1000
+echo "park at +77.5 uA: $&offset_mv mV from vref"
+set offset_plus = "$&offset_mv"
+
+* first run: voltage in series
+alter vinj   ac = 1
+alter vk1inj ac = 1
+alter vk2inj ac = 1
+alter iinj   ac = 0
+alter ik1inj ac = 0
+alter ik2inj ac = 0
+ac dec 50 1k 10g
+
+* second run: current into the break
+alter vinj   ac = 0
+alter vk1inj ac = 0
+alter vk2inj ac = 0
+alter iinj   ac = 1
+alter ik1inj ac = 1
+alter ik2inj ac = 1
+ac dec 50 1k 10g
+alter iinj   ac = 0
+alter ik1inj ac = 0
+alter ik2inj ac = 0
+
+* loop gain from both runs
+let tv   = -ac3.v(park)/ac3.v(sense)
+let tvk1 = -ac3.v(k1out)/ac3.v(k1mid)
+let tvk2 = -ac3.v(k2out)/ac3.v(k2mid)
+let ti   = (1 + i(vinj))/(-i(vinj))
+let tik1 = (1 + i(vk1inj))/(-i(vk1inj))
+let tik2 = (1 + i(vk2inj))/(-i(vk2inj))
+let t   = (tv*ti - 1)/(tv + ti + 2)
+let tk1 = (tvk1*tik1 - 1)/(tvk1 + tik1 + 2)
+let tk2 = (tvk2*tik2 - 1)/(tvk2 + tik2 + 2)
+let mag_t = mag(t)
+let phase_t = 180/pi*cph(t)
+let mag_k1 = mag(tk1)
+let phase_k1 = 180/pi*cph(tk1)
+let mag_k2 = mag(tk2)
+let phase_k2 = 180/pi*cph(tk2)
+let gain = -1
+let ugf = -1
+let ph = 0
+meas ac gain find mag_t at=1k
+meas ac ugf when mag_t=1 fall=1
+meas ac ph find phase_t at=ugf
+let pm = 180 + ph
+if ugf <= 0 | gain <= 1
+  echo "park loop: no unity-gain crossing found"
+  let pm = 0
+end
+let ugf_k1 = -1
+let ph_k1 = 0
+meas ac ugf_k1 when mag_k1=1 fall=1
+meas ac ph_k1 find phase_k1 at=ugf_k1
+let pm_k1 = 180 + ph_k1
+let ugf_k2 = -1
+let ph_k2 = 0
+meas ac ugf_k2 when mag_k2=1 fall=1
+meas ac ph_k2 find phase_k2 at=ugf_k2
+let pm_k2 = 180 + ph_k2
+echo "park at +77.5 uA: phase margin $&pm deg at $&ugf Hz, loop gain $&gain at 1 kHz"
+
+* the method must reproduce both known loops, or no margin is reported
+if ugf_k1 <= 0 | ugf_k2 <= 0 | abs(pm_k1 - 90.5) > 1 | abs(pm_k2 - 70.9) > 1
+  echo "error: known loops not reproduced"
+  let pm = 0
+end
+set pm_plus = "$&pm"
+set ugf_plus = "$&ugf"
+set gain_plus = "$&gain"
+set pm_k1_plus = "$&pm_k1"
+set pm_k2_plus = "$&pm_k2"
+
+* ------------------------------------------------------------------------------
+* parked load -77.5 uA
+* ------------------------------------------------------------------------------
+alter iload dc = -77.5u
+op
+let offset_mv = (v(park) - v(vref)) * 1000
+echo "park at -77.5 uA: $&offset_mv mV from vref"
+set offset_minus = "$&offset_mv"
+
+* first run: voltage in series
+alter vinj   ac = 1
+alter vk1inj ac = 1
+alter vk2inj ac = 1
+alter iinj   ac = 0
+alter ik1inj ac = 0
+alter ik2inj ac = 0
+ac dec 50 1k 10g
+
+* second run: current into the break
+alter vinj   ac = 0
+alter vk1inj ac = 0
+alter vk2inj ac = 0
+alter iinj   ac = 1
+alter ik1inj ac = 1
+alter ik2inj ac = 1
+ac dec 50 1k 10g
+alter iinj   ac = 0
+alter ik1inj ac = 0
+alter ik2inj ac = 0
+
+* loop gain from both runs
+let tv   = -ac5.v(park)/ac5.v(sense)
+let tvk1 = -ac5.v(k1out)/ac5.v(k1mid)
+let tvk2 = -ac5.v(k2out)/ac5.v(k2mid)
+let ti   = (1 + i(vinj))/(-i(vinj))
+let tik1 = (1 + i(vk1inj))/(-i(vk1inj))
+let tik2 = (1 + i(vk2inj))/(-i(vk2inj))
+let t   = (tv*ti - 1)/(tv + ti + 2)
+let tk1 = (tvk1*tik1 - 1)/(tvk1 + tik1 + 2)
+let tk2 = (tvk2*tik2 - 1)/(tvk2 + tik2 + 2)
+let mag_t = mag(t)
+let phase_t = 180/pi*cph(t)
+let mag_k1 = mag(tk1)
+let phase_k1 = 180/pi*cph(tk1)
+let mag_k2 = mag(tk2)
+let phase_k2 = 180/pi*cph(tk2)
+let gain = -1
+let ugf = -1
+let ph = 0
+meas ac gain find mag_t at=1k
+meas ac ugf when mag_t=1 fall=1
+meas ac ph find phase_t at=ugf
+let pm = 180 + ph
+if ugf <= 0 | gain <= 1
+  echo "park loop: no unity-gain crossing found"
+  let pm = 0
+end
+let ugf_k1 = -1
+let ph_k1 = 0
+meas ac ugf_k1 when mag_k1=1 fall=1
+meas ac ph_k1 find phase_k1 at=ugf_k1
+let pm_k1 = 180 + ph_k1
+let ugf_k2 = -1
+let ph_k2 = 0
+meas ac ugf_k2 when mag_k2=1 fall=1
+meas ac ph_k2 find phase_k2 at=ugf_k2
+let pm_k2 = 180 + ph_k2
+echo "park at -77.5 uA: phase margin $&pm deg at $&ugf Hz, loop gain $&gain at 1 kHz"
+
+* the method must reproduce both known loops, or no margin is reported
+if ugf_k1 <= 0 | ugf_k2 <= 0 | abs(pm_k1 - 90.5) > 1 | abs(pm_k2 - 70.9) > 1
+  echo "error: known loops not reproduced"
+  let pm = 0
+end
+set pm_minus = "$&pm"
+set ugf_minus = "$&ugf"
+set gain_minus = "$&gain"
+set pm_k1_minus = "$&pm_k1"
+set pm_k2_minus = "$&pm_k2"
+
+* ------------------------------------------------------------------------------
+* figures: the worst of the three loads
+* ------------------------------------------------------------------------------
+let phase_margin_deg = $pm_none
+let unity_gain_hz = $ugf_none
+let dc_loop_gain = $gain_none
+if $pm_plus < phase_margin_deg
+  let phase_margin_deg = $pm_plus
+  let unity_gain_hz = $ugf_plus
+  let dc_loop_gain = $gain_plus
+end
+if $pm_minus < phase_margin_deg
+  let phase_margin_deg = $pm_minus
+  let unity_gain_hz = $ugf_minus
+  let dc_loop_gain = $gain_minus
+end
+let park_offset_mv = abs($offset_none)
+if abs($offset_plus) > park_offset_mv
+  let park_offset_mv = abs($offset_plus)
+end
+if abs($offset_minus) > park_offset_mv
+  let park_offset_mv = abs($offset_minus)
+end
+let known_one_pole_pm_deg = $pm_k1_minus
+let known_two_pole_pm_deg = $pm_k2_minus
+echo "phase_margin_deg = $&phase_margin_deg"
+echo "unity_gain_hz = $&unity_gain_hz"
+echo "dc_loop_gain = $&dc_loop_gain"
+echo "park_offset_mv = $&park_offset_mv"
+echo "known_one_pole_pm_deg = $&known_one_pole_pm_deg"
+echo "known_two_pole_pm_deg = $&known_two_pole_pm_deg"
+.endc
+.end

@@ -39,7 +39,7 @@ GRID      = 0.005
 # ------------------------------------------------------------------------------
 # cell frame and tracks (um)
 # ------------------------------------------------------------------------------
-CELL_WIDTH   = 66.0
+CELL_WIDTH   = 69.0
 CELL_HEIGHT  = 38.2
 REGISTERS    = "abcdef"
 
@@ -62,11 +62,16 @@ STACKED      = {"bus", "park"}
 TRACK_WIDTH  = 0.32
 RAIL_WIDTH   = 0.5
 
-# drive lines cross the row on Metal3
-DRIVE_X      = {"wa": 11.0, "wa_n": 11.8, "wb": 12.6, "wb_n": 13.4, "sel": 42.0, "sel_n": 43.0}
+# drive lines cross the row on Metal3. wb and wb_n straddle the gf riser at equal
+# distance and each crosses both gf tracks once, so their coupling onto gf matches.
+DRIVE_X      = {"wa": 11.0, "wa_n": 11.8, "wb": 21.3, "wb_n": 23.8, "sel": 42.0, "sel_n": 43.0}
 
 # risers from the plate connections above the coarse plate down to the tracks
 RISER_X      = {"vss": 1.5, "gc": 5.6, "gf": 22.5, "vdd": 26.3}
+
+# vdd shield on TopMetal1 between the fine plate and the next cell's coarse
+# plate, at the TopMetal1 width and spacing of 1.64 um
+SHIELD_X     = (66.6, 68.3)
 
 # ------------------------------------------------------------------------------
 # devices: name, type, x, W per finger, L, fingers, net of each diffusion column
@@ -277,6 +282,10 @@ def register_cell():
             tracks[key].append(x)
         via_stack(cell, x, riser_top[net], 3, 4)
 
+    # gf gate track reaches past wb, as it reaches past wb_n
+    wire(cell, METAL2, DRIVE_X["wb"] - 0.8, P_GATE_TRACK["gf"], RISER_X["gf"], P_GATE_TRACK["gf"],
+         TRACK_WIDTH)
+
     # Metal2 tracks; rails run the whole cell so that neighbours join
     for (net, y), xs in tracks.items():
         if net in RAILS:
@@ -300,6 +309,13 @@ def register_cell():
     rect(cell, METAL5, 25.6, 28.0, 27.5, 29.2)
     via_stack(cell, RISER_X["vss"], riser_top["vss"], 4, 5)
     via_stack(cell, RISER_X["vdd"], riser_top["vdd"], 4, 5)
+
+    # shield onto the fine plate's bottom plate
+    rect(cell, TOPMETAL1, SHIELD_X[0], 0.6, SHIELD_X[1], CELL_HEIGHT - 0.6)
+    middle = (SHIELD_X[0] + SHIELD_X[1]) / 2
+    for index in range(8):
+        y = 2.0 + index * 4.8
+        rect(cell, TOPVIA1, middle - 0.21, y - 0.21, middle + 0.21, y + 0.21)
 
     # top plates out to the plate vias above the coarse plate
     plate_via(cell, RISER_X["gc"], riser_top["gc"])

@@ -111,6 +111,7 @@ vread read 0 pwl(0 0 {4*tc} 0 {4*tc+tr} 1 {6*tc} 1 {6*tc+tr} 0 {7*tc} 0 {7*tc+tr
 
 .control
 tran 1n 6800n
+let park_from_vref = v(xcore.park) - v(vref)
 let park_none = 1e99
 let a_before = 1e99
 let b_before = 1e99
@@ -119,14 +120,14 @@ let b_after = 1e99
 let a_neighbour = 1e99
 let park_plus = 1e99
 let park_minus = 1e99
-meas tran park_none avg v(xcore.park)-v(vref) from=380n to=400n
+meas tran park_none avg park_from_vref from=380n to=400n
 meas tran a_before avg i(vmeter) from=980n to=1000n
 meas tran b_before avg i(vmeter) from=1180n to=1200n
 meas tran a_after avg i(vmeter) from=3380n to=3400n
 meas tran b_after avg i(vmeter) from=3580n to=3600n
 meas tran a_neighbour avg i(vmeter) from=3980n to=4000n
-meas tran park_plus avg v(xcore.park)-v(vref) from=5180n to=5200n
-meas tran park_minus avg v(xcore.park)-v(vref) from=6780n to=6800n
+meas tran park_plus avg park_from_vref from=5180n to=5200n
+meas tran park_minus avg park_from_vref from=6780n to=6800n
 if park_none > 1e98 | a_before > 1e98 | b_before > 1e98 | a_after > 1e98 | b_after > 1e98 | a_neighbour > 1e98 | park_plus > 1e98 | park_minus > 1e98
   echo "hold: a measure failed"
 else

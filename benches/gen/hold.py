@@ -113,13 +113,14 @@ def deck():
     out.append(wrap(f"viin iin 0 pwl({' '.join(points)})"))
     out.append(wrap(f"vread read 0 pwl({' '.join(reads)})"))
     out += ["", ".save v(io) v(vref) i(vmeter) v(xcore.bus) v(xcore.park) v(xcore.vcn) v(xcore.vcp)",
-            "", ".control", f"tran 1n {cycles * 200}n"]
+            "", ".control", f"tran 1n {cycles * 200}n",
+            "let park_from_vref = v(xcore.park) - v(vref)"]
     names = list(MARKS)
     for name in names:
         out.append(f"let {name} = 1e99")
     for name, cycle in MARKS.items():
         end = (cycle + 1) * 200
-        signal = "v(xcore.park)-v(vref)" if name.startswith("park") else "i(vmeter)"
+        signal = "park_from_vref" if name.startswith("park") else "i(vmeter)"
         out.append(f"meas tran {name} avg {signal} from={end - 20}n to={end}n")
     out.append("if " + " | ".join(f"{name} > 1e98" for name in names))
     out.append('  echo "hold: a measure failed"')

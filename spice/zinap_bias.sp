@@ -75,9 +75,10 @@ XMdpl  vbp     vbp     vdd     vdd     sg13_lv_pmos w=4u   l=2u ng=2  as=1.36p a
 
 * 12 uA into vcn, six times the line
 XMscn  vcn     vbp     vdd     vdd     sg13_lv_pmos w=24u  l=2u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
-* eight 0.3u/8u fingers at the first diode's 1.5 uA, so vcn stays between
-* 0.68 and 0.72 V at the three corners
-XMdcn  vcn     vcn     vss     vss     sg13_lv_nmos w=2.4u l=8u ng=8 as=0.546p ad=0.456p ps=6.64u pd=5.44u
+* 0.3u/8u fingers at the first diode's 1.5 uA, so vcn stays at 0.69, 0.71 and
+* 0.69 V at tt, ss_cold and ff_hot. Nine of them, because the line's sink has no
+* cascode and carries about 12 % more than its 2 uA (note 1.4).
+XMdcn  vcn     vcn     vss     vss     sg13_lv_nmos w=2.7u l=8u ng=9 as=0.558p ad=0.558p ps=6.72u pd=6.72u
 XCcn   vcn     vss     cap_cmim w=12u l=12u
 
 * ------------------------------------------------------------------------------

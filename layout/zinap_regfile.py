@@ -62,8 +62,9 @@ STACKED      = {"bus", "park"}
 TRACK_WIDTH  = 0.32
 RAIL_WIDTH   = 0.5
 
-# drive lines cross the row on Metal3. wb and wb_n straddle the gf riser at equal
-# distance and each crosses both gf tracks once, so their coupling onto gf matches.
+# drive lines cross the row on Metal3. wb and wb_n straddle the gf riser and each
+# crosses both gf tracks once. Their places are set from the extraction, which
+# gives 913 aF and 912 aF onto gf; the balance moves about 0.6 aF per nm.
 DRIVE_X      = {"wa": 11.0, "wa_n": 11.8, "wb": 21.3, "wb_n": 23.8, "sel": 42.0, "sel_n": 43.0}
 
 # risers from the plate connections above the coarse plate down to the tracks

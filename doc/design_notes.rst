@@ -727,3 +727,268 @@ the model's fault was the last to end, 10.4 minutes after they started,
 because the bench ran its five decks one after the other. The bench now runs
 them side by side, each ngspice on one thread, which took the model bench at tt
 from about 5.7 to 2.3 minutes of wall time with the same figures.
+
+
+7. Bias lines, park and plate coupling
+======================================
+
+Each cascode line now has its own branch of ibias. vcp is a PMOS diode of four
+0.5u/2u fingers on an 8 uA sink, and vcn is an NMOS diode of nine 0.3u/8u
+fingers fed about 13.5 uA by a PMOS mirror of its own 2 uA line. Neither line
+takes current from the trim DAC's 150 nA line any more. park is driven by an
+error amplifier on vref (a PMOS pair on an 8 uA tail with a long NMOS mirror)
+that moves the level-shift node of the class-AB followers, with 2.4 pF on its
+output as the dominant pole. Each register's fine plate is shielded from the
+next register's coarse plate by a TopMetal1 strip on vdd, and wb and wb_n
+cross the fine gate's wiring in matched places.
+
+Figures in this section are from ``signoff sim signoff/zinap.toml BENCH`` on
+the extracted register file with every other block on its schematic and
+nominal devices, unless a note names a scratch deck. Scratch decks ran the
+bias block alone in plain ngspice on the kit's models with a DC load on park.
+
+The table below gives the bias block's branches at tt.
+
+.. table:: Bias branches at tt
+
+   =================  ===============  ===============  ===========================
+   Branch             Before           Now              Source
+   =================  ===============  ===============  ===========================
+   vcp diode          2 uA             8 uA             ibias sink, 16 fingers
+   vcn diode          1.5 uA           13.5 uA          own PMOS line, 2 uA
+   Park amplifier     none             8.4 uA           own PMOS line
+   Park level shifts  3.0 uA           3.2 uA           trim DAC lines, as before
+   Park followers     10 to 15 uA      14.5 uA          ratio of eight to the shifts
+   =================  ===============  ===============  ===========================
+
+7.1 Cascode lines kicked by the bus
+-----------------------------------
+
+vcn was a 1.5 uA diode on 0.2 pF fed from the trim DAC's 150 nA line, and
+every bus transition kicked it 20 to 73 mV through the cascodes' overlap
+capacitance, with a tail of 65 to 150 ns (design review, third round, finding
+15). vcn and vcp now run at eight times their first diode current at the same
+current density per finger, so their DC levels and the cascode margins of
+notes 1.2, 1.6 and 1.18 are unchanged. A first cut with eight vcn fingers
+raised vcn by 29 mV at tt, 18 mV at ss_cold and 36 mV at ff_hot (scratch
+deck), because the line's sink has no cascode and carries about 12 % more than
+its 2 uA, as the sinks of note 1.4 did. A cascode on vcn would make vcn bias
+its own feed, which has a second stable state at zero, so the diode has nine
+fingers instead. vcn is then 0.688, 0.714 and 0.686 V at tt, ss_cold and
+ff_hot (0.689, 0.722 and 0.686 V before), and vdd - vcp is 0.757, 0.789 and
+0.717 V as before (scratch deck).
+
+In the hold bench two registers hold +10 and -10 uA and are read before and
+after ten cycles of M writes and reads. The table below gives the larger of
+the two moves, which includes the droop over the 2.4 us between the reads. At
+ff_hot it is B's droop (about -14.8 nA over 5.2 us in the droop bench). The
+design review gives 9 to 22 nA for the same case before the change.
+
+.. table:: Held move under M activity (hold_under_activity, at most 10 nA)
+
+   ========  ==========  ==========  ==========
+   Corner    A (+10 uA)  B (-10 uA)  Figure
+   ========  ==========  ==========  ==========
+   tt        +2.89 nA    -0.36 nA    2.89 nA
+   ss_cold   +1.51 nA    +0.27 nA    1.51 nA
+   ff_hot    +4.08 nA    -6.78 nA    6.78 nA
+   ========  ==========  ==========  ==========
+
+The runs were ``signoff sim signoff/zinap.toml hold --corner tt`` on commit
+f688a43 and ``--corner ss_cold`` and ``--corner ff_hot`` on 46a35f8, which
+differs from f688a43 in comments only. Each took 394 to 433 CPU-seconds for
+its 34 cycles.
+
+7.2 Park driver offset
+----------------------
+
+The open-loop followers let park follow the parked data by 133 mV at ff_hot
+(design review, third round, finding 16). The first driver with feedback (a
+PMOS pair on 4 uA with a 2u/2u NMOS mirror, the followers and level shifts as
+before) left park 10 mV below vref at tt and 23 mV at ff_hot with no load, and
+106 mV above it at ss_cold with 77.5 uA into park (scratch deck). Three causes
+were found. The mirror's drains sit 0.3 to 0.5 V apart, and the wide L 2
+mirror carried 8 to 12 % more on the output side. The two level-shift currents
+differ by 0.1 to 0.36 uA, and the amplifier must carry the difference. The
+PMOS follower (48u/1u) cannot sink 77.5 uA at ss_cold with its gate at 0 V and
+park at 0.49 V.
+
+The mirror is now one 2u/8u device a side, strongly inverted, the pair is
+64u/1u on an 8 uA tail (gm/ID about 22, so a level-shift difference of 0.36 uA
+costs 3.8 mV), and both followers are short and twice as wide with their level
+shifts scaled with them (NMOS 32u/0.5u, PMOS 192u/0.5u). Every node of the
+driver is biased from ibias, so it has no self-biased node and no start-up
+circuit. The table below gives park against vref in the hold bench, with every
+memory parked at +10 uA, at -10 uA and with none after the clear (same runs as
+in 7.1). The memories draw current out of park when they hold +10 uA.
+
+.. table:: Park against vref (park_load, at most 10 mV)
+
+   ========  ==========  ==========  ==========  ==========
+   Corner    None        All +10 uA  All -10 uA  Figure
+   ========  ==========  ==========  ==========  ==========
+   tt        -2.21 mV    -3.73 mV    -0.91 mV    3.73 mV
+   ss_cold   +1.60 mV    +0.19 mV    +6.61 mV    6.61 mV
+   ff_hot    -6.39 mV    -8.77 mV    -5.08 mV    8.77 mV
+   ========  ==========  ==========  ==========  ==========
+
+At ff_hot most of the figure is the level-shift difference of 0.36 uA, which
+the amplifier's 95 uS turns into about 4 mV with no load, so the row is met
+there with 1.2 mV to spare. At ss_cold with 77.5 uA into park the PMOS
+follower's gate is near 0 V and the loop gain falls to 6.5.
+
+7.3 Park loop stability
+-----------------------
+
+The park_loop bench breaks the loop between the driver's output and its sense
+input (a separate pin of zinap_park_driver, joined to park in the bias block)
+and takes the loop gain from one run with a series voltage and one with a
+shunt current at the break, T = (Tv Ti - 1) / (Tv + Ti + 2). The driver is
+loaded as in the core: the extracted register file and the multiplier with
+every memory parked, the bus on park through the idle switch with the
+comparator, the DAC and the I/O switch on it, the core's wire estimates and
+park's own MIM. The hold gates are pinned off, and a DC load of 0, +77.5 and
+-77.5 uA on park stands in for the parked data in three runs. The same
+arithmetic on the comparator bench's two known loops gives 90.52 and 70.88
+degrees, and the bench reports no margin if either is off by more than 1
+degree.
+
+With 0.6 pF on the amplifier's output the margin was 37 to 48 degrees at tt at
+15 to 16 MHz, and with 1.2 pF 53 to 60 degrees at 10 MHz (scratch copies of
+the park_loop run at tt). 2.4 pF (a 40 um square MIM) gives the figures below.
+The runs were ``signoff sim signoff/zinap.toml park_loop --corner
+tt,ss_cold,ff_hot`` on commit 1e35da0 (49 CPU-seconds for the three).
+
+.. table:: Park loop (park_stability, at least 60 degrees)
+
+   ========  ===============  ===============  ===============  =============
+   Corner    None             77.5 uA in       77.5 uA out      Unity gain
+   ========  ===============  ===============  ===============  =============
+   tt        67.5 deg, 56     67.9 deg, 60     71.8 deg, 28     5.7 to 6.2 MHz
+   ss_cold   70.2 deg, 37     84.3 deg, 6.5    73.4 deg, 33     3.8 to 5.7 MHz
+   ff_hot    65.4 deg, 53     65.8 deg, 64     71.8 deg, 16     5.2 to 6.1 MHz
+   ========  ===============  ===============  ===============  =============
+
+Each entry gives the phase margin and the loop gain at 1 kHz. The bench also
+prints park's distance from vref with the DC load. It agrees with the hold
+bench within 0.25 mV, so the parked memories' drains and the DC load stand in
+for each other at DC.
+
+7.4 Plate and drive-line coupling
+---------------------------------
+
+The extraction gave 1.74 fF between a register's fine top plate and the next
+register's coarse top plate, whose TopMetal1 edges faced each other 2.1 um
+apart. In the hold bench with the new bias block and this layout, register A
+moved -20.6 nA at tt when B was written from -10 to +10 uA (commit 6a8b906). A
+TopMetal1 strip of 1.7 um on vdd, 1.7 um from each plate, now stands between
+them, with a column of TopVia1 onto the fine plate's Metal5 bottom plate. It
+widens the cell from 66.0 to 69.0 um, so the register file is 414.0 um by 38.2
+um, 15,834 um2 as LVS reports it (15,146 um2 before), against the plan's
+14,000 um2.
+
+wb and wb_n ran on Metal3 at x 12.6 and 13.4 um, away from gf, and wb_n's gate
+track crossed the gf riser, so wb_n coupled 131 aF and wb 31 aF onto gf. Both
+lines now straddle the gf riser (x 21.3 and 23.8 um), each crosses both gf
+Metal2 tracks once, and the gf gate track is drawn past wb as it runs past
+wb_n. Their places were set by extraction: with wb and wb_n at 21.7 and 23.3
+um the two couplings were 1.56 and 1.63 fF, and the balance moves by about 0.6
+aF per nm of wb_n's place.
+
+The couplings were read from ``signoff extract signoff/regfile.toml
+zinap_regfile``, which writes ``build/extracted/zinap_regfile.spice``, by
+taking the capacitor lines between the two nets (for example ``Cw574 wb_a
+xa_gf 9.1303e-16``). Every register gives the same values. The smallest
+coupling the extraction lists is 1.34 aF, and it lists none at all between
+nets of two different registers.
+
+.. table:: Extracted couplings onto register A's fine gate
+
+   ==============================  ============  ============
+   Coupling                        Before        Now
+   ==============================  ============  ============
+   B's coarse plate (xb_gc)        1.74 fF       not listed
+   wb_a                            31 aF         913 aF
+   wb_n_a                          131 aF        912 aF
+   wb_n_a less wb_a                100 aF        -1 aF
+   A's own coarse plate (xa_gc)    1.79 fF       1.79 fF
+   ==============================  ============  ============
+
+A's own coarse plate still couples 1.79 fF across the 1.5 um between the two
+plates of one cell. It is written in the same cycle as the fine gate is
+sampled, so it is part of every register's transfer and is not shielded. In
+the hold bench A holds +10 uA and B is written from -10 to +10 uA. A then
+moved 0.72 nA at tt, 0.40 nA at ss_cold and 1.02 nA at ff_hot
+(neighbour_write, at most 5 nA, same runs as in 7.1).
+
+``signoff run signoff/regfile.toml -j 1`` on commit 1e35da0 passed, with DRC
+clean, an LVS match and regfile_sd_error at 0.025, 0.017 and 0.054 %FS at tt,
+ss_cold and ff_hot (at most 0.5 %FS). The planted fault fine_tap_on_drain,
+regenerated for the moved lines, still fails LVS. The run took 766
+CPU-seconds.
+
+7.5 Droop with same-sign data
+-----------------------------
+
+The droop bench now runs three times at ff_hot: A at +10 uA and B at -10 uA
+with the others at zero, every memory at +10 uA, and every memory at -10 uA.
+It is written by ``benches/gen/droop.py``, and each run writes every memory in
+cycles 1 to 7 and reads A and B 26 cycles apart. The first run keeps the
+hold-node prints at 2.5 us and the waveform file. The table below gives the
+moves over 5.2 us from the run ``signoff sim signoff/zinap.toml droop --corner
+ff_hot`` on commit 1e35da0 (974 CPU-seconds).
+
+.. table:: Droop at ff_hot (droop, at most 1 %FS)
+
+   ===============  ==========  ==========
+   Run              A           B
+   ===============  ==========  ==========
+   Mixed            +8.80 nA    -14.64 nA
+   All at +10 uA    +8.81 nA    +8.72 nA
+   All at -10 uA    -14.60 nA   -14.64 nA
+   ===============  ==========  ==========
+
+droop_pct is the largest of the six, 0.146 %FS. With park held by the driver
+the sign of the other memories moves a held register by less than 0.1 nA.
+Before the driver the two held signs loaded park in opposite directions and
+cancelled (design review, third round, finding 16).
+
+7.6 Supply power and bench time
+-------------------------------
+
+The program bench at tt gives 296 to 298 uW over IN = -10, 0 and +10 uA (263
+uW before), so the bias block adds about 34 uW: 12.5 uA for the vcn line and
+diode, 6 uA for vcp, 8.4 uA for the park amplifier and about 1.7 uA more in
+the followers and level shifts. That is 17 uW over the plan's budget of 280 uW
+and 25 % under the specification's 400 uW. At ff_hot it is 348 to 349 uW.
+
+The table below gives the other rows that the bias block feeds, rerun after
+the change on the extracted register file. The program runs used ``--samples 0
+--at fclk_mhz=5 --at iin_ua=-10,0,10``.
+
+.. table:: Rows rerun after the bias change
+
+   ===========  ========  ====================  =================  ===========  ==========
+   Bench        Corner    Figure                Value              Commit       CPU-s
+   ===========  ========  ====================  =================  ===========  ==========
+   program      tt        error_pct             0.06, 0.12, 0.22   1e35da0      240
+   program      ff_hot    error_pct             0.17, 0.03, 0.23   46a35f8      307
+   transfer     tt        sd_error_pct          0.017              46a35f8      328
+   noise        ff_hot    noise_na              28.0               1e35da0      11
+   comparator   tt        phase_margin_deg      95.0               46a35f8      5 (three)
+   comparator   ss_cold   phase_margin_deg      95.1               46a35f8
+   comparator   ff_hot    phase_margin_deg      93.5               46a35f8
+   compare      tt        wrong_signs           0                  1e35da0      165
+   compare      tt        idle_park_uv          3.3                1e35da0
+   multiplier   tt        mult_error_max_na     2.8                1e35da0      51
+   ===========  ========  ====================  =================  ===========  ==========
+
+At tt the program's C at IN = 0 is 12.1 nA against 1.7 nA in a run on 6a8b906,
+before the layout change and the ninth vcn finger. Which of the two moved it
+was not traced. Transfer, compare and the multiplier were not rerun at the
+other corners, noise not at tt and ss_cold, and no crossed corner, mismatch
+sample, trim or model run was made.
+
+The hold bench takes 394 to 433 CPU-seconds a corner (about 12.5 a cycle), and
+the droop bench at ff_hot 974 to 1,090 CPU-seconds for its three runs of 36
+cycles, against 293 CPU-seconds for the single 31-cycle run at tt before.

@@ -767,9 +767,9 @@ The table below gives the bias block's branches at tt.
 vcn was a 1.5 uA diode on 0.2 pF fed from the trim DAC's 150 nA line, and
 every bus transition kicked it 20 to 73 mV through the cascodes' overlap
 capacitance, with a tail of 65 to 150 ns (design review, third round, finding
-15). vcn and vcp now run at eight times their first diode current at the same
-current density per finger, so their DC levels and the cascode margins of
-notes 1.2, 1.6 and 1.18 are unchanged. A first cut with eight vcn fingers
+15). vcn now runs at nine and vcp at four times their first diode current,
+at the same current density per finger, so their DC levels and the cascode
+margins of notes 1.2, 1.6 and 1.18 are unchanged. A first cut with eight vcn fingers
 raised vcn by 29 mV at tt, 18 mV at ss_cold and 36 mV at ff_hot (scratch
 deck), because the line's sink has no cascode and carries about 12 % more than
 its 2 uA, as the sinks of note 1.4 did. A cascode on vcn would make vcn bias

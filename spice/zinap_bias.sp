@@ -58,7 +58,7 @@ XMdbn  vbn_dac vbn_dac vss     vss     sg13_lv_nmos w=10u  l=4u ng=10 as=2.2p ad
 * cascode gate voltages
 * ------------------------------------------------------------------------------
 
-* Each cascode line has its own branch of ibias and eight times the first
+* Each cascode line has its own branch of ibias and several times its first
 * diode current, because every bus transition kicks it through the cascodes'
 * overlap capacitance and a held read moves 10 to 12 nA per mV of vcn.
 

@@ -767,16 +767,18 @@ The table below gives the bias block's branches at tt.
 vcn was a 1.5 uA diode on 0.2 pF fed from the trim DAC's 150 nA line, and
 every bus transition kicked it 20 to 73 mV through the cascodes' overlap
 capacitance, with a tail of 65 to 150 ns (design review, third round, finding
-15). vcn now runs at nine and vcp at four times their first diode current,
-at the same current density per finger, so their DC levels and the cascode
-margins of notes 1.2, 1.6 and 1.18 are unchanged. A first cut with eight vcn fingers
-raised vcn by 29 mV at tt, 18 mV at ss_cold and 36 mV at ff_hot (scratch
-deck), because the line's sink has no cascode and carries about 12 % more than
-its 2 uA, as the sinks of note 1.4 did. A cascode on vcn would make vcn bias
-its own feed, which has a second stable state at zero, so the diode has nine
-fingers instead. vcn is then 0.688, 0.714 and 0.686 V at tt, ss_cold and
-ff_hot (0.689, 0.722 and 0.686 V before), and vdd - vcp is 0.757, 0.789 and
-0.717 V as before (scratch deck).
+15). vcn now runs at nine and vcp at four times their first diode current, at
+the same current density per finger, to keep the DC levels that the cascode
+margins of notes 1.2, 1.6 and 1.18 were designed for. A first cut with eight
+vcn fingers raised vcn by 29 mV at tt, 18 mV at ss_cold and 36 mV at ff_hot
+(scratch deck), because the line's sink has no cascode and carries 5 to 13 %
+more than its 2 uA over the corners, as the sinks of note 1.4 did. A cascode
+on vcn would make vcn bias its own feed, which has a second stable state at
+zero, so the diode has nine fingers instead. vcn is then 0.688, 0.714 and
+0.686 V at tt, ss_cold and ff_hot (0.689, 0.722 and 0.686 V before), and vdd -
+vcp is 0.757, 0.789 and 0.717 V as before (scratch deck). At ss_cold vcn is 8
+mV lower, which moves about 8 mV of drain margin from each coarse memory to
+its cascode. The margins of notes 1.2 and 1.18 were not measured again.
 
 In the hold bench two registers hold +10 and -10 uA and are read before and
 after ten cycles of M writes and reads. The table below gives the larger of

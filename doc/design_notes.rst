@@ -771,7 +771,7 @@ capacitance, with a tail of 65 to 150 ns (design review, third round, finding
 the same current density per finger, to keep the DC levels that the cascode
 margins of notes 1.2, 1.6 and 1.18 were designed for. A first cut with eight
 vcn fingers raised vcn by 29 mV at tt, 18 mV at ss_cold and 36 mV at ff_hot
-(scratch deck), because the line's sink has no cascode and carries 5 to 13 %
+(scratch deck), because the line's sink has no cascode and carries 5 to 20 %
 more than its 2 uA over the corners, as the sinks of note 1.4 did. A cascode
 on vcn would make vcn bias its own feed, which has a second stable state at
 zero, so the diode has nine fingers instead. vcn is then 0.688, 0.714 and

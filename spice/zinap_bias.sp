@@ -77,7 +77,7 @@ XMdpl  vbp     vbp     vdd     vdd     sg13_lv_pmos w=4u   l=2u ng=2  as=1.36p a
 XMscn  vcn     vbp     vdd     vdd     sg13_lv_pmos w=24u  l=2u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
 * 0.3u/8u fingers at the first diode's 1.5 uA, so vcn stays at 0.69, 0.71 and
 * 0.69 V at tt, ss_cold and ff_hot. Nine of them, because the line's sink has no
-* cascode and carries about 12 % more than its 2 uA (note 1.4).
+* cascode and carries 5 to 20 % more than its 2 uA (note 1.4).
 XMdcn  vcn     vcn     vss     vss     sg13_lv_nmos w=2.7u l=8u ng=9 as=0.558p ad=0.558p ps=6.72u pd=6.72u
 XCcn   vcn     vss     cap_cmim w=12u l=12u
 

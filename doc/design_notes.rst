@@ -976,6 +976,10 @@ the change on the extracted register file. The program runs used ``--samples 0
    program      tt        error_pct             0.06, 0.12, 0.22   1e35da0      240
    program      ff_hot    error_pct             0.17, 0.03, 0.23   46a35f8      307
    transfer     tt        sd_error_pct          0.017              46a35f8      328
+   transfer     ss_cold   sd_error_pct          0.015              251bd3f      674 (two)
+   transfer     ff_hot    sd_error_pct          0.049              251bd3f
+   noise        tt        noise_na              25.4               251bd3f      30 (two)
+   noise        ss_cold   noise_na              23.3               251bd3f
    noise        ff_hot    noise_na              28.0               1e35da0      11
    comparator   tt        phase_margin_deg      95.0               46a35f8      5 (three)
    comparator   ss_cold   phase_margin_deg      95.1               46a35f8
@@ -985,11 +989,18 @@ the change on the extracted register file. The program runs used ``--samples 0
    multiplier   tt        mult_error_max_na     2.8                1e35da0      51
    ===========  ========  ====================  =================  ===========  ==========
 
-At tt the program's C at IN = 0 is 12.1 nA against 1.7 nA in a run on 6a8b906,
-before the layout change and the ninth vcn finger. Which of the two moved it
-was not traced. Transfer, compare and the multiplier were not rerun at the
-other corners, noise not at tt and ss_cold, and no crossed corner, mismatch
-sample, trim or model run was made.
+At tt the program's C at IN = 0 is -12.1 nA. A run on 7314080, whose circuits
+are those of 1e35da0, with the register file drawn as before (``--at
+iin_ua=0``, GDS rebuilt from the earlier layout script for that run only) gave
+-1.8 nA, so the layout moved it by about 10 nA. The wb and wb_n couplings onto
+gf are matched but each is now seven to thirty times what it was, and the pair
+switches one gate delay apart, which may leave part of one edge's charge on
+gf. This was not traced. A variant with wb and wb_n back at 12.6 and 13.4 um
+and the gf riser run down across wb's gate track gave 77 and 131 aF in the
+extraction and was not kept.
+
+Compare and the multiplier were not rerun at ss_cold and ff_hot, and no
+crossed corner, mismatch sample, trim or model run was made.
 
 The hold bench takes 394 to 433 CPU-seconds a corner (about 12.5 a cycle), and
 the droop bench at ff_hot 974 to 1,090 CPU-seconds for its three runs of 36

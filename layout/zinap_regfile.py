@@ -62,10 +62,9 @@ STACKED      = {"bus", "park"}
 TRACK_WIDTH  = 0.32
 RAIL_WIDTH   = 0.5
 
-# drive lines cross the row on Metal3. wb and wb_n straddle the gf riser and each
-# crosses both gf tracks once. Their places are set from the extraction, which
-# gives 913 aF and 912 aF onto gf; the balance moves about 0.6 aF per nm.
-DRIVE_X      = {"wa": 11.0, "wa_n": 11.8, "wb": 21.3, "wb_n": 23.8, "sel": 42.0, "sel_n": 43.0}
+# drive lines cross the row on Metal3. wb lies nearer the gf taps than wb_n, to
+# balance wb_n's gate track, and the extraction gives 110 aF and 116 aF onto gf.
+DRIVE_X      = {"wa": 11.0, "wa_n": 11.8, "wb": 14.2, "wb_n": 12.6, "sel": 42.0, "sel_n": 43.0}
 
 # risers from the plate connections above the coarse plate down to the tracks
 RISER_X      = {"vss": 1.5, "gc": 5.6, "gf": 22.5, "vdd": 26.3}
@@ -283,8 +282,10 @@ def register_cell():
             tracks[key].append(x)
         via_stack(cell, x, riser_top[net], 3, 4)
 
-    # gf gate track reaches past wb, as it reaches past wb_n
-    wire(cell, METAL2, DRIVE_X["wb"] - 0.8, P_GATE_TRACK["gf"], RISER_X["gf"], P_GATE_TRACK["gf"],
+    # wb_n's gate track crosses the gf riser on its way to Swfp, so the riser
+    # runs down across wb's gate track too and both couple alike onto gf
+    wire(cell, METAL3, RISER_X["gf"], N_GATE_TRACK["wb"] - 0.15, RISER_X["gf"], SD_TRACK["gf"], 0.3)
+    wire(cell, METAL2, DRIVE_X["wb"], N_GATE_TRACK["wb"], RISER_X["gf"] + 0.6, N_GATE_TRACK["wb"],
          TRACK_WIDTH)
 
     # Metal2 tracks; rails run the whole cell so that neighbours join

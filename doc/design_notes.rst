@@ -792,14 +792,14 @@ design review gives 9 to 22 nA for the same case before the change.
    Corner    A (+10 uA)  B (-10 uA)  Figure
    ========  ==========  ==========  ==========
    tt        +2.89 nA    -0.36 nA    2.89 nA
-   ss_cold   +1.51 nA    +0.27 nA    1.51 nA
-   ff_hot    +4.08 nA    -6.78 nA    6.78 nA
+   ss_cold   +1.50 nA    +0.28 nA    1.50 nA
+   ff_hot    +4.08 nA    -6.76 nA    6.76 nA
    ========  ==========  ==========  ==========
 
-The runs were ``signoff sim signoff/zinap.toml hold --corner tt`` on commit
-f688a43 and ``--corner ss_cold`` and ``--corner ff_hot`` on 46a35f8, which
-differs from f688a43 in comments only. Each took 394 to 433 CPU-seconds for
-its 34 cycles.
+The runs were ``signoff sim signoff/zinap.toml hold --corner tt`` (and
+ss_cold, ff_hot) on commit 7bd6326. Each took 343 to 409 CPU-seconds for its
+34 cycles. Runs on f688a43 and 46a35f8, with the drive lines in their first
+balanced places, gave the same figures within 0.02 nA.
 
 7.2 Park driver offset
 ----------------------
@@ -889,18 +889,33 @@ widens the cell from 66.0 to 69.0 um, so the register file is 414.0 um by 38.2
 um, 15,834 um2 as LVS reports it (15,146 um2 before), against the plan's
 14,000 um2.
 
-wb and wb_n ran on Metal3 at x 12.6 and 13.4 um, away from gf, and wb_n's gate
-track crossed the gf riser, so wb_n coupled 131 aF and wb 31 aF onto gf. Both
-lines now straddle the gf riser (x 21.3 and 23.8 um), each crosses both gf
-Metal2 tracks once, and the gf gate track is drawn past wb as it runs past
-wb_n. Their places were set by extraction: with wb and wb_n at 21.7 and 23.3
-um the two couplings were 1.56 and 1.63 fF, and the balance moves by about 0.6
-aF per nm of wb_n's place.
+wb and wb_n run on Metal3 beside wa and wa_n, and wb_n's gate track crossed
+the gf riser on its way to Swfp, so wb_n coupled 131 aF and wb 31 aF onto gf.
+The gf riser now also runs down across wb's gate track, and wb lies at x
+14.2 um, nearer the gf taps of the write switches, with wb_n at 12.6 um. The
+places were set by extraction, as the table below shows.
+
+.. table:: Drive-line places tried (couplings onto xa_gf, extraction)
+
+   =====================================  ========  ========  ==========
+   wb, wb_n (x, um)                       wb_a      wb_n_a    Difference
+   =====================================  ========  ========  ==========
+   12.6, 13.4 (before)                    31 aF     131 aF    +100 aF
+   12.6, 13.4, riser across wb's track    77 aF     131 aF    +54 aF
+   13.4, 12.6, riser across wb's track    93 aF     116 aF    +23 aF
+   14.2, 12.6, riser across wb's track    110 aF    116 aF    +6 aF
+   15.0, 12.6, riser across wb's track    279 aF    116 aF    -163 aF
+   21.3, 23.8, straddling the riser       913 aF    912 aF    -1 aF
+   =====================================  ========  ========  ==========
+
+The last row was the first balance (commit a4ed159). It met the 20 aF but
+raised both couplings seven- to thirty-fold, so the lines went back beside wa
+(commit 7bd6326).
 
 The couplings were read from ``signoff extract signoff/regfile.toml
 zinap_regfile``, which writes ``build/extracted/zinap_regfile.spice``, by
-taking the capacitor lines between the two nets (for example ``Cw574 wb_a
-xa_gf 9.1303e-16``). Every register gives the same values. The smallest
+taking the capacitor lines between the two nets (for example ``Cw580 wb_a
+xa_gf 1.095e-16``). Every register gives the same values. The smallest
 coupling the extraction lists is 1.34 aF, and it lists none at all between
 nets of two different registers.
 
@@ -910,24 +925,23 @@ nets of two different registers.
    Coupling                        Before        Now
    ==============================  ============  ============
    B's coarse plate (xb_gc)        1.74 fF       not listed
-   wb_a                            31 aF         913 aF
-   wb_n_a                          131 aF        912 aF
-   wb_n_a less wb_a                100 aF        -1 aF
+   wb_a                            31 aF         110 aF
+   wb_n_a                          131 aF        116 aF
+   wb_n_a less wb_a                100 aF        6 aF
    A's own coarse plate (xa_gc)    1.79 fF       1.79 fF
    ==============================  ============  ============
 
 A's own coarse plate still couples 1.79 fF across the 1.5 um between the two
 plates of one cell. It is written in the same cycle as the fine gate is
-sampled, so it is part of every register's transfer and is not shielded. In
-the hold bench A holds +10 uA and B is written from -10 to +10 uA. A then
-moved 0.72 nA at tt, 0.40 nA at ss_cold and 1.02 nA at ff_hot
+sampled, so it is part of every register's transfer and is not shielded.
+
+In the hold bench A holds +10 uA and B is written from -10 to +10 uA. A then
+moved 0.72 nA at tt, 0.40 nA at ss_cold and 1.04 nA at ff_hot
 (neighbour_write, at most 5 nA, same runs as in 7.1).
 
-``signoff run signoff/regfile.toml -j 1`` on commit 1e35da0 passed, with DRC
-clean, an LVS match and regfile_sd_error at 0.025, 0.017 and 0.054 %FS at tt,
-ss_cold and ff_hot (at most 0.5 %FS). The planted fault fine_tap_on_drain,
-regenerated for the moved lines, still fails LVS. The run took 766
-CPU-seconds.
+REGFILENEW
+
+REGFILEPLACE
 
 7.5 Droop with same-sign data
 -----------------------------

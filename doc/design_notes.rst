@@ -987,7 +987,7 @@ the change on the extracted register file. The program runs used ``--samples 0
    ===========  ========  ====================  =================  ===========  ==========
    Bench        Corner    Figure                Value              Commit       CPU-s
    ===========  ========  ====================  =================  ===========  ==========
-   program      tt        error_pct             0.06, 0.12, 0.22   1e35da0      240
+   program      tt        error_pct             0.04, 0.10, 0.21   7bd6326      295
    program      ff_hot    error_pct             0.17, 0.03, 0.23   46a35f8      307
    transfer     tt        sd_error_pct          0.017              46a35f8      328
    transfer     ss_cold   sd_error_pct          0.015              251bd3f      674 (two)
@@ -1003,15 +1003,13 @@ the change on the extracted register file. The program runs used ``--samples 0
    multiplier   tt        mult_error_max_na     2.8                1e35da0      51
    ===========  ========  ====================  =================  ===========  ==========
 
-At tt the program's C at IN = 0 is -12.1 nA. A run on 7314080, whose circuits
-are those of 1e35da0, with the register file drawn as before (``--at
+At tt the program's C at IN = 0 is -10.4 nA on 7bd6326 and was -12.1 nA with
+the drive lines straddling the gf riser (1e35da0). A run on 7314080, whose
+circuits are those of 1e35da0, with the register file drawn as before (``--at
 iin_ua=0``, GDS rebuilt from the earlier layout script for that run only) gave
--1.8 nA, so the layout moved it by about 10 nA. The wb and wb_n couplings onto
-gf are matched but each is now seven to thirty times what it was, and the pair
-switches one gate delay apart, which may leave part of one edge's charge on
-gf. This was not traced. A variant with wb and wb_n back at 12.6 and 13.4 um
-and the gf riser run down across wb's gate track gave 77 and 131 aF in the
-extraction and was not kept.
+-1.8 nA. The two shielded layouts differ tenfold in drive-line coupling and
+agree within 2 nA, so the change comes with the shield or the wider cell. The
+cause was not traced.
 
 Compare and the multiplier were not rerun at ss_cold and ff_hot, and no
 crossed corner, mismatch sample, trim or model run was made.

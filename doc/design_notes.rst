@@ -941,7 +941,12 @@ moved 0.72 nA at tt, 0.40 nA at ss_cold and 1.04 nA at ff_hot
 
 REGFILENEW
 
-REGFILEPLACE
+``signoff run signoff/regfile.toml -j 1`` on commit 7bd6326 passed, with DRC
+clean, an LVS match and regfile_sd_error at 0.025, 0.017 and 0.054 %FS at tt,
+ss_cold and ff_hot (at most 0.5 %FS). The planted fault fine_tap_on_drain,
+regenerated for the moved lines, still fails LVS. The run took 768 CPU-
+seconds. The same run on 1e35da0, with the drive lines straddling the gf
+riser, gave the same figures within 0.001 %FS.
 
 7.5 Droop with same-sign data
 -----------------------------
@@ -979,7 +984,9 @@ the followers and level shifts. That is 17 uW over the plan's budget of 280 uW
 and 25 % under the specification's 400 uW. At ff_hot it is 348 to 349 uW.
 
 The table below gives the other rows that the bias block feeds, rerun after
-the change on the extracted register file. The program runs used ``--samples 0
+the change on the extracted register file. Commits 46a35f8, 251bd3f and
+1e35da0 have the drive lines straddling the gf riser, and the comparator and
+multiplier benches hold no register file. The program runs used ``--samples 0
 --at fclk_mhz=5 --at iin_ua=-10,0,10``.
 
 .. table:: Rows rerun after the bias change
@@ -988,13 +995,13 @@ the change on the extracted register file. The program runs used ``--samples 0
    Bench        Corner    Figure                Value              Commit       CPU-s
    ===========  ========  ====================  =================  ===========  ==========
    program      tt        error_pct             0.04, 0.10, 0.21   7bd6326      295
-   program      ff_hot    error_pct             0.17, 0.03, 0.23   46a35f8      307
-   transfer     tt        sd_error_pct          0.017              46a35f8      328
+   program      ff_hot    error_pct             0.18, 0.02, 0.21   7bd6326      247
+   transfer     tt        sd_error_pct          0.017              75a77df      334
    transfer     ss_cold   sd_error_pct          0.015              251bd3f      674 (two)
    transfer     ff_hot    sd_error_pct          0.049              251bd3f
-   noise        tt        noise_na              25.4               251bd3f      30 (two)
-   noise        ss_cold   noise_na              23.3               251bd3f
-   noise        ff_hot    noise_na              28.0               1e35da0      11
+   noise        tt        noise_na              25.4               75a77df      37 (three)
+   noise        ss_cold   noise_na              23.3               75a77df
+   noise        ff_hot    noise_na              28.0               75a77df
    comparator   tt        phase_margin_deg      95.0               46a35f8      5 (three)
    comparator   ss_cold   phase_margin_deg      95.1               46a35f8
    comparator   ff_hot    phase_margin_deg      93.5               46a35f8
@@ -1014,6 +1021,6 @@ cause was not traced.
 Compare and the multiplier were not rerun at ss_cold and ff_hot, and no
 crossed corner, mismatch sample, trim or model run was made.
 
-The hold bench takes 394 to 433 CPU-seconds a corner (about 12.5 a cycle), and
+The hold bench takes 343 to 433 CPU-seconds a corner (10 to 13 a cycle), and
 the droop bench at ff_hot 974 to 1,090 CPU-seconds for its three runs of 36
 cycles, against 293 CPU-seconds for the single 31-cycle run at tt before.

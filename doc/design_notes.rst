@@ -859,7 +859,8 @@ With 0.6 pF on the amplifier's output the margin was 37 to 48 degrees at tt at
 15 to 16 MHz, and with 1.2 pF 53 to 60 degrees at 10 MHz (scratch copies of
 the park_loop run at tt). 2.4 pF (a 40 um square MIM) gives the figures below.
 The runs were ``signoff sim signoff/zinap.toml park_loop --corner
-tt,ss_cold,ff_hot`` on commit 1e35da0 (49 CPU-seconds for the three).
+tt,ss_cold,ff_hot`` on commit 75a77df (61 CPU-seconds for the three), and
+1e35da0 gave the same figures within 0.01 degree.
 
 .. table:: Park loop (park_stability, at least 60 degrees)
 
@@ -1005,8 +1006,8 @@ multiplier benches hold no register file. The program runs used ``--samples 0
    comparator   tt        phase_margin_deg      95.0               46a35f8      5 (three)
    comparator   ss_cold   phase_margin_deg      95.1               46a35f8
    comparator   ff_hot    phase_margin_deg      93.5               46a35f8
-   compare      tt        wrong_signs           0                  1e35da0      165
-   compare      tt        idle_park_uv          3.3                1e35da0
+   compare      tt        wrong_signs           0                  75a77df      167
+   compare      tt        idle_park_uv          3.3                75a77df
    multiplier   tt        mult_error_max_na     2.8                1e35da0      51
    ===========  ========  ====================  =================  ===========  ==========
 

@@ -809,8 +809,8 @@ The open-loop followers let park follow the parked data by 133 mV at ff_hot
 PMOS pair on 4 uA with a 2u/2u NMOS mirror, the followers and level shifts as
 before) left park 10 mV below vref at tt and 23 mV at ff_hot with no load, and
 106 mV above it at ss_cold with 77.5 uA into park (scratch deck). Three causes
-were found. The mirror's drains sit 0.3 to 0.5 V apart, and the wide L 2
-mirror carried 8 to 12 % more on the output side. The two level-shift currents
+were found. The mirror's drains sit 0.3 to 0.5 V apart, and a wide mirror
+carried 8 to 12 % more on the output side even at L 4. The two level-shift currents
 differ by 0.1 to 0.36 uA, and the amplifier must carry the difference. The
 PMOS follower (48u/1u) cannot sink 77.5 uA at ss_cold with its gate at 0 V and
 park at 0.49 V.
@@ -820,9 +820,11 @@ The mirror is now one 2u/8u device a side, strongly inverted, the pair is
 costs 3.8 mV), and both followers are short and twice as wide with their level
 shifts scaled with them (NMOS 32u/0.5u, PMOS 192u/0.5u). Every node of the
 driver is biased from ibias, so it has no self-biased node and no start-up
-circuit. The table below gives park against vref in the hold bench, with every
-memory parked at +10 uA, at -10 uA and with none after the clear (same runs as
-in 7.1). The memories draw current out of park when they hold +10 uA.
+circuit. The driver draws 26 uA at tt (tail 8.4 uA, level shifts 3.2 uA,
+followers 14.5 uA), over the plan's 20 uA for the park followers. The table
+below gives park against vref in the hold bench, with every memory parked at
++10 uA, at -10 uA and with none after the clear (same runs as in 7.1). The
+memories draw current out of park when they hold +10 uA.
 
 .. table:: Park against vref (park_load, at most 10 mV)
 

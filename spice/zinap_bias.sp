@@ -73,7 +73,7 @@ XCcp   vcp     vdd     cap_cmim w=12u l=12u
 XMspl  vbp     ibias   vss     vss     sg13_lv_nmos w=4u   l=4u ng=4  as=1.06p ad=0.76p ps=8.12u pd=5.52u
 XMdpl  vbp     vbp     vdd     vdd     sg13_lv_pmos w=4u   l=2u ng=2  as=1.36p ad=0.76p ps=9.36u pd=4.76u
 
-* 12 uA into vcn, six times the line
+* about 13.5 uA into vcn, six times the line
 XMscn  vcn     vbp     vdd     vdd     sg13_lv_pmos w=24u  l=2u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
 * 0.3u/8u fingers at the first diode's 1.5 uA, so vcn stays at 0.69, 0.71 and
 * 0.69 V at tt, ss_cold and ff_hot. Nine of them, because the line's sink has no
@@ -103,7 +103,7 @@ XMtail ntail   vbp     vdd     vdd     sg13_lv_pmos w=16u  l=2u ng=8  as=3.64p a
 XMin1  nout1   vref    ntail   ntail   sg13_lv_pmos w=64u  l=1u ng=8  as=14.6p ad=12.2p ps=83.64u pd=67.04u
 XMin2  va      sense   ntail   ntail   sg13_lv_pmos w=64u  l=1u ng=8  as=14.6p ad=12.2p ps=83.64u pd=67.04u
 * NMOS mirror load, long and strongly inverted, because its drains sit 0.3 to
-* 0.5 V apart and a wide L 4 pair mirrored 8 to 12 % high
+* 0.5 V apart and a wide pair at L 4 mirrored 8 to 12 % high
 XMld1  nout1   nout1   vss     vss     sg13_lv_nmos w=2u   l=8u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMld2  va      nout1   vss     vss     sg13_lv_nmos w=2u   l=8u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * dominant pole, 2.4 pF for a 60 degree margin (1.2 pF gave 53 degrees at tt)

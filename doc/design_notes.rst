@@ -810,10 +810,10 @@ PMOS pair on 4 uA with a 2u/2u NMOS mirror, the followers and level shifts as
 before) left park 10 mV below vref at tt and 23 mV at ff_hot with no load, and
 106 mV above it at ss_cold with 77.5 uA into park (scratch deck). Three causes
 were found. The mirror's drains sit 0.3 to 0.5 V apart, and a wide mirror
-carried 8 to 12 % more on the output side even at L 4. The two level-shift currents
-differ by 0.1 to 0.36 uA, and the amplifier must carry the difference. The
-PMOS follower (48u/1u) cannot sink 77.5 uA at ss_cold with its gate at 0 V and
-park at 0.49 V.
+carried 8 to 12 % more on the output side even at L 4. The two level-shift
+currents differ by 0.1 to 0.36 uA, and the amplifier must carry the
+difference. The PMOS follower (48u/1u) cannot sink 77.5 uA at ss_cold with its
+gate at 0 V and park at 0.49 V.
 
 The mirror is now one 2u/8u device a side, strongly inverted, the pair is
 64u/1u on an 8 uA tail (gm/ID about 22, so a level-shift difference of 0.36 uA

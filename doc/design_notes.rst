@@ -960,15 +960,16 @@ It is written by ``benches/gen/droop.py``, and each run writes every memory in
 cycles 1 to 7 and reads A and B 26 cycles apart. The first run keeps the
 hold-node prints at 2.5 us and the waveform file. The table below gives the
 moves over 5.2 us from the run ``signoff sim signoff/zinap.toml droop --corner
-ff_hot`` on commit 1e35da0 (974 CPU-seconds).
+ff_hot`` on commit b2fedba (968 CPU-seconds). The same run on 1e35da0, with
+the drive lines straddling the gf riser, gave the same figures within 0.03 nA.
 
 .. table:: Droop at ff_hot (droop, at most 1 %FS)
 
    ===============  ==========  ==========
    Run              A           B
    ===============  ==========  ==========
-   Mixed            +8.80 nA    -14.64 nA
-   All at +10 uA    +8.81 nA    +8.72 nA
+   Mixed            +8.83 nA    -14.63 nA
+   All at +10 uA    +8.82 nA    +8.72 nA
    All at -10 uA    -14.60 nA   -14.64 nA
    ===============  ==========  ==========
 
@@ -1025,5 +1026,5 @@ Compare and the multiplier were not rerun at ss_cold and ff_hot, and no
 crossed corner, mismatch sample, trim or model run was made.
 
 The hold bench takes 343 to 433 CPU-seconds a corner (10 to 13 a cycle), and
-the droop bench at ff_hot 974 to 1,090 CPU-seconds for its three runs of 36
+the droop bench at ff_hot 968 to 1,090 CPU-seconds for its three runs of 36
 cycles, against 293 CPU-seconds for the single 31-cycle run at tt before.

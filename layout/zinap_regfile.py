@@ -39,7 +39,7 @@ GRID      = 0.005
 # ------------------------------------------------------------------------------
 # cell frame and tracks (um)
 # ------------------------------------------------------------------------------
-CELL_WIDTH   = 66.0
+CELL_WIDTH   = 69.0
 CELL_HEIGHT  = 38.2
 REGISTERS    = "abcdef"
 
@@ -62,11 +62,16 @@ STACKED      = {"bus", "park"}
 TRACK_WIDTH  = 0.32
 RAIL_WIDTH   = 0.5
 
-# drive lines cross the row on Metal3
-DRIVE_X      = {"wa": 11.0, "wa_n": 11.8, "wb": 12.6, "wb_n": 13.4, "sel": 42.0, "sel_n": 43.0}
+# drive lines cross the row on Metal3. wb lies nearer the gf taps than wb_n, to
+# balance wb_n's gate track, and the extraction gives 110 aF and 116 aF onto gf.
+DRIVE_X      = {"wa": 11.0, "wa_n": 11.8, "wb": 14.2, "wb_n": 12.6, "sel": 42.0, "sel_n": 43.0}
 
 # risers from the plate connections above the coarse plate down to the tracks
 RISER_X      = {"vss": 1.5, "gc": 5.6, "gf": 22.5, "vdd": 26.3}
+
+# vdd shield on TopMetal1 between the fine plate and the next cell's coarse
+# plate, at the TopMetal1 width and spacing of 1.64 um
+SHIELD_X     = (66.6, 68.3)
 
 # ------------------------------------------------------------------------------
 # devices: name, type, x, W per finger, L, fingers, net of each diffusion column
@@ -277,6 +282,12 @@ def register_cell():
             tracks[key].append(x)
         via_stack(cell, x, riser_top[net], 3, 4)
 
+    # wb_n's gate track crosses the gf riser on its way to Swfp, so the riser
+    # runs down across wb's gate track too and both couple alike onto gf
+    wire(cell, METAL3, RISER_X["gf"], N_GATE_TRACK["wb"] - 0.15, RISER_X["gf"], SD_TRACK["gf"], 0.3)
+    wire(cell, METAL2, DRIVE_X["wb"], N_GATE_TRACK["wb"], RISER_X["gf"] + 0.6, N_GATE_TRACK["wb"],
+         TRACK_WIDTH)
+
     # Metal2 tracks; rails run the whole cell so that neighbours join
     for (net, y), xs in tracks.items():
         if net in RAILS:
@@ -300,6 +311,13 @@ def register_cell():
     rect(cell, METAL5, 25.6, 28.0, 27.5, 29.2)
     via_stack(cell, RISER_X["vss"], riser_top["vss"], 4, 5)
     via_stack(cell, RISER_X["vdd"], riser_top["vdd"], 4, 5)
+
+    # shield onto the fine plate's bottom plate
+    rect(cell, TOPMETAL1, SHIELD_X[0], 0.6, SHIELD_X[1], CELL_HEIGHT - 0.6)
+    middle = (SHIELD_X[0] + SHIELD_X[1]) / 2
+    for index in range(8):
+        y = 2.0 + index * 4.8
+        rect(cell, TOPVIA1, middle - 0.21, y - 0.21, middle + 0.21, y + 0.21)
 
     # top plates out to the plate vias above the coarse plate
     plate_via(cell, RISER_X["gc"], riser_top["gc"])

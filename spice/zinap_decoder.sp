@@ -6,7 +6,8 @@
 * NAND (the complement) and an inverter (the drive), so the pair switches one
 * gate delay apart. Selects follow the ICW directly and are two inverters deep.
 * idle is asserted when no s bit of A..F or M, no sio and no cmp is set, so the
-* bus clamp block ties the bus to park between programs.
+* bus clamp block ties the bus to park between programs. It is also asserted
+* in a write while neither phase is high, so the bus enters phase B from park.
 
 .subckt zinap_decoder icw0 icw1 icw2 icw3 icw4 icw5 icw6 icw7 icw8 icw9 icw10
 + icw11 icw12 icw13 icw14 icw15 icw16 icw17 pha phb
@@ -19,9 +20,13 @@
 * ------------------------------------------------------------------------------
 * phase buffers
 * ------------------------------------------------------------------------------
-* pha and phb each fan out to eight NAND inputs
-xpha_buf   pha_b   pha   vdd vss sg13g2_buf_4
-xphb_buf   phb_b   phb   vdd vss sg13g2_buf_4
+* pha and phb each fan out to eight NAND inputs. The delay gates hold every
+* write drive back, so the gap park (below) is released from the raw phase
+* before any write switch closes.
+xpha_dly   pha_d   pha   vdd vss sg13g2_dlygate4sd3_1
+xpha_buf   pha_b   pha_d vdd vss sg13g2_buf_4
+xphb_dly   phb_d   phb   vdd vss sg13g2_dlygate4sd3_1
+xphb_buf   phb_b   phb_d vdd vss sg13g2_buf_4
 
 * ------------------------------------------------------------------------------
 * register A
@@ -111,10 +116,26 @@ xaz_inv    az     az_n        vdd vss sg13g2_inv_2
 * ------------------------------------------------------------------------------
 * idle park
 * ------------------------------------------------------------------------------
+* no memory, input or compare on the bus
 xidle_nor1 idle_a icw0  icw7  icw8  icw9  vdd vss sg13g2_nor4_1
 xidle_nor2 idle_b icw10 icw11 icw12 icw14 vdd vss sg13g2_nor4_1
 xidle_nor3 idle_c icw15 icw16 icw17       vdd vss sg13g2_nor3_1
-xidle_nand idle_n idle_a idle_b idle_c    vdd vss sg13g2_nand3_1
-xidle_inv  idle   idle_n                  vdd vss sg13g2_inv_2
+xquiet     quiet_n idle_a idle_b idle_c   vdd vss sg13g2_nand3_1
+
+* phase gap of a write
+* A phase clears at once from its raw edge, but counts as over only after its
+* buffered line has fallen a further four stages, so the gap park never
+* overlaps a write switch at either end of a phase.
+xw_nor1    w_none_a icw1 icw2 icw3 icw4   vdd vss sg13g2_nor4_1
+xw_nor2    w_none_b icw5 icw6 icw13       vdd vss sg13g2_nor3_1
+xw_any     w_any  w_none_a w_none_b       vdd vss sg13g2_nand2_1
+xpha_late  pha_l  pha_b                   vdd vss sg13g2_dlygate4sd1_1
+xphb_late  phb_l  phb_b                   vdd vss sg13g2_dlygate4sd1_1
+xpha_clear pha_c  pha   pha_l             vdd vss sg13g2_nor2_1
+xphb_clear phb_c  phb   phb_l             vdd vss sg13g2_nor2_1
+xgap       gap_n  w_any pha_c phb_c       vdd vss sg13g2_nand3_1
+
+xidle_nand idle   quiet_n gap_n           vdd vss sg13g2_nand2_2
+xidle_inv  idle_n idle                    vdd vss sg13g2_inv_2
 
 .ends zinap_decoder

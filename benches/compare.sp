@@ -66,7 +66,7 @@ viin  iin  0 pwl(0 0 {tc} 0 {tc+tr} 5 {2*tc} 5 {2*tc+tr} 0.5 {3*tc} 0.5 {3*tc+tr
 + {7*tc} -0.5 {7*tc+tr} 0)
 vread read 0 0
 
-.save v(cmp_out) v(xcore.bus) v(xcore.park) v(vdd)
+.save v(cmp_out) v(xcore.bus) v(xcore.park) v(vdd) v(vref)
 
 .control
 tran 1n 2.2u

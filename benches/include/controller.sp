@@ -65,13 +65,13 @@ rbias vdd ibias 100meg
 * input source and read-out switch
 * ------------------------------------------------------------------------------
 * The input is a cascoded pixel source: 100 Mohm and 0.5 pF, with its
-* resistance returned to vref so that it delivers exactly IN at vref. Node
-* iin carries IN in volts per microampere. While enable is high the read-out
-* switch joins io to meter, where the deck's ammeter holds it at vref.
-.subckt zinap_port io vref iin enable meter
-bref  vref_copy 0   v = v(vref)
+* resistance returned to ret, a fixed source at vref's operating point, so
+* that it delivers IN at vref. Node iin carries IN in volts per microampere.
+* While enable is high the read-out switch joins io to meter, where the
+* deck's ammeter holds it.
+.subckt zinap_port io ret iin enable meter
 bin   0 io          i = v(iin) * 1e-6
-rin   io vref_copy  100meg
+rin   io ret        100meg
 cin   io 0          0.5p
 sread io meter enable 0 readout_switch
 .model readout_switch sw vt=0.5 vh=0.1 ron=1 roff=1e13

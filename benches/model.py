@@ -52,6 +52,8 @@ def main():
         print(f"output_g_{name}_pct = {params.output_g[weight] * 100:.4f}")
     print(f"noise_sigma_na = {params.noise_sigma * 1e9:.2f}")
     print(f"droop_rate_na_per_us = {params.droop_rate * 1e3:.3f}")
+    print(f"multiplier_droop_na_per_us = {params.multiplier_droop * 1e3:.3f}")
+    print(f"multiplier_hold_max_us = {fit.hold_limit(params.multiplier_droop) * 1e6:.3f}")
     print(f"copy_sigma_na = {params.copy_sigma * 1e9:.1f}")
 
     # program on the model, n = 0, against the transistors

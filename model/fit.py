@@ -30,12 +30,17 @@ CLEAR = set(range(1, 15))
 READ_BITS = {"a": {SIO, S_A}, "m1": {SIO, S_M1}, "m2": {SIO, S_M2}, "m4": {SIO, S_M4}}
 
 
-def block_cycles(inputs_ua=FIT_INPUTS_UA):
+HOLD_CYCLES = 6
+
+
+def block_cycles(inputs_ua=FIT_INPUTS_UA, hold_cycles=HOLD_CYCLES):
     """(bits, input in uA, read name) for every cycle of the block deck.
 
     Each input runs A <- IN, read A, M <- A and reads of M's three outputs, so
-    A and M are read one cycle after their writes as in the program. The last
-    input's A is read once more five cycles later for the droop slope.
+    A and M are read one cycle after their writes as in the program. A is then
+    read once more, and after an idle hold with the phases stopped (bits None)
+    M's x1 output and A are read again, with no write between the two reads of
+    either memory.
     """
     cycles = [(CLEAR, 0.0, None)]
     for index, value in enumerate(inputs_ua):
@@ -44,8 +49,29 @@ def block_cycles(inputs_ua=FIT_INPUTS_UA):
         cycles.append(({S_A, W_M, S_M1}, 0.0, None))
         for output in ("m1", "m2", "m4"):
             cycles.append((READ_BITS[output], 0.0, f"{output}_{index}"))
-    cycles.append((READ_BITS["a"], 0.0, "a_late"))
+    cycles.append((READ_BITS["a"], 0.0, "a_before_hold"))
+    cycles += [(None, 0.0, None)] * hold_cycles
+    cycles.append((READ_BITS["m1"], 0.0, "m1_after_hold"))
+    cycles.append((READ_BITS["a"], 0.0, "a_after_hold"))
     return cycles
+
+
+def read_cycles(cycles):
+    """Cycle index of every named read."""
+    return {name: k for k, (_, _, name) in enumerate(cycles) if name}
+
+
+def phase_pwl(cycles, period, start, stop, high_at_zero=False, edge=1e-9):
+    """A phase high from start to stop (fractions of the cycle) in every cycle with bits."""
+    points = [(0.0, "{vdd}" if high_at_zero else "0")]
+    for k, (bits, _, _) in enumerate(cycles):
+        if bits is None:
+            continue
+        rise, fall = (k + start) * period, (k + stop) * period
+        if not (k == 0 and high_at_zero):
+            points += [(rise, "0"), (rise + edge, "{vdd}")]
+        points += [(fall, "{vdd}"), (fall + edge, "0")]
+    return "pwl(" + " ".join(f"{t:.6g} {v}" for t, v in points) + ")"
 
 
 def pwl(levels, period, edge=1e-9):
@@ -56,25 +82,28 @@ def pwl(levels, period, edge=1e-9):
     return "pwl(" + " ".join(f"{t:.4g} {v}" for t, v in points) + ")"
 
 
-def block_deck(cycles, period=zm.CYCLE):
-    """Deck body (after the title line) that runs the cycles through zinap_core."""
+def block_deck(cycles, period=zm.CYCLE, step=2e-9):
+    """Deck body (after the title line) that runs the cycles through zinap_core.
+
+    The phases follow the program bench (pha 0.05 to 0.30, phb 0.35 to 0.925 of
+    the cycle) and stop in hold cycles. A 2 ns step moved no register read of
+    the register-file bench by more than 0.2 nA against 1 ns.
+    """
     count = len(cycles)
     lines = [
         "* written by model/fit.py",
         ".include benches/include/harness.sp",
-        f".param tc = {period:.4g}",
-        ".param tr = 1n",
-        "vpha spha 0 pulse({vdd} 0 {0.30*tc} {tr} {tr} {0.75*tc-tr} {tc})",
-        "vphb sphb 0 pulse(0 {vdd} {0.35*tc} {tr} {tr} {0.575*tc-tr} {tc})",
+        "vpha spha 0 " + phase_pwl(cycles, period, 0.05, 0.30, high_at_zero=True),
+        "vphb sphb 0 " + phase_pwl(cycles, period, 0.35, 0.925),
     ]
     for bit in range(18):
-        levels = ["{vdd}" if bit in bits else "0" for bits, _, _ in cycles]
+        levels = ["{vdd}" if bits and bit in bits else "0" for bits, _, _ in cycles]
         lines.append(f"vs{bit} s{bit} 0 {pwl(levels, period)}")
     lines.append("viin iin 0 " + pwl([value for _, value, _ in cycles], period))
     lines.append("vread read 0 " + pwl([1 if name else 0 for _, _, name in cycles], period))
     lines.append(".save v(io) v(vref) i(vmeter) v(xcore.bus)")
     lines.append(".control")
-    lines.append(f"tran 1n {count * period:.4g}")
+    lines.append(f"tran {step:.4g} {count * period:.4g}")
     for k, (_, _, name) in enumerate(cycles):
         if name:
             end = (k + 1) * period
@@ -130,9 +159,11 @@ def run_decks(decks, workdir):
     """Run several decks side by side, one single-threaded ngspice each.
 
     Returns {name: (log text, CPU seconds)}. The first failure raises once
-    every run has ended.
+    every run has ended. ZINAP_MODEL_JOBS caps the runs at once on a shared
+    machine.
     """
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(decks)) as pool:
+    jobs = int(os.environ.get("ZINAP_MODEL_JOBS", len(decks)))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(jobs, len(decks)))) as pool:
         futures = {name: pool.submit(run_deck, name, text, workdir) for name, text in decks.items()}
         return {name: future.result() for name, future in futures.items()}
 
@@ -157,19 +188,25 @@ def figures(text, names, source="simulation"):
 # ------------------------------------------------------------------------------
 # fit
 # ------------------------------------------------------------------------------
-def fit_parameters(reads, noise_na, inputs_ua=FIT_INPUTS_UA, period=zm.CYCLE):
+def fit_parameters(reads, noise_na, inputs_ua=FIT_INPUTS_UA, period=zm.CYCLE, cycles=None):
     """Parameters from the block reads (amperes, as the read-out ammeter shows them).
 
     Every fit has three points, one for each input, so each polynomial of
-    degree 2 passes through them exactly.
+    degree 2 passes through them exactly. The droop rates come from the reads
+    on either side of the idle hold.
     """
     inputs = np.array(inputs_ua) * 1e-6
+    last = len(inputs) - 1
+    at = read_cycles(cycles or block_cycles(inputs_ua))
     a = np.array([reads[f"a_{k}"] for k in range(len(inputs))])
     m1 = np.array([reads[f"m1_{k}"] for k in range(len(inputs))])
     params = zm.Parameters(noise_sigma=noise_na * 1e-9)
 
-    # droop of the last A over five cycles
-    params.droop_rate = (reads["a_late"] - a[-1]) / (5 * period)
+    # droop of A and of M's x1 output over the hold
+    params.droop_rate = ((reads["a_after_hold"] - reads["a_before_hold"])
+                         / ((at["a_after_hold"] - at["a_before_hold"]) * period))
+    params.multiplier_droop = ((reads["m1_after_hold"] - reads[f"m1_{last}"])
+                               / ((at["m1_after_hold"] - at[f"m1_{last}"]) * period))
 
     # register: A + IN = d_si + d_sd(IN)
     c2, c1, c0 = np.polyfit(inputs / zm.FULL_SCALE, a + inputs, 2)
@@ -183,14 +220,22 @@ def fit_parameters(reads, noise_na, inputs_ua=FIT_INPUTS_UA, period=zm.CYCLE):
     params.multiplier_sd = (float(c1), float(c2))
     held = m1 - params.output_si[1.0]
 
-    # x1/2 read two cycles and x1/4 three cycles after the write
+    # x1/2 read two cycles and x1/4 three cycles after the write, each drooping
+    # with its share of M
     for weight, name, hold in ((0.5, "m2", 2), (0.25, "m4", 3)):
         values = np.array([reads[f"{name}_{k}"] for k in range(len(inputs))])
-        values -= params.droop_rate * (hold - 1) * period
+        values -= weight * params.multiplier_droop * (hold - 1) * period
         slope, intercept = np.polyfit(weight * held, values - weight * held, 1)
         params.output_g[weight] = float(slope)
         params.output_si[weight] = float(intercept)
     return params
+
+
+def hold_limit(rate, limit=20e-9):
+    """Hold in seconds after which a read has moved by limit at the given droop rate."""
+    if not math.isfinite(rate):
+        raise ValueError("droop rate is not a number")
+    return math.inf if rate == 0.0 else limit / abs(rate)
 
 
 # ------------------------------------------------------------------------------

@@ -29,7 +29,8 @@ class Parameters:
     register_sd and multiplier_sd hold the coefficients c1, c2, ... of
     d_sd(i) = sum_k c_k (i / FS)^k. output_si and output_g are keyed by the
     weight of M's output (1, 0.5, 0.25). Every d_si is referred to a hold of
-    one cycle, and droop_rate adds the rest of a longer hold.
+    one cycle, and droop_rate (a register) and multiplier_droop (M's x1
+    output) add the rest of a longer hold.
     """
 
     register_si: float = 0.0
@@ -39,6 +40,7 @@ class Parameters:
     output_g: dict = dataclasses.field(default_factory=lambda: {w: 0.0 for w in WEIGHTS})
     noise_sigma: float = 0.0
     droop_rate: float = 0.0
+    multiplier_droop: float = 0.0
     copy_sigma: float = 0.0
 
     def to_dict(self):
@@ -101,9 +103,9 @@ def multiplier_write(bus, params, rng=None):
 
 
 def multiplier_read(m, weight, params, element=None, hold=CYCLE):
-    """Output w of M: w m (1 + g_w) + d_si,w, plus the element's copy mismatch."""
+    """Output w of M: w m (1 + g_w) + d_si,w + w x droop x hold, plus the copy mismatch."""
     current = weight * m * (1.0 + params.output_g[weight]) + params.output_si[weight]
-    current += params.droop_rate * (hold - CYCLE)
+    current += weight * params.multiplier_droop * (hold - CYCLE)
     if element is not None:
         current += weight * m * element.copy_gain[weight] + element.copy_offset[weight]
     return current

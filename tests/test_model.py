@@ -26,6 +26,7 @@ KNOWN = zm.Parameters(
     output_g={1.0: 0.0, 0.5: 2.1e-3, 0.25: -3.4e-3},
     noise_sigma=25e-9,
     droop_rate=-8e-3,
+    multiplier_droop=-95e-3,
 )
 
 
@@ -39,7 +40,15 @@ def synthetic_reads(params, inputs_ua=fit.FIT_INPUTS_UA, period=zm.CYCLE):
         reads[f"m1_{k}"] = zm.multiplier_read(m, 1.0, params)
         reads[f"m2_{k}"] = zm.multiplier_read(m, 0.5, params, hold=2 * period)
         reads[f"m4_{k}"] = zm.multiplier_read(m, 0.25, params, hold=3 * period)
-    reads["a_late"] = reads[f"a_{len(inputs_ua) - 1}"] + params.droop_rate * 5 * period
+    # A before the hold, four cycles after its write; M's x1 after the hold
+    at = fit.read_cycles(fit.block_cycles(inputs_ua))
+    last = len(inputs_ua) - 1
+    a_write = at[f"a_{last}"] - 1
+    m_write = at[f"m1_{last}"] - 1
+    reads["a_before_hold"] = zm.transfer(inputs_ua[-1] * 1e-6, params, hold=(at["a_before_hold"] - a_write) * period)
+    reads["a_after_hold"] = zm.transfer(inputs_ua[-1] * 1e-6, params, hold=(at["a_after_hold"] - a_write) * period)
+    m = zm.multiplier_write(reads[f"a_{last}"], params)
+    reads["m1_after_hold"] = zm.multiplier_read(m, 1.0, params, hold=(at["m1_after_hold"] - m_write) * period)
     return reads
 
 
@@ -98,6 +107,7 @@ def test_fit_recovers_known_parameters():
         assert fitted.output_si[weight] == pytest.approx(KNOWN.output_si[weight], rel=1e-6)
         assert fitted.output_g[weight] == pytest.approx(KNOWN.output_g[weight], abs=1e-9)
     assert fitted.droop_rate == pytest.approx(KNOWN.droop_rate, rel=1e-6)
+    assert fitted.multiplier_droop == pytest.approx(KNOWN.multiplier_droop, rel=1e-6)
     assert fitted.noise_sigma == pytest.approx(25e-9)
 
 
@@ -159,10 +169,57 @@ def test_block_deck_reads_every_output():
     cycles = fit.block_cycles()
     names = [name for _, _, name in cycles if name]
     assert names == ["a_0", "m1_0", "m2_0", "m4_0", "a_1", "m1_1", "m2_1", "m4_1",
-                     "a_2", "m1_2", "m2_2", "m4_2", "a_late"]
+                     "a_2", "m1_2", "m2_2", "m4_2", "a_before_hold", "m1_after_hold", "a_after_hold"]
     deck = fit.block_deck(cycles)
     assert deck.count("meas tran") == len(names)
-    assert "tran 1n 4e-06" in deck
+    assert "tran 2e-09 5.6e-06" in deck
+
+
+def test_hold_has_no_write_between_the_reads():
+    cycles = fit.block_cycles()
+    at = fit.read_cycles(cycles)
+    writes = {fit.W_A, fit.W_A + 1, fit.W_A + 2, fit.W_A + 3, fit.W_A + 4, fit.W_A + 5, fit.W_M}
+    for first, second in (("a_before_hold", "a_after_hold"), ("m1_2", "m1_after_hold")):
+        between = cycles[at[first] + 1:at[second]]
+        assert not any(bits and bits & writes for bits, _, _ in between)
+    assert sum(1 for bits, _, _ in cycles if bits is None) == fit.HOLD_CYCLES
+
+
+def test_phases_stop_in_the_hold():
+    cycles = [({1}, 0.0, None), (None, 0.0, None), ({1}, 0.0, None)]
+    pha = fit.phase_pwl(cycles, 200e-9, 0.05, 0.30, high_at_zero=True)
+    phb = fit.phase_pwl(cycles, 200e-9, 0.35, 0.925)
+    assert pha == ("pwl(0 {vdd} 6e-08 {vdd} 6.1e-08 0 4.1e-07 0 4.11e-07 {vdd} 4.6e-07 {vdd} 4.61e-07 0)")
+    assert phb == ("pwl(0 0 7e-08 0 7.1e-08 {vdd} 1.85e-07 {vdd} 1.86e-07 0 4.7e-07 0 4.71e-07 {vdd} "
+                   "5.85e-07 {vdd} 5.86e-07 0)")
+
+
+@pytest.mark.parametrize("factor", [2.0, -1.0])
+def test_multiplier_droop_moves_a_late_read(factor):
+    # doubled or with its sign swapped, M's droop moves x1/4 after three cycles
+    # by more than 2 nA and the 20 nA hold limit by the same factor
+    corrupted = zm.Parameters.from_dict(KNOWN.to_dict())
+    corrupted.multiplier_droop *= factor
+    moved = (zm.multiplier_read(5e-6, 0.25, corrupted, hold=3 * zm.CYCLE)
+             - zm.multiplier_read(5e-6, 0.25, KNOWN, hold=3 * zm.CYCLE))
+    assert abs(moved) > 2e-9
+    assert fit.hold_limit(KNOWN.multiplier_droop) == pytest.approx(20e-9 / 95e-3)
+    assert fit.hold_limit(corrupted.multiplier_droop) == pytest.approx(20e-9 / 95e-3 / abs(factor))
+
+
+def test_hold_limit_of_a_failed_rate_fails():
+    with pytest.raises(ValueError):
+        fit.hold_limit(float("nan"))
+
+
+def test_register_droop_is_not_m_droop():
+    # unequal droops in both orders: each rate is fitted from its own memory
+    for register, multiplier in ((-3e-3, -95e-3), (-95e-3, -3e-3)):
+        params = zm.Parameters.from_dict(KNOWN.to_dict())
+        params.droop_rate, params.multiplier_droop = register, multiplier
+        fitted = fit.fit_parameters(synthetic_reads(params), noise_na=25.0)
+        assert fitted.droop_rate == pytest.approx(register, rel=1e-6)
+        assert fitted.multiplier_droop == pytest.approx(multiplier, rel=1e-6)
 
 
 def test_pwl_edges():

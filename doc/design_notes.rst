@@ -306,10 +306,18 @@ now 72 mV (coarse unit), 48 mV (NMOS cascode), 70 mV (fine unit) and 215 mV
 
 The stretch row program_10mhz was met at 1.73 %FS before the multiplier was
 sized for matching. In the clean-clone run of 2026-12-20 it missed at ff_hot,
-3.22 %FS worst at IN = -10 uA, with 3 of its 27 values over 2.5 %FS. The 5 MHz
-rows are met at every corner (0.83 %FS worst). The cause has not been traced.
-The row gates nothing and is recorded as missed.
+3.22 %FS worst at IN = -10 uA, with 3 of its 27 values over 2.5 %FS, while the
+5 MHz rows were met at every corner (0.83 %FS worst).
 
+At the end of phase A the bus sits at the writer's coarse gate voltage. When
+M's fine write switch closes, that charge is shared with M's fine gate, which
+kicks M by 8.7 uA at ff_hot. M's fine loop has a tau_B of 15.2 ns, and the
+57 ns of phase B at 10 MHz leave -319 nA of the kick. The larger unit gates of
+M also do not settle within the 25 ns of phase A at 10 MHz.
+
+The decoder now parks the bus in the gap between the phases of every write
+(note 9.1), and the 10 MHz mode writes M for two cycles (note 9.2). The row's
+figures after both changes are in section 9.
 
 2. Benches
 ==========
@@ -727,3 +735,119 @@ the model's fault was the last to end, 10.4 minutes after they started,
 because the bench ran its five decks one after the other. The bench now runs
 them side by side, each ngspice on one thread, which took the model bench at tt
 from about 5.7 to 2.3 minutes of wall time with the same figures.
+
+
+9. 10 MHz mode and io range
+===========================
+
+The 10 MHz mode runs the cycle of the architecture, section 4, at 100 ns, with
+one rule of its own: a write of M holds its word (w_m, s_m1 and the source's s
+bits) for two cycles. The bus is parked in the phase gap of every write at
+both clock rates. Figures below are from the extracted register file with
+every other block on the schematic and nominal devices.
+
+9.1 Phase-gap park
+------------------
+
+The decoder asserts idle while any w bit is set and neither phase is high, as
+well as when nothing touches the bus. The idle switch of the bus clamp then
+ties the bus to park between the phases, so a fine write switch closes on a
+bus near vref. Each phase term falls with the raw phase at the decoder's
+input and rises only after the buffered phase has fallen through four more
+stages. A kit delay gate (sg13g2_dlygate4sd3_1) ahead of each phase buffer
+holds every write drive back, so idle is released before a write switch
+closes and is asserted after it has opened.
+
+A first version used the shorter sg13g2_dlygate4sd1_1 ahead of the phase
+buffers and a two-stage buffer for the late phase. At ff_hot idle_n then rose
+only 32 ps before wb_n_m fell and idle rose 90 ps after wa_m fell (50 %
+crossings, scratch deck). The longer delay gate and a four-stage late phase
+gave the margins below.
+
+The margins are measured in M's write (cycle 2) of the program at 10 MHz and
+IN = -10 uA, at the 50 % crossings, with a scratch copy of the program bench
+that adds the crossing measures (the tree of commit 610e211).
+
+.. table:: Phase-gap park timing at 10 MHz
+
+   ======================================  =========  ========
+   Edges                                   ss_cold    ff_hot
+   ======================================  =========  ========
+   wa_m falls, then idle rises             353 ps     149 ps
+   wa_n_m rises, then idle_n falls         620 ps     270 ps
+   idle falls, then wb_m rises             645 ps     380 ps
+   idle_n rises, then wb_n_m falls         350 ps     260 ps
+   wb_m falls, then idle rises             397 ps     176 ps
+   wb_n_m rises, then idle_n falls         640 ps     280 ps
+   idle falls, then wa_b rises (cycle 4)   689 ps     402 ps
+   idle_n rises, then wa_n_b falls         360 ps     260 ps
+   bus against park as wb_n_m falls        +0.2 mV    -15.4 mV
+   ======================================  =========  ========
+
+Each edge pair keeps its order at both corners. At ff_hot the 5 ns gap
+leaves the bus 15 mV from park when the fine write switch closes.
+
+At 5 MHz the park lasts about 10 ns a write. The program rows stay met at
+every corner, 0.77 %FS worst (ff_hot, IN = -10 uA) against 0.83 %FS before the
+park, and the supply power at tt is 263 to 264 uW over the nine inputs
+(``signoff sim signoff/zinap.toml program --corner tt,ss_cold,ff_hot
+--samples 0 --at fclk_mhz=5 --at iin_ua=-10,...,10`` on commit 610e211, 163
+CPU-s a run on a shared machine).
+
+9.2 Two-cycle write of M
+------------------------
+
+With the phase-gap park, M's write at 10 MHz still moved by about 85 nA
+between one and two cycles, well over the 20 nA that the mode allows. At
+ff_hot and IN = -10 uA the program gave 1.31 %FS with a one-cycle write of M
+and 0.67 %FS with a two-cycle write, so C moved by 64 nA, which is M's move
+times its weight of 3/4 in C. These two runs used a scratch copy of the bias
+block outside the project with eight times the vcn diode current (its mirror
+and diode each given m = 8), because the committed bias block is being
+reworked elsewhere. With the committed bias block the two-cycle write gave
+1.05 %FS at ff_hot and 0.50 %FS at ss_cold for the same input.
+
+The program bench writes M for two cycles whenever fclk_mhz is above 7.5
+(parameter m_extra), so its 10 MHz program takes eight cycles. The 5 MHz
+program is unchanged.
+
+9.3 io range
+------------
+
+The testbench's ammeter and the input source's return are fixed sources. A
+control section in the harness takes v(vref) from an operating point of the
+same netlist, sets both sources to it with ``alterparam`` and resets the
+circuit, so the value survives the resets of the transfer bench. The
+io_range deck moves the ammeter by meter_mv from that value, and the input's
+return stays at it. The operating point and the reset cost 3.7 CPU-s a deck
+at tt (6.0 s against 2.3 s for reading the same netlist alone, plain ngspice
+on a program run's deck). The value at each corner is given below.
+
+.. table:: vref at the operating point
+
+   =========  ========
+   Corner     vref
+   =========  ========
+   tt         662.7 mV
+   ss_cold    494.5 mV
+   ff_hot     850.4 mV
+   =========  ========
+
+The row io_range runs the program at 5 MHz and IN = -10 uA with the ammeter
+20 mV below and above vref. The results are from
+``signoff sim signoff/zinap.toml io_range --corner tt,ss_cold,ff_hot`` on
+commit 610e211.
+
+.. table:: Program error with the ammeter away from vref
+
+   =========  ============  ============  ==============
+   Corner     -20 mV        +20 mV        Slope
+   =========  ============  ============  ==============
+   tt         0.568 %FS     0.219 %FS     0.87 nA/mV
+   ss_cold    0.423 %FS     0.086 %FS     0.84 nA/mV
+   ff_hot     0.976 %FS     0.544 %FS     1.08 nA/mV
+   =========  ============  ============  ==============
+
+C moves by about 1 nA for each mV of io, as the output conductance of about
+1 uS predicts. io may therefore lie within vref +-20 mV at every corner with
+the program row met.

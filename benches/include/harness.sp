@@ -45,7 +45,8 @@ xcore io ibias vref icw0 icw1 icw2 icw3 icw4 icw5 icw6 icw7 icw8 icw9 icw10
 * ammeter at vref's operating point
 * ------------------------------------------------------------------------------
 * Runs ahead of the deck's own control section. alterparam survives the
-* resets of a deck that steps its input.
+* resets of a deck that steps its input. The deck's section starts in the
+* const plot again, where the noise bench keeps its vectors.
 .control
 op
 let ammeter_dc = v(vref)
@@ -54,5 +55,6 @@ reset
 let ammeter_mv = ammeter_dc * 1e3
 let meter_mv = (ammeter_dc + ammeter_shift_v) * 1e3
 echo "ammeter: vref at the operating point $&ammeter_mv mV, ammeter at $&meter_mv mV"
+setplot const
 .endc
 

@@ -510,14 +510,14 @@ reading of idle_park_uv and the notes.
    signoff sim corners/crossings.toml transfer --corner ff_cold_high,sf_cold_low,sf_hot_low,fs_cold_low,fs_hot_low,tt_rc_wcs,tt_rc_bcs --out build/sim_x_transfer
    signoff sim corners/crossings.toml transfer --corner ss_hot_low,ff_hot_low --samples 0 --out build/sim_x_transfer_hot
    signoff sim signoff/zinap.toml comparator --corner tt,ss_cold,ff_hot --out build/sim_comparator3
-   signoff sim corners/crossings.toml comparator --corner CROSS_ALL --out build/sim_x_comparator
+   signoff sim corners/crossings.toml comparator --corner CRO-4.37 nA/usLL --out build/sim_x_comparator
    signoff sim signoff/zinap.toml compare --corner ss_cold,ff_hot --out build/sim_compare2b
-   signoff sim corners/crossings.toml compare --corner CROSS_ALL --out build/sim_x_compare
-   signoff sim corners/crossings.toml droop --corner CROSS_HOT --samples 0 --out build/sim_x_droop
-   signoff sim corners/crossings.toml trim --corner CROSS_ALL --samples 0 --out build/sim_x_trim_a (and _b)
-   signoff sim corners/crossings.toml multiplier --corner CROSS_ALL --samples 0 --out build/sim_x_mult -j 6
+   signoff sim corners/crossings.toml compare --corner CRO-4.37 nA/usLL --out build/sim_x_compare
+   signoff sim corners/crossings.toml droop --corner CRO1.65 usOT --samples 0 --out build/sim_x_droop
+   signoff sim corners/crossings.toml trim --corner CRO-4.37 nA/usLL --samples 0 --out build/sim_x_trim_a (and _b)
+   signoff sim corners/crossings.toml multiplier --corner CRO-4.37 nA/usLL --samples 0 --out build/sim_x_mult -j 6
 
-CROSS_ALL and CROSS_HOT stand for the lists of the same names in the
+CRO-4.37 nA/usLL and CRO1.65 usOT stand for the lists of the same names in the
 Makefile. The trim runs split the nine crossings over two output folders. The
 multiplier runs were made on commit c30adca, with the multiplier sized for
 matching (note 1.16).
@@ -694,37 +694,73 @@ because it bears on trim_over_supply, whose worst sample has 10 nA of margin.
 6. Model
 ========
 
-The model's parameters are fitted by the model bench from one 20-cycle block
-transient through zinap_core at IN = -10, 0 and +10 uA, the noise bench's deck
-and the example program at the same three inputs. Figures are from
-``signoff sim signoff/zinap.toml model --corner tt`` (and ss_cold, ff_hot) on
-the extracted register file.
+The model's parameters are fitted by the model bench from one 28-cycle block
+transient through zinap_core at IN = -10, 0 and +10 uA, which ends in an idle
+hold, the noise bench's deck and the example program at the same three inputs.
+Figures are from ``signoff sim signoff/zinap.toml model --corner tt`` (and
+ss_cold, ff_hot) on the extracted register file.
 
-6.1 Register A moves while M is written and read
-------------------------------------------------
+6.1 Droop from an idle hold
+---------------------------
 
-The block transient reads A again five cycles after M was written from it and
-read at each weight. A's output moved by 10.6 nA/us at tt, 19.8 nA/us at
-ss_cold and 8.4 nA/us at ff_hot (A holding -10 uA), several times the
-deselected droop of about 3 nA/us at ff_hot in the droop bench. The cause has
-not been traced. The cycles in between select A once and move the bus, so it
-may be a disturbance of the held gates rather than leakage. The model carries
-the measured figure as its droop rate, so the program on the model includes
-it.
+The first fit took its droop rate from A read again five cycles after M was
+written from it and read at each weight. A moved by 10.6 nA/us at tt,
+19.8 nA/us at ss_cold and 8.4 nA/us at ff_hot (A holding -10 uA), several
+times the deselected droop of about 3 nA/us at ff_hot in the droop bench.
+Every bus transition of those cycles kicks vcn, and a read moves 10 to 12 nA
+for each mV of vcn, so the difference measured the settling of the bias line
+(architecture, section 5, bias lines) and not leakage. The same rate was also
+applied to M's x1/2 and x1/4 reads, so M's own droop was booked as gain error.
+
+The block transient now ends in an idle hold of six cycles (1.2 us) in which
+the phases are stopped and no memory is written. A is read before and after
+it, eight cycles apart with one read of M between. M's x1 output is read one
+cycle after M's write and again after the hold, ten cycles (2 us) apart with
+only reads of M's other outputs and of A between. M has no MIM
+and its unit gates tunnel, so the model carries its own rate for M, which each
+output takes in its weight, and the x1/2 and x1/4 reads are corrected with it.
+At tt A moved by -10.2 nA across M's write and reads and by -2.1 nA over the
+following 1.6 us of idle hold.
+
+The fitted rates and M's longest hold (the hold after which M's x1 read has
+moved by 20 nA at the fitted rate) are given below.
+
+.. table:: Droop rates and M's hold
+
+   =========  ============  ============  ==============
+   Corner     Register      M (x1)        M's hold
+   =========  ============  ============  ==============
+   tt         -1.31 nA/us   -27.1 nA/us   0.74 us
+   ss_cold    -4.37 nA/us   -12.1 nA/us   1.65 us
+   ff_hot     -0.06 nA/us   -41.4 nA/us   0.48 us
+   =========  ============  ============  ==============
+
+M's x1 read moved by 54, 24 and 83 nA over the 2 us between its reads at tt,
+ss_cold and ff_hot, so each hold lies inside the run and assumes a droop
+linear in time. In the example program M is read one cycle after its write,
+well within 0.48 us at both clock rates.
+The register rates at tt and ss_cold exceed the one at ff_hot, where leakage
+is largest, so part of them is most likely slow settling after the writes
+ahead of the hold, which the hold does not separate. The model books the rates
+as measured. Model agreement with the rates above is 0.22 %FS at tt,
+0.23 %FS at ss_cold and 0.20 %FS at ff_hot, and the model's own program error
+0.29, 0.22 and 0.79 %FS (``signoff sim signoff/zinap.toml model --corner
+tt,ss_cold,ff_hot`` on commit dc22dbe).
 
 6.2 Ratio error of the x1/4 output
 ----------------------------------
 
-M's x1/4 output has the largest ratio error, -0.41 % at ff_hot against
+M's x1/4 output has the largest ratio error, -0.40 % at ff_hot against
 -0.22 % for x1/2 and -0.14 % at tt. It lies well inside the multiplier_ratio
 row, but it is the main gain term of the program on the model at ff_hot,
-where the model's own program error is largest (0.75 %FS).
+where the model's own program error is largest (0.79 %FS after the refit,
+0.75 %FS before).
 
 6.3 Bench time
 --------------
 
-The model bench takes 5.6 to 5.9 minutes of CPU at each corner, over the plan's
-share of about 4. The three transistor programs take about 175 s and the block
+The model bench took 5.6 to 5.9 minutes of CPU at each corner before the
+droop refit, over the plan's share of about 4. The three transistor programs take about 175 s and the block
 transient about 150 s. The planted fault aimed at the model's own row runs the
 bench again at each corner, so the model adds about 34 CPU-minutes to CI.
 Dropping the x1 reads from the block transient would save about 22 s a corner
@@ -735,6 +771,14 @@ the model's fault was the last to end, 10.4 minutes after they started,
 because the bench ran its five decks one after the other. The bench now runs
 them side by side, each ngspice on one thread, which took the model bench at tt
 from about 5.7 to 2.3 minutes of wall time with the same figures.
+
+The refit lengthens the block transient from 20 to 28 cycles, stops the
+phases in the six hold cycles and runs it with a 2 ns step in place of 1 ns.
+Every deck also takes vref's operating point for the ammeter (note 9.3). At
+tt the bench took 790 CPU-s on a machine shared with other runs (blocks
+343 s, programs 131, 131 and 159 s, noise 26 s). The unchanged program decks
+took 2.4 times their CPU above and the block transient 2.3 times, so the
+refit holds the bench's share. BLOCK_PRICE
 
 
 9. 10 MHz mode and io range
@@ -810,6 +854,27 @@ reworked elsewhere. With the committed bias block the two-cycle write gave
 The program bench writes M for two cycles whenever fclk_mhz is above 7.5
 (parameter m_extra), so its 10 MHz program takes eight cycles. The 5 MHz
 program is unchanged.
+
+The row program_10mhz with the committed bias block gave the results below
+(``signoff sim signoff/zinap.toml program --corner ff_hot,ss_cold --samples 0
+--at fclk_mhz=10 --at iin_ua=-10,...,10`` on commit f7186aa, 164 CPU-s a run).
+Every value is met. The nine values at tt were not run here.
+
+.. table:: Program error at 10 MHz with the two-cycle write of M
+
+   ========  =========  =========
+   IN        ss_cold    ff_hot
+   ========  =========  =========
+   -10 uA    0.501 %FS  1.049 %FS
+   -7.5 uA   0.300 %FS  0.854 %FS
+   -5 uA     0.130 %FS  0.669 %FS
+   -2.5 uA   0.025 %FS  0.474 %FS
+   0         0.171 %FS  0.280 %FS
+   +2.5 uA   0.310 %FS  0.099 %FS
+   +5 uA     0.448 %FS  0.074 %FS
+   +7.5 uA   0.585 %FS  0.241 %FS
+   +10 uA    0.749 %FS  0.408 %FS
+   ========  =========  =========
 
 9.3 io range
 ------------

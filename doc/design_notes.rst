@@ -738,14 +738,15 @@ moved by 20 nA at the fitted rate) are given below.
 M's x1 read moved by 54, 24 and 83 nA over the 2 us between its reads at tt,
 ss_cold and ff_hot, so each hold lies inside the run and assumes a droop
 linear in time. In the example program M is read one cycle after its write,
-well within 0.48 us at both clock rates.
-The register rates at tt and ss_cold exceed the one at ff_hot, where leakage
-is largest, so part of them is most likely slow settling after the writes
-ahead of the hold, which the hold does not separate. The model books the rates
-as measured. Model agreement with the rates above is 0.22 %FS at tt,
-0.23 %FS at ss_cold and 0.20 %FS at ff_hot, and the model's own program error
-0.29, 0.22 and 0.79 %FS (``signoff sim signoff/zinap.toml model --corner
-tt,ss_cold,ff_hot`` on commit dc22dbe).
+well within 0.48 us at both clock rates. The register rates at tt and ss_cold
+exceed the one at ff_hot, where leakage is largest, so part of them is most
+likely slow settling after the writes ahead of the hold, which the hold does
+not separate. The model books the rates as measured. Model agreement with the
+rates above is 0.22 %FS at tt, 0.23 %FS at ss_cold and 0.20 %FS at ff_hot, and
+the model's own program error 0.29, 0.22 and 0.79 %FS (``signoff sim
+signoff/zinap.toml model --corner tt,ss_cold,ff_hot`` on commit dc22dbe). The
+Sobel edge map at tt is 1.83 % rms from the ideal one (``signoff sim
+signoff/zinap.toml sobel --corner tt``, same commit).
 
 6.2 Ratio error of the x1/4 output
 ----------------------------------
@@ -777,8 +778,12 @@ phases in the six hold cycles and runs it with a 2 ns step in place of 1 ns.
 Every deck also takes vref's operating point for the ammeter (note 9.3). At
 tt the bench took 790 CPU-s on a machine shared with other runs (blocks
 343 s, programs 131, 131 and 159 s, noise 26 s). The unchanged program decks
-took 2.4 times their CPU above and the block transient 2.3 times, so the
-refit holds the bench's share. BLOCK_PRICE
+took 2.4 times their CPU above and the block transient 2.3 times. Run side by
+side in plain ngspice on the tt netlist, the old 20-cycle block deck took
+329 CPU-s and the new one 344 CPU-s, so the refit adds 15 CPU-s (5 %) to the
+block transient and the ammeter's operating point about 18 CPU-s over the five
+decks. The bench is therefore about 4 % over its CPU before the refit, and the
+fault that reruns it adds the same at every corner.
 
 
 9. 10 MHz mode and io range
@@ -848,7 +853,8 @@ and 0.67 %FS with a two-cycle write, so C moved by 64 nA, which is M's move
 times its weight of 3/4 in C. These two runs used a scratch copy of the bias
 block outside the project with eight times the vcn diode current (its mirror
 and diode each given m = 8), because the committed bias block is being
-reworked elsewhere. With the committed bias block the two-cycle write gave
+reworked elsewhere, and the decoder still had the two-stage late phase of the
+first version above. With the committed bias block the two-cycle write gave
 1.05 %FS at ff_hot and 0.50 %FS at ss_cold for the same input.
 
 The program bench writes M for two cycles whenever fclk_mhz is above 7.5

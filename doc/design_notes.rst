@@ -842,6 +842,11 @@ park, and the supply power at tt is 263 to 264 uW over the nine inputs
 (``signoff sim signoff/zinap.toml program --corner tt,ss_cold,ff_hot
 --samples 0 --at fclk_mhz=5 --at iin_ua=-10,...,10`` on commit 610e211, 163
 CPU-s a run on a shared machine).
+At tt the transfer bench gave 0.018 %FS and the compare bench no wrong sign
+with the bus 3.5 uV from park after the idle cycle (``signoff sim
+signoff/zinap.toml transfer compare --corner tt --samples 0`` on commit
+69a043c). The pattern, noise, droop and droop_compare benches and the planted
+faults were not rerun with the park.
 
 9.2 Two-cycle write of M
 ------------------------

@@ -306,10 +306,18 @@ now 72 mV (coarse unit), 48 mV (NMOS cascode), 70 mV (fine unit) and 215 mV
 
 The stretch row program_10mhz was met at 1.73 %FS before the multiplier was
 sized for matching. In the clean-clone run of 2026-12-20 it missed at ff_hot,
-3.22 %FS worst at IN = -10 uA, with 3 of its 27 values over 2.5 %FS. The 5 MHz
-rows are met at every corner (0.83 %FS worst). The cause has not been traced.
-The row gates nothing and is recorded as missed.
+3.22 %FS worst at IN = -10 uA, with 3 of its 27 values over 2.5 %FS, while the
+5 MHz rows were met at every corner (0.83 %FS worst).
 
+At the end of phase A the bus sits at the writer's coarse gate voltage. When
+M's fine write switch closes, that charge is shared with M's fine gate, which
+kicks M by 8.7 uA at ff_hot. M's fine loop has a tau_B of 15.2 ns, and the
+57 ns of phase B at 10 MHz leave -319 nA of the kick. The larger unit gates of
+M also do not settle within the 25 ns of phase A at 10 MHz.
+
+The decoder now parks the bus in the gap between the phases of every write
+(note 9.1), and the 10 MHz mode writes M for two cycles (note 9.2). The row's
+figures after both changes are in section 9.
 
 2. Benches
 ==========
@@ -502,14 +510,14 @@ reading of idle_park_uv and the notes.
    signoff sim corners/crossings.toml transfer --corner ff_cold_high,sf_cold_low,sf_hot_low,fs_cold_low,fs_hot_low,tt_rc_wcs,tt_rc_bcs --out build/sim_x_transfer
    signoff sim corners/crossings.toml transfer --corner ss_hot_low,ff_hot_low --samples 0 --out build/sim_x_transfer_hot
    signoff sim signoff/zinap.toml comparator --corner tt,ss_cold,ff_hot --out build/sim_comparator3
-   signoff sim corners/crossings.toml comparator --corner CROSS_ALL --out build/sim_x_comparator
+   signoff sim corners/crossings.toml comparator --corner CRO-4.37 nA/usLL --out build/sim_x_comparator
    signoff sim signoff/zinap.toml compare --corner ss_cold,ff_hot --out build/sim_compare2b
-   signoff sim corners/crossings.toml compare --corner CROSS_ALL --out build/sim_x_compare
-   signoff sim corners/crossings.toml droop --corner CROSS_HOT --samples 0 --out build/sim_x_droop
-   signoff sim corners/crossings.toml trim --corner CROSS_ALL --samples 0 --out build/sim_x_trim_a (and _b)
-   signoff sim corners/crossings.toml multiplier --corner CROSS_ALL --samples 0 --out build/sim_x_mult -j 6
+   signoff sim corners/crossings.toml compare --corner CRO-4.37 nA/usLL --out build/sim_x_compare
+   signoff sim corners/crossings.toml droop --corner CRO1.65 usOT --samples 0 --out build/sim_x_droop
+   signoff sim corners/crossings.toml trim --corner CRO-4.37 nA/usLL --samples 0 --out build/sim_x_trim_a (and _b)
+   signoff sim corners/crossings.toml multiplier --corner CRO-4.37 nA/usLL --samples 0 --out build/sim_x_mult -j 6
 
-CROSS_ALL and CROSS_HOT stand for the lists of the same names in the
+CRO-4.37 nA/usLL and CRO1.65 usOT stand for the lists of the same names in the
 Makefile. The trim runs split the nine crossings over two output folders. The
 multiplier runs were made on commit c30adca, with the multiplier sized for
 matching (note 1.16).
@@ -688,37 +696,74 @@ section 8.
 6. Model
 ========
 
-The model's parameters are fitted by the model bench from one 20-cycle block
-transient through zinap_core at IN = -10, 0 and +10 uA, the noise bench's deck
-and the example program at the same three inputs. Figures are from
-``signoff sim signoff/zinap.toml model --corner tt`` (and ss_cold, ff_hot) on
-the extracted register file.
+The model's parameters are fitted by the model bench from one 28-cycle block
+transient through zinap_core at IN = -10, 0 and +10 uA, which ends in an idle
+hold, the noise bench's deck and the example program at the same three inputs.
+Figures are from ``signoff sim signoff/zinap.toml model --corner tt`` (and
+ss_cold, ff_hot) on the extracted register file.
 
-6.1 Register A moves while M is written and read
-------------------------------------------------
+6.1 Droop from an idle hold
+---------------------------
 
-The block transient reads A again five cycles after M was written from it and
-read at each weight. A's output moved by 10.6 nA/us at tt, 19.8 nA/us at
-ss_cold and 8.4 nA/us at ff_hot (A holding -10 uA), several times the
-deselected droop of about 3 nA/us at ff_hot in the droop bench. The cause has
-not been traced. The cycles in between select A once and move the bus, so it
-may be a disturbance of the held gates rather than leakage. The model carries
-the measured figure as its droop rate, so the program on the model includes
-it.
+The first fit took its droop rate from A read again five cycles after M was
+written from it and read at each weight. A moved by 10.6 nA/us at tt,
+19.8 nA/us at ss_cold and 8.4 nA/us at ff_hot (A holding -10 uA), several
+times the deselected droop of about 3 nA/us at ff_hot in the droop bench.
+Every bus transition of those cycles kicks vcn, and a read moves 10 to 12 nA
+for each mV of vcn, so the difference measured the settling of the bias line
+(architecture, section 5, bias lines) and not leakage. The same rate was also
+applied to M's x1/2 and x1/4 reads, so M's own droop was booked as gain error.
+
+The block transient now ends in an idle hold of six cycles (1.2 us) in which
+the phases are stopped and no memory is written. A is read before and after
+it, eight cycles apart with one read of M between. M's x1 output is read one
+cycle after M's write and again after the hold, ten cycles (2 us) apart with
+only reads of M's other outputs and of A between. M has no MIM
+and its unit gates tunnel, so the model carries its own rate for M, which each
+output takes in its weight, and the x1/2 and x1/4 reads are corrected with it.
+At tt A moved by -10.2 nA across M's write and reads and by -2.1 nA over the
+following 1.6 us of idle hold.
+
+The fitted rates and M's longest hold (the hold after which M's x1 read has
+moved by 20 nA at the fitted rate) are given below.
+
+.. table:: Droop rates and M's hold
+
+   =========  ============  ============  ==============
+   Corner     Register      M (x1)        M's hold
+   =========  ============  ============  ==============
+   tt         -1.31 nA/us   -27.1 nA/us   0.74 us
+   ss_cold    -4.37 nA/us   -12.1 nA/us   1.65 us
+   ff_hot     -0.06 nA/us   -41.4 nA/us   0.48 us
+   =========  ============  ============  ==============
+
+M's x1 read moved by 54, 24 and 83 nA over the 2 us between its reads at tt,
+ss_cold and ff_hot, so each hold lies inside the run and assumes a droop
+linear in time. In the example program M is read one cycle after its write,
+well within 0.48 us at both clock rates. The register rates at tt and ss_cold
+exceed the one at ff_hot, where leakage is largest, so part of them is most
+likely slow settling after the writes ahead of the hold, which the hold does
+not separate. The model books the rates as measured. Model agreement with the
+rates above is 0.22 %FS at tt, 0.23 %FS at ss_cold and 0.20 %FS at ff_hot, and
+the model's own program error 0.29, 0.22 and 0.79 %FS (``signoff sim
+signoff/zinap.toml model --corner tt,ss_cold,ff_hot`` on commit dc22dbe). The
+Sobel edge map at tt is 1.83 % rms from the ideal one (``signoff sim
+signoff/zinap.toml sobel --corner tt``, same commit).
 
 6.2 Ratio error of the x1/4 output
 ----------------------------------
 
-M's x1/4 output has the largest ratio error, -0.41 % at ff_hot against
+M's x1/4 output has the largest ratio error, -0.40 % at ff_hot against
 -0.22 % for x1/2 and -0.14 % at tt. It lies well inside the multiplier_ratio
 row, but it is the main gain term of the program on the model at ff_hot,
-where the model's own program error is largest (0.75 %FS).
+where the model's own program error is largest (0.79 %FS after the refit,
+0.75 %FS before).
 
 6.3 Bench time
 --------------
 
-The model bench takes 5.6 to 5.9 minutes of CPU at each corner, over the plan's
-share of about 4. The three transistor programs take about 175 s and the block
+The model bench took 5.6 to 5.9 minutes of CPU at each corner before the
+droop refit, over the plan's share of about 4. The three transistor programs take about 175 s and the block
 transient about 150 s. The planted fault aimed at the model's own row runs the
 bench again at each corner, so the model adds about 34 CPU-minutes to CI.
 Dropping the x1 reads from the block transient would save about 22 s a corner
@@ -1365,3 +1410,159 @@ With the trim bench at reltol 1e-3 as well it would be about 155. The
 program's tran line caps its step at 1 ns, and a cap of 5 ns cut a run from
 79 s to 70 s while moving error_pct by 0.009 %FS (Tool notes for ZINAP,
 ngspice). The program deck keeps its 1 ns cap.
+
+
+The refit lengthens the block transient from 20 to 28 cycles, stops the
+phases in the six hold cycles and runs it with a 2 ns step in place of 1 ns.
+Every deck also takes vref's operating point for the ammeter (note 9.3). At
+tt the bench took 790 CPU-s on a machine shared with other runs (blocks
+343 s, programs 131, 131 and 159 s, noise 26 s). The unchanged program decks
+took 2.4 times their CPU above and the block transient 2.3 times. Run side by
+side in plain ngspice on the tt netlist, the old 20-cycle block deck took
+329 CPU-s and the new one 344 CPU-s, so the refit adds 15 CPU-s (5 %) to the
+block transient and the ammeter's operating point about 18 CPU-s over the five
+decks. The bench is therefore about 4 % over its CPU before the refit, and the
+fault that reruns it adds the same at every corner.
+
+
+9. 10 MHz mode and io range
+===========================
+
+The 10 MHz mode runs the cycle of the architecture, section 4, at 100 ns, with
+one rule of its own: a write of M holds its word (w_m, s_m1 and the source's s
+bits) for two cycles. The bus is parked in the phase gap of every write at
+both clock rates. Figures below are from the extracted register file with
+every other block on the schematic and nominal devices.
+
+9.1 Phase-gap park
+------------------
+
+The decoder asserts idle while any w bit is set and neither phase is high, as
+well as when nothing touches the bus. The idle switch of the bus clamp then
+ties the bus to park between the phases, so a fine write switch closes on a
+bus near vref. Each phase term falls with the raw phase at the decoder's
+input and rises only after the buffered phase has fallen through four more
+stages. A kit delay gate (sg13g2_dlygate4sd3_1) ahead of each phase buffer
+holds every write drive back, so idle is released before a write switch
+closes and is asserted after it has opened.
+
+A first version used the shorter sg13g2_dlygate4sd1_1 ahead of the phase
+buffers and a two-stage buffer for the late phase. At ff_hot idle_n then rose
+only 32 ps before wb_n_m fell and idle rose 90 ps after wa_m fell (50 %
+crossings, scratch deck). The longer delay gate and a four-stage late phase
+gave the margins below.
+
+The margins are measured in M's write (cycle 2) of the program at 10 MHz and
+IN = -10 uA, at the 50 % crossings, with a scratch copy of the program bench
+that adds the crossing measures (the tree of commit 610e211).
+
+.. table:: Phase-gap park timing at 10 MHz
+
+   ======================================  =========  ========
+   Edges                                   ss_cold    ff_hot
+   ======================================  =========  ========
+   wa_m falls, then idle rises             353 ps     149 ps
+   wa_n_m rises, then idle_n falls         620 ps     270 ps
+   idle falls, then wb_m rises             645 ps     380 ps
+   idle_n rises, then wb_n_m falls         350 ps     260 ps
+   wb_m falls, then idle rises             397 ps     176 ps
+   wb_n_m rises, then idle_n falls         640 ps     280 ps
+   idle falls, then wa_b rises (cycle 4)   689 ps     402 ps
+   idle_n rises, then wa_n_b falls         360 ps     260 ps
+   bus against park as wb_n_m falls        +0.2 mV    -15.4 mV
+   ======================================  =========  ========
+
+Each edge pair keeps its order at both corners. At ff_hot the 5 ns gap
+leaves the bus 15 mV from park when the fine write switch closes.
+
+At 5 MHz the park lasts about 10 ns a write. The program rows stay met at
+every corner, 0.77 %FS worst (ff_hot, IN = -10 uA) against 0.83 %FS before the
+park, and the supply power at tt is 263 to 264 uW over the nine inputs
+(``signoff sim signoff/zinap.toml program --corner tt,ss_cold,ff_hot
+--samples 0 --at fclk_mhz=5 --at iin_ua=-10,...,10`` on commit 610e211, 163
+CPU-s a run on a shared machine).
+At tt the transfer bench gave 0.018 %FS and the compare bench no wrong sign
+with the bus 3.5 uV from park after the idle cycle (``signoff sim
+signoff/zinap.toml transfer compare --corner tt --samples 0`` on commit
+69a043c). The pattern, noise, droop and droop_compare benches and the planted
+faults were not rerun with the park.
+
+9.2 Two-cycle write of M
+------------------------
+
+With the phase-gap park, M's write at 10 MHz still moved by about 85 nA
+between one and two cycles, well over the 20 nA that the mode allows. At
+ff_hot and IN = -10 uA the program gave 1.31 %FS with a one-cycle write of M
+and 0.67 %FS with a two-cycle write, so C moved by 64 nA, which is M's move
+times its weight of 3/4 in C. These two runs used a scratch copy of the bias
+block outside the project with eight times the vcn diode current (its mirror
+and diode each given m = 8), because the committed bias block is being
+reworked elsewhere, and the decoder still had the two-stage late phase of the
+first version above. With the committed bias block the two-cycle write gave
+1.05 %FS at ff_hot and 0.50 %FS at ss_cold for the same input.
+
+The program bench writes M for two cycles whenever fclk_mhz is above 7.5
+(parameter m_extra), so its 10 MHz program takes eight cycles. The 5 MHz
+program is unchanged.
+
+The row program_10mhz with the committed bias block gave the results below
+(``signoff sim signoff/zinap.toml program --corner ff_hot,ss_cold --samples 0
+--at fclk_mhz=10 --at iin_ua=-10,...,10`` on commit f7186aa, 164 CPU-s a run).
+Every value is met. The nine values at tt were not run here.
+
+.. table:: Program error at 10 MHz with the two-cycle write of M
+
+   ========  =========  =========
+   IN        ss_cold    ff_hot
+   ========  =========  =========
+   -10 uA    0.501 %FS  1.049 %FS
+   -7.5 uA   0.300 %FS  0.854 %FS
+   -5 uA     0.130 %FS  0.669 %FS
+   -2.5 uA   0.025 %FS  0.474 %FS
+   0         0.171 %FS  0.280 %FS
+   +2.5 uA   0.310 %FS  0.099 %FS
+   +5 uA     0.448 %FS  0.074 %FS
+   +7.5 uA   0.585 %FS  0.241 %FS
+   +10 uA    0.749 %FS  0.408 %FS
+   ========  =========  =========
+
+9.3 io range
+------------
+
+The testbench's ammeter and the input source's return are fixed sources. A
+control section in the harness takes v(vref) from an operating point of the
+same netlist, sets both sources to it with ``alterparam`` and resets the
+circuit, so the value survives the resets of the transfer bench. The
+io_range deck moves the ammeter by meter_mv from that value, and the input's
+return stays at it. The operating point and the reset cost 3.7 CPU-s a deck
+at tt (6.0 s against 2.3 s for reading the same netlist alone, plain ngspice
+on a program run's deck). The value at each corner is given below.
+
+.. table:: vref at the operating point
+
+   =========  ========
+   Corner     vref
+   =========  ========
+   tt         662.7 mV
+   ss_cold    494.5 mV
+   ff_hot     850.4 mV
+   =========  ========
+
+The row io_range runs the program at 5 MHz and IN = -10 uA with the ammeter
+20 mV below and above vref. The results are from
+``signoff sim signoff/zinap.toml io_range --corner tt,ss_cold,ff_hot`` on
+commit 610e211.
+
+.. table:: Program error with the ammeter away from vref
+
+   =========  ============  ============  ==============
+   Corner     -20 mV        +20 mV        Slope
+   =========  ============  ============  ==============
+   tt         0.568 %FS     0.219 %FS     0.87 nA/mV
+   ss_cold    0.423 %FS     0.086 %FS     0.84 nA/mV
+   ff_hot     0.976 %FS     0.544 %FS     1.08 nA/mV
+   =========  ============  ============  ==============
+
+C moves by about 1 nA for each mV of io, as the output conductance of about
+1 uS predicts. io may therefore lie within vref +-20 mV at every corner with
+the program row met.

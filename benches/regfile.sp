@@ -121,11 +121,9 @@ vwrite write 0 pulse(0 1 {tc} {tr} {tr} {tc-tr} {2*tc})
 vlevel level 0 pwl(0 10 {13*tc} 10 {13*tc+tr} -10 {25*tc} -10 {25*tc+tr} 0)
 biin   iin   0 v = v(write) * v(level)
 vread  read  0 pulse(0 1 {2*tc} {tr} {tr} {tc-tr} {2*tc})
-xport  io vref iin read meter zinap_port
-bhold  hold  0 v = v(vref)
-vmeter meter hold 0
+.include benches/include/ammeter.sp
 
-.save i(vmeter) v(bus)
+.save i(vmeter) v(bus) v(vref)
 
 .control
 tran 2n 7.4u

@@ -3,8 +3,8 @@
 * ------------------------------------------------------------------------------
 * Same ports, blocks and wire loads as zinap_core. Only the decoder is cut down
 * to the words the trim bench issues: the clear word, writes of A and B and
-* compares. C to F share one set of drives, and sio, s_m2, s_m4 and idle stay
-* low, so their lines are tied to the rails that a static driver gives.
+* compares. C to F share one set of drives, and sio, s_m2 and s_m4 stay low, so
+* their lines are tied to the rails that a static driver gives.
 
 .subckt zinap_trim_bus io ibias vref icw0 icw1 icw2 icw3 icw4 icw5 icw6 icw7 icw8
 + icw9 icw10 icw11 icw12 icw13 icw14 icw15 icw16 icw17 pha phb cmp_out trim0
@@ -24,13 +24,15 @@ xcomparator bus park az az_n cmp_out vdd vss zinap_comparator
 xtrim_dac bus trim0 trim1 trim2 trim3 trim_half cmp cmp_n vbn_dac vbp_dac vdd
 + vss zinap_trim_dac
 xio_switch io bus vss vdd vdd vss zinap_io_switch
-xbus_clamp bus park cmp cmp_n vss vdd vbn_dac vbp_dac vdd vss zinap_bus_clamp
+xbus_clamp bus park cmp cmp_n idle idle_n vbn_dac vbp_dac vdd vss zinap_bus_clamp
 
 * ------------------------------------------------------------------------------
 * decoder, the cells of zinap_decoder that these words use
 * ------------------------------------------------------------------------------
-xpha_buf   pha_b   pha   vdd vss sg13g2_buf_4
-xphb_buf   phb_b   phb   vdd vss sg13g2_buf_4
+xpha_dly   pha_d   pha   vdd vss sg13g2_dlygate4sd3_1
+xpha_buf   pha_b   pha_d vdd vss sg13g2_buf_4
+xphb_dly   phb_d   phb   vdd vss sg13g2_dlygate4sd3_1
+xphb_buf   phb_b   phb_d vdd vss sg13g2_buf_4
 
 xwa_a_nand wa_n_a icw1 pha_b vdd vss sg13g2_nand2_2
 xwa_a_inv  wa_a   wa_n_a     vdd vss sg13g2_inv_2
@@ -66,6 +68,18 @@ xcmp_n     cmp_n  icw17       vdd vss sg13g2_inv_2
 xcmp       cmp    cmp_n       vdd vss sg13g2_inv_2
 xaz_nand   az_n   icw17 pha_b vdd vss sg13g2_nand2_2
 xaz_inv    az     az_n        vdd vss sg13g2_inv_2
+
+* phase-gap park of the writes. Every word here puts a memory or a compare on
+* the bus, so the quiet input of the idle gate is tied high.
+xw_nor1    w_none_a icw1 icw2 icw3 icw13  vdd vss sg13g2_nor4_1
+xw_any     w_any  w_none_a vdd            vdd vss sg13g2_nand2_1
+xpha_late  pha_l  pha_b                   vdd vss sg13g2_dlygate4sd1_1
+xphb_late  phb_l  phb_b                   vdd vss sg13g2_dlygate4sd1_1
+xpha_clear pha_c  pha   pha_l             vdd vss sg13g2_nor2_1
+xphb_clear phb_c  phb   phb_l             vdd vss sg13g2_nor2_1
+xgap       gap_n  w_any pha_c phb_c       vdd vss sg13g2_nand3_1
+xidle_nand idle   vdd   gap_n             vdd vss sg13g2_nand2_2
+xidle_inv  idle_n idle                    vdd vss sg13g2_inv_2
 
 * ------------------------------------------------------------------------------
 * wire loads of zinap_core
@@ -109,5 +123,7 @@ cest_cmp      cmp      vss 20f
 cest_cmp_n    cmp_n    vss 20f
 cest_az       az       vss 20f
 cest_az_n     az_n     vss 20f
+cest_idle     idle     vss 20f
+cest_idle_n   idle_n   vss 20f
 
 .ends zinap_trim_bus

@@ -775,6 +775,18 @@ because the bench ran its five decks one after the other. The bench now runs
 them side by side, each ngspice on one thread, which took the model bench at tt
 from about 5.7 to 2.3 minutes of wall time with the same figures.
 
+The refit lengthens the block transient from 20 to 28 cycles, stops the
+phases in the six hold cycles and runs it with a 2 ns step in place of 1 ns.
+Every deck also takes vref's operating point for the ammeter (note 9.3). At
+tt the bench took 790 CPU-s on a machine shared with other runs (blocks
+343 s, programs 131, 131 and 159 s, noise 26 s). The unchanged program decks
+took 2.4 times their CPU above and the block transient 2.3 times. Run side by
+side in plain ngspice on the tt netlist, the old 20-cycle block deck took
+329 CPU-s and the new one 344 CPU-s, so the refit adds 15 CPU-s (5 %) to the
+block transient and the ammeter's operating point about 18 CPU-s over the five
+decks. The bench is therefore about 4 % over its CPU before the refit, and the
+fault that reruns it adds the same at every corner.
+
 
 7. Bias lines, park and plate coupling
 ======================================
@@ -988,8 +1000,6 @@ sampled, so it is part of every register's transfer and is not shielded.
 In the hold bench A holds +10 uA and B is written from -10 to +10 uA. A then
 moved 0.72 nA at tt, 0.40 nA at ss_cold and 1.04 nA at ff_hot
 (neighbour_write, at most 5 nA, same runs as in 7.1).
-
-REGFILENEW
 
 ``signoff run signoff/regfile.toml -j 1`` on commit 7bd6326 passed, with DRC
 clean, an LVS match and regfile_sd_error at 0.025, 0.017 and 0.054 %FS at tt,
@@ -1410,19 +1420,6 @@ With the trim bench at reltol 1e-3 as well it would be about 155. The
 program's tran line caps its step at 1 ns, and a cap of 5 ns cut a run from
 79 s to 70 s while moving error_pct by 0.009 %FS (Tool notes for ZINAP,
 ngspice). The program deck keeps its 1 ns cap.
-
-
-The refit lengthens the block transient from 20 to 28 cycles, stops the
-phases in the six hold cycles and runs it with a 2 ns step in place of 1 ns.
-Every deck also takes vref's operating point for the ammeter (note 9.3). At
-tt the bench took 790 CPU-s on a machine shared with other runs (blocks
-343 s, programs 131, 131 and 159 s, noise 26 s). The unchanged program decks
-took 2.4 times their CPU above and the block transient 2.3 times. Run side by
-side in plain ngspice on the tt netlist, the old 20-cycle block deck took
-329 CPU-s and the new one 344 CPU-s, so the refit adds 15 CPU-s (5 %) to the
-block transient and the ammeter's operating point about 18 CPU-s over the five
-decks. The bench is therefore about 4 % over its CPU before the refit, and the
-fault that reruns it adds the same at every corner.
 
 
 9. 10 MHz mode and io range

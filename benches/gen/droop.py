@@ -5,11 +5,9 @@
 import pathlib
 import sys
 
-BITS = ["sio", "w_a", "w_b", "w_c", "w_d", "w_e", "w_f", "s_a", "s_b", "s_c",
-        "s_d", "s_e", "s_f", "w_m", "s_m1", "s_m2", "s_m4", "cmp"]
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from icw import CLEAR, controller, wrap  # noqa: E402
 
-CLEAR = ["w_a", "w_b", "w_c", "w_d", "w_e", "w_f", "s_a", "s_b", "s_c", "s_d",
-         "s_e", "s_f", "w_m", "s_m1"]
 
 # ------------------------------------------------------------------------------
 # ICW table: set bits, IN parameter, read-out, text
@@ -32,28 +30,6 @@ CASES = [("mixed", {"a": 10, "b": -10, "c": 0, "d": 0, "e": 0, "f": 0, "m": 0}),
 
 READS = {"a_before": 8, "b_before": 9, "a_after": 34, "b_after": 35}
 PROBE = "2.5u"
-
-
-def pwl(levels, high):
-    points = [f"0 {high if levels[0] else 0}"]
-    for cycle in range(1, len(levels)):
-        if levels[cycle] != levels[cycle - 1]:
-            before = high if levels[cycle - 1] else 0
-            after = high if levels[cycle] else 0
-            points.append(f"{{{cycle}*tc}} {before} {{{cycle}*tc+tr}} {after}")
-    return " ".join(points)
-
-
-def wrap(line, width=100):
-    words, lines, current = line.split(" "), [], ""
-    for word in words:
-        if current and len(current) + len(word) + 1 > width:
-            lines.append(current)
-            current = "+ " + word
-        else:
-            current = f"{current} {word}" if current else word
-    lines.append(current)
-    return "\n".join(lines)
 
 
 def gate_checks(register):
@@ -94,17 +70,7 @@ def deck():
     out.append("* others at zero, and two more runs put every memory at +10 and at -10 uA")
     for name, current in CASES[0][1].items():
         out.append(f".param in_{name} = {current}")
-    out += ["", "* " + "-" * 78, "* controller", "* " + "-" * 78,
-            "* pha starts high, so that the operating point sees the clear cycle in phase A",
-            "* with every hold node defined",
-            "vpha spha 0 pulse({vdd} 0 {0.30*tc} {tr} {tr} {0.75*tc-tr} {tc})",
-            "vphb sphb 0 pulse(0 {vdd} {0.35*tc} {tr} {tr} {0.575*tc-tr} {tc})"]
-    for index, bit in enumerate(BITS):
-        levels = [bit in row[0] for row in TABLE]
-        if any(levels):
-            out.append(wrap(f"vs{index} s{index} 0 pwl({pwl(levels, '{vdd}')})"))
-        else:
-            out.append(f"vs{index} s{index} 0 0")
+    out += controller(TABLE)
     out += ["", "* " + "-" * 78, "* inputs and read-out", "* " + "-" * 78]
     points, reads = ["0 0"], ["0 0"]
     for cycle in range(1, cycles):

@@ -5,16 +5,12 @@
 import pathlib
 import sys
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from icw import CLEAR, controller, wrap  # noqa: E402
+
 # ------------------------------------------------------------------------------
 # ICW table: one row a cycle, with the set bits, IN (uA) and the read-out
 # ------------------------------------------------------------------------------
-BITS = ["sio", "w_a", "w_b", "w_c", "w_d", "w_e", "w_f", "s_a", "s_b", "s_c",
-        "s_d", "s_e", "s_f", "w_m", "s_m1", "s_m2", "s_m4", "cmp"]
-
-CLEAR = ["w_a", "w_b", "w_c", "w_d", "w_e", "w_f", "s_a", "s_b", "s_c", "s_d",
-         "s_e", "s_f", "w_m", "s_m1"]
-
-
 def write(register, current):
     return (["sio", "w_" + register, "s_" + register], current, False, f"{register.upper()} <- {current:+g} uA")
 
@@ -53,28 +49,6 @@ MARKS = {"park_none": 1, "a_before": 4, "b_before": 5, "a_after": 16, "b_after":
 # ------------------------------------------------------------------------------
 # deck text
 # ------------------------------------------------------------------------------
-def pwl(levels, high):
-    points = [f"0 {high if levels[0] else 0}"]
-    for cycle in range(1, len(levels)):
-        if levels[cycle] != levels[cycle - 1]:
-            before = high if levels[cycle - 1] else 0
-            after = high if levels[cycle] else 0
-            points.append(f"{{{cycle}*tc}} {before} {{{cycle}*tc+tr}} {after}")
-    return " ".join(points)
-
-
-def wrap(line, width=100):
-    words, lines, current = line.split(" "), [], ""
-    for word in words:
-        if current and len(current) + len(word) + 1 > width:
-            lines.append(current)
-            current = "+ " + word
-        else:
-            current = f"{current} {word}" if current else word
-    lines.append(current)
-    return "\n".join(lines)
-
-
 def deck():
     cycles = len(TABLE)
     out = ["ZINAP hold: held registers under M activity, a neighbour write and park load",
@@ -89,18 +63,8 @@ def deck():
            "* " + "-" * 78]
     for number, (_, current, _, text) in enumerate(TABLE):
         out.append(f"* cycle {number:2d}  {text}")
-    out += [".param tc = 200n", ".param tr = 1n", "",
-            "* " + "-" * 78, "* controller", "* " + "-" * 78,
-            "* pha starts high, so that the operating point sees the clear cycle in phase A",
-            "* with every hold node defined",
-            "vpha spha 0 pulse({vdd} 0 {0.30*tc} {tr} {tr} {0.75*tc-tr} {tc})",
-            "vphb sphb 0 pulse(0 {vdd} {0.35*tc} {tr} {tr} {0.575*tc-tr} {tc})"]
-    for index, bit in enumerate(BITS):
-        levels = [bit in row[0] for row in TABLE]
-        if any(levels):
-            out.append(wrap(f"vs{index} s{index} 0 pwl({pwl(levels, '{vdd}')})"))
-        else:
-            out.append(f"vs{index} s{index} 0 0")
+    out += [".param tc = 200n", ".param tr = 1n", ""]
+    out += controller(TABLE)[1:]
     out += ["", "* " + "-" * 78, "* inputs and read-out", "* " + "-" * 78]
     points, reads = ["0 0"], ["0 0"]
     for cycle in range(1, cycles):

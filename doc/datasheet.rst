@@ -41,7 +41,8 @@ The blocks and the trim logic are shown below.
     +----v-------+             +------v-------+            +------v-----+
     | decoder    |--drives--+  | bias         |            | io_switch  |
     | ICW x phase|          |  | vref vref_m  |            | S_IO       |
-    +------------+          |  | vcn vcp park |            +------+-----+
+    | gap park   |          |  | vcn vcp park |            +------+-----+
+    +------------+          |  | (amplifier)  |                   |
                             |  +--------------+                   |
      =========== analogue bus =====================================+========
         |  ^park      |  ^park      |              |              |
@@ -69,8 +70,9 @@ controller.
    ============  =========  ===================================================
    Pin           Direction  Function
    ============  =========  ===================================================
-   io            analogue   current input and read-out, held at vref by the
-                            source or the ammeter (+-10 uA full scale)
+   io            analogue   current input and read-out (+-10 uA full scale),
+                            held within vref +-20 mV by the source or the
+                            ammeter
    ibias         analogue   10 uA bias current into the macro from vdd
    vref          output     memory reference voltage (about 0.66 V at tt),
                             for the read-out ammeter and the input source
@@ -111,8 +113,10 @@ set, the writer included.
 The decoder closes a write switch only while its phase is high
 (wa = w AND pha, wb = w AND phb) and the selects for the whole cycle, so every
 write switch opens before any select switch does. When nothing touches the bus,
-the bus clamp ties it to park. The cycle at 5 MHz is given below, and it
-scales with the period.
+the bus clamp ties it to park. The decoder also ties the bus to park in the
+gap between pha and phb of every write, released from the raw phases ahead of
+the delayed write drives, so that a fine write switch always closes on a bus
+near vref. The cycle at 5 MHz is given below, and it scales with the period.
 
 .. table:: Cycle timing at 5 MHz
 
@@ -148,82 +152,262 @@ program that the main rows are judged on.
 A compare cycle sets cmp and the s bits of the memories to compare, with no w
 bit. The compare word with nothing else on the bus is 0x20000.
 
+The 10 MHz mode runs the same cycle at 100 ns (pha 5 to 30 ns, phb 35 to
+92 ns, cmp_out valid at 97 ns) with one rule: a write of M holds its word for
+two cycles, so the example program takes eight cycles. With a one-cycle write
+M moved by about 85 nA at ff_hot (design notes, 9.2), against the 20 nA the
+mode allows.
+
+The read-out holds the program row with io anywhere within vref +-20 mV. At
+the corners io moves C by 0.84 to 1.08 nA per mV (design notes, 9.3). vref at
+the operating point is 663 mV at tt, 495 mV at ss_cold and 850 mV at ff_hot.
+
 4. Electrical characteristics
 =============================
 
 The characteristics below come from the clean-clone CI run of commit
-e5781b3 on 2026-12-20 (``.ci/run``, which runs ``signoff run`` on both
+bbbb9d1 on 2026-12-20 (``.ci/run``, which runs ``signoff run`` on both
 configurations). Each figure is the worst over the corners, inputs and samples
 of its row. The corners are tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, 0 C,
 worst-case resistors and capacitors) and ff_hot (ff, 1.32 V, 85 C,
-best-case). Mismatch rows draw fixed-seed samples at tt. "Extracted" means the
-register file simulated from its drawn layout (capacitance only) with every
-other block from its schematic with junction areas and estimated wire loads.
+best-case). Mismatch rows draw fixed-seed samples at tt. In the Source column
+"extracted" means the register file simulated from its drawn layout
+(capacitance only) with every other block from its schematic, with junction
+areas and estimated wire loads, and "schematic" means a bench that holds no
+register file. The trim rows run on a reduced element whose bus carries the
+whole element's load, with the decoder cut down to the trim bench's words.
 
-.. table:: Main function and accuracy
+.. list-table:: Main function and accuracy
+   :header-rows: 1
+   :widths: 24 18 12 12 20 14
 
-   =========================  ===============  ============  =========  ==================  ===========
-   Parameter                  Condition        Limit         Worst      Where               Source
-   =========================  ===============  ============  =========  ==================  ===========
-   Program error, C + IN/4    5 MHz, tt        <= 2.5 %FS    0.41 %FS   IN = -10 uA         extracted
-   Program error              5 MHz, corners   <= 2.5 %FS    0.83 %FS   ff_hot, -10 uA      extracted
-   Program error, mismatch    10 samples       <= 2.5 %FS    1.62 %FS   sample 10, -10 uA   extracted
-   Program error (stretch)    10 MHz, corners  <= 2.5 %FS    3.22 %FS   ff_hot, -10 uA      extracted
-   Register pattern           six currents     <= 2.5 %FS    0.54 %FS   ss_cold             extracted
-   Transfer signal-dependent  +-10 uA          <= 0.5 %FS    0.121 %FS  ss_cold             extracted
-   error
-   Each register A to F       +-10 uA          <= 0.5 %FS    0.139 %FS  ss_cold             extracted
-   Noise per transfer         .noise and kT/C  <= 30 nA      28.6 nA    ff_hot              extracted
-   Droop over 5 us            ff_hot           <= 1 %FS      0.145 %FS  ff_hot              extracted
-   Droop under 25 compares    ff_hot           <= 1 %FS      0.159 %FS  ff_hot              extracted
-   Multiplier ratio           x1/2 + x1/4      <= 40 nA      22.7 nA    ff_hot              schematic
-   Multiplier copy sigma      10 samples       <= 70 nA      65.9 nA    tt                  schematic
-   Supply power               program, tt      <= 400 uW     263 uW     IN = -10 uA         extracted
-   =========================  ===============  ============  =========  ==================  ===========
+   * - Parameter
+     - Condition
+     - Limit
+     - Worst
+     - Where
+     - Source
+   * - Program error, C + IN/4
+     - 5 MHz, tt
+     - <= 2.5 %FS
+     - 0.259 %FS
+     - tt, IN = +10 uA
+     - extracted
+   * - Program error
+     - 5 MHz, corners
+     - <= 2.5 %FS
+     - 0.293 %FS
+     - ff_hot, IN = +10 uA
+     - extracted
+   * - Program error, mismatch
+     - 10 samples, +-10 uA
+     - <= 2.5 %FS
+     - 0.749 %FS
+     - tt, IN = -10 uA, sample 9
+     - extracted
+   * - Program error (stretch)
+     - 10 MHz, corners
+     - <= 2.5 %FS
+     - 1.02 %FS
+     - ff_hot, IN = +10 uA
+     - extracted
+   * - Program error, io range
+     - io at vref +-20 mV, IN = -10 uA
+     - <= 2.5 %FS
+     - 0.353 %FS
+     - ff_hot, IN = -10 uA, ammeter -20 mV
+     - extracted
+   * - Register pattern
+     - six currents
+     - <= 2.5 %FS
+     - 0.532 %FS
+     - ff_hot
+     - extracted
+   * - Transfer signal-dependent error
+     - +-10 uA
+     - <= 0.5 %FS
+     - 0.061 %FS
+     - ff_hot
+     - extracted
+   * - Each register A to F
+     - +-10 uA
+     - <= 0.5 %FS
+     - 0.054 %FS
+     - ff_hot
+     - extracted
+   * - Noise per transfer
+     - .noise and kT/C
+     - <= 30 nA
+     - 28.0 nA
+     - ff_hot
+     - extracted
+   * - Droop over 5 us
+     - mixed and same-sign data
+     - <= 1 %FS
+     - 0.147 %FS
+     - ff_hot
+     - extracted
+   * - Droop under 25 compares
+     - another register compared
+     - <= 1 %FS
+     - 0.139 %FS
+     - ff_hot
+     - extracted
+   * - Held move under M activity
+     - 10 cycles of M writes and reads
+     - <= 10 nA
+     - 6.76 nA
+     - ff_hot
+     - extracted
+   * - Held move, neighbour written
+     - -10 to +10 uA
+     - <= 5 nA
+     - 0.810 nA
+     - ff_hot
+     - extracted
+   * - Multiplier ratio
+     - x1/2 + x1/4 against 0.75 x1
+     - <= 40 nA
+     - 20.9 nA
+     - ff_hot
+     - schematic
+   * - Multiplier copy sigma
+     - 10 samples
+     - <= 70 nA
+     - 70.4 nA
+     - tt, missed
+     - schematic
+   * - Supply power
+     - program, tt
+     - <= 400 uW
+     - 299.5 uW
+     - tt, IN = -10 uA
+     - extracted
 
-The comparator, its trim and the bus park are characterised in the table
-below.
+The comparator, its trim and the park are characterised in the table below.
 
-.. table:: Comparator and trim
+.. list-table:: Comparator, trim and park
+   :header-rows: 1
+   :widths: 24 18 12 12 20 14
 
-   =========================  ================  ============  ==========  ==================  ===========
-   Parameter                  Condition         Limit         Worst       Where               Source
-   =========================  ================  ============  ==========  ==================  ===========
-   Auto-zero loop phase       .ac loop gain     >= 60 deg     91.4 deg    ff_hot              schematic
-   margin
-   Offset before trim         30 samples, tt    reported      -83 to +66  3 sigma about the   extracted
-                                                              nA          mean
-   Offset after trim          30 samples, tt    <= 100 nA     60 nA       sample 6            extracted
-   Offset over supply after   1.08 and 1.32 V,  <= 100 nA     90 nA       sample 6            extracted
-   trim                       one and two
-                              registers
-   Wrong compare signs        +5, +0.5,         0             0           every corner        extracted
-                              -0.5 uA
-   Idle bus from park         after a compare   <= 10 mV      7.7 uV      ff_hot              extracted
-   =========================  ================  ============  ==========  ==================  ===========
+   * - Parameter
+     - Condition
+     - Limit
+     - Worst
+     - Where
+     - Source
+   * - Auto-zero loop phase margin
+     - .ac loop gain
+     - >= 60 deg
+     - 93.5 deg
+     - ff_hot
+     - schematic
+   * - Offset before trim
+     - 30 samples, tt
+     - reported
+     - -72 to +79 nA
+     - 3 sigma about the mean
+     - extracted
+   * - Offset after trim
+     - 30 samples, tt
+     - <= 100 nA
+     - 57.5 nA
+     - tt, sample 9
+     - extracted
+   * - Offset over supply after trim
+     - 1.08 and 1.32 V, one and two registers
+     - <= 100 nA
+     - 112.5 nA
+     - tt, sample 26, missed
+     - extracted
+   * - Wrong compare signs
+     - +5, +0.5, -0.5 uA
+     - 0
+     - 0
+     - every corner
+     - extracted
+   * - Idle bus from park
+     - after a compare
+     - <= 10 mV
+     - 9.40 uV
+     - ff_hot
+     - extracted
+   * - Park from vref
+     - every memory at +10 uA, at -10 uA, none
+     - <= 10 mV
+     - 8.78 mV
+     - ff_hot
+     - extracted
+   * - Park loop phase margin
+     - 0 and +-77.5 uA into park
+     - >= 60 deg
+     - 65.4 deg
+     - ff_hot
+     - extracted
 
 The model and the trim logic are judged by the rows below.
 
-.. table:: Model and logic
+.. list-table:: Model and logic
+   :header-rows: 1
+   :widths: 24 18 12 12 20 14
 
-   =========================  ================  ============  ==========  ==================  ===========
-   Parameter                  Condition         Limit         Worst       Where               Source
-   =========================  ================  ============  ==========  ==================  ===========
-   Model against transistors  program, IN =     <= 0.5 %FS    0.261 %FS   tt, IN = -10 uA     model
-                              -10, 0, +10 uA
-   Model's own program error  same, noise off   <= 2.5 %FS    0.747 %FS   ff_hot              model
-   Sobel edge map (stretch)   40 x 40 image     <= 5 % rms    1.68 %      tt                  model
-   Trim search testbench      9 cases, both     0 failures    0           Icarus              logic
-                              orders
-   Unknown outputs after      reset test        0             0           Icarus              logic
-   reset
-   Route violations           stock flow        0             0           ihp-sg13g2          layout
-   Worst slack, slow library  5 % derate        >= 0 ns       0.382 ns    hold                layout
-   Worst slack, fast library  5 % derate        >= 0 ns       0.132 ns    hold                layout
-   =========================  ================  ============  ==========  ==================  ===========
+   * - Parameter
+     - Condition
+     - Limit
+     - Worst
+     - Where
+     - Source
+   * - Model against transistors
+     - program, IN = -10, 0, +10 uA
+     - <= 0.5 %FS
+     - 0.415 %FS
+     - ff_hot
+     - model
+   * - Model's own program error
+     - same, noise off
+     - <= 2.5 %FS
+     - 0.573 %FS
+     - ff_hot
+     - model
+   * - Sobel edge map (stretch)
+     - 40 x 40 image
+     - <= 5 % rms
+     - 1.90 %
+     - tt
+     - model
+   * - Trim search testbench
+     - 9 cases, both orders
+     - 0 failures
+     - 0
+     - Icarus
+     - logic
+   * - Unknown outputs after reset
+     - reset test
+     - 0
+     - 0
+     - Icarus
+     - logic
+   * - Route violations
+     - stock flow
+     - 0
+     - 0
+     - ihp-sg13g2
+     - logic
+   * - Worst slack, slow library
+     - 5 % derate
+     - >= 0 ns
+     - 0.382 ns
+     - hold
+     - logic
+   * - Worst slack, fast library
+     - 5 % derate
+     - >= 0 ns
+     - 0.132 ns
+     - hold
+     - logic
 
-The stretch row at 10 MHz misses at ff_hot for the three most negative inputs.
-Its cause has not been traced (design notes, 1.19).
+Two own rows miss in this run and stand on the pending list (section 9):
+the trim over supply and the multiplier's copy sigma.
 
 
 5. Typical curves
@@ -232,7 +416,11 @@ Its cause has not been traced (design notes, 1.19).
 The curves below were drawn by ``make figures`` from ``signoff sim`` runs of
 the program, transfer and droop benches made on 2026-12-20 on commits 8b5bdb2
 and 9b06b06, which have the circuits and benches of commit e5781b3, and
-from the trim bench's 30 samples in the CI run of section 4. The register file
+from the trim bench's 30 samples in the CI run of that commit. They show the
+element before the bias lines got their own branches, park its driver with
+feedback, the decoder its phase-gap park and the trim bench the element's bus,
+and they have not been redrawn since (section 9). The layout picture is the
+present one. The register file
 is extracted from its layout (capacitance only), every other block comes from
 its schematic, and devices are nominal unless a caption says otherwise. Each
 plot names its run in its caption.
@@ -263,8 +451,9 @@ The comparator's offset is shown before trim (signed, code 8) and after trim
 .. image:: zinap_trim_offset.png
    :alt: Comparator offset before and after trim over 30 mismatch samples
 
-The register file is drawn as one register cell of 66.0 um by 38.2 um placed
-six times. The picture shows the active area, poly, Metal1 to Metal4, NWell
+The register file is drawn as one register cell of 69.0 um by 38.2 um placed
+six times, with a TopMetal1 shield between each cell's fine plate and the next
+cell's coarse plate. The picture shows the active area, poly, Metal1 to Metal4, NWell
 and the outlines of the two hold plates of each cell.
 
 .. image:: zinap_regfile_layout.png
@@ -362,40 +551,80 @@ processing element, and n is Gaussian with the noise bench's sigma. n is zero
 whenever the model is compared with the transistors, whose transients are
 noiseless.
 
-The model bench fits every parameter at the corner it runs, from one 20-cycle
-transient through zinap_core (A written from IN and read, M written from A and
-read at each weight, A read again after five cycles) at IN = -10, 0 and
-+10 uA, and from the noise bench's deck. It then runs the example program on
-the model and on the transistors at the same three inputs. The fitted
-parameters of the run named in section 4 are listed below.
+The model bench fits every parameter at the corner it runs, from one 28-cycle
+transient through zinap_core at IN = -10, 0 and +10 uA (A written from IN and
+read, M written from A and read at each weight, then an idle hold of six
+cycles with the phases stopped, after which A and M are read again), and from
+the noise bench's deck. The register's droop rate comes from A's reads across
+the idle hold and M's own rate from its x1 reads two microseconds apart, never
+from a difference taken across other memories' writes, which measures the
+settling of the bias lines instead. It then runs the example program on the
+model and on the transistors at the same three inputs. The fitted parameters
+of the run named in section 4 are listed below, with M's longest hold, the
+hold after which M's x1 read has moved by 20 nA at its fitted rate.
 
-.. table:: Fitted model parameters
+.. list-table:: Fitted model parameters
+   :header-rows: 1
+   :widths: 34 22 22 22
 
-   ==========================  ===========  ===========  ===========
-   Parameter                   tt           ss_cold      ff_hot
-   ==========================  ===========  ===========  ===========
-   Register d_si               0.37 nA      23.8 nA      -59.8 nA
-   Register d_sd, c1 and c2    3.51, 3.44   3.06, 2.32   2.97, 7.04
-                               nA           nA           nA
-   M d_sd, c1 and c2           -14.0,       -22.8,       3.47,
-                               -7.81 nA     -0.24 nA     -9.25 nA
-   M d_si at x1, x1/2, x1/4    42.3, 22.0,  50.9, 27.0,  21.9, 15.6,
-                               13.5 nA      18.3 nA      11.5 nA
-   M g at x1/2, x1/4           -0.084,      -0.082,      -0.221,
-                               -0.141 %     -0.131 %     -0.410 %
-   Noise sigma                 25.6 nA      23.0 nA      28.6 nA
-   Droop rate                  -10.6 nA/us  -19.8 nA/us  -8.4 nA/us
-   Copy-mismatch sigma         55.8 nA      55.8 nA      55.8 nA
-   Agreement with transistors  0.261 %FS    0.200 %FS    0.119 %FS
-   Model's own program error   0.309 %FS    0.284 %FS    0.747 %FS
-   ==========================  ===========  ===========  ===========
-
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Register d_si
+     - 9.6 nA
+     - 43.2 nA
+     - -56.7 nA
+   * - Register d_sd, c1 and c2
+     - 2.37, 0.33 nA
+     - 2.54, 0.28 nA
+     - 4.22, -0.38 nA
+   * - M d_sd, c1 and c2
+     - 17.19, -2.06 nA
+     - 9.65, -2.61 nA
+     - 47.77, -1.57 nA
+   * - M d_si at x1, x1/2, x1/4
+     - -10.6, -3.6, -1.0 nA
+     - 26.5, 13.7, 7.1 nA
+     - -64.3, -24.9, -8.8 nA
+   * - M g at x1/2, x1/4
+     - -0.049, -0.093 %
+     - -0.026, -0.050 %
+     - -0.165, -0.320 %
+   * - Noise sigma
+     - 25.4 nA
+     - 23.3 nA
+     - 28.0 nA
+   * - Register droop rate
+     - 1.19 nA/us
+     - 0.62 nA/us
+     - 1.75 nA/us
+   * - M droop rate
+     - -27.8 nA/us
+     - -13.6 nA/us
+     - -42.6 nA/us
+   * - M's longest hold (20 nA)
+     - 0.72 us
+     - 1.47 us
+     - 0.47 us
+   * - Copy-mismatch sigma
+     - 55.8 nA
+     - 55.8 nA
+     - 55.8 nA
+   * - Agreement with transistors
+     - 0.080 %FS
+     - 0.027 %FS
+     - 0.415 %FS
+   * - Model's own program error
+     - 0.291 %FS
+     - 0.214 %FS
+     - 0.573 %FS
 
 M's copy-mismatch sigma is computed from the kit's mismatch coefficients and
 M's unit sizes as read from the netlist (NMOS units 6 um by 16 um, PMOS units
 13 um by 4 um). It gives 55.8 nA for the x1/2 + x1/4 copy error,
-against 65.9 nA measured over 10 mismatch samples at tt by the
-multiplier bench (row multiplier_copy_sigma). With ten samples that estimate
+against 70.4 nA measured over 10 mismatch samples at tt by the
+multiplier bench (row multiplier_copy_sigma) in the run of section 4. With ten samples that estimate
 is uncertain by about 23 %.
 
 The model is used as below. ``Parameters`` holds the fitted errors of one
@@ -428,8 +657,9 @@ CI.
    ===============================  ==================================================
 
 The trim record draws the untrimmed offset with a mean of -8.5 nA and a sigma
-of 24.8 nA, from the trim bench's -83 to +66 nA (3 sigma about the mean, 30
-samples at tt in the clean-clone run of 2026-12-20), and the DAC units with a
+of 24.8 nA, from the earlier trim bench's -83 to +66 nA (3 sigma about the
+mean, 30 samples at tt in the clean-clone run of commit e5781b3, before the
+trim bench ran on the element's bus), and the DAC units with a
 relative sigma of 1.80 %, computed from the unit's size (1 um by 4 um PMOS at
 gm/ID 14.5) and the kit's coefficients. The linearity record interpolates the
 polynomial fitted through three inputs, so its worst error falls on a fitted
@@ -441,51 +671,66 @@ side by side.
 8. Area and power
 =================
 
-Only the register file is drawn. Its cell is 66.0 um by 38.2 um, with every
-device under its two MIM plates, and the six cells take 396.0 um by 38.2 um
-(15,146 um2 by LVS), over the plan's 14,000 um2 (section 9). The other blocks
-are simulated from their schematics and have no drawn area yet. The trim
-search placed and routed by the stock flow has 46 cells of the kit's library
-(10 flip-flops) in 916 um2 of placed cell area, on a 140 um by 140 um die that
-the flow's power ring sets.
+Only the register file is drawn. Its cell is 69.0 um by 38.2 um, with every
+device under its two MIM plates and a TopMetal1 shield beside the fine plate,
+and the six cells take 414.0 um by 38.2 um (15,834 um2 by LVS), over the
+plan's 14,000 um2 (section 9). The other blocks are simulated from their
+schematics and have no drawn area yet. The trim search placed and routed by
+the stock flow has 46 cells of the kit's library (10 flip-flops) in 916 um2 of
+placed cell area, on a 140 um by 140 um die that the flow's power ring sets.
 
-The supply power over the example program at tt is 263 uW (limit 400 uW),
-and 215 to 313 uW over the three corners in the program runs of section 5.
-Seven memories at J = 20 uA take 140 uA of it, and the rest goes to the
-multiplier's copies, the bias and cascode references, the park followers, the
-comparator and the DAC.
+The supply power over the example program at tt is 299.5 uW (limit
+400 uW). Seven memories at J = 20 uA take 140 uA of it, and the rest goes to
+the multiplier's copies, the bias and cascode references (vcn and vcp on their
+own branches of about 13.5 uA and 8 uA), the park driver (26 uA with its error
+amplifier), the comparator and the DAC.
 
 9. Open items
 =============
 
-Every row of the specification is met in the CI run of section 4 except the
-stretch row at 10 MHz (3.22 %FS at ff_hot, cause not traced, design notes
-1.19), which gates nothing. The items below are open and stand
-on the pending list ``signoff/pending``, which CI prints.
+The items below are open and stand on the pending list ``signoff/pending``,
+which CI prints. Every row of the specification is met in the CI run of
+section 4, and the 10 MHz stretch row is met with M written for two cycles.
 
-.. table:: Open items
+.. list-table:: Open items
+   :header-rows: 1
+   :widths: 26 74
 
-   ========================  ==================================================================
-   Item                      State
-   ========================  ==================================================================
-   Register file area        15,146 um2 drawn against the plan's 14,000 um2, because two
-                             square plates of 26 and 37 um in one repeated cell cannot pack
-                             tighter (design notes, 3.1)
-   4 x 4 array               not built: 16 elements with a neighbour bus
-   Trim over supply at a     105 to 107.5 nA at fs, 0 C, 1.08 V with two zero-written
-   crossed corner            registers selected (limit 100 nA), nominal devices, outside CI
-                             (design notes, section 4)
-   Trim bench variant        bisections run back to back in one transient read every offset
-                             about 7.5 nA higher, which would put sample 6 over supply at
-                             107.5 nA; cause not traced (design notes, 5.4)
-   CI wall time              33 minutes on 8 cores against the aim of 30, for about 230
-                             CPU-minutes of simulation
-   ========================  ==================================================================
+   * - Item
+     - State
+   * - Trim over supply (own row)
+     - 112.5 nA worst of 30 samples at tt against 100 nA. Each zero-written
+       register selected at 1.08 V moves the trimmed flip by -35 to -45 nA
+       (design notes, 8.1), which adds to the trimmed residual. No attempt at
+       the registers' zero error at 1.08 V has been made yet.
+   * - Multiplier copy sigma (own row)
+     - 70.4 nA over 10 samples at tt against 70 nA (65.9 nA before the bias
+       block gained devices, which most likely redrew the samples). The
+       prediction of design note 1.16 is 64 nA.
+   * - CI time
+     - 392 CPU-minutes against at most 180 for a two-core CI (README,
+       section 2.2).
+   * - Register file area
+     - 15,834 um2 drawn against the plan's 14,000 um2 (design notes, 3.1 and 7.4)
+   * - 4 x 4 array
+     - not built: 16 elements with a neighbour bus
+   * - Trim over supply at a crossed corner
+     - 107.5 nA at fs, 0 C, 1.08 V with two zero-written registers selected,
+       nominal devices, outside CI (design notes, 8.5)
+   * - Earlier trim bench shift
+     - a variant of the earlier trim bench read every offset about 7.5 nA
+       higher; the present bench does not show it, and its cause is not known
+       (design notes, 8.6)
+   * - Operating points
+     - the trim bench's 1.08 V run in four samples, and once the multiplier
+       bench, converged only by ngspice's transient fallback
+   * - Curves of section 5
+     - drawn before the changes of the run of section 4, not redrawn
 
 Other figures that miss a plan budget but no row of the specification are
 recorded in the design notes. These are the multiplier's NMOS cascode margin
-at ss_cold (48 mV
-against 50 mV), what phase A of M leaves at ss_cold (up to 4.3 uA against
-2 uA), the trim bench's 128 s of CPU a sample (tt, nominal devices) against
-60 s, and the model bench's 5.7 CPU-minutes a corner against about four.
-
+at ss_cold (48 mV against 50 mV), what phase A of M leaves at ss_cold (up to
+4.3 uA against 2 uA), the supply power at tt against the plan's 280 uW, the
+park driver's 26 uA against about 20 uA, the trim bench's CPU a sample (about
+176 s at tt, nominal devices) against 60 s, and the model bench's CPU a corner
+against about four minutes.

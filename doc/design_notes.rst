@@ -274,6 +274,16 @@ unit, from a scratch DC sweep of one unit of each kind. Over a two-cycle hold
 at IN = 0 with the attempt-1 multiplier (a scratch run of the earlier netlist)
 to 0.94 %FS and 0.77 %FS.
 
+
+In the clean-clone run of ``.ci/run`` on commit 0499501 the copy sigma over
+the same ten seeds was 70.4 nA at tt, over the 70 nA of the row, with the
+multiplier unchanged. The bias block had gained devices for its new branches
+and its park driver (section 7), and each sample draws every device of the
+netlist in turn, so the ten samples most likely differ from those above. That
+has not been shown by a run. Ten samples give the sigma to about 23 %, and the
+prediction of 64 nA lies 9 % under the limit, so the row is listed as missed
+and the units are not resized yet.
+
 1.17 Fine reference kick in the multiplier testbench
 ----------------------------------------------------
 
@@ -1420,6 +1430,71 @@ With the trim bench at reltol 1e-3 as well it would be about 155. The
 program's tran line caps its step at 1 ns, and a cap of 5 ns cut a run from
 79 s to 70 s while moving error_pct by 0.009 %FS (Tool notes for ZINAP,
 ngspice). The program deck keeps its 1 ns cap.
+
+
+8.9 Trim over 30 samples on the merged element
+----------------------------------------------
+
+In the clean-clone run of ``.ci/run`` on commit 0499501, with the bias lines
+of section 7, the phase-gap park of note 9.1 in the decoder and in the
+reduced element, and the trim bench at reltol 1e-4, the trim rows over the 30
+samples at tt gave the figures below.
+
+.. table:: Trim over 30 samples at tt, commit 0499501
+
+   ===========================  ===========  =================  ==========
+   Figure                       Limit        Result             Where
+   ===========================  ===========  =================  ==========
+   offset after trim            100 nA       57.5 nA (code 8)   sample 9
+   offset over supply           100 nA       112.5 nA           sample 26
+   offset before trim           reported     -72 to +79 nA,     all
+                                             3 sigma about
+                                             the mean
+   ===========================  ===========  =================  ==========
+
+Seven of the 30 samples exceed 100 nA over supply, every one at 1.08 V with A
+and B selected. In sample 26 the flip went from -32.5 nA trimmed to -77.5 nA
+with A and -112.5 nA with A and B at 1.08 V. The same comparison as in note
+8.1, rerun on the merged element at reltol 1e-4 with nominal devices
+(``signoff sim corners/crossings.toml trim_compare --corner tt --samples 0
+--at core=0,1`` on the tree of commit 0499501, 385 CPU-seconds for both),
+agrees within 2.5 nA in every case, as the table below shows.
+
+.. table:: Trim flips of the merged reduced element and zinap_core, tt, nominal devices
+
+   ==========================  ============  ===============  ==========
+   Case                        zinap_core    Reduced element  Difference
+   ==========================  ============  ===============  ==========
+   1.20 V, search's code (8)   +6.9 nA       +6.9 nA          0.0 nA
+   1.08 V, A                   -36.9 nA      -34.4 nA         2.5 nA
+   1.08 V, A and B             -75.6 nA      -73.1 nA         2.5 nA
+   1.32 V, A                   +10.6 nA      +10.6 nA         0.0 nA
+   1.32 V, A and B             +14.4 nA      +14.4 nA         0.0 nA
+   ==========================  ============  ===============  ==========
+
+Each zero-written register selected at 1.08 V now moves the flip by about
+-39 nA with nominal devices, against -24 to -29 nA on commit 5ab490a (note
+8.1). The bias lines and the phase-gap park both change how a register is
+written from the empty bus, and which of them moved it has not been traced.
+The row is listed as missed, and no attempt at the registers' zero error at
+1.08 V has been made yet. In the same run the operating point of the 1.08 V
+transient converged only by ngspice's transient fallback in samples 1, 8, 22
+and 28, after gmin and source stepping failed. Their figures lie within the
+spread of the other samples, and the cause has not been traced.
+
+8.10 CPU of the CI, measured
+----------------------------
+
+The clean-clone run of ``.ci/run`` on commit 0499501 took 387 CPU-minutes
+(57 minutes on 8 cores), against the 180 projected in note 8.8 before the rows
+of sections 7 and 9 were added. The trim bench at reltol 1e-4 on the larger
+element, the hold bench and the droop bench's three runs account for most of
+the difference, and the projection's scale factor of 1.47 did not hold. The
+program deck then took KLU and a 2 ns step cap (a run at tt from 67 to 53
+CPU-seconds, error_pct at IN = -10 uA moved by 0.0002, 0.0005 and 0.0027 %FS
+at tt, ss_cold and ff_hot in plain ngspice on that run's decks). A 5 ns cap
+stopped at ibias with a time step too small. The README gives the CPU by
+bench of the run it names, and the item stays open.
 
 
 9. 10 MHz mode and io range

@@ -7,12 +7,12 @@
 ZINAP design review
 =====================
 
-The plan was reviewed twice before and during design by reviewers who saw
-only the specification and the plan. Each finding below is a failing case
+The plan was reviewed three times, before and during design, by reviewers who
+saw only the specification and the plan. Each finding below is a failing case
 worked by hand from the kit's process figures, with its severity, the fix taken
 (or the reason for none) and the bench or run that covers it. Results are from
 schematic simulations in the ``signoff run signoff/zinap.toml`` named in
-section 3, unless a row names another run.
+section 5, unless a row names another run.
 
 1. First review
 ===============
@@ -72,14 +72,47 @@ Nine findings came from the first review, and the table below holds them.
      - CPU time near the 30-minute aim, and the x1/4 fault caught by no short bench.
      - Wastes margin
      - The x1/4 fault aims at program_tt; the trim samples simulate only the blocks a compare needs.
-     - Fault check (the x1/4 patch fails program_tt, caught); CI wall time in section 4.
+     - Fault check (the x1/4 patch fails program_tt, caught); CI wall time in section 5.
 
 
-2. Second review
+2. Cases from the first landing
+===============================
+
+Three cases came from a second reading of the plan and the specification
+after the first landing. They are kept as rows or benches of the project's
+own configuration and numbered apart from the review findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by, with result
+   * - C1
+     - Compares drive the bus to a rail, where one half of every held register's write switches sees Vgs = 0. Register A, written from +10 uA, moved 212 nA (2.1 %FS) at ff_hot while E, also at +10 uA, was compared 25 times.
+     - Misses droop
+     - A bus clamp around park in compare cycles, from weak-inversion replicas (design note 1.10). A park switch in the clamp block ties the bus to park when no memory, input or compare is on it (design note 1.13).
+     - Own rows droop_under_compares (0.159 %FS, 2.1 %FS before the clamp) and idle_park (bus within 10 mV of park after an idle cycle).
+   * - C2
+     - The multiplier copies are separate devices that must match its memory to 0.27 %, and only nominal devices ran the program.
+     - Misses program over mismatch
+     - Units of 96 um2 (NMOS) and 52 um2 (PMOS) at the register's gm/ID, with their own vref replica (design notes 1.12 and 1.16).
+     - Own row program_mismatch, ten samples at +-10 uA (1.62 %FS worst of 20 values, met), and own row multiplier_copy_sigma (65.9 nA over 10 samples at tt, met).
+   * - C3
+     - The comparator read memories at the inverter's trip point instead of vref, an offset that moves with supply and with the number of memories selected.
+     - Misses the trimmed offset
+     - Fixed in the design: the inverter is coupled through a capacitor and the bus is reset to park (vref) during auto-zero.
+     - Row comparator_offset_trimmed (60 nA worst of 30 samples) and own row trim_over_supply, the code found at 1.20 V kept at 1.08 V and 1.32 V with one and two zero-written registers selected (90 nA worst of 30 samples at tt, met; at the crossed corner fs_cold_low with nominal devices 105 to 107.5 nA, missed and listed in signoff/pending).
+
+
+3. Second review
 ================
 
-Three cases came from a second reading of the plan and the specification.
-They are kept as rows or benches of the project's own configuration.
+One reviewer read the revised plan with the landed netlists and benches and
+worked five cases by hand (findings 10 to 14). The table below holds them.
 
 .. list-table::
    :header-rows: 1
@@ -91,27 +124,41 @@ They are kept as rows or benches of the project's own configuration.
      - Fix, or reason for none
      - Covered by, with result
    * - 10
-     - Compares drive the bus to a rail, where one half of every held register's write switches sees Vgs = 0. Register A, written from +10 uA, moved 212 nA (2.1 %FS) at ff_hot while E, also at +10 uA, was compared 25 times.
-     - Misses droop
-     - A bus clamp around park in compare cycles, from weak-inversion replicas (design note 1.10). A park switch in the clamp block ties the bus to park when no memory, input or compare is on it (design note 1.13).
-     - Own rows droop_under_compares (0.159 %FS, 2.1 %FS before the clamp) and idle_park (bus within 10 mV of park after an idle cycle).
+     - The noise bench read gm and the hold capacitance from device parameters and pinned hold nodes by their schematic paths, so its run was voided once the register file was extracted.
+     - Blocks a met row
+     - gm_f comes from the bus conductance at low frequency and the loop capacitance from gm_f x tau_B. The held gates must still be pinned, because an operating point holds no sampled charge, so they are reached by the extraction's flat net names (design note 3.4).
+     - Row noise on the extracted register file (23.0 to 28.6 nA over the three corners, worst at ff_hot, met).
    * - 11
-     - The multiplier copies are separate devices that must match its memory to 0.27 %, and only nominal devices ran the program.
+     - The resized multiplier's PMOS units could not reach their gm/ID while their gates sampled the register's vref replica, and the budget left out the mobility term and the width spread.
      - Misses program over mismatch
-     - Units of 96 um2 (NMOS) and 52 um2 (PMOS) at the register's gm/ID, with their own vref replica (design notes 1.12 and 1.16).
-     - Own row program_mismatch, ten samples at +-10 uA (1.62 %FS worst of 20 values, met), and own row multiplier_copy_sigma (65.9 nA over 10 samples at tt, met).
+     - M's PMOS units have their own replica (vref_m) at their own length, and the budget in design note 1.16 carries both mismatch terms and the width spread (64 nA predicted at +10 uA).
+     - Own rows multiplier_copy_sigma (65.9 nA over 10 samples at tt, met) and program_mismatch (1.62 %FS worst of 20 values, met).
    * - 12
-     - The comparator read memories at the inverter's trip point instead of vref, an offset that moves with supply and with the number of memories selected.
-     - Misses the trimmed offset
-     - Fixed in the design: the inverter is coupled through a capacitor and the bus is reset to park (vref) during auto-zero.
-     - Row comparator_offset_trimmed (60 nA worst of 30 samples) and own row trim_over_supply, the code found at 1.20 V kept at 1.08 V and 1.32 V with one and two zero-written registers selected (90 nA worst of 30 samples at tt, met; at the crossed corner fs_cold_low with nominal devices 105 to 107.5 nA, missed and listed in signoff/pending).
+     - NMOS units in strong inversion put Mc and its cascode in triode at ss_cold, and a larger gate adds tunnelling over a two-cycle hold.
+     - Misses program at ss_cold
+     - Units at gm/ID 7 with 12 um cascodes. At ss_cold and IN = +10 uA the margins at the end of phase B are 72 mV (unit) and 48 mV (cascode), 2 mV under the 50 mV budget, and M's stored current moves by +19 to -38 nA over 400 ns at ff_hot (design notes 1.16 and 1.18).
+     - Row program at ss_cold and ff_hot (0.83 %FS worst, at ff_hot and IN = -10 uA, met).
+   * - 13
+     - A model with one shared offset cannot follow M's own offset, which reaches C with weight 3/4, and a noise term left in against noiseless transients adds 55 nA.
+     - Misses model_agreement
+     - Offsets fitted for each kind of memory and each output of M, and no noise term against the transistors.
+     - Row model_agreement on the model bench (0.261 %FS worst, at tt and IN = -10 uA, met at the three corners), and the model test in which +100 nA of M offset moves C by 75 nA.
+   * - 14
+     - The extracted register file, ten program samples, the model bench and more faults add at least 80 CPU-minutes to CI.
+     - Wastes margin
+     - The layout fault aims at LVS and the logic fault at the Icarus testbench. The model fault must aim at the model's own row, so the model bench runs its five decks side by side, and the two configurations run together.
+     - CI wall time in the README (33 minutes on 8 cores, over the 30-minute aim, against 50 minutes before the model and the trim logic were added).
 
 
-3. Review of the revised plan
-=============================
+4. Third review
+===============
 
-One reviewer read the revised plan with the landed netlists and benches and
-worked five cases by hand. The table below holds them.
+The landed design was read and run at the three corners on the extracted
+register file (findings 15 to 21), and the revised plan for the bias lines,
+the park, the trim rows, the 10 MHz mode and the 4x4 array was then read by
+one reviewer who had no part in it (findings 22 to 26). The table below holds
+them. Findings 22 to 26 concern the 4x4 array, which is not built yet, so
+their tests come with it.
 
 .. list-table::
    :header-rows: 1
@@ -122,41 +169,83 @@ worked five cases by hand. The table below holds them.
      - Severity
      - Fix, or reason for none
      - Covered by, with result
-   * - 13
-     - The noise bench read gm and the hold capacitance from device parameters and pinned hold nodes by their schematic paths, so its run was voided once the register file was extracted.
-     - Blocks a met row
-     - gm_f comes from the bus conductance at low frequency and the loop capacitance from gm_f x tau_B. The held gates must still be pinned, because an operating point holds no sampled charge, so they are reached by the extraction's flat net names (design note 3.4).
-     - Row noise on the extracted register file (23.0 to 28.6 nA over the three corners, worst at ff_hot, met).
-   * - 14
-     - The resized multiplier's PMOS units could not reach their gm/ID while their gates sampled the register's vref replica, and the budget left out the mobility term and the width spread.
-     - Misses program over mismatch
-     - M's PMOS units have their own replica (vref_m) at their own length, and the budget in design note 1.16 carries both mismatch terms and the width spread (64 nA predicted at +10 uA).
-     - Own rows multiplier_copy_sigma (65.9 nA over 10 samples at tt, met) and program_mismatch (1.62 %FS worst of 20 values, met).
    * - 15
-     - NMOS units in strong inversion put Mc and its cascode in triode at ss_cold, and a larger gate adds tunnelling over a two-cycle hold.
-     - Misses program at ss_cold
-     - Units at gm/ID 7 with 12 um cascodes. At ss_cold and IN = +10 uA the margins at the end of phase B are 72 mV (unit) and 48 mV (cascode), 2 mV under the 50 mV budget, and M's stored current moves by +19 to -38 nA over 400 ns at ff_hot (design notes 1.16 and 1.18).
-     - Row program at ss_cold and ff_hot (0.83 %FS worst, at ff_hot and IN = -10 uA, met).
+     - vcn, a 1.5 uA diode on 0.2 pF shared by every cascode, was kicked 20 to 73 mV by each bus transition and recovered over 65 to 150 ns. A held read moves 10 to 12 nA per mV of vcn, so A read after M's write moved 12 nA at tt and 22 nA at ss_cold, and the model booked that settling as droop.
+     - Misses a budget, corrupts the model
+     - vcn and vcp from their own branches of ibias at nine and four times the first diode current, none fed from the DAC's 150 nA line (design note 7.1). The model's droop is fitted from an idle hold (design note 6.1).
+     - Own row hold_under_activity, 6.76 nA worst (ff_hot, limit 10 nA), against 9 to 22 nA before. Model rows model_agreement 0.415 %FS worst (ff_hot) and model_program 0.573 %FS, with the droop rates from the idle hold.
    * - 16
-     - A model with one shared offset cannot follow M's own offset, which reaches C with weight 3/4, and a noise term left in against noiseless transients adds 55 nA.
-     - Misses model_agreement
-     - Offsets fitted for each kind of memory and each output of M, and no noise term against the transistors.
-     - Row model_agreement on the model bench (0.261 %FS worst, at tt and IN = -10 uA, met at the three corners), and the model test in which +100 nA of M offset moves C by 75 nA.
+     - park followed the parked data: 133 mV above vref at ff_hot with every memory at +10 uA, which took 0.13 V of reverse bias off the hold switches' PMOS halves. The droop bench's two held signs cancelled that load.
+     - Misses a budget
+     - An error amplifier on vref drives the class-AB followers (design note 7.2), with its own stability row. The droop bench also runs with every memory at the held sign (design note 7.5).
+     - Own rows park_load (8.78 mV worst, ff_hot, limit 10 mV) and park_stability (65.4 degrees worst, ff_hot). Row droop 0.147 %FS at ff_hot, the same-sign runs within 0.1 nA of the mixed one in design note 7.5.
    * - 17
-     - The extracted register file, ten program samples, the model bench and more faults add at least 80 CPU-minutes to CI.
-     - Wastes margin
-     - The layout fault aims at LVS and the logic fault at the Icarus testbench. The model fault must aim at the model's own row, so the model bench runs its five decks side by side, and the two configurations run together.
-     - CI wall time in the README (33 minutes on 8 cores, over the 30-minute aim, against 50 minutes before the model and the trim logic were added).
+     - The trim rows ran on a reduced bench with 0.8 pF wired onto the bus and no multiplier, which read the untrimmed offset -17.5 nA where zinap_core read +7.8 nA, and each decision came from a compare after a shortened clear.
+     - A met row not measured on the product
+     - The trim bench runs an element with every block, wire load and bus load of zinap_core and a decoder cut down to its words, and takes every decision from a compare that follows a full cycle (design notes 8 and 8.1).
+     - One recorded run against zinap_core at tt: every case within 2.5 nA with nominal devices (design note 8.9). Rows comparator_offset_trimmed, comparator_offset_untrimmed and trim_over_supply over 30 samples: offset after trim 57.5 nA worst, offset before trim -72 to +79 nA (3 sigma about the mean), trim over supply 112.5 nA with 7 of the 30 samples over 100 nA, missed and listed in signoff/pending.
+   * - 18
+     - M's phase B did not settle at 10 MHz: closing M's fine write switch on a bus at the writer's coarse gate voltage kicked M by 8.7 uA at ff_hot, and 57 ns of phase B left -319 nA (program_10mhz 3.22 %FS).
+     - Misses the 10 MHz stretch row
+     - The decoder parks the bus in the phase gap of every write, released ahead of the delayed write drives (design note 9.1), and the 10 MHz mode writes M for two cycles (design note 9.2).
+     - Stretch row program_10mhz 1.02 %FS worst (ff_hot, IN = +10 uA), met at all 27 values. The 5 MHz rows program and program_tt 0.293 %FS worst (ff_hot, IN = +10 uA).
+   * - 19
+     - Register A's fine plate faced B's coarse plate with 1.74 fF (about 23 nA for a full-scale write of B), and wb_n coupled 131 aF against 31 aF from wb onto gf.
+     - Misses a budget
+     - A TopMetal1 shield on vdd between each fine plate and the next coarse plate, and wb and wb_n placed to match on gf (design note 7.4). The register file grows to 15,834 um2.
+     - Own row neighbour_write 0.810 nA worst (ff_hot, limit 5 nA). Extraction: no coupling listed from B's coarse plate, 110 aF from wb and 116 aF from wb_n.
+   * - 20
+     - The benches' ammeter and the input's return copied the internal vref through ideal sources, so io never left vref, and the datasheet gave io no range.
+     - States less than a user needs
+     - The ammeter and the input's return are fixed sources at vref's operating point (design note 9.3), and the datasheet states the io range.
+     - Own row io_range 0.353 %FS worst (ff_hot, IN = -10 uA, ammeter -20 mV).
+   * - 21
+     - The pending list left out the multiplier bench's operating point by the transient fallback and the untraced move of A under M activity, and named an unshown cause for the crossed-corner trim item. M had no stated hold, and the model booked M's droop as gain error.
+     - Records
+     - Both items are listed or closed in signoff/pending with the cause a run shows. M's longest hold at each corner is in the datasheet, and the model carries M's own droop rate.
+     - signoff/pending as printed by CI. M's hold 0.74, 1.65 and 0.48 us at tt, ss_cold and ff_hot (design note 6.1).
+   * - 22
+     - A NEWS read on the register cell as drawn joins F's drain to two buses, because select and park share one drive pair.
+     - Blocks the function (array)
+     - A seventh register N with its own drain, park drive and four NEWS switches, and no word that sets s_news or w_news with an rd bit.
+     - Not built yet (zinap_array4x4 in signoff/pending).
+   * - 23
+     - The array trim's keep rule was inverted against the element's search, so every element would end at code 0 or 15.
+     - Blocks the function (array)
+     - The bit is cleared where the current flows into the bus, as in zinap_trim_sar.
+     - Not built yet (zinap_array4x4 in signoff/pending).
+   * - 24
+     - In a column read-out the unselected rows switch a read register onto a bus that nothing holds, which slews to a rail in 25 ns, and a standby without a keeper lets every drain float near vss.
+     - Blocks the read-out and standby rows (array)
+     - Local idle where sio is set and rsel is low, and a standby keeper at vref.
+     - Not built yet (zinap_array4x4 in signoff/pending).
+   * - 25
+     - Shared, decoupled bias lines across the array are kicked 20 to 73 mV in all 16 elements at once by a flat image.
+     - Misses a budget in every element (array)
+     - One bias block an element on its own ibias branch.
+     - Not built yet (zinap_array4x4 in signoff/pending).
+   * - 26
+     - The array benches as first planned cost about 125 CPU-minutes, and the landed CI 221 to 239, over a two-core CI run's 120 minutes.
+     - Misses the CPU budget and the CI limit
+     - reltol 1e-3 in both configurations, checked against every figure it moves at the three corners (design note 8.7), with the trim bench kept at 1e-4. The array benches are priced in element-cycles when they are built.
+     - CPU-minutes of the CI by bench in the README, 392 CPU-minutes in the run of section 5, over the 180, listed in signoff/pending.
 
 
-4. Runs
+5. Runs
 =======
 
-Unless a row says otherwise, results are from ``make test`` on a clean clone
-of commit e5781b3 on 2026-12-20 (``.ci/run``, 33 minutes on 8 cores). It ran
+Unless a row says otherwise, the results of findings 1 to 14 and of cases C1
+to C3 are from ``make test`` on a clean clone of commit e5781b3 on 2026-12-20
+(``.ci/run``, 33 minutes on 8 cores). It ran
 ``signoff run signoff/regfile.toml`` and ``signoff run signoff/zinap.toml``,
 and both ended in SIGNOFF PASS. Every bench that contains the register file simulated its
 extraction (capacitance only), and every other block its schematic with
 estimated wire loads. The figures quoted before a fix (212 nA of droop under
 compares, 30.7 nA of noise, 8.39 %FS and 7.42 %FS over mismatch) come from
 earlier whole runs of the schematic on 2026-12-19.
+
+The results of findings 15 to 26 are from ``make test`` on a clean clone of
+commit bbbb9d1 on 2026-12-20 (``.ci/run``, 59 minutes on 8 cores and
+392 CPU-minutes), in which signoff/regfile.toml ended in SIGNOFF PASS and
+signoff/zinap.toml in SIGNOFF OPEN, with the two missed own rows on the
+pending list.

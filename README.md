@@ -28,8 +28,8 @@ The supply is 1.08 to 1.32 V, the temperature 0 to 85 C and the clock 5 MHz.
  +----v-------+              +------v-------+           +------v-----+
  | decoder    |--drives--+   | bias         |           | io_switch  |
  | ICW x phase|          |   | vref vref_m  |           | S_IO       |
- +------------+          |   | vcn vcp park |           +------+-----+
-                         |   | (AB follower)|                  |
+ | gap park   |          |   | vcn vcp park |           +------+-----+
+ +------------+          |   | (amplifier)  |                  |
                          |   +--------------+                  |
   ============ analogue bus ===================================+==============
      |  ^park      |  ^park      |             |              |
@@ -49,84 +49,139 @@ sizes cite the gm/ID, switch and gate-delay tables in `tables/`, which
 | Block | File | Contents |
 |---|---|---|
 | zinap_s2i_register | spice/zinap_s2i_register.sp | S2I memory, 1.0 pF coarse and 2.05 pF fine MIM, Kelvin-tapped write switches, select and park |
-| zinap_regfile | spice/zinap_regfile.sp, layout/zinap_regfile.py | registers A to F on one bus, drawn |
+| zinap_regfile | spice/zinap_regfile.sp, layout/zinap_regfile.py | registers A to F on one bus, drawn, with a TopMetal1 shield between neighbouring cells |
 | zinap_multiplier | spice/zinap_multiplier.sp | S2I memory of four units with x1/2 and x1/4 copies of both memories, units of 96 um2 (NMOS) and 52 um2 (PMOS) for matching |
 | zinap_comparator | spice/zinap_comparator.sp | two capacitor-coupled auto-zeroed inverters, bus reset to park during auto-zero |
 | zinap_trim_dac | spice/zinap_trim_dac.sp | offset-binary 4-bit DAC of 150 nA (code 8 = zero), 75 nA search sink |
-| zinap_bias | spice/zinap_bias.sp | vref, the multiplier's vref_m, vcn, vcp, DAC references and the park followers from a 10 uA ibias |
+| zinap_bias | spice/zinap_bias.sp | vref, the multiplier's vref_m, DAC references, vcn and vcp from their own branches of the 10 uA ibias, and park from an error amplifier on vref driving class-AB followers |
 | zinap_io_switch | spice/zinap_io_switch.sp | S_IO transmission gate |
 | zinap_bus_clamp | spice/zinap_bus_clamp.sp | weak-inversion clamps that hold the bus within about 0.3 V of park in compares, and the switch that parks the idle bus |
-| zinap_decoder | spice/zinap_decoder.sp | ICW and phases to switch drives and the idle drive, from kit sg13g2 cells |
+| zinap_decoder | spice/zinap_decoder.sp | ICW and phases to switch drives and the idle drive, which also parks the bus in the gap between the phases of every write, from kit sg13g2 cells |
 | zinap_core | spice/zinap_core.sp | the whole element with estimated wire loads on the routes outside the register file |
 | zinap_trim_sar | rtl/zinap_trim_sar.sv | successive-approximation trim search in SystemVerilog, with its testbench in benches/sar and its stock-flow script in flow/sar |
 | model | model/zinap_model.py | behavioural model of the transfers, the example program and the Sobel program, fitted by model/fit.py |
 
 ## 2. Results
 
-The figures below come from `make test` on a clean clone of commit e5781b3 on
-2026-12-20 (`.ci/run`, 33 minutes on 8 cores, which is over the 30-minute aim). It runs
-`signoff run` on signoff/regfile.toml and on signoff/zinap.toml side by side, and both end in
-SIGNOFF PASS. Every bench that contains the register file simulates its extraction
-(capacitance only), and every other block is simulated from its schematic, with estimated
-wire loads on the routes outside the register file and junction areas on every device. The
-comparator and multiplier benches contain no register file. The worst value over the row's
-corners, inputs and samples is shown, with where it fell. The datasheet
-([doc/datasheet.rst](doc/datasheet.rst)) gives the full tables and curves.
+The figures below come from `make test` on a clean clone of commit bbbb9d1 on
+2026-12-20 (`.ci/run` with an empty HOME and ../shared beside the clone, 59 minutes
+on 8 cores). It runs `signoff run` on signoff/regfile.toml and on signoff/zinap.toml
+side by side. signoff/regfile.toml ends in SIGNOFF PASS. signoff/zinap.toml ends in SIGNOFF
+OPEN, because two own rows fail and both stand on the pending list (section 2.3).
+The worst value over the row's corners, inputs and samples is shown, with where it
+fell. The datasheet ([doc/datasheet.rst](doc/datasheet.rst)) gives the full tables.
 
-| Row | Figure | Limit | Worst | Where | From | Status |
+Every bench that contains the register file simulates its extraction (capacitance
+only), with every other block from its schematic, estimated wire loads on the routes
+outside the register file and junction areas on every device. The "Source" column
+says which. The trim rows run on a reduced element whose bus carries the whole
+element's load (every block, the open I/O switch with the input source behind it
+and the wire loads), with the decoder cut down to the trim bench's words.
+
+| Row | Figure | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| program_tt | Program C against -0.25 IN, typical | at most 2.5 %FS | 0.41 %FS | tt, IN = -10 uA | extracted register file | met |
-| program | Program C against -0.25 IN, every corner | at most 2.5 %FS | 0.83 %FS | ff_hot, IN = -10 uA | extracted register file | met |
-| pattern | Six currents through M into A..F and back | at most 2.5 %FS | 0.54 %FS | ss_cold | extracted register file | met |
-| transfer_sd_error | Single-transfer signal-dependent error | at most 0.5 %FS | 0.121 %FS | ss_cold | extracted register file | met |
-| noise | Per-transfer noise (.noise and kT/C estimate) | at most 30 nA | 28.6 nA | ff_hot | extracted register file | met |
-| droop | Held-current droop over 5 us | at most 1 %FS | 0.145 %FS | ff_hot | extracted register file | met |
-| power | Supply power over the program | at most 400 uW | 263 uW | tt, IN = -10 uA | extracted register file | met |
-| comparator_stability | Auto-zero loop phase margin | at least 60 deg | 91.4 deg | ff_hot | schematic | met |
-| comparator_offset_trimmed | Offset after trim, 30 mismatch samples | at most 100 nA | 60 nA | tt, sample 6 | extracted register file | met |
-| comparator_offset_untrimmed | Offset before trim, 3 sigma about the mean | reported | -83 to +66 nA | tt, 30 samples | extracted register file | reported |
-| model_agreement | Model against transistors, program at -10, 0, +10 uA | at most 0.5 %FS | 0.261 %FS | tt, IN = -10 uA | model, fitted on the extracted register file | met |
+| program_tt | Program C against -0.25 IN, typical | at most 2.5 %FS | 0.259 %FS | tt, IN = +10 uA | extracted register file, other blocks schematic | met |
+| program | Program C against -0.25 IN, every corner | at most 2.5 %FS | 0.293 %FS | ff_hot, IN = +10 uA | extracted register file, other blocks schematic | met |
+| pattern | Six currents through M into A..F and back | at most 2.5 %FS | 0.532 %FS | ff_hot | extracted register file, other blocks schematic | met |
+| transfer_sd_error | Single-transfer signal-dependent error | at most 0.5 %FS | 0.061 %FS | ff_hot | extracted register file, other blocks schematic | met |
+| noise | Per-transfer noise (.noise and kT/C estimate) | at most 30 nA | 28.0 nA | ff_hot | extracted register file, other blocks schematic | met |
+| droop | Held-current droop over 5 us, mixed and same-sign data | at most 1 %FS | 0.147 %FS | ff_hot | extracted register file, other blocks schematic | met |
+| power | Supply power over the program | at most 400 uW | 299.5 uW | tt, IN = -10 uA | extracted register file, other blocks schematic | met |
+| comparator_stability | Auto-zero loop phase margin | at least 60 deg | 93.5 deg | ff_hot | schematic (comparator, DAC, clamp, bias) | met |
+| comparator_offset_trimmed | Offset after trim, 30 mismatch samples | at most 100 nA | 57.5 nA | tt, sample 9 | reduced element, extracted register file, other blocks schematic | met |
+| comparator_offset_untrimmed | Offset before trim, 3 sigma about the mean | reported | -72 to +79 nA | tt, 30 samples | reduced element, extracted register file, other blocks schematic | reported |
+| model_agreement | Model against transistors, program at -10, 0, +10 uA | at most 0.5 %FS | 0.415 %FS | ff_hot | model fitted on extracted register file, against the transistors | met |
 | sar_bench, sar_reset | Trim search testbench failures, unknown outputs after reset | 0 | 0, 0 | Icarus | logic | met |
-| sar_route | Route violations of the trim search, stock flow | 0 | 0 | ihp-sg13g2 | layout | met |
-| sar_slack_slow, sar_slack_fast | Worst slack, 5 % derate | at least 0 ns | 0.382 ns, 0.132 ns | hold | layout | met |
-| program_10mhz | Program at 10 MHz (stretch) | at most 2.5 %FS | 3.22 %FS | ff_hot, IN = -10 uA | extracted register file | missed (3 of 27 values), gates nothing |
-| sobel | Model's Sobel edge map (stretch) | at most 5 % | 1.68 % | tt | model | met |
-| regfile_sd_error | Each of A to F from +-10 uA and back (signoff/regfile.toml) | at most 0.5 %FS | 0.139 %FS | ss_cold | extracted register file | met |
-| model_program | Model's own program error (own row) | at most 2.5 %FS | 0.747 %FS | ff_hot | model | met |
-| droop_under_compares | Droop while another register is compared 25 times (own row) | at most 1 %FS | 0.159 %FS | ff_hot | extracted register file | met |
-| program_mismatch | Program over 10 mismatch samples at +-10 uA (own row) | at most 2.5 %FS | 1.62 %FS | tt, IN = -10 uA, sample 10 | extracted register file | met |
-| multiplier_ratio | x1/2 + x1/4 against 0.75 x1 (own row) | at most 40 nA | 22.7 nA | ff_hot | schematic | met |
-| multiplier_copy_sigma | Sigma of that copy error over 10 samples (own row) | at most 70 nA | 65.9 nA | tt | schematic | met |
-| compare_signs | Wrong signs for +5, +0.5, -0.5 uA (own row) | at most 0 | 0 | every corner | extracted register file | met |
-| idle_park | Bus from park after an idle cycle (own row) | at most 10 mV | 7.7 uV | ff_hot | extracted register file | met |
-| trim_over_supply | Trimmed offset at 1.08 and 1.32 V with one and two zero-written registers (own row) | at most 100 nA | 90 nA | tt, sample 6 | extracted register file | met |
+| sar_route | Route violations of the trim search, stock flow | 0 | 0 | ihp-sg13g2 | logic, placed and routed by the stock flow | met |
+| sar_slack_slow, sar_slack_fast | Worst slack, 5 % derate | at least 0 ns | 0.382 ns, 0.132 ns | hold | logic, placed and routed by the stock flow | met |
+| program_10mhz | Program at 10 MHz, M written for two cycles (stretch) | at most 2.5 %FS | 1.02 %FS | ff_hot, IN = +10 uA | extracted register file, other blocks schematic | met, gates nothing |
+| sobel | Model's Sobel edge map (stretch) | at most 5 % | 1.90 % | tt | model | met, gates nothing |
+| regfile_sd_error | Each of A to F from +-10 uA and back (signoff/regfile.toml) | at most 0.5 %FS | 0.054 %FS | ff_hot | extracted register file alone | met |
+| model_program | Model's own program error (own row) | at most 2.5 %FS | 0.573 %FS | ff_hot | model | met |
+| droop_under_compares | Droop while another register is compared 25 times (own row) | at most 1 %FS | 0.139 %FS | ff_hot | extracted register file, other blocks schematic | met |
+| program_mismatch | Program over 10 mismatch samples at +-10 uA (own row) | at most 2.5 %FS | 0.749 %FS | tt, IN = -10 uA, sample 9 | extracted register file, other blocks schematic | met |
+| multiplier_ratio | x1/2 + x1/4 against 0.75 x1 (own row) | at most 40 nA | 20.9 nA | ff_hot | schematic (no register file) | met |
+| multiplier_copy_sigma | Sigma of that copy error over 10 samples (own row) | at most 70 nA | 70.4 nA | tt | schematic (no register file) | missed, listed |
+| compare_signs | Wrong signs for +5, +0.5, -0.5 uA (own row) | 0 | 0 | every corner | extracted register file, other blocks schematic | met |
+| idle_park | Bus from park after an idle cycle (own row) | at most 10 mV | 9.40 uV | ff_hot | extracted register file, other blocks schematic | met |
+| trim_over_supply | Trimmed offset at 1.08 and 1.32 V with one and two zero-written registers (own row) | at most 100 nA | 112.5 nA | tt, sample 26 | reduced element, extracted register file, other blocks schematic | missed, listed |
+| park_stability | Park driver loop phase margin (own row) | at least 60 deg | 65.4 deg | ff_hot | extracted register file, other blocks schematic | met |
+| park_load | park from vref, every memory at +10 uA, -10 uA and none (own row) | at most 10 mV | 8.78 mV | ff_hot | extracted register file, other blocks schematic | met |
+| hold_under_activity | Held +-10 uA over 10 cycles of M writes and reads (own row) | at most 10 nA | 6.76 nA | ff_hot | extracted register file, other blocks schematic | met |
+| neighbour_write | Held register while its neighbour goes from -10 to +10 uA (own row) | at most 5 nA | 0.810 nA | ff_hot | extracted register file, other blocks schematic | met |
+| io_range | Program at -10 uA, ammeter 20 mV below and above vref (own row) | at most 2.5 %FS | 0.353 %FS | ff_hot, IN = -10 uA, ammeter -20 mV | extracted register file, other blocks schematic | met |
 
-The four planted faults are caught: the x1/4 branch built from two units fails program_tt
-(25.6 %FS), register A's fine write switch driven by pha fails transfer_sd_error (21.5 %FS)
-and, as a second entry, the model's own program row (65.8 %FS), and trim_half held after the
-search fails sar_bench (62 failed checks). The layout script with the fine write switch's
-NMOS tap drawn to the drain side of the select switch fails LVS in signoff/regfile.toml.
+The four planted faults of signoff/zinap.toml are caught: the x1/4 branch built from two
+units fails program_tt (25.0 %FS), register A's fine write switch driven by pha fails
+transfer_sd_error (19.8 %FS) and, as a second entry, the model's own program row
+(65.6 %FS), and trim_half held after the search fails sar_bench (62 failed checks).
+The layout script with the fine write switch's NMOS tap drawn to the drain side of the
+select switch fails LVS in signoff/regfile.toml.
 
-The trim bench runs the trim search RTL inside ngspice through d_cosim (Icarus) against the
-transistor comparator and DAC. The model takes its parameters from block simulations that
-its bench runs at the same corner, and the datasheet lists them. Open items, with their
-reasons, are listed in `signoff/pending`: the register file's area, the 4x4 array, the trim
-over supply at a crossed corner (a record outside CI), an untraced 7.5 nA shift of a trim
-bench variant and the CI wall time. The stretch row program_10mhz, met at 1.73 %FS before the multiplier was sized
-for matching, misses at ff_hot, and its cause has not been traced.
+The 10 MHz mode runs the same cycle at 100 ns, with one rule of its own: a write of M
+holds its word for two cycles (design notes, 9.2). The bus is parked in the gap between
+the phases of every write at both clock rates. The read-out holds the program row with
+io anywhere within vref +-20 mV (row io_range).
 
 ### 2.1 Register file layout
 
-The register file is drawn by a gdstk script, one register cell of 66.0 um by 38.2 um placed six
-times in a row, with every device under its two hold plates. The picture below shows the active
+The register file is drawn by a gdstk script, one register cell of 69.0 um by 38.2 um placed six
+times in a row, with every device under its two hold plates and a TopMetal1 strip on vdd between
+each cell's fine plate and the next cell's coarse plate. The picture below shows the active
 area, poly, Metal1 to Metal4, NWell and the plate outlines.
 
 ![Register file layout](doc/zinap_regfile_layout.png)
 
 signoff/regfile.toml checks it in the same clean-clone run: zero DRC errors in the kit's KLayout
-deck and an LVS match, with a drawn area of 15,146 um2 (396.0 um by 38.2 um). That is over the
+deck and an LVS match, with a drawn area of 15,834 um2 (414.0 um by 38.2 um). That is over the
 plan's 14,000 um2, because two square plates of 26 and 37 um in one repeated cell cannot pack
-tighter (design notes, 3.1), and it is listed in `signoff/pending`.
+tighter (design notes, 3.1) and the shield adds 3.0 um a cell (design notes, 7.4). It is listed
+in `signoff/pending`.
+
+### 2.2 CI time
+
+The run above took 392 CPU-minutes (user and system time of `.ci/run` under
+`/usr/bin/time`), against at most 180 for a CI machine with two cores and a 120-minute
+limit (aim 120). It is over, and the item stands on the pending list. The shares below
+were estimated from each run folder's wall time in that run, scaled to the measured
+total. The model and Sobel benches run their decks side by side, so their shares and
+that of the model's fault come from the CPU seconds that each run records for its decks.
+
+| Bench | Runs | CPU-minutes | Share |
+|---|---|---|---|
+| program | 74 | 97.5 | 25 % |
+| trim | 30 | 89.0 | 23 % |
+| fault fine_write_on_pha (transfer) | 4 | 26.9 | 7 % |
+| model | 3 | 25.1 | 6 % |
+| fault fine_write_on_pha_model (model) | 4 | 22.3 | 6 % |
+| hold | 3 | 18.0 | 5 % |
+| droop | 1 | 17.2 | 4 % |
+| fault x4_branch_two_units (program_tt) | 10 | 16.5 | 4 % |
+| transfer | 3 | 15.2 | 4 % |
+| pattern | 3 | 10.5 | 3 % |
+| multiplier | 13 | 9.8 | 2 % |
+| regfile (signoff/regfile.toml) | 3 | 8.5 | 2 % |
+| io_range | 6 | 8.0 | 2 % |
+| compare | 3 | 6.8 | 2 % |
+| droop_compare | 1 | 5.3 | 1 % |
+| sobel | 1 | 4.2 | 1 % |
+| sar_flow | 1 | 2.1 | 1 % |
+| noise | 3 | 1.0 | 0 % |
+| park_loop | 3 | 0.7 | 0 % |
+| fault fine_tap_on_drain (LVS) | 1 | 0.1 | 0 % |
+| comparator | 3 | 0.1 | 0 % |
+| fault trim_half_held (sar_bench) | 2 | 0.0 | 0 % |
+| sar_bench | 1 | 0.0 | 0 % |
+| whole CI (make test, with installs and the layout) | | 392 | 100 % |
+
+### 2.3 Open items
+
+Open items, with their reasons, are listed in `signoff/pending`, which CI prints. Two own
+rows fail in the run above: trim_over_supply (each zero-written register selected at 1.08 V
+moves the trimmed flip by -35 to -45 nA) and multiplier_copy_sigma (70.4 nA over ten samples
+against 70). The others are the CI's CPU, the register file's area, the 4x4 array, the trim
+over supply at a crossed corner, an untraced 7.5 nA shift of an earlier trim bench, and two
+operating points that converged by ngspice's transient fallback.
 
 ## 3. Use
 

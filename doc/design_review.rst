@@ -203,7 +203,7 @@ their tests come with it.
      - The pending list left out the multiplier bench's operating point by the transient fallback and the untraced move of A under M activity, and named an unshown cause for the crossed-corner trim item. M had no stated hold, and the model booked M's droop as gain error.
      - Records
      - Both items are listed or closed in signoff/pending with the cause a run shows. M's longest hold at each corner is in the datasheet, and the model carries M's own droop rate.
-     - signoff/pending as printed by CI. M's hold 0.74, 1.65 and 0.48 us at tt, ss_cold and ff_hot (design note 6.1).
+     - signoff/pending as printed by CI. M's hold 0.72, 1.47 and 0.47 us at tt, ss_cold and ff_hot in the run of section 5 (datasheet, section 7).
    * - 22
      - A NEWS read on the register cell as drawn joins F's drain to two buses, because select and park share one drive pair.
      - Blocks the function (array)

@@ -673,8 +673,8 @@ side by side.
 
 Only the register file is drawn. Its cell is 69.0 um by 38.2 um, with every
 device under its two MIM plates and a TopMetal1 shield beside the fine plate,
-and the six cells take 414.0 um by 38.2 um (15,834 um2 by LVS), over the
-plan's 14,000 um2 (section 9). The other blocks are simulated from their
+and the six cells take 414.0 um by 38.2 um (15,834 um2 by LVS), over its
+area target of 14,000 um2 (section 9). The other blocks are simulated from their
 schematics and have no drawn area yet. The trim search placed and routed by
 the stock flow has 46 cells of the kit's library (10 flip-flops) in 916 um2 of
 placed cell area, on a 140 um by 140 um die that the flow's power ring sets.
@@ -711,7 +711,7 @@ section 4, and the 10 MHz stretch row is met with M written for two cycles.
      - 392 CPU-minutes against at most 180 for a two-core CI (README,
        section 2.2).
    * - Register file area
-     - 15,834 um2 drawn against the plan's 14,000 um2 (design notes, 3.1 and 7.4)
+     - 15,834 um2 drawn against an area target of 14,000 um2 (design notes, 3.1 and 7.4)
    * - 4 x 4 array
      - not built: 16 elements with a neighbour bus
    * - Trim over supply at a crossed corner
@@ -727,10 +727,10 @@ section 4, and the 10 MHz stretch row is met with M written for two cycles.
    * - Curves of section 5
      - drawn before the changes of the run of section 4, not redrawn
 
-Other figures that miss a plan budget but no row of the specification are
+Other figures that miss a design target but no row of the specification are
 recorded in the design notes. These are the multiplier's NMOS cascode margin
 at ss_cold (48 mV against 50 mV), what phase A of M leaves at ss_cold (up to
-4.3 uA against 2 uA), the supply power at tt against the plan's 280 uW, the
+4.3 uA against 2 uA), the supply power at tt against its target of 280 uW, the
 park driver's 26 uA against about 20 uA, the trim bench's CPU a sample (about
 176 s at tt, nominal devices) against 60 s, and the model bench's CPU a corner
 against about four minutes.

@@ -20,9 +20,11 @@ CONFIG = "signoff/zinap.toml"
 RUNS = ROOT / "build" / "figures"
 DOC = ROOT / "doc"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
-# the trim bench's logs left by a whole signoff run
-SIGNOFF_TRIM = ROOT / "build" / "signoff" / "zinap" / "spec" / "trim"
+# logs left by a whole signoff run of the same tree
+SIGNOFF_RUN = ROOT / "build" / "signoff" / "zinap"
 SIZE_LIMIT = 150_000
+# the droop deck's hold starts when B's first read-out ends
+HOLD_START = 2.0e-6
 SOURCE = "extracted register file, other blocks from their schematics"
 
 
@@ -36,7 +38,7 @@ class FigureError(Exception):
 def simulate(bench, corners, out, jobs, samples=0, reuse=False, at=None):
     """Runs one bench with signoff sim into out, unless reuse finds its logs."""
     if reuse and list(out.glob("spec/*/*/run.log")):
-        return
+        return f"signoff sim {bench}"
     command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners),
                "--samples", str(samples), "--out", str(out.relative_to(ROOT)), "-j", str(jobs)]
     if at:
@@ -45,6 +47,16 @@ def simulate(bench, corners, out, jobs, samples=0, reuse=False, at=None):
     result = subprocess.run(command, cwd=ROOT)
     if result.returncode != 0:
         raise FigureError(f"signoff sim {bench} failed with exit code {result.returncode}")
+    return f"signoff sim {bench}"
+
+
+def runs_of(bench, corners, jobs, reuse, at=None):
+    """The folder and origin of a bench's nominal runs: the whole signoff run's
+    where it holds every corner, otherwise runs made here."""
+    if all(list((SIGNOFF_RUN / "spec" / bench).glob(f"{corner}*/run.log")) for corner in corners):
+        return SIGNOFF_RUN, "signoff run signoff/zinap.toml"
+    out = RUNS / bench
+    return out, simulate(bench, corners, out, jobs, reuse=reuse, at=at)
 
 
 def figure_value(log, name):
@@ -108,8 +120,8 @@ def sample_logs(folder):
 
 def trim_offsets(out, jobs, reuse, samples):
     """Offsets before and after trim per sample, from a signoff run or our own."""
-    logs = sample_logs(SIGNOFF_TRIM)
-    origin = "signoff run"
+    logs = sample_logs(SIGNOFF_RUN / "spec" / "trim")
+    origin = "signoff run signoff/zinap.toml"
     if len(logs) != samples:
         simulate("trim", ["tt"], out, jobs, samples=samples, reuse=reuse)
         logs = sample_logs(out / "spec" / "trim")
@@ -138,7 +150,7 @@ def caption(figure, text):
     figure.text(0.01, 0.01, text, fontsize=7, color="0.3")
 
 
-def plot_program(out):
+def plot_program(out, origin):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5.2), sharex=True,
                                          gridspec_kw={"height_ratios": [2, 1]})
     for corner in CORNERS:
@@ -155,12 +167,12 @@ def plot_program(out):
     bottom.set_xlabel("IN (uA)")
     bottom.grid(alpha=0.3)
     top.set_title("Program output C against IN")
-    caption(figure, f"signoff sim program, nominal devices; {SOURCE}")
+    caption(figure, f"{origin}, nominal devices; {SOURCE}")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     save(figure, "zinap_program.png")
 
 
-def plot_transfer(out):
+def plot_transfer(out, origin):
     figure, axes = plt.subplots(figsize=(6, 3.8))
     for corner in CORNERS:
         points = transfer_errors(out, corner)
@@ -170,12 +182,12 @@ def plot_transfer(out):
     axes.set_title("Single-transfer error against IN")
     axes.legend(fontsize=8)
     axes.grid(alpha=0.3)
-    caption(figure, f"signoff sim transfer, nominal devices; {SOURCE}")
+    caption(figure, f"{origin}, nominal devices; {SOURCE}")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     save(figure, "zinap_transfer.png")
 
 
-def plot_droop(out):
+def plot_droop(out, origin):
     (time, current, a_coarse, a_fine, b_coarse, b_fine), reads = droop_waveform(out)
     time_us = [t * 1e6 for t in time]
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5.2), sharex=True)
@@ -186,17 +198,16 @@ def plot_droop(out):
     top.set_title(f"Held current at ff_hot: A {reads['droop_a_na']:+.1f} nA, "
                   f"B {reads['droop_b_na']:+.1f} nA over 5 us", fontsize=10)
     top.grid(alpha=0.3)
-    # hold from the end of B's first read-out, 1.0 us
-    start = next(index for index, t in enumerate(time) if t >= 1.0e-6)
+    start = next(index for index, t in enumerate(time) if t >= HOLD_START)
     for trace, label in ((a_coarse, "A coarse gate"), (a_fine, "A fine gate"),
                          (b_coarse, "B coarse gate"), (b_fine, "B fine gate")):
         bottom.plot(time_us[start:], [(v - trace[start]) * 1e3 for v in trace[start:]],
                     linewidth=0.8, label=label)
-    bottom.set_ylabel("change from 1.0 us (mV)")
+    bottom.set_ylabel(f"change from {HOLD_START * 1e6:.1f} us (mV)")
     bottom.set_xlabel("time (us)")
     bottom.legend(fontsize=7, ncol=2)
     bottom.grid(alpha=0.3)
-    caption(figure, f"signoff sim droop --corner ff_hot; {SOURCE}")
+    caption(figure, f"{origin}, ff_hot; {SOURCE}")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     save(figure, "zinap_droop.png")
 
@@ -229,18 +240,9 @@ def main():
     arguments = parser.parse_args()
 
     try:
-        program = RUNS / "program"
-        simulate("program", CORNERS, program, arguments.jobs, reuse=arguments.reuse,
-                 at="fclk_mhz=5")
-        plot_program(program)
-
-        transfer = RUNS / "transfer"
-        simulate("transfer", CORNERS, transfer, arguments.jobs, reuse=arguments.reuse)
-        plot_transfer(transfer)
-
-        droop = RUNS / "droop"
-        simulate("droop", ["ff_hot"], droop, arguments.jobs, reuse=arguments.reuse)
-        plot_droop(droop)
+        plot_program(*runs_of("program", CORNERS, arguments.jobs, arguments.reuse, at="fclk_mhz=5"))
+        plot_transfer(*runs_of("transfer", CORNERS, arguments.jobs, arguments.reuse))
+        plot_droop(*runs_of("droop", ["ff_hot"], arguments.jobs, arguments.reuse))
 
         plot_trim(RUNS / "trim", arguments.jobs, arguments.reuse, arguments.trim_samples)
     except FigureError as error:

@@ -134,7 +134,7 @@ area, poly, Metal1 to Metal4, NWell and the plate outlines.
 
 signoff/regfile.toml checks it in the same clean-clone run: zero DRC errors in the kit's KLayout
 deck and an LVS match, with a drawn area of 15,834 um2 (414.0 um by 38.2 um). That is over the
-plan's 14,000 um2, because two square plates of 26 and 37 um in one repeated cell cannot pack
+register file's area target of 14,000 um2, because two square plates of 26 and 37 um in one repeated cell cannot pack
 tighter (design notes, 3.1) and the shield adds 3.0 um a cell (design notes, 7.4). It is listed
 in `signoff/pending`.
 

@@ -68,8 +68,11 @@ vread read 0 0
 
 .save v(cmp_out) v(xcore.bus) v(xcore.park) v(vdd) v(vref)
 
+* KLU and a 20 ns step limit between the PWL breakpoints (design notes, 10.2)
+.option klu
+
 .control
-tran 1n 2.2u
+tran 1n 2.2u 0 20n
 * cmp_out is high when the net current flows into the bus: an input of +IN
 * raises the bus, a register written from +IN sinks it and lowers the bus
 compose expects values 1 1 0 0 0 1

@@ -73,6 +73,9 @@ vread read 0 pwl(0 0 {8*tc} 0 {8*tc+tr} 1 {10*tc} 1 {10*tc+tr} 0 {34*tc} 0 {34*t
 .save v(io) v(vref) i(vmeter) v(xcore.bus)
 .save v(xcore.xregfile.xa_d) v(xcore.xregfile.xa_gc) v(xcore.xregfile.xa_gf) v(xcore.xregfile.xb_d) v(xcore.xregfile.xb_gc) v(xcore.xregfile.xb_gf) v(xcore.wa_a) v(xcore.wa_n_a) v(xcore.wb_a) v(xcore.wb_n_a) v(xcore.wa_b) v(xcore.wa_n_b) v(xcore.wb_b) v(xcore.wb_n_b)
 
+* KLU and a 20 ns step limit between the PWL breakpoints (design notes, 10.2)
+.option klu
+
 .control
 * vectors live in the plot of the last analysis, so each run's droops are
 * kept in set variables
@@ -80,7 +83,7 @@ vread read 0 pwl(0 0 {8*tc} 0 {8*tc+tr} 1 {10*tc} 1 {10*tc+tr} 0 {34*tc} 0 {34*t
 * ------------------------------------------------------------------------------
 * mixed run
 * ------------------------------------------------------------------------------
-tran 1n 7200n
+tran 1n 7200n 0 20n
 let a_before = 1e99
 let b_before = 1e99
 let a_after = 1e99
@@ -211,7 +214,7 @@ alterparam in_e = 10
 alterparam in_f = 10
 alterparam in_m = 10
 reset
-tran 1n 7200n
+tran 1n 7200n 0 20n
 let a_before = 1e99
 let b_before = 1e99
 let a_after = 1e99
@@ -243,7 +246,7 @@ alterparam in_e = -10
 alterparam in_f = -10
 alterparam in_m = -10
 reset
-tran 1n 7200n
+tran 1n 7200n 0 20n
 let a_before = 1e99
 let b_before = 1e99
 let a_after = 1e99

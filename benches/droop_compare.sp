@@ -66,8 +66,11 @@ vread read 0 pwl(0 0 {3*tc} 0 {3*tc+tr} 1 {5*tc} 1 {5*tc+tr} 0 {31*tc} 0 {31*tc+
 
 .save v(io) v(vref) i(vmeter) v(xcore.bus) v(cmp_out)
 
+* KLU and a 20 ns step limit between the PWL breakpoints (design notes, 10.2)
+.option klu
+
 .control
-tran 1n 6.6u
+tran 1n 6.6u 0 20n
 let a_before = 1e99
 let b_before = 1e99
 let a_after = 1e99

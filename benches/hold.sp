@@ -109,8 +109,11 @@ vread read 0 pwl(0 0 {4*tc} 0 {4*tc+tr} 1 {6*tc} 1 {6*tc+tr} 0 {7*tc} 0 {7*tc+tr
 
 .save v(io) v(vref) i(vmeter) v(xcore.bus) v(xcore.park) v(xcore.vcn) v(xcore.vcp)
 
+* KLU and a 20 ns step limit between the PWL breakpoints (design notes, 10.2)
+.option klu
+
 .control
-tran 1n 6800n
+tran 1n 6800n 0 20n
 let park_from_vref = v(xcore.park) - v(vref)
 let park_none = 1e99
 let a_before = 1e99

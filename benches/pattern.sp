@@ -78,8 +78,11 @@ vread read 0 pwl(0 0 {13*tc} 0 {13*tc+tr} 1)
 
 .save v(io) v(vref) i(vmeter) v(xcore.bus)
 
+* KLU and a 20 ns step limit between the PWL breakpoints (design notes, 10.2)
+.option klu
+
 .control
-tran 1n 3.8u
+tran 1n 3.8u 0 20n
 
 * two transfers and a read give +IN at the meter
 compose expects values 10 (-7.5) 5 (-2.5) 7.5 (-10)

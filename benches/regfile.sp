@@ -15,16 +15,15 @@ ZINAP register file alone: A to F each written with +10, -10 and 0 uA and read b
 .param tr = 1n
 
 * ------------------------------------------------------------------------------
-* supplies, bias and controller buffers
+* supplies, bias and ICW drive
 * ------------------------------------------------------------------------------
 vdd    vdd    0 {vdd}
-vdd_b  vdd_b  0 {vdd}
 xibias ibias vdd zinap_bias_source
 xbias  ibias vref vref_m vcn vcp park vbn_dac vbp_dac vdd 0 zinap_bias
 
-xctl s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 spha sphb
+xdrive s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 spha sphb
 + icw0 icw1 icw2 icw3 icw4 icw5 icw6 icw7 icw8 icw9 icw10 icw11 icw12 icw13
-+ icw14 icw15 icw16 icw17 pha phb vdd_b 0 zinap_controller
++ icw14 icw15 icw16 icw17 pha phb zinap_drive
 
 * pha starts high, so that the operating point sees the clear cycle in phase A
 * with every hold node defined
@@ -125,8 +124,12 @@ vread  read  0 pulse(0 1 {2*tc} {tr} {tr} {tc-tr} {2*tc})
 
 .save i(vmeter) v(bus) v(vref)
 
+* KLU, trapezoidal integration and a 20 ns step limit between the PWL
+* breakpoints (design notes, 10.2)
+.option klu method=trap
+
 .control
-tran 2n 7.4u
+tran 2n 7.4u 0 20n
 let failed = 0
 let sdmax = 0
 foreach register 0 1 2 3 4 5

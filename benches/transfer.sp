@@ -61,6 +61,9 @@ vread read 0 pwl(0 0 {2*tc} 0 {2*tc+tr} 1)
 
 .save v(io) v(vref) i(vmeter) v(xcore.bus)
 
+* KLU and a 20 ns step limit between the PWL breakpoints (design notes, 10.2)
+.option klu
+
 .control
 * IN = 0 first: its error is the offset the others are taken against
 let offset = 1e99
@@ -69,7 +72,7 @@ let failed = 0
 foreach value 0 -10 -7.5 -5 -2.5 2.5 5 7.5 10
   alterparam iin_now = $value
   reset
-  tran 1n 600n
+  tran 1n 600n 0 20n
   let out = 1e99
   let vbus = 1e99
   meas tran out avg i(vmeter) from=580n to=600n

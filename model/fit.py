@@ -102,8 +102,9 @@ def block_deck(cycles, period=zm.CYCLE, step=2e-9):
     lines.append("viin iin 0 " + pwl([value for _, value, _ in cycles], period))
     lines.append("vread read 0 " + pwl([1 if name else 0 for _, _, name in cycles], period))
     lines.append(".save v(io) v(vref) i(vmeter) v(xcore.bus)")
+    lines.append(".option klu")
     lines.append(".control")
-    lines.append(f"tran {step:.4g} {count * period:.4g}")
+    lines.append(f"tran {step:.4g} {count * period:.4g} 0 20n")
     for k, (_, _, name) in enumerate(cycles):
         if name:
             end = (k + 1) * period

@@ -88,7 +88,8 @@ def deck():
             "v(xcore.xregfile.xb_d) v(xcore.xregfile.xb_gc) v(xcore.xregfile.xb_gf) v(xcore.wa_a) "
             "v(xcore.wa_n_a) v(xcore.wb_a) v(xcore.wb_n_a) v(xcore.wa_b) v(xcore.wa_n_b) v(xcore.wb_b) "
             "v(xcore.wb_n_b)",
-            "", ".control",
+            "", "* KLU and a 20 ns step limit between the PWL breakpoints (design notes, 10.2)",
+            ".option klu", "", ".control",
             "* vectors live in the plot of the last analysis, so each run's droops are",
             "* kept in set variables"]
     for number, (case, currents) in enumerate(CASES):
@@ -96,7 +97,7 @@ def deck():
         if number:
             out += [f"alterparam in_{name} = {value}" for name, value in currents.items()]
             out.append("reset")
-        out.append(f"tran 1n {stop}n")
+        out.append(f"tran 1n {stop}n 0 20n")
         for name in READS:
             out.append(f"let {name} = 1e99")
         for name, cycle in READS.items():

@@ -77,7 +77,8 @@ def deck():
     out.append(wrap(f"viin iin 0 pwl({' '.join(points)})"))
     out.append(wrap(f"vread read 0 pwl({' '.join(reads)})"))
     out += ["", ".save v(io) v(vref) i(vmeter) v(xcore.bus) v(xcore.park) v(xcore.vcn) v(xcore.vcp)",
-            "", ".control", f"tran 1n {cycles * 200}n",
+            "", "* KLU and a 20 ns step limit between the PWL breakpoints (design notes, 10.2)",
+            ".option klu", "", ".control", f"tran 1n {cycles * 200}n 0 20n",
             "let park_from_vref = v(xcore.park) - v(vref)"]
     names = list(MARKS)
     for name in names:

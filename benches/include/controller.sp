@@ -53,6 +53,36 @@ xphb_2 phb  sphb_b vdd vss sg13g2_inv_1
 .ends zinap_controller
 
 * ------------------------------------------------------------------------------
+* ICW and phase drive through a source resistance
+* ------------------------------------------------------------------------------
+* Every ICW bit and phase reaches the decoder from its 1 ns edge source through
+* 1 kohm, in place of the two inverters above, which cost about 15 % of a run.
+.subckt zinap_drive s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
++ s16 s17 spha sphb icw0 icw1 icw2 icw3 icw4 icw5 icw6 icw7 icw8 icw9 icw10
++ icw11 icw12 icw13 icw14 icw15 icw16 icw17 pha phb
+rs0   s0     icw0    1k
+rs1   s1     icw1    1k
+rs2   s2     icw2    1k
+rs3   s3     icw3    1k
+rs4   s4     icw4    1k
+rs5   s5     icw5    1k
+rs6   s6     icw6    1k
+rs7   s7     icw7    1k
+rs8   s8     icw8    1k
+rs9   s9     icw9    1k
+rs10  s10    icw10   1k
+rs11  s11    icw11   1k
+rs12  s12    icw12   1k
+rs13  s13    icw13   1k
+rs14  s14    icw14   1k
+rs15  s15    icw15   1k
+rs16  s16    icw16   1k
+rs17  s17    icw17   1k
+rpha  spha   pha     1k
+rphb  sphb   phb     1k
+.ends zinap_drive
+
+* ------------------------------------------------------------------------------
 * bias current source
 * ------------------------------------------------------------------------------
 * 10 uA from the supply into ibias, with 100 Mohm of source resistance

@@ -1,20 +1,23 @@
 * ------------------------------------------------------------------------------
-* harness.sp   supplies, bias, controller, port and the core
+* harness.sp   supplies, bias, ICW drive, port and the core
 * ------------------------------------------------------------------------------
-* The deck that includes this file supplies s0..s17, spha and sphb (ideal ICW
-* and phase edges), iin (input in uA) and read (read-out enable).
+* The deck that includes this file supplies s0..s17, spha and sphb (ICW and
+* phase edges of 1 ns), iin (input in uA) and read (read-out enable).
 .include benches/include/controller.sp
 .include spice/zinap_core.sp
 
+* Trapezoidal integration takes 15 to 33 % fewer Newton iterations than the
+* configuration's gear on these decks (design notes, 10.2).
+.option method=trap
+
 * supplies and bias
 vdd    vdd    0 {vdd}
-vdd_b  vdd_b  0 {vdd}
 xibias ibias vdd zinap_bias_source
 
-* controller buffers
-xctl s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 spha sphb
+* ICW and phase drive
+xdrive s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 spha sphb
 + icw0 icw1 icw2 icw3 icw4 icw5 icw6 icw7 icw8 icw9 icw10 icw11 icw12 icw13
-+ icw14 icw15 icw16 icw17 pha phb vdd_b 0 zinap_controller
++ icw14 icw15 icw16 icw17 pha phb zinap_drive
 
 * trim at code 8, search sink off
 vtrim0 trim0     0 0

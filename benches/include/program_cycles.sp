@@ -72,7 +72,7 @@ vread read 0 pwl(0 0 {6*tc+tx} 0 {6*tc+tx+tr} 1)
 .option klu
 
 .control
-tran 2n $&tstop
+tran 2n $&tstop 0 20n
 let c_out = 1e99
 let i_supply = 1e99
 let tfrom = tstop - 20n

@@ -66,13 +66,12 @@ vread read 0 pwl(0 0 {6*tc+tx} 0 {6*tc+tx+tr} 1)
 .csparam supply = {vdd}
 .save v(io) v(vref) i(vmeter) i(vdd) v(xcore.bus)
 
-* KLU and a 2 ns step cap took a run from 67 to 53 CPU-s at tt and moved
-* error_pct at IN = -10 uA by at most 0.003 %FS at the three corners. A 5 ns
-* cap stopped at ibias with a time step too small.
+* KLU and a 2 ns step limit. A 20 ns limit moved error_pct at ss_cold by up to
+* 0.014 %FS under trap and 0.045 %FS under gear (design notes, 10.2).
 .option klu
 
 .control
-tran 2n $&tstop 0 20n
+tran 2n $&tstop
 let c_out = 1e99
 let i_supply = 1e99
 let tfrom = tstop - 20n

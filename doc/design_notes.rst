@@ -1638,3 +1638,149 @@ commit 610e211.
 C moves by about 1 nA for each mV of io, as the output conductance of about
 1 uS predicts. io may therefore lie within vref +-20 mV at every corner with
 the program row met.
+
+
+10. CPU of the CI
+=================
+
+CI runs ``signoff run`` on signoff/zinap.toml and signoff/regfile.toml, and
+the clean-clone run of bbbb9d1 took 392 CPU-minutes (README, section 2.2).
+CI must stay within 180 CPU-minutes, of which the element's benches may take
+120, so that the 4x4 array's 60 fit. About 91 % of a run is device
+evaluation, so a run costs about its devices times its Newton iterations. The
+set-up levers act on both, and the faults and what the benches simulate set
+the number of runs.
+
+Every price below is the user and system time of one bench at one corner,
+
+``/usr/bin/time -f "%U %S %e" signoff sim signoff/zinap.toml BENCH --corner CORNER --samples 0 --out build/RUN -j 1``
+
+(signoff/regfile.toml for the register file bench), on a machine shared with
+other runs, with at most three simulations at a time. The present set-up ran
+on commit 2bb56e0 and the chosen one on commit a3b3f48, whose decks differ
+from it only in comments. The model bench ran its decks one after another
+(``ZINAP_MODEL_JOBS=1``). The register file is the extraction in every bench
+that holds it, with every other block from its schematic.
+
+10.1 Price by bench
+-------------------
+
+The runs of each bench in CI are counted from the two configurations. The
+program runs 27 times for the program row, which program_tt and power share at
+tt, 27 times for program_10mhz and 20 times for program_mismatch (10 samples at
+two inputs), and io_range runs two ammeter values at three corners. A fault
+reruns its row at every corner of that row. An element-cycle is one clock
+cycle of one element, of 200 ns at 5 MHz. The trim and multiplier benches were
+priced once at tt on the present commit. The table below gives the price of
+a run at tt with the present set-up and with the chosen one (section 10.2).
+
+@@PRICE@@
+
+A run of the program deck at tt was split by lever in plain ngspice with
+``rusage all`` after its ``tran`` line, on the run folder's deck at IN =
+-10 uA, as the table below shows. The controller's inverters and gear cost
+about a third each of what the chosen set-up saves, and the 20 ns step
+limit, which the program deck does not take (section 10.2), the rest.
+
+@@LEVERS@@
+
+10.2 Set-up levers
+------------------
+
+The controller's two kit inverters on each ICW bit and phase are replaced by
+a 1 kohm source resistance between each PWL source, with its 1 ns edges, and
+the decoder's input (zinap_drive in the controller include). That takes 80
+devices out of every deck that includes the harness and out of the register
+file bench. zinap_controller stays for the trim search. The harness sets
+``method=trap`` after the configuration's gear, and the register file bench
+sets it in its own deck, because signoff/zinap.toml also serves the trim and
+multiplier benches. Every transient deck of the element sets KLU, and every
+``tran`` line other than the program's lets the step grow to 20 ns between the
+PWL breakpoints, so an idle hold or a settled phase B is crossed in a few
+steps. The noise bench keeps the default solver, because KLU breaks
+``.noise``, and the park loop and comparator benches run no transient.
+
+All the levers were first tried together on each bench. In the program deck
+a 20 ns limit moved error_pct at ss_cold by 0.014 %FS with trap and by
+0.045 %FS with gear, and a 5 ns limit by 0.011 %FS, so the program deck keeps
+its 2 ns limit and takes the drive, trap and KLU. The model bench runs the
+program deck, so it was rerun with that deck. Every figure that the chosen
+set-up can move is given below at the three corners, before (commit 2bb56e0)
+and after (commit a3b3f48), from the commands of section 10 with ``--at
+fclk_mhz=5 --at iin_ua=-10,0,10`` for the program, ``--at fclk_mhz=10 --at
+iin_ua=-10`` for the 10 MHz program and ``--at fclk_mhz=5 --at iin_ua=-10 --at
+meter_mv=-20,20`` for io_range. The program's figures at 5 MHz come from the
+model bench's program decks, which are the program bench's deck.
+
+@@CHECK@@
+
+@@CHECKTEXT@@
+
+10.3 Faults
+-----------
+
+A fault reruns its row at every corner of the row, so it is aimed at the
+shortest row that catches the same slip. The x1/4 branch built from two units
+moves the x1/2 + x1/4 output by 2.5 uA at 10 uA, which the multiplier bench
+reads directly, and register A's fine write switch on pha corrupts A's every
+write, which the program reads through A, M and D. The fault on the model's own
+row must stay on the model bench, which section 10.2 made cheaper. Each
+retargeted fault was run at every corner of its new row on a copy of the tree
+with the patch applied,
+
+``signoff sim signoff/zinap.toml BENCH --corner tt,ss_cold,ff_hot --samples 0``
+
+with the io_range row's own ``--at`` values, and the results are given below.
+
+@@FAULTS@@
+
+10.4 What the benches simulate
+------------------------------
+
+Every bench was read for cycles, transients and operating points that its
+figures do not need. No row, sample, corner, input value, fault or gate was
+removed, and nothing that a row measures was shortened. The findings are
+listed below.
+
+- The model bench's block deck ends in six hold cycles with the phases
+  stopped. They were simulated at a 2 ns step and now take a few steps each.
+  The block deck went from 171 to 72 CPU-s at tt.
+- The droop bench holds for 24 cycles in each of its three runs, and the hold
+  bench runs 34 cycles. Both now cross the settled part of every cycle at up
+  to 20 ns.
+- Every deck that includes the harness finds vref at an operating point for
+  the ammeter, resets the circuit and finds the transient's own operating
+  point. @@ALTER@@
+- The transfer bench resets and finds a new operating point for each of its
+  nine inputs, although the first 200 ns (the clear) are the same for all of
+  them. ngspice cannot start a transient from a saved state, and chaining the
+  inputs in one transient would write A from a held value in place of a
+  clear, so the bench was left as it is.
+- The model bench runs the program deck at IN = -10, 0 and +10 uA, which the
+  program bench also runs at every corner, and the Sobel bench runs the model
+  bench's block and noise decks again at tt. Benches share no results, so
+  both keep their decks.
+
+10.5 Operating points
+---------------------
+
+The run.log of every run in this section was searched for ngspice's
+"Transient op started". None of them has it: every operating point converged
+by Newton or by gmin stepping, which the logs report as "Dynamic gmin stepping
+completed". That covers the program (both clock rates), io_range, transfer,
+pattern, hold, droop, droop_compare, compare, noise, model and Sobel benches
+of signoff/zinap.toml and the register file bench of signoff/regfile.toml, at
+tt, ss_cold and ff_hot (droop and droop_compare at ff_hot alone), with nominal
+devices. The mismatch samples of program_mismatch were not run here.
+
+10.6 Projected CPU of the CI
+----------------------------
+
+The table below scales each bench's CPU-minutes in the clean-clone run of
+bbbb9d1 (README, section 2.2) by its price ratio at tt from section 10.1 and
+by its new count of runs. The trim and multiplier benches keep their present
+price and are set up elsewhere.
+
+@@PROJECTION@@
+
+@@PROJTEXT@@

@@ -124,12 +124,12 @@ vread  read  0 pulse(0 1 {2*tc} {tr} {tr} {tc-tr} {2*tc})
 
 .save i(vmeter) v(bus) v(vref)
 
-* KLU, trapezoidal integration and a 20 ns step limit between the PWL
-* breakpoints (design notes, 10.2)
+* KLU and trapezoidal integration (design notes, 10.2). A 20 ns step limit
+* moved sd_error_pct at ss_cold by 0.012 %FS, so the step stays at 2 ns.
 .option klu method=trap
 
 .control
-tran 2n 7.4u 0 20n
+tran 2n 7.4u
 let failed = 0
 let sdmax = 0
 foreach register 0 1 2 3 4 5

@@ -64,6 +64,7 @@ vread read 0 pwl(0 0 {6*tc+tx} 0 {6*tc+tx+tr} 1)
 .csparam tstop = {7*tc+tx}
 .csparam iin = {iin_set * 1e-6}
 .csparam supply = {vdd}
+.csparam fast_clock = {m_extra}
 .save v(io) v(vref) i(vmeter) i(vdd) v(xcore.bus)
 
 * KLU and a 2 ns step limit. A 20 ns limit moved error_pct at ss_cold by up to
@@ -71,6 +72,11 @@ vread read 0 pwl(0 0 {6*tc+tx} 0 {6*tc+tx+tr} 1)
 .option klu
 
 .control
+* At 10 MHz trap moved error_pct at ss_cold by 0.014 %FS, so that rate keeps
+* the configuration's gear (design notes, 10.2).
+if fast_clock > 0.5
+  option method=gear
+end
 tran 2n $&tstop
 let c_out = 1e99
 let i_supply = 1e99

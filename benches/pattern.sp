@@ -78,11 +78,12 @@ vread read 0 pwl(0 0 {13*tc} 0 {13*tc+tr} 1)
 
 .save v(io) v(vref) i(vmeter) v(xcore.bus)
 
-* KLU and a 20 ns step limit between the PWL breakpoints (design notes, 10.2)
-.option klu
+* KLU and a 2 ns step limit. Trap with the harness's drive moved error_pct at
+* ss_cold by 0.013 %FS, so this deck keeps gear (design notes, 10.2).
+.option klu method=gear
 
 .control
-tran 1n 3.8u 0 20n
+tran 1n 3.8u 0 2n
 
 * two transfers and a read give +IN at the meter
 compose expects values 10 (-7.5) 5 (-2.5) 7.5 (-10)

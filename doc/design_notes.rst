@@ -1640,49 +1640,95 @@ C moves by about 1 nA for each mV of io, as the output conductance of about
 the program row met.
 
 
+
 10. CPU of the CI
 =================
 
-CI runs ``signoff run`` on signoff/zinap.toml and signoff/regfile.toml, and
-the clean-clone run of bbbb9d1 took 392 CPU-minutes (README, section 2.2).
-CI must stay within 180 CPU-minutes, of which the element's benches may take
-120, so that the 4x4 array's 60 fit. About 91 % of a run is device
-evaluation, so a run costs about its devices times its Newton iterations. The
-set-up levers act on both, and the faults and what the benches simulate set
-the number of runs.
+CI runs ``signoff run`` on signoff/zinap.toml and signoff/regfile.toml. The
+clean-clone run of bbbb9d1 took 392 CPU-minutes (README, section 2.2), and CI
+must stay within 180, of which the element's benches may take 120 so that
+the 4x4 array's 60 fit. About 91 % of a run is device evaluation, so a run
+costs about its devices times its Newton iterations. The set-up levers of
+note 10.2 act on both, and the faults and what the benches simulate set the
+number of runs.
 
 Every price below is the user and system time of one bench at one corner,
 
-``/usr/bin/time -f "%U %S %e" signoff sim signoff/zinap.toml BENCH --corner CORNER --samples 0 --out build/RUN -j 1``
+``/usr/bin/time -f "%U %S %e" signoff sim CONFIG BENCH --corner CORNER --samples 0 --out build/RUN -j 1``
 
-(signoff/regfile.toml for the register file bench), on a machine shared with
-other runs, with at most three simulations at a time. The present set-up ran
-on commit 2bb56e0 and the chosen one on commit a3b3f48, whose decks differ
-from it only in comments. The model bench ran its decks one after another
-(``ZINAP_MODEL_JOBS=1``). The register file is the extraction in every bench
-that holds it, with every other block from its schematic.
+with at most three such runs at a time on a machine shared with other runs.
+The present set-up is that of commit 2bb56e0. The chosen set-up was run on
+copies of the tree whose deck of each bench is that of commit @COMMIT@. The
+model bench ran its decks one after another (``ZINAP_MODEL_JOBS=1``). The
+register file is the extraction in every bench that holds it, with every
+other block from its schematic and nominal devices.
 
 10.1 Price by bench
 -------------------
 
 The runs of each bench in CI are counted from the two configurations. The
-program runs 27 times for the program row, which program_tt and power share at
-tt, 27 times for program_10mhz and 20 times for program_mismatch (10 samples at
-two inputs), and io_range runs two ammeter values at three corners. A fault
-reruns its row at every corner of that row. An element-cycle is one clock
-cycle of one element, of 200 ns at 5 MHz. The trim and multiplier benches were
-priced once at tt on the present commit. The table below gives the price of
-a run at tt with the present set-up and with the chosen one (section 10.2).
+program runs 27 times at 5 MHz for the program row (program_tt and power
+share its runs at tt), 20 times at 5 MHz for program_mismatch (10 samples at
+two inputs) and 27 times at 10 MHz for program_10mhz. io_range runs two
+ammeter values at three corners. A fault reruns its row at every corner of
+that row, so the faults appear in note 10.6 and not here. An element-cycle is
+one clock cycle of one element. The trim and multiplier benches are set up
+elsewhere and were priced once at tt on commit 2bb56e0 (the trim bench with
+its nominal devices). The table below gives a run's price at tt, or at ff_hot
+for droop and droop_compare, which run there alone, with the present set-up
+and with the chosen one of note 10.2.
 
-@@PRICE@@
+.. table:: Price of a run by bench
 
-A run of the program deck at tt was split by lever in plain ngspice with
-``rusage all`` after its ``tran`` line, on the run folder's deck at IN =
--10 uA, as the table below shows. The controller's inverters and gear cost
-about a third each of what the chosen set-up saves, and the 20 ns step
-limit, which the program deck does not take (section 10.2), the rest.
+   =================== ====== =============== ============ ============
+   Bench               Runs   Element-cycles  Present      Chosen
+                              a run           (CPU-s)      (CPU-s)
+   =================== ====== =============== ============ ============
+   program, 5 MHz      47     7               60           39
+   program, 10 MHz     27     8 (of 100 ns)   65           56
+   io_range            6      7               61           37
+   transfer            3      27              308          117
+   pattern             3      19              179          @PAT@
+   hold                3      34              329          139
+   droop               1      108             805          339
+   droop_compare       1      33              253          110
+   compare             3      11              124          45
+   regfile             3      37              125          78
+   model               3      49              364          209
+   sobel               1      28              186          97
+   noise               3      none            13           13
+   trim                30     none            187          owned elsewhere
+   multiplier          13     none            37           owned elsewhere
+   =================== ====== =============== ============ ============
 
-@@LEVERS@@
+The program's price at 5 MHz is that of io_range's runs and of the model
+bench's program decks (56 to 60 CPU-s). The noise bench's price is that of the
+model bench's noise deck, which is the same deck. The comparator and park loop
+benches run an operating point and an ac analysis, take under a second of CPU
+a run in CI, and were left as they are.
+
+The program deck at tt and IN = -10 uA was split by lever in plain ngspice,
+with ``rusage all`` after its ``tran`` line, on the model bench's program deck
+of the same run, as the table below shows. Iterations are the better measure,
+because the machine's load moved the seconds between runs.
+
+.. table:: The program deck by lever, tt, IN = -10 uA
+
+   ================================ =========== =========== ========== ==========
+   Set-up                           Newton      Timepoints  Rejected   Analysis
+                                    iterations                         (CPU-s)
+   ================================ =========== =========== ========== ==========
+   gear, controller, 2 ns (present) 9,684       2,192       393        66.7
+   gear, drive, 2 ns                8,890       2,172       405        53.7
+   trap, drive, 2 ns (chosen)       6,576       1,556       193        34.2
+   gear, drive, 20 ns (not taken)   8,128       1,686       403        38.0
+   trap, drive, 20 ns (not taken)   5,400       1,076       206        24.8
+   ================================ =========== =========== ========== ==========
+
+Taking the controller's 80 devices out cuts the load time of an iteration by
+about 14 %, and trap cuts the iterations by a quarter and the rejected steps
+by half. The two 20 ns rows ran on the program bench's own deck of the same
+tree, and were not taken (note 10.2).
 
 10.2 Set-up levers
 ------------------
@@ -1694,45 +1740,92 @@ devices out of every deck that includes the harness and out of the register
 file bench. zinap_controller stays for the trim search. The harness sets
 ``method=trap`` after the configuration's gear, and the register file bench
 sets it in its own deck, because signoff/zinap.toml also serves the trim and
-multiplier benches. Every transient deck of the element sets KLU, and every
-``tran`` line other than the program's lets the step grow to 20 ns between the
-PWL breakpoints, so an idle hold or a settled phase B is crossed in a few
-steps. The noise bench keeps the default solver, because KLU breaks
-``.noise``, and the park loop and comparator benches run no transient.
+multiplier benches. Every transient deck of the element sets KLU. The droop,
+droop_compare, hold, compare and transfer decks and the model's block deck
+let the step grow to 20 ns between the PWL breakpoints, so an idle hold or a
+settled phase B is crossed in a few steps. The noise bench keeps the default
+solver, because KLU breaks ``.noise``.
 
-All the levers were first tried together on each bench. In the program deck
-a 20 ns limit moved error_pct at ss_cold by 0.014 %FS with trap and by
-0.045 %FS with gear, and a 5 ns limit by 0.011 %FS, so the program deck keeps
-its 2 ns limit and takes the drive, trap and KLU. The model bench runs the
-program deck, so it was rerun with that deck. Every figure that the chosen
-set-up can move is given below at the three corners, before (commit 2bb56e0)
-and after (commit a3b3f48), from the commands of section 10 with ``--at
-fclk_mhz=5 --at iin_ua=-10,0,10`` for the program, ``--at fclk_mhz=10 --at
-iin_ua=-10`` for the 10 MHz program and ``--at fclk_mhz=5 --at iin_ua=-10 --at
-meter_mv=-20,20`` for io_range. The program's figures at 5 MHz come from the
-model bench's program decks, which are the program bench's deck.
+All the levers were first tried together on each bench, and the ones that
+moved a figure too far were split. The table below gives those tries at
+ss_cold, the corner where each moved most, against the present figure.
 
-@@CHECK@@
+.. table:: Tries that were not taken, ss_cold
 
-@@CHECKTEXT@@
+   ============================= ========================== ======== ======== ========
+   Bench, input                  Set-up tried               Present  Tried    Move
+   ============================= ========================== ======== ======== ========
+   program 5 MHz, -10 uA         trap, drive, 20 ns         0.0301   0.0440   +0.0139
+   program 5 MHz, +10 uA         trap, drive, 20 ns         0.2104   0.2246   +0.0142
+   program 5 MHz, +10 uA         gear, drive, 20 ns         0.2104   0.1659   -0.0445
+   program 5 MHz, -10 uA         trap, drive, 5 ns          0.0301   0.0408   +0.0107
+   program 10 MHz, -10 uA        trap, drive, 2 ns          0.0174   0.0007   -0.0167
+   program 10 MHz, -10 uA        trap, controller, 2 ns     0.0174   0.0035   -0.0139
+   pattern                       trap, drive, 20 ns         0.1796   0.1952   +0.0156
+   pattern                       trap, drive, 2 ns          0.1796   0.1927   +0.0131
+   pattern                       trap, controller, 2 ns     0.1796   0.1883   +0.0087
+   regfile                       trap, drive, 20 ns         0.0160   0.0278   +0.0119
+   model agreement_pct           program at 20 ns           0.0268   0.0155   -0.0113
+   ============================= ========================== ======== ======== ========
+
+Every figure is in %FS. The program deck therefore keeps its 2 ns limit, and
+at 10 MHz it also keeps gear, which its control section sets from the clock
+rate before the ``tran`` line. The pattern deck keeps gear with a 2 ns limit
+(from 1 ns), and the register file bench keeps its 2 ns limit. A program at
+10 MHz with trap and a 1 ns limit read 0.0002 %FS there, so the move at
+10 MHz comes from trap and not from the step.
+
+Every figure that the chosen set-up can move is given below at the three
+corners, before (commit 2bb56e0) and after, from the commands of note 10 with
+``--at fclk_mhz=5 --at iin_ua=-10,0,10`` for the program, ``--at fclk_mhz=10
+--at iin_ua=-10`` for the 10 MHz program and ``--at fclk_mhz=5 --at
+iin_ua=-10 --at meter_mv=-20,20`` for io_range. The program's figures at
+5 MHz are those of the model bench's program decks, which are the program
+bench's deck, and the noise figures those of its noise deck.
+
+@CHECK@
+
+No figure in %FS moved by more than 0.0087 %FS (the program at 10 MHz and ff_hot
+is 0.0056, at 5 MHz and ff_hot and +10 uA 0.0078). The hold figures moved by
+at most 0.20 nA (neighbour_move_na at ff_hot) and 0.0014 mV, and the idle park
+by at most 7.6 uV, against its limit of 10,000 uV. The power moved by
+0.04 uW, and the noise not at all, because it comes from operating points.
 
 10.3 Faults
 -----------
 
 A fault reruns its row at every corner of the row, so it is aimed at the
-shortest row that catches the same slip. The x1/4 branch built from two units
-moves the x1/2 + x1/4 output by 2.5 uA at 10 uA, which the multiplier bench
-reads directly, and register A's fine write switch on pha corrupts A's every
-write, which the program reads through A, M and D. The fault on the model's own
-row must stay on the model bench, which section 10.2 made cheaper. Each
-retargeted fault was run at every corner of its new row on a copy of the tree
-with the patch applied,
+shortest row that catches the same slip at each of them. The x1/4 branch
+built from two units moves the x1/2 + x1/4 output by 2.5 uA at 10 uA, which
+the multiplier bench reads directly, so x4_branch_two_units now fails
+multiplier_ratio (three runs of the multiplier bench) in place of program_tt
+(nine runs of the program). Register A's fine write switch on pha was tried
+on shorter rows than transfer_sd_error, but each missed it at some corner, so
+it stays on transfer_sd_error, which the levers made cheaper. The fault on
+the model's own row stays on the model bench. Each fault was run at every
+corner of the row on a copy of the tree with its patch applied, with the
+commands of note 10 (io_range with its own ``--at`` values), and the results
+are given below.
 
-``signoff sim signoff/zinap.toml BENCH --corner tt,ss_cold,ff_hot --samples 0``
+.. table:: Faults at each corner
 
-with the io_range row's own ``--at`` values, and the results are given below.
+   ===================== =================== ========== ========== ========== ========
+   Fault                 Row                 tt         ss_cold    ff_hot     Limit
+   ===================== =================== ========== ========== ========== ========
+   x4_branch_two_units   multiplier_ratio    2521.6 nA  2511.9 nA  2523.1 nA  40 nA
+   fine_write_on_pha     transfer_sd_error   @FTT@  16.39 %FS  @FTF@  0.5 %FS
+   fine_write_on_pha     io_range            14.77 %FS  0.339 %FS  37.05 %FS  2.5 %FS
+   fine_write_on_pha     pattern             not run    0.512 %FS  not run    2.5 %FS
+   fine_write_on_pha     compare_signs       0          not run    not run    0
+   fine_write_on_pha     model_program       @FMT@  @FMS@  @FMF@  2.5 %FS
+   ===================== =================== ========== ========== ========== ========
 
-@@FAULTS@@
+With the pha fault the program and pattern at ss_cold stay within their
+limits, because A's write error there is small when A is written from the
+input or from M and read once, and only the transfer bench's signal-dependent
+error over nine inputs reaches past its limit. The compare sequence keeps its
+signs at tt. Note that multiplier_ratio is a row of the multiplier bench, so a
+resized multiplier must still fail it with the regenerated patch.
 
 10.4 What the benches simulate
 ------------------------------
@@ -1743,44 +1836,48 @@ removed, and nothing that a row measures was shortened. The findings are
 listed below.
 
 - The model bench's block deck ends in six hold cycles with the phases
-  stopped. They were simulated at a 2 ns step and now take a few steps each.
-  The block deck went from 171 to 72 CPU-s at tt.
-- The droop bench holds for 24 cycles in each of its three runs, and the hold
-  bench runs 34 cycles. Both now cross the settled part of every cycle at up
-  to 20 ns.
+  stopped, which ran at a 2 ns step. With the 20 ns limit they take a few
+  steps each, and the block deck went from 171 to 80 CPU-s at tt.
+- The droop bench holds for 24 cycles in each of its three runs and the
+  hold bench runs 34 cycles. Both now cross the settled part of every cycle
+  at up to 20 ns.
 - Every deck that includes the harness finds vref at an operating point for
-  the ammeter, resets the circuit and finds the transient's own operating
-  point. @@ALTER@@
+  the ammeter, resets the circuit and then finds the transient's own
+  operating point. Setting the two sources with ``alter`` in place of the
+  reset gave the same io_range figures to the last printed digit at tt and
+  saved 0.7 CPU-s a run (about 2 %), so the reset was kept. The two operating
+  points solve different circuits, because the ammeter's value is not known
+  before the first.
 - The transfer bench resets and finds a new operating point for each of its
-  nine inputs, although the first 200 ns (the clear) are the same for all of
-  them. ngspice cannot start a transient from a saved state, and chaining the
-  inputs in one transient would write A from a held value in place of a
-  clear, so the bench was left as it is.
+  nine inputs, although the first cycle (the clear) is the same for all of
+  them. Chaining the inputs in one transient would write A from a held value
+  in place of a clear, so the bench was left as it is.
 - The model bench runs the program deck at IN = -10, 0 and +10 uA, which the
-  program bench also runs at every corner, and the Sobel bench runs the model
-  bench's block and noise decks again at tt. Benches share no results, so
-  both keep their decks.
+  program bench also runs, and the Sobel bench runs the model bench's block
+  and noise decks again at tt. Benches share no results, so both keep their
+  decks.
 
 10.5 Operating points
 ---------------------
 
-The run.log of every run in this section was searched for ngspice's
-"Transient op started". None of them has it: every operating point converged
-by Newton or by gmin stepping, which the logs report as "Dynamic gmin stepping
-completed". That covers the program (both clock rates), io_range, transfer,
-pattern, hold, droop, droop_compare, compare, noise, model and Sobel benches
-of signoff/zinap.toml and the register file bench of signoff/regfile.toml, at
-tt, ss_cold and ff_hot (droop and droop_compare at ff_hot alone), with nominal
-devices. The mismatch samples of program_mismatch were not run here.
+The run.log of every run of this section, and each log of the model and Sobel
+benches' decks, was searched for ngspice's "Transient op started". None has
+it, and every operating point converged by Newton or by dynamic gmin stepping.
+The runs cover the program at both clock rates, io_range, transfer, pattern,
+hold, droop, droop_compare, compare, model (with the noise deck), Sobel and
+the register file bench, at tt, ss_cold and ff_hot (droop and droop_compare at
+ff_hot alone), before and after the change, with nominal devices. The
+mismatch samples of program_mismatch and the noise, comparator and park loop
+benches on their own were not run here.
 
 10.6 Projected CPU of the CI
 ----------------------------
 
 The table below scales each bench's CPU-minutes in the clean-clone run of
-bbbb9d1 (README, section 2.2) by its price ratio at tt from section 10.1 and
-by its new count of runs. The trim and multiplier benches keep their present
-price and are set up elsewhere.
+bbbb9d1 (README, section 2.2) by its price ratio at tt from note 10.1 and by
+its new number of runs. The trim and multiplier benches keep their present
+price, because they are set up elsewhere.
 
-@@PROJECTION@@
+@PROJ@
 
-@@PROJTEXT@@
+@PROJTEXT@

@@ -1658,10 +1658,12 @@ Every price below is the user and system time of one bench at one corner,
 
 with at most three such runs at a time on a machine shared with other runs.
 The present set-up is that of commit 2bb56e0. The chosen set-up was run on
-copies of the tree whose deck of each bench is that of commit @COMMIT@. The
-model bench ran its decks one after another (``ZINAP_MODEL_JOBS=1``). The
-register file is the extraction in every bench that holds it, with every
-other block from its schematic and nominal devices.
+copies of the tree whose deck of each bench is that of commit ac0deed, except
+that the pattern runs took gear from a copy of the harness without trap, which
+the pattern deck's own option line now sets. The model bench ran its decks
+one after another (``ZINAP_MODEL_JOBS=1``). The register file is the
+extraction in every bench that holds it, with every other block from its
+schematic and nominal devices.
 
 10.1 Price by bench
 -------------------
@@ -1688,7 +1690,7 @@ and with the chosen one of note 10.2.
    program, 10 MHz     27     8 (of 100 ns)   65           56
    io_range            6      7               61           37
    transfer            3      27              308          117
-   pattern             3      19              179          @PAT@
+   pattern             3      19              179          126
    hold                3      34              329          139
    droop               1      108             805          339
    droop_compare       1      33              253          110
@@ -1726,7 +1728,7 @@ because the machine's load moved the seconds between runs.
    ================================ =========== =========== ========== ==========
 
 Taking the controller's 80 devices out cuts the load time of an iteration by
-about 14 %, and trap cuts the iterations by a quarter and the rejected steps
+about 15 %, and trap cuts the iterations by a quarter and the rejected steps
 by half. The two 20 ns rows ran on the program bench's own deck of the same
 tree, and were not taken (note 10.2).
 
@@ -1768,9 +1770,9 @@ ss_cold, the corner where each moved most, against the present figure.
    model agreement_pct           program at 20 ns           0.0268   0.0155   -0.0113
    ============================= ========================== ======== ======== ========
 
-Every figure is in %FS. The program deck therefore keeps its 2 ns limit, and
-at 10 MHz it also keeps gear, which its control section sets from the clock
-rate before the ``tran`` line. The pattern deck keeps gear with a 2 ns limit
+Every figure is in %FS, and a move is the change of the row's figure. The
+program deck therefore keeps its 2 ns limit, and at 10 MHz it also keeps gear,
+which its control section sets from the clock rate before the ``tran`` line. The pattern deck keeps gear with a 2 ns limit
 (from 1 ns), and the register file bench keeps its 2 ns limit. A program at
 10 MHz with trap and a 1 ns limit read 0.0002 %FS there, so the move at
 10 MHz comes from trap and not from the step.
@@ -1783,10 +1785,72 @@ iin_ua=-10 --at meter_mv=-20,20`` for io_range. The program's figures at
 5 MHz are those of the model bench's program decks, which are the program
 bench's deck, and the noise figures those of its noise deck.
 
-@CHECK@
+.. table:: Figures with the present and the chosen set-up
 
-No figure in %FS moved by more than 0.0087 %FS (the program at 10 MHz and ff_hot
-is 0.0056, at 5 MHz and ff_hot and +10 uA 0.0078). The hold figures moved by
+   ==================================== ================== ========== ==========
+   Figure                               Corner, input      Present    Chosen
+   ==================================== ================== ========== ==========
+   program error_pct (%FS)              tt, -10 uA         0.0538     0.0490
+   program error_pct (%FS)              tt, +0 uA          0.1317     0.1275
+   program error_pct (%FS)              tt, +10 uA         0.2586     0.2542
+   program error_pct (%FS)              ss_cold, -10 uA    0.0301     0.0290
+   program error_pct (%FS)              ss_cold, +0 uA     0.0881     0.0950
+   program error_pct (%FS)              ss_cold, +10 uA    0.2104     0.2099
+   program error_pct (%FS)              ff_hot, -10 uA     0.1582     0.1548
+   program error_pct (%FS)              ff_hot, +0 uA      0.0665     0.0719
+   program error_pct (%FS)              ff_hot, +10 uA     0.2933     0.3011
+   program power_uw (uW)                tt, -10 uA         299.49     299.53
+   program power_uw (uW)                tt, +0 uA          298.16     298.19
+   program power_uw (uW)                tt, +10 uA         299.23     299.26
+   program error_pct at 10 MHz (%FS)    tt, -10 uA         0.1247     0.1185
+   program error_pct at 10 MHz (%FS)    ss_cold, -10 uA    0.0174     0.0164
+   program error_pct at 10 MHz (%FS)    ff_hot, -10 uA     0.1711     0.1655
+   io_range error_pct (%FS)             tt, -20 mV         0.1173     0.1219
+   io_range error_pct (%FS)             tt, +20 mV         0.2267     0.2218
+   io_range error_pct (%FS)             ss_cold, -20 mV    0.1440     0.1450
+   io_range error_pct (%FS)             ss_cold, +20 mV    0.2056     0.2043
+   io_range error_pct (%FS)             ff_hot, -20 mV     0.3534     0.3498
+   io_range error_pct (%FS)             ff_hot, +20 mV     0.0586     0.0619
+   transfer sd_error_pct (%FS)          tt                 0.0272     0.0290
+   transfer sd_error_pct (%FS)          ss_cold            0.0239     0.0248
+   transfer sd_error_pct (%FS)          ff_hot             0.0607     0.0651
+   pattern error_pct (%FS)              tt                 0.2242     0.2219
+   pattern error_pct (%FS)              ss_cold            0.1796     0.1786
+   pattern error_pct (%FS)              ff_hot             0.5317     0.5218
+   hold hold_move_na (nA)               tt                 2.874      2.867
+   hold hold_move_na (nA)               ss_cold            1.525      1.551
+   hold hold_move_na (nA)               ff_hot             6.758      6.757
+   hold neighbour_move_na (nA)          tt                 0.730      0.743
+   hold neighbour_move_na (nA)          ss_cold            0.390      0.375
+   hold neighbour_move_na (nA)          ff_hot             0.810      1.010
+   hold park_load_mv (mV)               tt                 3.7320     3.7325
+   hold park_load_mv (mV)               ss_cold            6.6080     6.6092
+   hold park_load_mv (mV)               ff_hot             8.7772     8.7786
+   droop droop_pct (%FS)                ff_hot             0.14663    0.14648
+   droop_compare droop_pct (%FS)        ff_hot             0.13936    0.13918
+   compare wrong_signs                  tt                 0          0
+   compare wrong_signs                  ss_cold            0          0
+   compare wrong_signs                  ff_hot             0          0
+   compare idle_park_uv (uV)            tt                 6.0        3.8
+   compare idle_park_uv (uV)            ss_cold            7.7        0.1
+   compare idle_park_uv (uV)            ff_hot             9.4        6.1
+   noise noise_na (nA)                  tt                 25.379     25.379
+   noise noise_na (nA)                  ss_cold            23.303     23.303
+   noise noise_na (nA)                  ff_hot             28.015     28.015
+   model model_error_pct (%FS)          tt                 0.2913     0.2881
+   model model_error_pct (%FS)          ss_cold            0.2141     0.2091
+   model model_error_pct (%FS)          ff_hot             0.5732     0.5699
+   model agreement_pct (%FS)            tt                 0.0800     0.0719
+   model agreement_pct (%FS)            ss_cold            0.0268     0.0270
+   model agreement_pct (%FS)            ff_hot             0.4150     0.4151
+   sobel rms_error_pct (%)              tt                 1.902      1.896
+   regfile sd_error_pct (%FS)           tt                 0.0255     0.0248
+   regfile sd_error_pct (%FS)           ss_cold            0.0160     0.0161
+   regfile sd_error_pct (%FS)           ff_hot             0.0540     0.0536
+   ==================================== ================== ========== ==========
+
+No figure in %FS moved by more than 0.0099 %FS (the pattern at ff_hot), with
+the model's agreement at tt next at 0.0081 %FS. The hold figures moved by
 at most 0.20 nA (neighbour_move_na at ff_hot) and 0.0014 mV, and the idle park
 by at most 7.6 uV, against its limit of 10,000 uV. The power moved by
 0.04 uW, and the noise not at all, because it comes from operating points.
@@ -1813,17 +1877,17 @@ are given below.
    Fault                 Row                 tt         ss_cold    ff_hot     Limit
    ===================== =================== ========== ========== ========== ========
    x4_branch_two_units   multiplier_ratio    2521.6 nA  2511.9 nA  2523.1 nA  40 nA
-   fine_write_on_pha     transfer_sd_error   @FTT@  16.39 %FS  @FTF@  0.5 %FS
+   fine_write_on_pha     transfer_sd_error   17.11 %FS  16.39 %FS  19.77 %FS  0.5 %FS
    fine_write_on_pha     io_range            14.77 %FS  0.339 %FS  37.05 %FS  2.5 %FS
    fine_write_on_pha     pattern             not run    0.512 %FS  not run    2.5 %FS
    fine_write_on_pha     compare_signs       0          not run    not run    0
    fine_write_on_pha     model_program       @FMT@  @FMS@  @FMF@  2.5 %FS
    ===================== =================== ========== ========== ========== ========
 
-With the pha fault the program and pattern at ss_cold stay within their
-limits, because A's write error there is small when A is written from the
-input or from M and read once, and only the transfer bench's signal-dependent
-error over nine inputs reaches past its limit. The compare sequence keeps its
+With the pha fault, io_range and pattern stay within their limits at ss_cold,
+while transfer_sd_error, which takes the spread of A's error over nine
+inputs, reads 16.39 %FS there. Why the fault moves the program and the
+pattern so little at ss_cold was not traced. The compare sequence keeps its
 signs at tt. Note that multiplier_ratio is a row of the multiplier bench, so a
 resized multiplier must still fail it with the regenerated patch.
 
@@ -1868,7 +1932,9 @@ hold, droop, droop_compare, compare, model (with the noise deck), Sobel and
 the register file bench, at tt, ss_cold and ff_hot (droop and droop_compare at
 ff_hot alone), before and after the change, with nominal devices. The
 mismatch samples of program_mismatch and the noise, comparator and park loop
-benches on their own were not run here.
+benches on their own were not run here. The multiplier bench, run at tt for
+its price and with the x1/4 fault, reached its operating point by source
+stepping after gmin stepping failed, and not by the transient fallback.
 
 10.6 Projected CPU of the CI
 ----------------------------
@@ -1878,6 +1944,53 @@ bbbb9d1 (README, section 2.2) by its price ratio at tt from note 10.1 and by
 its new number of runs. The trim and multiplier benches keep their present
 price, because they are set up elsewhere.
 
-@PROJ@
+.. table:: Projected CPU of the CI by bench
 
-@PROJTEXT@
+   ====================================== ===== ========== ========== ==========
+   Bench                                  Runs  CPU-s a    Present    Projected
+                                                run at tt  (CPU-min)  (CPU-min)
+   ====================================== ===== ========== ========== ==========
+   program                                74    39, 56     97.5       71.3
+   trim (set up elsewhere)                30    187        89.0       89.0
+   fault fine_write_on_pha, transfer      3     117        26.9       10.2
+   model                                  3     209        25.1       14.4
+   fault fine_write_on_pha_model, model   3     209        22.3       12.8
+   hold                                   3     139        18.0       7.6
+   droop                                  1     339        17.2       7.2
+   fault x4_branch_two_units, multiplier  3     37         16.5       2.3
+   transfer                               3     117        15.2       5.8
+   pattern                                3     126        10.5       7.4
+   multiplier (set up elsewhere)          13    37         9.8        9.8
+   regfile (signoff/regfile.toml)         3     78         8.5        5.3
+   io_range                               6     37         8.0        4.9
+   compare                                3     45         6.8        2.5
+   droop_compare                          1     110        5.3        2.3
+   sobel                                  1     97         4.2        2.2
+   sar_flow                               1                2.1        2.1
+   noise                                  3     13         1.0        1.0
+   park_loop                              3                0.7        0.7
+   fault fine_tap_on_drain, LVS           1                0.1        0.1
+   comparator                             3                0.1        0.1
+   fault trim_half_held, sar_bench        1                0.0        0.0
+   sar_bench                              1                0.0        0.0
+   installs and layout                                     7.2        7.2
+   ====================================== ===== ========== ========== ==========
+   whole CI                                                392        266
+   element, without trim and multiplier                    293        167
+   ====================================== ===== ========== ========== ==========
+
+The runs are those of the chosen configuration, so x4_branch_two_units runs 3
+times in place of 9. The program's two prices are at 5 and 10 MHz, and droop
+and droop_compare are priced at ff_hot. A fault is scaled like the bench it
+reruns, and x4_branch_two_units is priced at the multiplier bench's share a
+run in the same CI run.
+
+The element's benches come to about 167 CPU-minutes against 120, and CI to
+about 266 against 180 with the trim and multiplier benches at their present
+price. The targets are therefore missed. The program alone is 71 CPU-minutes,
+because its 74 runs take 39 to 56 CPU-s each once the levers that its figures
+allow are taken. The two faults that rerun the model and transfer benches add
+23 more. The trap at 10 MHz that the check refused would save about 10, and
+the step limits that it refused on the program, pattern and register file
+benches about 9 more. The projection scales the shares of a single clean-clone
+run, and only the next clean-clone run will show what CI really takes.

@@ -1881,7 +1881,7 @@ are given below.
    fine_write_on_pha     io_range            14.77 %FS  0.339 %FS  37.05 %FS  2.5 %FS
    fine_write_on_pha     pattern             not run    0.512 %FS  not run    2.5 %FS
    fine_write_on_pha     compare_signs       0          not run    not run    0
-   fine_write_on_pha     model_program       @FMT@  @FMS@  @FMF@  2.5 %FS
+   fine_write_on_pha     model_program       31.47 %FS  16.55 %FS  65.56 %FS  2.5 %FS
    ===================== =================== ========== ========== ========== ========
 
 With the pha fault, io_range and pattern stay within their limits at ss_cold,
@@ -1974,7 +1974,6 @@ price, because they are set up elsewhere.
    fault trim_half_held, sar_bench        1                0.0        0.0
    sar_bench                              1                0.0        0.0
    installs and layout                                     7.2        7.2
-   ====================================== ===== ========== ========== ==========
    whole CI                                                392        266
    element, without trim and multiplier                    293        167
    ====================================== ===== ========== ========== ==========

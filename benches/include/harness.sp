@@ -6,8 +6,9 @@
 .include benches/include/controller.sp
 .include spice/zinap_core.sp
 
-* Trapezoidal integration takes 15 to 33 % fewer Newton iterations than the
-* configuration's gear on these decks (design notes, 10.2).
+* Trap in place of the configuration's gear cuts a run's Newton iterations by
+* about a quarter (design notes, 10.1). The pattern deck and the program at
+* 10 MHz set gear again.
 .option method=trap
 
 * supplies and bias

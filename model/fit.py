@@ -86,8 +86,9 @@ def block_deck(cycles, period=zm.CYCLE, step=2e-9):
     """Deck body (after the title line) that runs the cycles through zinap_core.
 
     The phases follow the program bench (pha 0.05 to 0.30, phb 0.35 to 0.925 of
-    the cycle) and stop in hold cycles. A 2 ns step moved no register read of
-    the register-file bench by more than 0.2 nA against 1 ns.
+    the cycle) and stop in hold cycles. The step may grow to 20 ns between the
+    PWL breakpoints, which crosses the hold cycles in a few steps (design
+    notes, 10.2).
     """
     count = len(cycles)
     lines = [

@@ -64,14 +64,19 @@ vread read 0 pwl(0 0 {6*tc+tx} 0 {6*tc+tx+tr} 1)
 .csparam tstop = {7*tc+tx}
 .csparam iin = {iin_set * 1e-6}
 .csparam supply = {vdd}
+.csparam fast_clock = {m_extra}
 .save v(io) v(vref) i(vmeter) i(vdd) v(xcore.bus)
 
-* KLU and a 2 ns step cap took a run from 67 to 53 CPU-s at tt and moved
-* error_pct at IN = -10 uA by at most 0.003 %FS at the three corners. A 5 ns
-* cap stopped at ibias with a time step too small.
+* KLU and a 2 ns step limit. A 20 ns limit moved error_pct at ss_cold by up to
+* 0.014 %FS under trap and 0.045 %FS under gear (design notes, 10.2).
 .option klu
 
 .control
+* At 10 MHz trap moved error_pct at ss_cold by 0.014 %FS, so that rate keeps
+* the configuration's gear (design notes, 10.2).
+if fast_clock > 0.5
+  option method=gear
+end
 tran 2n $&tstop
 let c_out = 1e99
 let i_supply = 1e99

@@ -282,7 +282,8 @@ and its park driver (section 7), and each sample draws every device of the
 netlist in turn, so the ten samples most likely differ from those above. That
 has not been shown by a run. Ten samples give the sigma to about 23 %, and the
 prediction of 64 nA lies 9 % under the limit, so the row is listed as missed
-and the units are not resized yet.
+and the units are not resized yet. Section 11 gives the sigma over 30
+samples on two seeds and the row's margin.
 
 1.17 Fine reference kick in the multiplier testbench
 ----------------------------------------------------
@@ -406,7 +407,8 @@ In the clean-clone run of 2026-12-20 an operating point of the multiplier
 bench converged only through ngspice's transient fallback (a sign-off
 note). The bench starts with a clear cycle, and its figures met both of its
 rows. The start has not been reworked yet, so a node may be unsettled at
-t = 0 in that run.
+t = 0 in that run. The bench now starts in the clear's phase A (note
+11.1).
 
 
 3. Layout
@@ -1638,3 +1640,226 @@ commit 610e211.
 C moves by about 1 nA for each mV of io, as the output conductance of about
 1 uS predicts. io may therefore lie within vref +-20 mV at every corner with
 the program row met.
+
+
+11. Multiplier matching margin
+==============================
+
+The multiplier keeps the units of note 1.16. The row multiplier_copy_sigma
+now takes the sigma of the copy error over 100 fixed-seed samples at tt, and
+the multiplier testbench starts from a defined state and costs about a tenth
+of its former CPU. Figures of the multiplier testbench are from the schematic
+of the multiplier and the bias block (the testbench holds no register file),
+and the program's figures are from the extracted register file with every
+other block on the schematic.
+
+11.1 Testbench start
+--------------------
+
+The testbench started with every write switch of M open, so M's coarse and
+fine gates floated in the operating point. It converged by source stepping at
+tt and by gmin stepping at ss_cold and ff_hot, and once only by the transient
+fallback (note 2.7). The clear cycle then began with the coarse gate at
+0.126 V, and its 50 ns of phase A brought it only to 0.197 V, against 0.455 V
+for a zero current at tt. The fine memory took up the difference, and M
+carried the error through the later writes: the coarse gate still lay 19 mV
+apart before the reads of the last write, and M's x1 output after the first
+write was 44 nA off, against 8.8 nA with a defined start (scratch copies of
+the testbench with the gate voltages probed, tt).
+
+The drive wa is now high from t = 0, so the operating point sees the clear
+in phase A, with M's coarse gate on the bus and its fine gate on vref_m. It
+converges by dynamic gmin stepping alone at the three corners and in every
+mismatch run of this section, and no run.log of them holds a
+transient operating point. The figures that the start moved are given below
+(``signoff sim signoff/zinap.toml multiplier --corner tt,ss_cold,ff_hot
+--samples 0`` on commits 2bb56e0 and f2784c5, nominal devices). The second
+column of each pair also carries the set-up changes of note 11.2, which moved
+no figure by more than 0.51 nA.
+
+.. table:: Multiplier testbench before and after the defined start
+
+   =========  ===================  ===================  =================  =================
+   Corner     Copy at -10 uA       Copy at +10 uA       multiplier_ratio   x1 error, largest
+   =========  ===================  ===================  =================  =================
+   tt         -2.42 / -4.74 nA     +2.07 / +2.24 nA     2.42 / 4.74 nA     44.0 / 15.6 nA
+   ss_cold    -1.53 / -2.68 nA     +0.45 / +0.51 nA     1.53 / 2.68 nA     38.5 / 38.6 nA
+   ff_hot     -6.53 / -7.66 nA     +20.94 / +23.19 nA   20.94 / 23.19 nA   39.3 / 37.4 nA
+   =========  ===================  ===================  =================  =================
+
+11.2 Testbench cost
+-------------------
+
+The testbench ran gear with a 0.2 ns step cap (the tran line's first
+argument), and buffered each of its ten switch drives through two kit
+inverters. Three set-up changes were tried, each on scratch copies of the
+testbench in plain ngspice with the netlists that signoff wrote, at tt,
+ss_cold and ff_hot with nominal devices and the defined start. A change was
+taken only if it moved no copy or ratio figure by more than 1 nA.
+
+.. table:: Set-up changes of the multiplier testbench
+
+   ==========================================  ==================  =========
+   Change                                      Largest move        Taken
+   ==========================================  ==================  =========
+   PWL drives through 2 kohm, 1 ns edges       0.02 nA (tt)        yes
+   trap and a 2 ns step cap                    0.51 nA (ff_hot,    yes
+                                               copy at +5 uA)
+   trap and a 5 ns step cap                    0.67 nA, and the    no
+                                               x1 error 0.96 nA
+   ==========================================  ==================  =========
+
+The 5 ns cap saved only 0.4 to 2.3 CPU-s a run over the 2 ns cap. With the
+changes taken, a run at tt needs 5,133 Newton iterations over 2,016
+timepoints, against 36,323 over 16,513 (``rusage all`` in the scratch copies),
+and 3.9, 5.2 and 5.4 CPU-s at tt, ss_cold and ff_hot against 37.1 s at tt
+before. The read windows and the cycle timing are unchanged. The runs of
+signoff below cost:
+
+.. table:: CPU of the multiplier testbench in signoff
+
+   ==========================================  =========  ============  ==========
+   Run                                         Commit     CPU           Wall, -j 2
+   ==========================================  =========  ============  ==========
+   three corners, nominal devices              2bb56e0    126.8 s       85 s
+   three corners, nominal devices              f2784c5    11.4 s        8 s
+   30 samples at tt                            f2784c5    133.5 s       70 s
+   100 samples at tt                           f2784c5    353.7 s       180 s
+   ==========================================  =========  ============  ==========
+
+In CI the testbench runs the three corners and the 100 samples, about
+6.1 CPU-minutes against 10.2 for the three corners and 10 samples before
+(note 8.8). The planted fault x4_branch_two_units now fails multiplier_ratio,
+which reruns three multiplier runs (about 12 CPU-s), in place of program_tt,
+which reran nine program runs (about 9 CPU-minutes at the 60 CPU-s a run
+measured in note 11.6). The two changes take about 13 CPU-minutes off CI.
+
+11.3 Copy sigma over two seeds
+------------------------------
+
+The copy error was first measured over 30 samples on two seeds at tt with the
+units of note 1.16: the configuration's own draw (samples 1 to 30) and
+``--seed 2`` (samples 20001 to 20030), with ``signoff sim signoff/zinap.toml
+multiplier --corner tt --samples 30 [--seed 2]`` on commit f2784c5. The
+pooled sigma takes each seed about its own mean.
+
+.. table:: Copy sigma over 30 samples on two seeds, tt
+
+   ===================  ============  ============  ==============
+   Copy error           Own seed      Seed 2        Pooled, 60
+   ===================  ============  ============  ==============
+   at IN = -10 uA       48.96 nA      37.15 nA      43.46 nA
+   at IN = 0            53.64 nA      39.74 nA      47.20 nA
+   at IN = +10 uA       58.03 nA      42.57 nA      50.89 nA
+   row's figure         59.66 nA      45.28 nA      52.96 nA
+   ===================  ============  ============  ==============
+
+The row's figure is the signed copy error at the input where its magnitude is
+largest, so its sigma lies a little above that at +10 uA. The pooled figures
+follow sigma^2 = P^2 + N^2 x I_unit / 5 uA with P = 39.2 nA for the PMOS units
+and N = 26.5 nA for the NMOS units at 5 uA a unit (32.4 nA at 7.5 uA), where
+the coarse units carry 2.5, 5 and 7.5 uA at IN = -10, 0 and +10 uA. The PMOS
+term is close to note 1.16's 40.8 nA, and the NMOS term lies well under its
+49.2 nA, because that prediction adds the threshold and mobility terms in
+full. Note 1.16's 64 nA at +10 uA therefore reads about 13 nA high.
+
+On the configuration's own seed the first 30 samples give 59.66 nA, over the
+55 nA that a 30-sample row needs. The same seed gives 74.6 nA over samples 1
+to 10 and 48.2 nA over samples 1 to 60, so the ten-sample row would now fail
+on its own seed.
+
+11.4 Attempts
+-------------
+
+The attempts below were made on the tree of commit f2784c5. Each copy sigma
+is the row's figure on the configuration's own seed at tt. The settling
+figures are those of note 11.5.
+
+.. table:: Attempts at the copy-sigma margin
+
+   =======  ==============================  ===============  ===============================
+   Attempt  Change                          Copy sigma       Result
+   =======  ==============================  ===============  ===============================
+   1        none, 30 samples                59.66 nA         over 55 nA
+   2        fine units and vref_m replica   53.36 nA,        tau_B 22.2 to 23.8 ns and
+            18.2 x 5.6 um (2 x area)        30 samples       10.1 nA left at ss_cold,
+                                                             26.9 ns and 119 nA at ff_hot
+   3        coarse units 7.35 x 19.6 um     not run          phase A leaves 3.28 uA at
+            (1.5 x area)                                     ss_cold (2.07 uA before)
+   4        coarse write switch doubled     not run          phase A leaves 2.05 uA at
+            (8 and 4 um)                                     ss_cold
+   5        none, 100 samples               54.92 nA         taken
+   =======  ==============================  ===============  ===============================
+
+Attempt 2 halves the PMOS term, but M's fine gate is almost all unit gate,
+so tau_B doubles. A fine write switch of twice the width on top of it made
+phase B slower still (25.9 to 27.8 ns at ss_cold). Attempts 3 and 4 were
+scratch runs of the settling deck at ss_cold only. The coarse gate's
+capacitance sets phase A, so any NMOS area that lowers the NMOS term moves
+phase A further from the fine memory's range. The matching margin is
+therefore taken from the sample count, with the units unchanged.
+
+With n samples the measured sigma has a relative standard error of
+1 / sqrt(2 (n - 1)), so a row whose measured sigma is s fails on one seed in
+fifty when 70 nA = s (1 + 2.05 / sqrt(2 (n - 1))). That gives 55 nA at 30
+samples and 61 nA at 100. At 54.92 nA over 100 samples, 70 nA lies 3.9
+standard errors above, and a draw that fails the row has a chance of about
+6e-5. The 100 samples cost 5.9 CPU-minutes at tt, less than the ten samples
+did before note 11.2.
+
+11.5 Settling and hold of M
+---------------------------
+
+M's settling was measured in a scratch copy of the multiplier testbench with
+a 0 V source in the source line of the x1 coarse units and of the x1 fine
+units, run in plain ngspice with gear, reltol 1e-4 and a 0.5 ns step cap on
+the netlists of commit f2784c5, nominal devices. The testbench writes M from
+the clear with IN = -10, -5, 0, +5 and +10 uA in turn, so the first write is
+a step of 10 uA and the others of 5 uA. The phase-A residue is the change of
+the fine current over phase B, which is what phase B must correct. tau_B
+comes from three equally spaced fine-current differences in the last 90 ns of
+phase B, which separate the exponential from a linear drift, and the residue
+left is the exponential carried past the end of phase B.
+
+.. table:: M's settling with the units of note 1.16
+
+   =========  ====================  ================  ==================
+   Corner     Phase-A residue       tau_B             Left after phase B
+   =========  ====================  ================  ==================
+   tt         3.53 uA               13.4 to 14.2 ns   3.4 nA
+   ss_cold    2.07 uA               12.1 to 12.7 ns   0.43 nA
+   ff_hot     5.51 uA               14.9 to 15.8 ns   13.4 nA
+   =========  ====================  ================  ==================
+
+The largest residue is at the first write (IN = -10 uA) at every corner. The
+later writes leave 0.27 to 0.95 uA at ss_cold, 0.85 to 2.0 uA at tt and 2.95
+to 4.1 uA at ff_hot. Of the 2.07 uA at ss_cold, 0.63 uA is a change of the coarse
+current after wa has opened, most likely from M's drain, which moves with the
+bus from the coarse gate's voltage to the fine gate's (not traced further). At tt and ff_hot vref_m has not recovered from the fine
+gate's charge at the end of phase A (up to 7.6 mV at ff_hot), which adds to
+the residue. Phase A thus misses the fine memory's +-2 uA by 0.07 uA at
+ss_cold on the 10 uA step (4.3 uA in note 1.16 was taken with the undefined
+start), and phase B meets its 10 nA there with a wide margin.
+
+M's hold is taken as in note 6.1, 20 nA over the droop rate of M's x1 read.
+The rate was measured from the x1 read over 90 ns of each read window, and
+after the +10 uA write also over a 2.4 us hold with M parked and the bus at
+vref, which gave the same rate within 3 nA/us.
+
+.. table:: Droop rate of M's x1 read and M's hold
+
+   =========  ========================  ==========================  =========
+   Corner     IN = -10 uA               IN = +10 uA                 Hold
+   =========  ========================  ==========================  =========
+   tt         -27 nA/us (0.74 us)       +9 nA/us                    0.74 us
+   ss_cold    -13 nA/us (1.5 us)        -3 nA/us                    1.5 us
+   ff_hot     -45 nA/us (0.44 us)       +145 nA/us (0.14 us)        0.14 us
+   =========  ========================  ==========================  =========
+
+The rate follows the stored current. At ff_hot and IN = +10 uA each coarse
+unit carries about 8.8 uA, and gate tunnelling pulls M's coarse gate down by
+1.5 mV/us (240 nA/us of coarse current), against 94 nA/us from the fine gate
+in the other direction. M therefore holds two cycles at 5 MHz at ff_hot for
+IN = -10 uA only. The 0.48 us of note 6.1 is the model's fit, which matches
+the -10 uA case here. A larger unit area does not help, because tunnelling
+and gate capacitance grow together.

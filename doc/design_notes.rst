@@ -1675,7 +1675,7 @@ transient operating point. The figures that the start moved are given below
 (``signoff sim signoff/zinap.toml multiplier --corner tt,ss_cold,ff_hot
 --samples 0`` on commits 2bb56e0 and f2784c5, nominal devices). The second
 column of each pair also carries the set-up changes of note 11.2, which moved
-no figure by more than 0.51 nA.
+no figure by more than 0.8 nA.
 
 .. table:: Multiplier testbench before and after the defined start
 
@@ -1692,29 +1692,35 @@ no figure by more than 0.51 nA.
 
 The testbench ran gear with a 0.2 ns step cap (the tran line's first
 argument), and buffered each of its ten switch drives through two kit
-inverters. Three set-up changes were tried, each on scratch copies of the
-testbench in plain ngspice with the netlists that signoff wrote, at tt,
-ss_cold and ff_hot with nominal devices and the defined start. A change was
-taken only if it moved no copy or ratio figure by more than 1 nA.
+inverters. The set-up changes below were run on scratch copies of the
+testbench in plain ngspice with the netlists that signoff wrote for it, at
+tt, ss_cold and ff_hot with nominal devices and the defined start, and each is
+compared with that testbench (``rusage all`` after the tran line gave the
+CPU). A change was taken only if it moved no printed figure by more than
+1 nA.
 
-.. table:: Set-up changes of the multiplier testbench
+.. table:: Set-up changes of the multiplier testbench against the inverter drives, gear and a 0.2 ns cap
 
-   ==========================================  ==================  =========
-   Change                                      Largest move        Taken
-   ==========================================  ==================  =========
-   PWL drives through 2 kohm, 1 ns edges       0.02 nA (tt)        yes
-   trap and a 2 ns step cap                    0.51 nA (ff_hot,    yes
-                                               copy at +5 uA)
-   trap and a 5 ns step cap                    0.67 nA, and the    no
-                                               x1 error 0.96 nA
-   ==========================================  ==================  =========
+   ================================  ================  ================  ===========  =====
+   Change                            Copy or ratio     x1 error          CPU at tt    Taken
+   ================================  ================  ================  ===========  =====
+   none                              0                 0                 35.4 s       
+   PWL drives through 2 kohm,        0.13 nA           0.26 nA           28.0 s       yes
+   1 ns edges
+   the above, trap, 2 ns step cap    0.60 nA           0.76 nA           3.9 s        yes
+   the above with a 5 ns cap         0.76 nA           1.44 nA           3.5 s        no
+   inverter drives, gear, 2 ns cap   0.03 nA           0.40 nA           9.5 s        no
+   ================================  ================  ================  ===========  =====
 
-The 5 ns cap saved only 0.4 to 2.3 CPU-s a run over the 2 ns cap. With the
-changes taken, a run at tt needs 5,133 Newton iterations over 2,016
-timepoints, against 36,323 over 16,513 (``rusage all`` in the scratch copies),
-and 3.9, 5.2 and 5.4 CPU-s at tt, ss_cold and ff_hot against 37.1 s at tt
-before. The read windows and the cycle timing are unchanged. The runs of
-signoff below cost:
+Each move is the largest over the three corners and every input, and each
+lies at ff_hot. The drives are PWL sources with 1 ns edges behind 2 kohm,
+about the output resistance of the decoder's inv_2. The set-up taken costs
+3.9, 5.2 and 5.4 CPU-s at tt, ss_cold and ff_hot, and at tt needs 5,133
+Newton iterations over 2,016 timepoints against 34,472 over 16,477 before.
+The cycle timing and the read windows are unchanged.
+
+The runs of signoff in this section cost the CPU given below, on a machine
+shared with other runs.
 
 .. table:: CPU of the multiplier testbench in signoff
 
@@ -1727,12 +1733,14 @@ signoff below cost:
    100 samples at tt                           f2784c5    353.7 s       180 s
    ==========================================  =========  ============  ==========
 
-In CI the testbench runs the three corners and the 100 samples, about
-6.1 CPU-minutes against 10.2 for the three corners and 10 samples before
-(note 8.8). The planted fault x4_branch_two_units now fails multiplier_ratio,
-which reruns three multiplier runs (about 12 CPU-s), in place of program_tt,
-which reran nine program runs (about 9 CPU-minutes at the 60 CPU-s a run
-measured in note 11.6). The two changes take about 13 CPU-minutes off CI.
+In CI the testbench runs the three corners and the 100 samples. As
+configured (``signoff sim signoff/zinap.toml multiplier`` on commit a8cba67)
+that took 378 CPU-s (192 s of wall time at -j 2), against 10.2 CPU-minutes for
+the three corners and 10 samples before (note 8.8). The planted fault
+x4_branch_two_units now fails multiplier_ratio, which reruns the three corners
+(14 CPU-s in note 11.7), in place of program_tt, which reran nine program runs
+(about 9 CPU-minutes at the 60 to 64 CPU-s a run of note 11.6). The two
+changes take about 13 CPU-minutes off CI.
 
 11.3 Copy sigma over two seeds
 ------------------------------
@@ -1863,3 +1871,28 @@ in the other direction. M therefore holds two cycles at 5 MHz at ff_hot for
 IN = -10 uA only. The 0.48 us of note 6.1 is the model's fit, which matches
 the -10 uA case here. A larger unit area does not help, because tunnelling
 and gate capacitance grow together.
+
+11.6 Program over 30 samples
+----------------------------
+
+The program's random part was measured at tt with ``signoff sim
+signoff/zinap.toml program --corner tt --samples 30 --at fclk_mhz=5 --at
+iin_ua=-10,10 -j 2`` on commit f2784c5, after one nominal run at each input
+had been priced at 60 CPU-s. The 62 runs took 3,970 CPU-s (33 minutes of wall
+time on a shared machine). The error below is the signed C + 0.25 IN, from the
+C that each run prints, and every run's operating point converged without the
+transient fallback.
+
+.. table:: Program error over 30 samples at tt, 5 MHz
+
+   ========  ==========  ===============  =========  ====================  =================
+   IN        Nominal     Mean of samples  Sigma      3 sigma + |nominal|   Worst sample
+   ========  ==========  ===============  =========  ====================  =================
+   -10 uA    -5.4 nA     +23.0 nA         41.9 nA    131.0 nA              106.7 nA (12)
+   +10 uA    -25.9 nA    -0.5 nA          35.0 nA    130.9 nA              76.4 nA (12)
+   ========  ==========  ===============  =========  ====================  =================
+
+Both inputs stay within the program budget of 250 nA for the nominal error and
+3 sigma together, with about 120 nA to spare. The same runs hold the own row
+program_mismatch, 1.07 %FS worst over its 60 values (sample 12 at
+IN = -10 uA).

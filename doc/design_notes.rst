@@ -1886,13 +1886,14 @@ transient fallback.
 .. table:: Program error over 30 samples at tt, 5 MHz
 
    ========  ==========  ===============  =========  ====================  =================
-   IN        Nominal     Mean of samples  Sigma      3 sigma + |nominal|   Worst sample
+   IN        Nominal     Mean of samples  Sigma      3 sigma + nominal     Worst sample
    ========  ==========  ===============  =========  ====================  =================
    -10 uA    -5.4 nA     +23.0 nA         41.9 nA    131.0 nA              106.7 nA (12)
    +10 uA    -25.9 nA    -0.5 nA          35.0 nA    130.9 nA              76.4 nA (12)
    ========  ==========  ===============  =========  ====================  =================
 
-Both inputs stay within the program budget of 250 nA for the nominal error and
-3 sigma together, with about 120 nA to spare. The same runs hold the own row
+The sum takes the nominal error's magnitude. Both inputs stay within the
+program budget of 250 nA for the nominal error and 3 sigma together, with
+about 120 nA to spare. The same runs hold the own row
 program_mismatch, 1.07 %FS worst over its 60 values (sample 12 at
 IN = -10 uA).

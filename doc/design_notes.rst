@@ -1735,12 +1735,12 @@ shared with other runs.
 
 In CI the testbench runs the three corners and the 100 samples. As
 configured (``signoff sim signoff/zinap.toml multiplier`` on commit a8cba67)
-that took 378 CPU-s (192 s of wall time at -j 2), against 10.2 CPU-minutes for
-the three corners and 10 samples before (note 8.8). The planted fault
-x4_branch_two_units now fails multiplier_ratio, which reruns the three corners
-(14 CPU-s in note 11.7), in place of program_tt, which reran nine program runs
-(about 9 CPU-minutes at the 60 to 64 CPU-s a run of note 11.6). The two
-changes take about 13 CPU-minutes off CI.
+that took 378 CPU-s (192 s of wall time at -j 2), against 9.8 CPU-minutes for
+the three corners and 10 samples in the clean-clone run of bbbb9d1 (README,
+section 2.2). The planted fault x4_branch_two_units now fails
+multiplier_ratio, which reruns the three corners (14 CPU-s in note 11.7), in
+place of program_tt, whose ten program runs took 16.5 CPU-minutes in that
+run. The two changes take about 20 CPU-minutes off CI.
 
 11.3 Copy sigma over two seeds
 ------------------------------

@@ -49,9 +49,9 @@ Vread read 0 PWL(
 * switch drives
 * ------------------------------------------------------------------------------
 
-* Each drive is a PWL source with 1 ns edges behind about the output resistance
-* of the decoder's inv_2. wa starts high, so the operating point sees the clear
-* in phase A with M's coarse gate on the bus and its fine gate on vref_m.
+* Each drive is a PWL source with 1 ns edges behind 2 kohm. wa starts high, so
+* the operating point sees the clear in phase A with M's coarse gate on the bus
+* and its fine gate on vref_m.
 .param rdrive = 2k
 
 Vwa       wa_src    0  PWL(

@@ -1714,7 +1714,8 @@ CPU). A change was taken only if it moved no printed figure by more than
 
 Each move is the largest over the three corners and every input, and each
 lies at ff_hot. The drives are PWL sources with 1 ns edges behind 2 kohm,
-about the output resistance of the decoder's inv_2. The set-up taken costs
+a value chosen near a small kit inverter's output resistance without a
+simulation of its own. The set-up taken costs
 3.9, 5.2 and 5.4 CPU-s at tt, ss_cold and ff_hot, and at tt needs 5,133
 Newton iterations over 2,016 timepoints against 34,472 over 16,477 before.
 The cycle timing and the read windows are unchanged.

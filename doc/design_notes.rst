@@ -1898,3 +1898,51 @@ program budget of 250 nA for the nominal error and 3 sigma together, with
 about 120 nA to spare. The same runs hold the own row
 program_mismatch, 1.07 %FS worst over its 60 values (sample 12 at
 IN = -10 uA).
+
+11.7 Rows with the final multiplier
+-----------------------------------
+
+The multiplier is the one of note 1.16, and its rows as configured gave the
+results below (``signoff sim signoff/zinap.toml multiplier -j 2`` on commit
+a8cba67, with the testbench of commit f2784c5, which later commits change in
+comments only).
+
+.. table:: Multiplier rows
+
+   =====================  ===========  ======================  ====================
+   Row                    Limit        Result                  Where
+   =====================  ===========  ======================  ====================
+   multiplier_copy_sigma  70 nA        54.92 nA, 100 samples   tt
+   multiplier_ratio       40 nA        4.74, 2.68, 23.19 nA    tt, ss_cold, ff_hot
+   =====================  ===========  ======================  ====================
+
+The program rows were run at the three corners with ``signoff sim
+signoff/zinap.toml program --corner tt,ss_cold,ff_hot --samples 0 -j 2`` on
+commit 85f5928 (54 runs, 4,074 CPU-s, 34 minutes of wall time on a shared
+machine). Every value meets its 2.5 %FS, with 0.293 %FS worst at 5 MHz and
+1.021 %FS at 10 MHz, both at ff_hot and IN = +10 uA, and no run fell back to
+a transient operating point. The errors in %FS are given below.
+
+.. table:: Program error, rows program (5 MHz) and program_10mhz (10 MHz), %FS
+
+   ========  ===============  ===============  ===============  ===============  ===============  ===============
+   IN        tt, 5 MHz        ss_cold, 5 MHz   ff_hot, 5 MHz    tt, 10 MHz       ss_cold, 10 MHz  ff_hot, 10 MHz
+   ========  ===============  ===============  ===============  ===============  ===============  ===============
+   -10 uA    0.054            0.030            0.158            0.125            0.017            0.171
+   -7.5 uA   0.071            0.042            0.099            0.180            0.057            0.257
+   -5 uA     0.090            0.055            0.043            0.223            0.120            0.348
+   -2.5 uA   0.110            0.071            0.012            0.280            0.183            0.445
+   0         0.132            0.088            0.067            0.327            0.242            0.549
+   +2.5 uA   0.157            0.110            0.121            0.373            0.300            0.653
+   +5 uA     0.185            0.136            0.177            0.429            0.359            0.765
+   +7.5 uA   0.219            0.169            0.234            0.485            0.420            0.880
+   +10 uA    0.259            0.210            0.293            0.560            0.479            1.021
+   ========  ===============  ===============  ===============  ===============  ===============  ===============
+
+The planted fault x4_branch_two_units was applied with ``patch -p1`` to an
+export of commit da902a3, and the multiplier testbench was run in it at the
+three corners with nominal devices (14 CPU-s). multiplier_ratio read 2486,
+2511 and 2497 nA at tt, ss_cold and ff_hot, each far over its 40 nA, so the
+fault is caught at every corner. The multiplier's netlist did not change, so
+the patch was not regenerated, and it still applies. The configuration's own
+faults check, which runs all four faults, was not run.

@@ -1792,7 +1792,8 @@ figures are those of note 11.5.
    1        none, 30 samples                59.66 nA         over 55 nA
    2        fine units and vref_m replica   53.36 nA,        tau_B 22.2 to 23.8 ns and
             18.2 x 5.6 um (2 x area)        30 samples       10.1 nA left at ss_cold,
-                                                             26.9 ns and 119 nA at ff_hot
+                                                             26.9 to 27.2 ns and 141 nA at
+                                                             ff_hot
    3        coarse units 7.35 x 19.6 um     not run          phase A leaves 3.28 uA at
             (1.5 x area)                                     ss_cold (2.07 uA before)
    4        coarse write switch doubled     not run          phase A leaves 2.05 uA at
@@ -1842,13 +1843,14 @@ left is the exponential carried past the end of phase B.
 
 The largest residue is at the first write (IN = -10 uA) at every corner. The
 later writes leave 0.27 to 0.95 uA at ss_cold, 0.85 to 2.0 uA at tt and 2.95
-to 4.1 uA at ff_hot. Of the 2.07 uA at ss_cold, 0.63 uA is a change of the coarse
-current after wa has opened, most likely from M's drain, which moves with the
-bus from the coarse gate's voltage to the fine gate's (not traced further). At tt and ff_hot vref_m has not recovered from the fine
-gate's charge at the end of phase A (up to 7.6 mV at ff_hot), which adds to
-the residue. Phase A thus misses the fine memory's +-2 uA by 0.07 uA at
-ss_cold on the 10 uA step (4.3 uA in note 1.16 was taken with the undefined
-start), and phase B meets its 10 nA there with a wide margin.
+to 4.1 uA at ff_hot. Of the 2.07 uA at ss_cold, 0.63 uA is a change of the
+coarse current after wa has opened, most likely from M's drain, which moves
+with the bus from the coarse gate's voltage to the fine gate's (not traced
+further). At tt and ff_hot vref_m has not recovered from the fine gate's
+charge at the end of phase A (up to 7.6 mV at ff_hot), which adds to the
+residue. Phase A thus misses the fine memory's +-2 uA by 0.07 uA at ss_cold on
+the 10 uA step (4.3 uA in note 1.16 was taken with the undefined start), and
+phase B meets its 10 nA there with a wide margin.
 
 M's hold is taken as in note 6.1, 20 nA over the droop rate of M's x1 read.
 The rate was measured from the x1 read over 90 ns of each read window, and
@@ -1871,7 +1873,8 @@ unit carries about 8.8 uA, and gate tunnelling pulls M's coarse gate down by
 in the other direction. M therefore holds two cycles at 5 MHz at ff_hot for
 IN = -10 uA only. The 0.48 us of note 6.1 is the model's fit, which matches
 the -10 uA case here. A larger unit area does not help, because tunnelling
-and gate capacitance grow together.
+and gate capacitance grow together: with the fine units of attempt 2, M moved
+by 392 nA over the same 2.4 us hold at ff_hot, against 347 nA.
 
 11.6 Program over 30 samples
 ----------------------------

@@ -1908,7 +1908,8 @@ IN = -10 uA).
 The multiplier is the one of note 1.16, and its rows as configured gave the
 results below (``signoff sim signoff/zinap.toml multiplier -j 2`` on commit
 a8cba67, with the testbench of commit f2784c5, which later commits change in
-comments only).
+comments only). The same command on commit 62adcaa gave the same figures in
+320 CPU-s, with no transient operating point in any of its 103 runs.
 
 .. table:: Multiplier rows
 

@@ -282,7 +282,8 @@ and its park driver (section 7), and each sample draws every device of the
 netlist in turn, so the ten samples most likely differ from those above. That
 has not been shown by a run. Ten samples give the sigma to about 23 %, and the
 prediction of 64 nA lies 9 % under the limit, so the row is listed as missed
-and the units are not resized yet.
+and the units are not resized yet. Section 11 gives the sigma over 30
+samples on two seeds and the row's margin.
 
 1.17 Fine reference kick in the multiplier testbench
 ----------------------------------------------------
@@ -406,7 +407,8 @@ In the clean-clone run of 2026-12-20 an operating point of the multiplier
 bench converged only through ngspice's transient fallback (a sign-off
 note). The bench starts with a clear cycle, and its figures met both of its
 rows. The start has not been reworked yet, so a node may be unsettled at
-t = 0 in that run.
+t = 0 in that run. The bench now starts in the clear's phase A (note
+11.1).
 
 
 3. Layout
@@ -1642,7 +1644,8 @@ the program row met.
 
 
 10. CPU of the CI
-=================
+==========
+
 
 CI runs ``signoff run`` on signoff/zinap.toml and signoff/regfile.toml. The
 clean-clone run of bbbb9d1 took 392 CPU-minutes (README, section 2.2), and CI
@@ -1993,3 +1996,312 @@ allow are taken. The two faults that rerun the model and transfer benches add
 the step limits that it refused on the program, pattern and register file
 benches about 9 more. The projection scales the shares of a single clean-clone
 run, and only the next clean-clone run will show what CI really takes.
+=======
+11. Multiplier matching margin
+==============================
+
+The multiplier keeps the units of note 1.16. The row multiplier_copy_sigma
+now takes the sigma of the copy error over 100 fixed-seed samples at tt, and
+the multiplier testbench starts from a defined state and costs about a tenth
+of its former CPU. Figures of the multiplier testbench are from the schematic
+of the multiplier and the bias block (the testbench holds no register file),
+and the program's figures are from the extracted register file with every
+other block on the schematic.
+
+11.1 Testbench start
+--------------------
+
+The testbench started with every write switch of M open, so M's coarse and
+fine gates floated in the operating point. It converged by source stepping at
+tt and by gmin stepping at ss_cold and ff_hot, and once only by the transient
+fallback (note 2.7). The clear cycle then began with the coarse gate at
+0.126 V, and its 50 ns of phase A brought it only to 0.197 V, against 0.455 V
+for a zero current at tt. The fine memory took up the difference, and M
+carried the error through the later writes: the coarse gate still lay 19 mV
+apart before the reads of the last write, and M's x1 output after the first
+write was 44 nA off, against 8.8 nA with a defined start (scratch copies of
+the testbench with the gate voltages probed, tt).
+
+The drive wa is now high from t = 0, so the operating point sees the clear
+in phase A, with M's coarse gate on the bus and its fine gate on vref_m. It
+converges by dynamic gmin stepping alone at the three corners and in every
+mismatch run of this section, and no run.log of them holds a
+transient operating point. The figures that the start moved are given below
+(``signoff sim signoff/zinap.toml multiplier --corner tt,ss_cold,ff_hot
+--samples 0`` on commits 2bb56e0 and f2784c5, nominal devices). The second
+column of each pair also carries the set-up changes of note 11.2, which moved
+no figure by more than 0.8 nA.
+
+.. table:: Multiplier testbench before and after the defined start
+
+   =========  ===================  ===================  =================  =================
+   Corner     Copy at -10 uA       Copy at +10 uA       multiplier_ratio   x1 error, largest
+   =========  ===================  ===================  =================  =================
+   tt         -2.42 / -4.74 nA     +2.07 / +2.24 nA     2.42 / 4.74 nA     44.0 / 15.6 nA
+   ss_cold    -1.53 / -2.68 nA     +0.45 / +0.51 nA     1.53 / 2.68 nA     38.5 / 38.6 nA
+   ff_hot     -6.53 / -7.66 nA     +20.94 / +23.19 nA   20.94 / 23.19 nA   39.3 / 37.4 nA
+   =========  ===================  ===================  =================  =================
+
+11.2 Testbench cost
+-------------------
+
+The testbench ran gear with a 0.2 ns step cap (the tran line's first
+argument), and buffered each of its ten switch drives through two kit
+inverters. The set-up changes below were run on scratch copies of the
+testbench in plain ngspice with the netlists that signoff wrote for it, at
+tt, ss_cold and ff_hot with nominal devices and the defined start, and each is
+compared with that testbench (``rusage all`` after the tran line gave the
+CPU). A change was taken only if it moved no printed figure by more than
+1 nA.
+
+.. table:: Set-up changes of the multiplier testbench against the inverter drives, gear and a 0.2 ns cap
+
+   ================================  ================  ================  ===========  =====
+   Change                            Copy or ratio     x1 error          CPU at tt    Taken
+   ================================  ================  ================  ===========  =====
+   none                              0                 0                 35.4 s       
+   PWL drives through 2 kohm,        0.13 nA           0.26 nA           28.0 s       yes
+   1 ns edges
+   the above, trap, 2 ns step cap    0.60 nA           0.76 nA           3.9 s        yes
+   the above with a 5 ns cap         0.76 nA           1.44 nA           3.5 s        no
+   inverter drives, gear, 2 ns cap   0.03 nA           0.40 nA           9.5 s        no
+   ================================  ================  ================  ===========  =====
+
+Each move is the largest over the three corners and every input, and each
+lies at ff_hot. The drives are PWL sources with 1 ns edges behind 2 kohm,
+a value chosen near a small kit inverter's output resistance without a
+simulation of its own. The set-up taken costs
+3.9, 5.2 and 5.4 CPU-s at tt, ss_cold and ff_hot, and at tt needs 5,133
+Newton iterations over 2,016 timepoints against 34,472 over 16,477 before.
+The cycle timing and the read windows are unchanged.
+
+The runs of signoff in this section cost the CPU given below, on a machine
+shared with other runs.
+
+.. table:: CPU of the multiplier testbench in signoff
+
+   ==========================================  =========  ============  ==========
+   Run                                         Commit     CPU           Wall, -j 2
+   ==========================================  =========  ============  ==========
+   three corners, nominal devices              2bb56e0    126.8 s       85 s
+   three corners, nominal devices              f2784c5    11.4 s        8 s
+   30 samples at tt                            f2784c5    133.5 s       70 s
+   100 samples at tt                           f2784c5    353.7 s       180 s
+   ==========================================  =========  ============  ==========
+
+In CI the testbench runs the three corners and the 100 samples. As
+configured (``signoff sim signoff/zinap.toml multiplier`` on commit a8cba67)
+that took 378 CPU-s (192 s of wall time at -j 2), against 9.8 CPU-minutes for
+the three corners and 10 samples in the clean-clone run of bbbb9d1 (README,
+section 2.2). The planted fault x4_branch_two_units now fails
+multiplier_ratio, which reruns the three corners (14 CPU-s in note 11.7), in
+place of program_tt, whose ten program runs took 16.5 CPU-minutes in that
+run. The two changes take about 20 CPU-minutes off CI.
+
+11.3 Copy sigma over two seeds
+------------------------------
+
+The copy error was first measured over 30 samples on two seeds at tt with the
+units of note 1.16: the configuration's own draw (samples 1 to 30) and
+``--seed 2`` (samples 20001 to 20030), with ``signoff sim signoff/zinap.toml
+multiplier --corner tt --samples 30 [--seed 2]`` on commit f2784c5. The
+pooled sigma takes each seed about its own mean.
+
+.. table:: Copy sigma over 30 samples on two seeds, tt
+
+   ===================  ============  ============  ==============
+   Copy error           Own seed      Seed 2        Pooled, 60
+   ===================  ============  ============  ==============
+   at IN = -10 uA       48.96 nA      37.15 nA      43.46 nA
+   at IN = 0            53.64 nA      39.74 nA      47.20 nA
+   at IN = +10 uA       58.03 nA      42.57 nA      50.89 nA
+   row's figure         59.66 nA      45.28 nA      52.96 nA
+   ===================  ============  ============  ==============
+
+The row's figure is the signed copy error at the input where its magnitude is
+largest, so its sigma lies a little above that at +10 uA. The pooled figures
+follow sigma^2 = P^2 + N^2 x I_unit / 5 uA with P = 39.2 nA for the PMOS units
+and N = 26.5 nA for the NMOS units at 5 uA a unit (32.4 nA at 7.5 uA), where
+the coarse units carry 2.5, 5 and 7.5 uA at IN = -10, 0 and +10 uA. The PMOS
+term is close to note 1.16's 40.8 nA, and the NMOS term lies well under its
+49.2 nA, because that prediction adds the threshold and mobility terms in
+full. Note 1.16's 64 nA at +10 uA therefore reads about 13 nA high.
+
+On the configuration's own seed the first 30 samples give 59.66 nA, over the
+55 nA that a 30-sample row needs. The same seed gives 74.6 nA over samples 1
+to 10 and 48.2 nA over samples 1 to 60, so the ten-sample row would now fail
+on its own seed.
+
+11.4 Attempts
+-------------
+
+The attempts below were made on the tree of commit f2784c5. Each copy sigma
+is the row's figure on the configuration's own seed at tt. The settling
+figures are those of note 11.5.
+
+.. table:: Attempts at the copy-sigma margin
+
+   =======  ==============================  ===============  ===============================
+   Attempt  Change                          Copy sigma       Result
+   =======  ==============================  ===============  ===============================
+   1        none, 30 samples                59.66 nA         over 55 nA
+   2        fine units and vref_m replica   53.36 nA,        tau_B 22.2 to 23.8 ns and
+            18.2 x 5.6 um (2 x area)        30 samples       10.1 nA left at ss_cold,
+                                                             26.9 to 27.2 ns and 141 nA at
+                                                             ff_hot
+   3        coarse units 7.35 x 19.6 um     not run          phase A leaves 3.28 uA at
+            (1.5 x area)                                     ss_cold (2.07 uA before)
+   4        coarse write switch doubled     not run          phase A leaves 2.05 uA at
+            (8 and 4 um)                                     ss_cold
+   5        none, 100 samples               54.92 nA         taken
+   =======  ==============================  ===============  ===============================
+
+Attempt 2 halves the PMOS term, but M's fine gate is almost all unit gate,
+so tau_B doubles. A fine write switch of twice the width on top of it made
+phase B slower still (25.9 to 27.8 ns at ss_cold). Attempts 3 and 4 were
+scratch runs of the settling deck at ss_cold only. The coarse gate's
+capacitance sets phase A, so any NMOS area that lowers the NMOS term moves
+phase A further from the fine memory's range. The matching margin is
+therefore taken from the sample count, with the units unchanged.
+
+With n samples the measured sigma has a relative standard error of
+1 / sqrt(2 (n - 1)), so a row whose measured sigma is s fails on one seed in
+fifty when 70 nA = s (1 + 2.05 / sqrt(2 (n - 1))). That gives 55 nA at 30
+samples and 61 nA at 100. At 54.92 nA over 100 samples, 70 nA lies 3.9
+standard errors above, and a draw that fails the row has a chance of about
+6e-5. The 100 samples cost 5.9 CPU-minutes at tt, less than the ten samples
+did before note 11.2.
+
+11.5 Settling and hold of M
+---------------------------
+
+M's settling was measured in a scratch copy of the multiplier testbench with
+a 0 V source in the source line of the x1 coarse units and of the x1 fine
+units, run in plain ngspice with gear, reltol 1e-4 and a 0.5 ns step cap on
+the netlists of commit f2784c5, nominal devices. The testbench writes M from
+the clear with IN = -10, -5, 0, +5 and +10 uA in turn, so the first write is
+a step of 10 uA and the others of 5 uA. The phase-A residue is the change of
+the fine current over phase B, which is what phase B must correct. tau_B
+comes from three equally spaced fine-current differences in the last 90 ns of
+phase B, which separate the exponential from a linear drift, and the residue
+left is the exponential carried past the end of phase B.
+
+.. table:: M's settling with the units of note 1.16
+
+   =========  ====================  ================  ==================
+   Corner     Phase-A residue       tau_B             Left after phase B
+   =========  ====================  ================  ==================
+   tt         3.53 uA               13.4 to 14.2 ns   3.4 nA
+   ss_cold    2.07 uA               12.1 to 12.7 ns   0.43 nA
+   ff_hot     5.51 uA               14.9 to 15.8 ns   13.4 nA
+   =========  ====================  ================  ==================
+
+The largest residue is at the first write (IN = -10 uA) at every corner. The
+later writes leave 0.27 to 0.95 uA at ss_cold, 0.85 to 2.0 uA at tt and 2.95
+to 4.1 uA at ff_hot. Of the 2.07 uA at ss_cold, 0.63 uA is a change of the
+coarse current after wa has opened, most likely from M's drain, which moves
+with the bus from the coarse gate's voltage to the fine gate's (not traced
+further). At tt and ff_hot vref_m has not recovered from the fine gate's
+charge at the end of phase A (up to 7.6 mV at ff_hot), which adds to the
+residue. Phase A thus misses the fine memory's +-2 uA by 0.07 uA at ss_cold on
+the 10 uA step (4.3 uA in note 1.16 was taken with the undefined start), and
+phase B meets its 10 nA there with a wide margin.
+
+M's hold is taken as in note 6.1, 20 nA over the droop rate of M's x1 read.
+The rate was measured from the x1 read over 90 ns of each read window, and
+after the +10 uA write also over a 2.4 us hold with M parked and the bus at
+vref, which gave the same rate within 3 nA/us.
+
+.. table:: Droop rate of M's x1 read and M's hold
+
+   =========  ========================  ==========================  =========
+   Corner     IN = -10 uA               IN = +10 uA                 Hold
+   =========  ========================  ==========================  =========
+   tt         -27 nA/us (0.74 us)       +9 nA/us                    0.74 us
+   ss_cold    -13 nA/us (1.5 us)        -3 nA/us                    1.5 us
+   ff_hot     -45 nA/us (0.44 us)       +145 nA/us (0.14 us)        0.14 us
+   =========  ========================  ==========================  =========
+
+The rate follows the stored current. At ff_hot and IN = +10 uA each coarse
+unit carries about 8.8 uA, and gate tunnelling pulls M's coarse gate down by
+1.5 mV/us (240 nA/us of coarse current), against 94 nA/us from the fine gate
+in the other direction. M therefore holds two cycles at 5 MHz at ff_hot for
+IN = -10 uA only. The 0.48 us of note 6.1 is the model's fit, which matches
+the -10 uA case here. A larger unit area does not help, because tunnelling
+and gate capacitance grow together: with the fine units of attempt 2, M moved
+by 392 nA over the same 2.4 us hold at ff_hot, against 347 nA.
+
+11.6 Program over 30 samples
+----------------------------
+
+The program's random part was measured at tt with ``signoff sim
+signoff/zinap.toml program --corner tt --samples 30 --at fclk_mhz=5 --at
+iin_ua=-10,10 -j 2`` on commit f2784c5, after one nominal run at each input
+had been priced at 60 CPU-s. The 62 runs took 3,970 CPU-s (33 minutes of wall
+time on a shared machine). The error below is the signed C + 0.25 IN, from the
+C that each run prints, and every run's operating point converged without the
+transient fallback.
+
+.. table:: Program error over 30 samples at tt, 5 MHz
+
+   ========  ==========  ===============  =========  ====================  =================
+   IN        Nominal     Mean of samples  Sigma      3 sigma + nominal     Worst sample
+   ========  ==========  ===============  =========  ====================  =================
+   -10 uA    -5.4 nA     +23.0 nA         41.9 nA    131.0 nA              106.7 nA (12)
+   +10 uA    -25.9 nA    -0.5 nA          35.0 nA    130.9 nA              76.4 nA (12)
+   ========  ==========  ===============  =========  ====================  =================
+
+The sum takes the nominal error's magnitude. Both inputs stay within the
+program budget of 250 nA for the nominal error and 3 sigma together, with
+about 120 nA to spare. The same runs hold the own row
+program_mismatch, 1.07 %FS worst over its 60 values (sample 12 at
+IN = -10 uA).
+
+11.7 Rows with the final multiplier
+-----------------------------------
+
+The multiplier is the one of note 1.16, and its rows as configured gave the
+results below (``signoff sim signoff/zinap.toml multiplier -j 2`` on commit
+a8cba67, with the testbench of commit f2784c5, which later commits change in
+comments only). The same command on commit 62adcaa gave the same figures in
+320 CPU-s, with no transient operating point in any of its 103 runs.
+
+.. table:: Multiplier rows
+
+   =====================  ===========  ======================  ====================
+   Row                    Limit        Result                  Where
+   =====================  ===========  ======================  ====================
+   multiplier_copy_sigma  70 nA        54.92 nA, 100 samples   tt
+   multiplier_ratio       40 nA        4.74, 2.68, 23.19 nA    tt, ss_cold, ff_hot
+   =====================  ===========  ======================  ====================
+
+The program rows were run at the three corners with ``signoff sim
+signoff/zinap.toml program --corner tt,ss_cold,ff_hot --samples 0 -j 2`` on
+commit 85f5928 (54 runs, 4,074 CPU-s, 34 minutes of wall time on a shared
+machine). Every value meets its 2.5 %FS, with 0.293 %FS worst at 5 MHz and
+1.021 %FS at 10 MHz, both at ff_hot and IN = +10 uA, and no run fell back to
+a transient operating point. The errors in %FS are given below.
+
+.. table:: Program error, rows program (5 MHz) and program_10mhz (10 MHz), %FS
+
+   ========  ===============  ===============  ===============  ===============  ===============  ===============
+   IN        tt, 5 MHz        ss_cold, 5 MHz   ff_hot, 5 MHz    tt, 10 MHz       ss_cold, 10 MHz  ff_hot, 10 MHz
+   ========  ===============  ===============  ===============  ===============  ===============  ===============
+   -10 uA    0.054            0.030            0.158            0.125            0.017            0.171
+   -7.5 uA   0.071            0.042            0.099            0.180            0.057            0.257
+   -5 uA     0.090            0.055            0.043            0.223            0.120            0.348
+   -2.5 uA   0.110            0.071            0.012            0.280            0.183            0.445
+   0         0.132            0.088            0.067            0.327            0.242            0.549
+   +2.5 uA   0.157            0.110            0.121            0.373            0.300            0.653
+   +5 uA     0.185            0.136            0.177            0.429            0.359            0.765
+   +7.5 uA   0.219            0.169            0.234            0.485            0.420            0.880
+   +10 uA    0.259            0.210            0.293            0.560            0.479            1.021
+   ========  ===============  ===============  ===============  ===============  ===============  ===============
+
+The planted fault x4_branch_two_units was applied with ``patch -p1`` to an
+export of commit da902a3, and the multiplier testbench was run in it at the
+three corners with nominal devices (14 CPU-s). multiplier_ratio read 2486,
+2511 and 2497 nA at tt, ss_cold and ff_hot, each far over its 40 nA, so the
+fault is caught at every corner. The multiplier's netlist did not change, so
+the patch was not regenerated, and it still applies. The configuration's own
+faults check, which runs all four faults, was not run.

@@ -37,7 +37,10 @@ xport  io vref noin 0 0 zinap_port
 * ------------------------------------------------------------------------------
 * controller: clear word, writes, compares
 * ------------------------------------------------------------------------------
-* pha starts high, so that the operating point sees the clear in phase A
+* pha starts high, so that the operating point sees the clear in phase A. cmp
+* is also high for the first nanosecond, so the comparator starts in auto-zero
+* with its inner nodes, the DAC output and the clamps defined: with them
+* floating the operating point fell back to a transient one in some samples.
 vpha  spha 0 pulse({vdd} 0 {0.30*tc} {tr} {tr} {0.75*tc-tr} {tc})
 vphb  sphb 0 pwl(0 0 {0.35*tc} 0 {0.35*tc+tr} {vdd} {0.925*tc} {vdd} {0.925*tc+tr} 0
 + {1.35*tc} 0 {1.35*tc+tr} {vdd*wr} {1.925*tc} {vdd*wr} {1.925*tc+tr} 0
@@ -109,7 +112,8 @@ vclk    clk       0 pulse(0 {vdd} {tc-1n} 1n 1n {tc/2-1n} {tc})
 vrst_in rst_in    0 pwl(0 0 5n 0 6n {vdd})
 vrst    rst_n     rst_in 0
 vstart  start     0 pwl(0 0 10n 0 11n {vdd} {tc+60n} {vdd} {tc+61n} 0)
-vcmp    cmp_bench 0 0
+vcmp    cmp_bench cmp_start 0
+vcmp_start cmp_start 0 pwl(0 {vdd} {tr} {vdd} {2*tr} 0)
 xcmp_or s17 cmp_rtl cmp_bench vdd 0 sg13g2_or2_1
 
 .model logic_in  adc_bridge(in_low = {vdd/2} in_high = {vdd/2})
@@ -134,7 +138,7 @@ vtrim2_in trim2_in 0 {vdd*(1 - floor(code_bits/4) + 2*floor(code_bits/8))}
 vtrim1_in trim1_in 0 {vdd*(1 - floor(code_bits/2) + 2*floor(code_bits/4))}
 vtrim0_in trim0_in 0 {vdd*(1 - code_bits + 2*floor(code_bits/2))}
 vhalf_in  half_in  0 {vdd}
-vs17      s17      0 pwl(0 0 {tcmp} 0 {tcmp+tr} {vdd})
+vs17      s17      0 pwl(0 {vdd} {tr} {vdd} {2*tr} 0 {tcmp} 0 {tcmp+tr} {vdd})
 .endif
 
 .csparam cycle_time = {tc}

@@ -36,11 +36,13 @@ XSrn  gf   wa   vref vss  sg13_lv_nmos w=2u  l=0.3u as=0.68p ad=0.68p ps=4.68u  
 XSrp  gf   wa_n vref vdd  sg13_lv_pmos w=1u  l=0.3u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 
 * fine write, gate of Mf to the bus
-* 9.5 kohm at ss_cold (switch_ron), small to keep its charge low
-XSwfn gf   wb   bus  vss  sg13_lv_nmos w=2u  l=0.3u as=0.68p ad=0.68p ps=4.68u  pd=4.68u
-* Equal halves cancel the injected charge near vref, because the residue of this
-* switch is the one error that phase B does not correct.
-XSwfp gf   wb_n bus  vdd  sg13_lv_pmos w=2u  l=0.3u as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+* The residue of this switch is the one error that phase B does not correct.
+* Its halves balance only near one vref, and vref follows vdd, so the residue
+* moves with the supply. 1 um halves (19 kohm at ss_cold) keep that move
+* within the compare budget, where 2 um halves moved a zero-written register
+* by about 50 nA between 1.08 and 1.32 V.
+XSwfn gf   wb   bus  vss  sg13_lv_nmos w=1u  l=0.3u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+XSwfp gf   wb_n bus  vdd  sg13_lv_pmos w=1u  l=0.3u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 
 * select, drain to the bus
 * 4.7 kohm at ss_cold (switch_ron)

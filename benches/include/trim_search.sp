@@ -176,9 +176,11 @@ shell iverilog -g2012 -o zinap_trim_sar.vvp $ROOT/rtl/zinap_trim_sar.sv
 * ngspice cuts trtol to 1 where XSPICE devices are present, which doubled the
 * steps of run 0 and left the code unchanged, so xtrtol keeps the default 7.
 option xtrtol=7
-* reltol 1e-3 read the trimmed flip 7.5 nA lower than 1e-4 and 1e-5 at tt,
-* so this bench keeps 1e-4 where the configuration sets 1e-3.
-option reltol=1e-4
+* reltol 1e-3 read the trimmed flip 7.5 nA lower than 1e-4 and 1e-5 at tt
+* with gear, and one step lower with trap, so this bench keeps 1e-4 where the
+* configuration sets 1e-3. trap gave the same flips as gear at 1e-4 with 10 to
+* 15 % less CPU.
+option method=trap reltol=1e-4
 set offset_supply = 0
 foreach run 0 1 2
   if $run = 1

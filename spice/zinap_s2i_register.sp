@@ -38,9 +38,9 @@ XSrp  gf   wa_n vref vdd  sg13_lv_pmos w=1u  l=0.3u as=0.34p ad=0.34p ps=2.68u  
 * fine write, gate of Mf to the bus
 * The residue of this switch is the one error that phase B does not correct.
 * Its halves balance only near one vref, and vref follows vdd, so the residue
-* moves with the supply. 1 um halves (19 kohm at ss_cold) keep that move
-* within the compare budget, where 2 um halves moved a zero-written register
-* by about 50 nA between 1.08 and 1.32 V.
+* moves with the supply. 1 um halves (19 kohm at ss_cold) move it about half
+* as much as 2 um halves, which shifted a zero-written register by about
+* 50 nA between 1.08 and 1.32 V.
 XSwfn gf   wb   bus  vss  sg13_lv_nmos w=1u  l=0.3u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 XSwfp gf   wb_n bus  vdd  sg13_lv_pmos w=1u  l=0.3u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 

@@ -174,8 +174,9 @@ shell iverilog -g2012 -o zinap_trim_sar.vvp $ROOT/rtl/zinap_trim_sar.sv
 * A flip in an edge step is searched again around that edge over four times the
 * width with two more steps, and then over +-1.5 uA in 10 steps (2.9 nA).
 * ngspice cuts trtol to 1 where XSPICE devices are present, which doubled the
-* steps of run 0 and left the code unchanged, so xtrtol keeps the default 7.
-option xtrtol=7
+* steps of run 0 and left the code unchanged. trtol and xtrtol at 14 in place
+* of 7 gave the same flips at the three corners and on two samples.
+option trtol=14 xtrtol=14
 * reltol 1e-3 read the trimmed flip 7.5 nA lower than 1e-4 and 1e-5 at tt
 * with gear, and one step lower with trap, so this bench keeps 1e-4 where the
 * configuration sets 1e-3. trap gave the same flips as gear at 1e-4 with 10 to

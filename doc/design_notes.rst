@@ -1638,3 +1638,281 @@ commit 610e211.
 C moves by about 1 nA for each mV of io, as the output conductance of about
 1 uS predicts. io may therefore lie within vref +-20 mV at every corner with
 the program row met.
+
+
+12. Register zero error in a compare
+====================================
+
+A register written from the empty bus should add nothing to the bus when it
+is selected into a compare. What it adds shifts the comparator's flip by the
+same amount, and the trim, found once at 1.20 V with an empty bus, does not
+remove it. The row trim_over_supply selects one and then two zero-written
+registers at 1.08 V and 1.32 V, and the budget in the architecture, section 5,
+allows at most 20 nA a register at every supply and corner. Each figure below
+comes from the extracted register file with every other block on its
+schematic, with nominal devices unless a sample is named.
+
+12.1 Trace at 1.08 V and 1.20 V
+-------------------------------
+
+The trace used two scratch decks made from the generated deck of
+``signoff sim signoff/zinap.toml trim --corner tt --samples 0`` on commit
+2bb56e0, run in plain ngspice at tt with reltol 1e-4. Both start with the
+bench's clear word and zero writes of A and then B. The flip deck then bisects
+the flip at code 8 with an empty bus, with A and with A and B, in 1.25 nA
+steps, and reads the bus, park and vref at the end of each auto-zero. The
+forced-bus deck selects A without a compare and holds the bus through an ideal
+switch at vref -100 to +100 mV (a trace aid only), then repeats the levels
+with A parked, so the difference is A's own current. It also reads A's fine
+gate (xa_gf of the extraction) just before and after the fine write switch
+opens. The results are given in the table below.
+
+.. table:: Zero-written register A in a compare, tt, commit 2bb56e0
+
+   ===================================================  ==========  ==========
+   Quantity                                             1.08 V      1.20 V
+   ===================================================  ==========  ==========
+   bus at the end of A's phase B, against vref          +1.95 mV    +1.90 mV
+   bus at the end of auto-zero, against vref            -0.49 mV    -2.26 mV
+   A's output conductance, bus at vref -100..+100 mV    0.93 to     0.87 to
+                                                        0.99 uS     0.92 uS
+   conductance times the bus move, write to compare     +2.3 nA     +3.6 nA
+   A's fine gate as its write switch opens              -152 uV     -38 uV
+   A's current into the bus, bus at vref                +30.9 nA    +8.6 nA
+   flip shift by A (A and B against A for B)            -36.9 nA    -16.9 nA
+                                                        (-38.1 nA)  (-18.1 nA)
+   ===================================================  ==========  ==========
+
+The bus voltage at the end of auto-zero and the register's output conductance
+account for 2 to 4 nA, because the conductance meets its 1 uS budget and the
+bus starts each compare within a few mV of where the write left it. Park sits
+0.4 mV below vref at 1.08 V and 2.2 mV below at 1.20 V, which is part of that
+move. The fine memory's charge is the cause. When the fine write switch opens,
+its two halves put their channel and overlap charge on the 2.05 pF fine gate.
+The halves balance with the gate a little above 0.66 V, vref at 1.20 V.
+vref is the gate voltage of a PMOS at J (vdd less about 0.54 V), so the NMOS
+half keeps its gate drive at every supply while the PMOS half loses 120 mV
+of it at 1.08 V. The net charge then drops the fine gate by 152 uV, and the
+fine memory (gm about 190 uS) sources 29 nA more. Which of the bias lines
+(section 7) and the phase-gap park (note 9.1) took the shift from about -27 to
+-39 nA is still not traced, because every run of this section was made on the
+present bias block and decoder.
+
+About 6 nA of A's flip shift at 1.08 V and 8 nA at 1.20 V are not in its
+static current at vref. The flip deck reads the compare as the bench does,
+after full cycles, and this remainder was not traced further.
+
+12.2 Repair attempts
+--------------------
+
+Each attempt was first tried in the forced-bus deck, with A's fine write
+drives taken from two PWL sources through 1 kohm in place of the decoder (a
+trace aid only), and read as the step of A's fine gate when its switch opens.
+With 0.5 ns edges and the PMOS half opening 1 ns first, as the decoder does,
+the step was -171 uV at 1.08 V and +73 uV at 1.32 V. The attempts are given
+in the table below.
+
+.. table:: Fine gate step as the fine write switch opens, tt, register A
+
+   ===  ============================================  ===========  ===========
+   No.  Fine write switch and its drive               1.08 V       1.32 V
+   ===  ============================================  ===========  ===========
+   -    2 um halves, decoder timing (reference)       -171 uV      +73 uV
+   1    PMOS half opens 10 ns before the NMOS half    -892 uV      -1,992 uV
+   1    NMOS half opens 10 ns before the PMOS half    -282 uV      not run
+   2    both halves ramped off over 12 ns             -149 uV      +128 uV
+   3    1 um halves, decoder timing                   -34 uV       +105 uV
+   ===  ============================================  ===========  ===========
+
+Attempt 1 was meant to let the loop take up one half's charge while the
+other half still conducts. Both orders were worse, so 10 ns with one half
+closed did not take up the first half's charge, and the half that opens last
+adds its own. Attempt 2 cannot ramp for
+longer than the 15 ns between the fall of phb and the select switch opening at
+5 MHz (8 ns at 10 MHz), which is about one phase-B time constant, and it moved
+both supplies up. Attempt 3 shrinks the span between 1.08 V and 1.32 V from
+244 uV to 139 uV and was taken. Its switch is 19 kohm at ss_cold in place of
+9.5 kohm. The decoder and the bias block are unchanged.
+
+12.3 Result
+-----------
+
+The register cell (``spice/zinap_s2i_register.sp``) and its layout
+(``layout/zinap_regfile.py``) have 1 um halves in the fine write switch from
+commit 7df1361, and the layout fault fine_tap_on_drain was rebased on the new
+width. ``signoff run signoff/regfile.toml --only drc,lvs`` passes DRC and LVS
+(28 CPU-seconds), and the extraction gives 114 aF from wb and 103 aF from wb_n
+onto gf. With the decoder's own drives, the forced-bus deck made again from
+the generated deck of commit 7df1361 gives a fine gate step of -88 uV at
+1.08 V (-152 uV before) and A's current into the bus at vref of +18.6 nA
+(+30.9 nA before), with the output conductance unchanged (0.92 to 0.97 uS).
+The flip deck, made again from the same deck, gives the flips below.
+
+.. table:: Flip at code 8 in 1.25 nA steps, tt, commit 7df1361
+
+   ========  ==========  ==========  ==========  ===================
+   Supply    Empty bus   A           A and B     A's and B's shifts
+   ========  ==========  ==========  ==========  ===================
+   1.08 V    +5.6 nA     -18.8 nA    -44.4 nA    -24.4, -25.6 nA
+   1.20 V    +6.9 nA     -8.8 nA     -25.6 nA    -15.6, -16.9 nA
+   ========  ==========  ==========  ==========  ===================
+
+At 1.32 V the bench (10 nA steps) reads A at +2.5 nA and A and B at -2.5 nA
+against a trimmed flip of +7.5 nA. A register now moves the flip by about
+-25 nA at 1.08 V and tt, against -37 to -38 nA before, and about -16 nA at
+1.20 V. The trim bench's own figures are given in the table below, from
+``signoff sim signoff/zinap.toml trim --corner tt --samples 0`` and
+``signoff sim corners/crossings.toml trim --corner fs_cold_low --samples 0``.
+
+.. table:: Trim bench flips before and after the change, nominal devices
+
+   ===========  =======  =======  ========  =========  ========  =========  ==========
+   Corner       Commit   Trimmed  1.08 V A  1.08 V AB  1.32 V A  1.32 V AB  Over supply
+   ===========  =======  =======  ========  =========  ========  =========  ==========
+   tt           2bb56e0  +7.5     -37.5     -72.5      +12.5     +17.5      72.5 nA
+   tt           7df1361  +7.5     -27.5     -42.5      +2.5      -2.5       42.5 nA
+   fs_cold_low  63b80d0  +2.5     -52.5     -107.5     -12.5     -27.5      107.5 nA
+   fs_cold_low  7df1361  +2.5     -32.5     -77.5      -22.5     -37.5      77.5 nA
+   fs_cold_low  440cd4e  +7.5     -37.5     -72.5      -17.5     -32.5      72.5 nA
+   ===========  =======  =======  ========  =========  ========  =========  ==========
+
+The fs_cold_low run of commit 63b80d0 is that of note 8.5, and that of
+440cd4e has the bench of note 12.6 (trap). The search kept code 8 in every
+run. With nominal devices the row is therefore met at fs_cold_low (72.5 and
+77.5 nA against 100 nA), although a register still moves the flip there by
+-35 to -45 nA at 1.08 V.
+
+Over the 30 fixed-seed samples at tt on commit 440cd4e (the same circuits
+with the bench of note 12.6), with
+
+``signoff sim signoff/zinap.toml trim --corner tt --samples 30 --out build/sim_trim30 -j 2``
+
+every sample meets both limits. The results are given in the table below.
+
+.. table:: Trim over 30 samples at tt, commit 440cd4e
+
+   ===========================  ===========  =================  ==========
+   Figure                       Limit        Result             Where
+   ===========================  ===========  =================  ==========
+   offset after trim            100 nA       57.5 nA (code 8)   sample 9
+   offset over supply           100 nA       92.5 nA            sample 26
+   offset before trim           reported     -71 to +81 nA,     all
+                                             3 sigma about
+                                             the mean
+   ===========================  ===========  =================  ==========
+
+The search kept code 8 in every sample. The worst supply case is 1.08 V with
+A and B, as in note 8.9, where sample 26 read 112.5 nA. In sample 26 the flip
+went from -32.5 nA trimmed to -67.5 nA with A and -92.5 nA with A and B, and
+B's own shift at 1.08 V lies between -15 and -35 nA over the 30 samples
+(10 nA steps). The run took 4,823 CPU-seconds on the shared machine.
+
+The budget of 20 nA a register is not met after these three attempts: a
+register moves the flip by about -25 nA at 1.08 V and tt, and by about -35
+to -45 nA at fs_cold_low (10 nA steps), where the fast NMOS half dominates.
+The alternative of the architecture, section 5, then applies: a compare takes
+one memory at a time, a two-operand compare becomes a transfer and a compare,
+and the tester trims with a zero-written register selected. It has not been
+built, and the halved switch is kept because it brings the row within its
+limit at tt over the samples and at fs_cold_low.
+
+12.4 Rows after the change
+--------------------------
+
+The rows that the register change can move were rerun on commit 440cd4e,
+whose circuits are those of 7df1361, with
+``signoff sim signoff/zinap.toml BENCH --corner tt,ss_cold,ff_hot --samples 0
+-j 2`` (the program with ``--at fclk_mhz=5 --at iin_ua=-10,0,10``). The
+results are given in the table below.
+
+.. table:: Rows rerun after the register change, commit 440cd4e
+
+   ===========  ========  ================  ====================  ============  ========
+   Bench        Corner    Figure            Value                 Limit         CPU-s
+   ===========  ========  ================  ====================  ============  ========
+   compare      tt        wrong_signs       0                     0             319
+   compare      ss_cold   wrong_signs       0                     0             (three)
+   compare      ff_hot    wrong_signs       0                     0
+   compare      tt        idle_park_uv      6.0                   10,000
+   compare      ss_cold   idle_park_uv      7.5                   10,000
+   compare      ff_hot    idle_park_uv      9.3                   10,000
+   transfer     tt        sd_error_pct      0.031                 0.5           774
+   transfer     ss_cold   sd_error_pct      0.028                 0.5           (three)
+   transfer     ff_hot    sd_error_pct      0.063                 0.5
+   program      tt        error_pct         0.051, 0.126, 0.247   2.5           563
+   program      ss_cold   error_pct         0.098, 0.043, 0.077   2.5           (nine)
+   program      ff_hot    error_pct         0.076, 0.299, 0.521   2.5
+   program      ff_hot    power_uw          351.7 worst           400
+   noise        tt        noise_na          25.4                  30            49
+   noise        ss_cold   noise_na          23.3                  30            (three)
+   noise        ff_hot    noise_na          28.0                  30
+   ===========  ========  ================  ====================  ============  ========
+
+The program values are at IN = -10, 0 and +10 uA. Every row is met. The
+program's worst is 0.52 %FS against 0.77 %FS before (note 9.1), and the noise
+is within 0.1 nA of note 7.6. The transfer row moved from 0.017, 0.015 and
+0.049 %FS (note 7.6) to 0.031, 0.028 and 0.063 %FS.
+
+The comparator and the bias block are unchanged, so comparator_stability and
+park_stability were not rerun. The pattern, droop, hold, multiplier, model and
+program_10mhz rows, the register file's own row and the crossed corners other
+than fs_cold_low were not rerun.
+
+12.5 Operating points
+---------------------
+
+Commit 9231f8b, which moved the trim rows onto the element's bus, dropped the
+start of note 2.4, so every transient of the bench began with az low and the
+comparator's inner nodes, the DAC output and the clamp drains floating. In the
+clean-clone run of 0499501 the 1.08 V operating point of samples 1, 8, 22 and
+28 then fell back to a transient one. From commit 3e602df cmp is high for the
+first nanosecond of every transient (the static s17 in runs 1 and 2, and an
+extra source in series with the bench's compare bit in run 0), so each
+operating point sees the comparator in auto-zero and the clear in phase A,
+with every hold node defined. In the 30-sample run of note 12.3 each of the
+90 operating points converged by dynamic gmin stepping, and no run.log holds
+a transient fallback. The nominal runs at tt, ss_cold, ff_hot and fs_cold_low
+and samples 1 and 2 of the pricing runs of note 12.6 did the same.
+
+12.6 Bench time
+---------------
+
+Each set-up was priced with ``/usr/bin/time`` on
+``signoff sim signoff/zinap.toml trim --corner tt,ss_cold,ff_hot --samples 0
+-j 2`` and ``... --corner tt --samples 2 -j 2`` on commit 7df1361, with the
+control section's options line as given, on a machine shared with other runs.
+The CPU a run is the command's CPU over its runs. The results are given in
+the table below.
+
+.. table:: CPU of the trim bench by set-up, commit 7df1361
+
+   ======================  ===========  ===========  ==================================
+   Options                 CPU a run,   CPU a run,   Flips against gear at 1e-4
+                           corners      samples 1-2
+   ======================  ===========  ===========  ==================================
+   gear, reltol 1e-4       142 s        153 s        (reference)
+   trap, reltol 1e-4       128 s        130 s        every flip the same
+   trap, reltol 1e-3       106 s        125 s        one step lower at tt and ss_cold,
+                                                     moved at ff_hot, samples the same
+   trap, reltol 1e-4,      123 s        109 s        every flip the same
+   trtol and xtrtol 14
+   ======================  ===========  ===========  ==================================
+
+trap at reltol 1e-4 reads every flip that the bench prints the same as gear
+at the three corners and on samples 1 and 2, and was taken (commit 440cd4e).
+At reltol 1e-3 every flip at tt and ss_cold read one bisection step lower,
+which repeats the bias of note 8.3 in the same direction, so 1e-4 stays.
+trtol and xtrtol at 14 in place of 7 again read every flip the same and were
+taken (commit 59eb133). The 30-sample run of note 12.3 was made before that
+change.
+
+With about 110 to 125 CPU-seconds a run, the bench's 33 runs in CI come to
+about 64 CPU-minutes, against about 89 in the CPU table of the README. The
+30-sample run of note 12.3 (trap at reltol 1e-4) took 161 CPU-seconds a sample
+on a busier machine, so these prices move by 20 to 30 % with the load. The
+aim of about 30 CPU-minutes is not reached. A sample simulates 28 cycles in
+three transients (the search run with its clear, four compares and five
+bisection steps, and two supply runs of a clear, two writes and six
+compares), at 4 to 5 CPU-seconds a cycle. The windows and step counts set the
+resolution of each figure and were kept, and the maximum step was left at
+4 ns, because note 8.3 found no saving from 10 ns.

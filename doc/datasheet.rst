@@ -698,11 +698,12 @@ section 4, and the 10 MHz stretch row is met with M written for two cycles.
 
    * - Item
      - State
-   * - Trim over supply (own row)
-     - 112.5 nA worst of 30 samples at tt against 100 nA. Each zero-written
-       register selected at 1.08 V moves the trimmed flip by -35 to -45 nA
-       (design notes, 8.1), which adds to the trimmed residual. No attempt at
-       the registers' zero error at 1.08 V has been made yet.
+   * - Register zero error in a compare
+     - about -25 nA a register at 1.08 V and tt, and -35 to -45 nA at fs,
+       0 C, 1.08 V, against 20 nA (design notes, 12.3). The trim over supply
+       reads 92.5 nA over 30 samples at tt with the halved fine write switch.
+       One memory a compare, with the tester trimming on a zero-written
+       register, is not built.
    * - Multiplier copy sigma (own row)
      - 70.4 nA over 10 samples at tt against 70 nA (65.9 nA before the bias
        block gained devices, which most likely redrew the samples). The
@@ -714,16 +715,16 @@ section 4, and the 10 MHz stretch row is met with M written for two cycles.
      - 15,834 um2 drawn against the plan's 14,000 um2 (design notes, 3.1 and 7.4)
    * - 4 x 4 array
      - not built: 16 elements with a neighbour bus
-   * - Trim over supply at a crossed corner
-     - 107.5 nA at fs, 0 C, 1.08 V with two zero-written registers selected,
-       nominal devices, outside CI (design notes, 8.5)
    * - Earlier trim bench shift
      - a variant of the earlier trim bench read every offset about 7.5 nA
        higher; the present bench does not show it, and its cause is not known
        (design notes, 8.6)
    * - Operating points
-     - the trim bench's 1.08 V run in four samples, and once the multiplier
-       bench, converged only by ngspice's transient fallback
+     - the multiplier bench once converged only by ngspice's transient
+       fallback
+   * - Trim bench time
+     - about 110 to 125 CPU-seconds a run, 64 CPU-minutes for its 33 runs in
+       CI against about 30 (design notes, 12.6)
    * - Curves of section 5
      - drawn before the changes of the run of section 4, not redrawn
 
@@ -731,6 +732,5 @@ Other figures that miss a plan budget but no row of the specification are
 recorded in the design notes. These are the multiplier's NMOS cascode margin
 at ss_cold (48 mV against 50 mV), what phase A of M leaves at ss_cold (up to
 4.3 uA against 2 uA), the supply power at tt against the plan's 280 uW, the
-park driver's 26 uA against about 20 uA, the trim bench's CPU a sample (about
-176 s at tt, nominal devices) against 60 s, and the model bench's CPU a corner
+park driver's 26 uA against about 20 uA, and the model bench's CPU a corner
 against about four minutes.

@@ -520,14 +520,14 @@ reading of idle_park_uv and the notes.
    signoff sim corners/crossings.toml transfer --corner ff_cold_high,sf_cold_low,sf_hot_low,fs_cold_low,fs_hot_low,tt_rc_wcs,tt_rc_bcs --out build/sim_x_transfer
    signoff sim corners/crossings.toml transfer --corner ss_hot_low,ff_hot_low --samples 0 --out build/sim_x_transfer_hot
    signoff sim signoff/zinap.toml comparator --corner tt,ss_cold,ff_hot --out build/sim_comparator3
-   signoff sim corners/crossings.toml comparator --corner CRO-4.37 nA/usLL --out build/sim_x_comparator
+   signoff sim corners/crossings.toml comparator --corner CROSS_ALL --out build/sim_x_comparator
    signoff sim signoff/zinap.toml compare --corner ss_cold,ff_hot --out build/sim_compare2b
-   signoff sim corners/crossings.toml compare --corner CRO-4.37 nA/usLL --out build/sim_x_compare
-   signoff sim corners/crossings.toml droop --corner CRO1.65 usOT --samples 0 --out build/sim_x_droop
-   signoff sim corners/crossings.toml trim --corner CRO-4.37 nA/usLL --samples 0 --out build/sim_x_trim_a (and _b)
-   signoff sim corners/crossings.toml multiplier --corner CRO-4.37 nA/usLL --samples 0 --out build/sim_x_mult -j 6
+   signoff sim corners/crossings.toml compare --corner CROSS_ALL --out build/sim_x_compare
+   signoff sim corners/crossings.toml droop --corner CROSS_HOT --samples 0 --out build/sim_x_droop
+   signoff sim corners/crossings.toml trim --corner CROSS_ALL --samples 0 --out build/sim_x_trim_a (and _b)
+   signoff sim corners/crossings.toml multiplier --corner CROSS_ALL --samples 0 --out build/sim_x_mult -j 6
 
-CRO-4.37 nA/usLL and CRO1.65 usOT stand for the lists of the same names in the
+CROSS_ALL and CROSS_HOT stand for the lists of the same names in the
 Makefile. The trim runs split the nine crossings over two output folders. The
 multiplier runs were made on commit c30adca, with the multiplier sized for
 matching (note 1.16).

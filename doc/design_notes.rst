@@ -1896,6 +1896,8 @@ the table below.
                                                      moved at ff_hot, samples the same
    trap, reltol 1e-4,      123 s        109 s        every flip the same
    trtol and xtrtol 14
+   as above, maximum       97 s         93 s         1.08 V with A at ss_cold and with
+   step 10 ns                                        A and B in sample 1 one step lower
    ======================  ===========  ===========  ==================================
 
 trap at reltol 1e-4 reads every flip that the bench prints the same as gear
@@ -1914,5 +1916,7 @@ aim of about 30 CPU-minutes is not reached. A sample simulates 28 cycles in
 three transients (the search run with its clear, four compares and five
 bisection steps, and two supply runs of a clear, two writes and six
 compares), at 4 to 5 CPU-seconds a cycle. The windows and step counts set the
-resolution of each figure and were kept, and the maximum step was left at
-4 ns, because note 8.3 found no saving from 10 ns.
+resolution of each figure and were kept. A maximum step of 10 ns in place of
+4 ns (``tran 4n STOP 0 10n``) saved 15 to 21 % here, where note 8.3 found no
+saving with gear, but it read two flips at 1.08 V one step lower and both in
+the same direction, so it was not taken.

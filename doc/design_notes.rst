@@ -1879,12 +1879,14 @@ and samples 1 and 2 of the pricing runs of note 12.6 did the same.
 
 Each set-up was priced with ``/usr/bin/time`` on
 ``signoff sim signoff/zinap.toml trim --corner tt,ss_cold,ff_hot --samples 0
--j 2`` and ``... --corner tt --samples 2 -j 2`` on commit 7df1361, with the
-control section's options line as given, on a machine shared with other runs.
+-j 2`` and ``... --corner tt --samples 2 -j 2``, with the control section's
+options as given, on a machine shared with other runs. The first three rows
+ran on commit 7df1361 and the last two on 993d0df and 707e58f, whose
+circuits are the same.
 The CPU a run is the command's CPU over its runs. The results are given in
 the table below.
 
-.. table:: CPU of the trim bench by set-up, commit 7df1361
+.. table:: CPU of the trim bench by set-up
 
    ======================  ===========  ===========  ==================================
    Options                 CPU a run,   CPU a run,   Flips against gear at 1e-4

@@ -1881,7 +1881,7 @@ Each set-up was priced with ``/usr/bin/time`` on
 ``signoff sim signoff/zinap.toml trim --corner tt,ss_cold,ff_hot --samples 0
 -j 2`` and ``... --corner tt --samples 2 -j 2``, with the control section's
 options as given, on a machine shared with other runs. The first three rows
-ran on commit 7df1361 and the last two on 993d0df and 707e58f, whose
+ran on commit 7df1361 and the last two on 440cd4e and later commits, whose
 circuits are the same.
 The CPU a run is the command's CPU over its runs. The results are given in
 the table below.

@@ -1741,7 +1741,8 @@ The register cell (``spice/zinap_s2i_register.sp``) and its layout
 (``layout/zinap_regfile.py``) have 1 um halves in the fine write switch from
 commit 7df1361, and the layout fault fine_tap_on_drain was rebased on the new
 width. ``signoff run signoff/regfile.toml --only drc,lvs`` passes DRC and LVS
-(28 CPU-seconds), and the extraction gives 114 aF from wb and 103 aF from wb_n
+(28 CPU-seconds), ``--only faults`` still catches that fault by LVS (9
+CPU-seconds), and the extraction gives 114 aF from wb and 103 aF from wb_n
 onto gf. With the decoder's own drives, the forced-bus deck made again from
 the generated deck of commit 7df1361 gives a fine gate step of -88 uV at
 1.08 V (-152 uV before) and A's current into the bus at vref of +18.6 nA

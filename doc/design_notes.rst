@@ -2477,11 +2477,12 @@ B's own shift at 1.08 V lies between -15 and -35 nA over the 30 samples
 The budget of 20 nA a register is not met after these three attempts: a
 register moves the flip by about -25 nA at 1.08 V and tt, and by about -35
 to -45 nA at fs_cold_low (10 nA steps), where the fast NMOS half dominates.
-The alternative of the architecture, section 5, then applies: a compare takes
-one memory at a time, a two-operand compare becomes a transfer and a compare,
-and the tester trims with a zero-written register selected. It has not been
-built, and the halved switch is kept because it brings the row within its
-limit at tt over the samples and at fs_cold_low.
+The architecture, section 5, leaves one more route: a compare takes one
+memory at a time, a two-operand compare becomes a transfer and a compare,
+and the tester trims with a zero-written register selected. That route has
+not been built, and the budget stays an open item. The halved switch is kept
+because it brings the row within its limit at tt over the samples and at
+fs_cold_low.
 
 12.4 Rows after the change
 --------------------------

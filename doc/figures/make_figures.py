@@ -22,10 +22,12 @@ DOC = ROOT / "doc"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 # logs left by a whole signoff run of the same tree
 SIGNOFF_RUN = ROOT / "build" / "signoff" / "zinap"
+COMMIT = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                        capture_output=True, text=True).stdout.strip() or "an uncommitted tree"
 SIZE_LIMIT = 150_000
 # the droop deck's hold starts when B's first read-out ends
 HOLD_START = 2.0e-6
-SOURCE = "extracted register file, other blocks from their schematics"
+SOURCE = "extracted register file, other blocks schematic"
 
 
 class FigureError(Exception):
@@ -54,7 +56,7 @@ def runs_of(bench, corners, jobs, reuse, at=None):
     """The folder and origin of a bench's nominal runs: the whole signoff run's
     where it holds every corner, otherwise runs made here."""
     if all(list((SIGNOFF_RUN / "spec" / bench).glob(f"{corner}*/run.log")) for corner in corners):
-        return SIGNOFF_RUN, "signoff run signoff/zinap.toml"
+        return SIGNOFF_RUN, f"signoff run signoff/zinap.toml on {COMMIT}"
     out = RUNS / bench
     return out, simulate(bench, corners, out, jobs, reuse=reuse, at=at)
 
@@ -81,7 +83,10 @@ def run_folder(out, bench, name):
 def program_points(out, corner):
     points = []
     for folder in sorted((out / "spec" / "program").glob(f"{corner}_fclk_mhz_5*_iin_ua_*")):
-        iin = float(folder.name.rsplit("_", 1)[1])
+        # mismatch samples of the same inputs are not nominal points
+        if "_sample_" in folder.name:
+            continue
+        iin = float(folder.name.split("_iin_ua_", 1)[1])
         points.append((iin, figure_value(folder / "run.log", "c_out_ua")))
     if len(points) < 3:
         raise FigureError(f"program at {corner}: {len(points)} runs found in {out}")
@@ -121,7 +126,7 @@ def sample_logs(folder):
 def trim_offsets(out, jobs, reuse, samples):
     """Offsets before and after trim per sample, from a signoff run or our own."""
     logs = sample_logs(SIGNOFF_RUN / "spec" / "trim")
-    origin = "signoff run signoff/zinap.toml"
+    origin = f"signoff run signoff/zinap.toml on {COMMIT}"
     if len(logs) != samples:
         simulate("trim", ["tt"], out, jobs, samples=samples, reuse=reuse)
         logs = sample_logs(out / "spec" / "trim")

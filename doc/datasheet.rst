@@ -166,8 +166,8 @@ the operating point is 663 mV at tt, 495 mV at ss_cold and 850 mV at ff_hot.
 =============================
 
 The characteristics below come from the clean-clone CI run of commit
-bbbb9d1 on 2026-12-20 (``.ci/run``, which runs ``signoff run`` on both
-configurations). Each figure is the worst over the corners, inputs and samples
+b0a869c on 2026-12-21 (``.ci/run``, which runs ``signoff run`` on both
+configurations, and both ended in SIGNOFF PASS). Each figure is the worst over the corners, inputs and samples
 of its row. The corners are tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, 0 C,
 worst-case resistors and capacitors) and ff_hot (ff, 1.32 V, 85 C,
 best-case). Mismatch rows draw fixed-seed samples at tt. In the Source column
@@ -190,49 +190,49 @@ whole element's load, with the decoder cut down to the trim bench's words.
    * - Program error, C + IN/4
      - 5 MHz, tt
      - <= 2.5 %FS
-     - 0.259 %FS
+     - 0.251 %FS
      - tt, IN = +10 uA
      - extracted
    * - Program error
      - 5 MHz, corners
      - <= 2.5 %FS
-     - 0.293 %FS
+     - 0.522 %FS
      - ff_hot, IN = +10 uA
      - extracted
    * - Program error, mismatch
      - 10 samples, +-10 uA
      - <= 2.5 %FS
-     - 0.749 %FS
-     - tt, IN = -10 uA, sample 9
+     - 1.24 %FS
+     - tt, IN = -10 uA, sample 3
      - extracted
    * - Program error (stretch)
      - 10 MHz, corners
      - <= 2.5 %FS
-     - 1.02 %FS
+     - 1.27 %FS
      - ff_hot, IN = +10 uA
      - extracted
    * - Program error, io range
      - io at vref +-20 mV, IN = -10 uA
      - <= 2.5 %FS
-     - 0.353 %FS
-     - ff_hot, IN = -10 uA, ammeter -20 mV
+     - 0.287 %FS
+     - ff_hot, IN = -10 uA, ammeter +20 mV
      - extracted
    * - Register pattern
      - six currents
      - <= 2.5 %FS
-     - 0.532 %FS
+     - 0.759 %FS
      - ff_hot
      - extracted
    * - Transfer signal-dependent error
      - +-10 uA
      - <= 0.5 %FS
-     - 0.061 %FS
+     - 0.071 %FS
      - ff_hot
      - extracted
    * - Each register A to F
      - +-10 uA
      - <= 0.5 %FS
-     - 0.054 %FS
+     - 0.057 %FS
      - ff_hot
      - extracted
    * - Noise per transfer
@@ -244,38 +244,38 @@ whole element's load, with the decoder cut down to the trim bench's words.
    * - Droop over 5 us
      - mixed and same-sign data
      - <= 1 %FS
-     - 0.147 %FS
+     - 0.135 %FS
      - ff_hot
      - extracted
    * - Droop under 25 compares
      - another register compared
      - <= 1 %FS
-     - 0.139 %FS
+     - 0.127 %FS
      - ff_hot
      - extracted
    * - Held move under M activity
      - 10 cycles of M writes and reads
      - <= 10 nA
-     - 6.76 nA
+     - 6.25 nA
      - ff_hot
      - extracted
    * - Held move, neighbour written
      - -10 to +10 uA
      - <= 5 nA
-     - 0.810 nA
+     - 1.13 nA
      - ff_hot
      - extracted
    * - Multiplier ratio
      - x1/2 + x1/4 against 0.75 x1
      - <= 40 nA
-     - 20.9 nA
+     - 23.2 nA
      - ff_hot
      - schematic
    * - Multiplier copy sigma
-     - 10 samples
+     - 100 samples
      - <= 70 nA
-     - 70.4 nA
-     - tt, missed
+     - 54.9 nA
+     - tt
      - schematic
    * - Supply power
      - program, tt
@@ -305,20 +305,20 @@ The comparator, its trim and the park are characterised in the table below.
    * - Offset before trim
      - 30 samples, tt
      - reported
-     - -72 to +79 nA
+     - -71 to +78 nA
      - 3 sigma about the mean
      - extracted
    * - Offset after trim
      - 30 samples, tt
      - <= 100 nA
-     - 57.5 nA
+     - 52.5 nA
      - tt, sample 9
      - extracted
    * - Offset over supply after trim
      - 1.08 and 1.32 V, one and two registers
      - <= 100 nA
-     - 112.5 nA
-     - tt, sample 26, missed
+     - 92.5 nA
+     - tt, sample 26
      - extracted
    * - Wrong compare signs
      - +5, +0.5, -0.5 uA
@@ -329,19 +329,19 @@ The comparator, its trim and the park are characterised in the table below.
    * - Idle bus from park
      - after a compare
      - <= 10 mV
-     - 9.40 uV
+     - 6.0 uV
      - ff_hot
      - extracted
    * - Park from vref
      - every memory at +10 uA, at -10 uA, none
      - <= 10 mV
-     - 8.78 mV
+     - 8.77 mV
      - ff_hot
      - extracted
    * - Park loop phase margin
      - 0 and +-77.5 uA into park
      - >= 60 deg
-     - 65.4 deg
+     - 65.5 deg
      - ff_hot
      - extracted
 
@@ -360,19 +360,19 @@ The model and the trim logic are judged by the rows below.
    * - Model against transistors
      - program, IN = -10, 0, +10 uA
      - <= 0.5 %FS
-     - 0.415 %FS
+     - 0.430 %FS
      - ff_hot
      - model
    * - Model's own program error
      - same, noise off
      - <= 2.5 %FS
-     - 0.573 %FS
+     - 0.591 %FS
      - ff_hot
      - model
    * - Sobel edge map (stretch)
      - 40 x 40 image
      - <= 5 % rms
-     - 1.90 %
+     - 1.89 %
      - tt
      - model
    * - Trim search testbench
@@ -406,41 +406,37 @@ The model and the trim logic are judged by the rows below.
      - hold
      - logic
 
-Two own rows miss in this run and stand on the pending list (section 9):
-the trim over supply and the multiplier's copy sigma.
+Every row is met in this run. The open items of section 9 are budgets and
+parts that no row of the specification covers.
 
 
 5. Typical curves
 =================
 
-The curves below were drawn by ``make figures`` from ``signoff sim`` runs of
-the program, transfer and droop benches made on 2026-12-20 on commits 8b5bdb2
-and 9b06b06, which have the circuits and benches of commit e5781b3, and
-from the trim bench's 30 samples in the CI run of that commit. They show the
-element before the bias lines got their own branches, park its driver with
-feedback, the decoder its phase-gap park and the trim bench the element's bus,
-and they have not been redrawn since (section 9). The layout picture is the
-present one. The register file
+The curves below were drawn by ``make figures`` from the logs of the
+clean-clone run of section 4 (commit b0a869c), and the Sobel maps from a
+``signoff sim`` run of the Sobel bench on the same commit. The register file
 is extracted from its layout (capacitance only), every other block comes from
 its schematic, and devices are nominal unless a caption says otherwise. Each
 plot names its run in its caption.
 
 The program output follows -0.25 IN at the three corners. Its error is
-largest at ff_hot, 0.57 %FS at zero input and 0.83 %FS at -10 uA.
+largest at ff_hot, 0.30 %FS at zero input and 0.52 %FS at +10 uA.
 
 .. image:: zinap_program.png
    :alt: Program output C and its error against IN at tt, ss_cold and ff_hot
 
 The single-transfer error against IN carries an offset that depends on the
-corner (about +16 nA at ss_cold and -48 nA at ff_hot at zero input), and it
-moves by at most 12 nA from that value over the full scale (0.121 %FS, at
-ss_cold).
+corner (about +7 nA at tt, +24 nA at ss_cold and -27 nA at ff_hot at zero
+input), and it moves by at most 7.1 nA from that value over the full scale
+(0.071 %FS, at ff_hot).
 
 .. image:: zinap_transfer.png
    :alt: Single-transfer error against IN at tt, ss_cold and ff_hot
 
-At ff_hot a held current droops by at most 14.5 nA (0.145 %FS) over 5 us, and the
-plot shows the read-out and the change of the four hold nodes of A and B.
+At ff_hot a held current moves by at most 13.5 nA (0.135 %FS) over 5 us, and
+the plot shows the read-out and the change of the four hold nodes of A and B
+from the end of B's first read.
 
 .. image:: zinap_droop.png
    :alt: Held current and hold-node voltages against time at ff_hot
@@ -572,23 +568,23 @@ hold after which M's x1 read has moved by 20 nA at its fitted rate.
      - ss_cold
      - ff_hot
    * - Register d_si
-     - 9.6 nA
-     - 43.2 nA
-     - -56.7 nA
+     - 6.3 nA
+     - 24.3 nA
+     - -28.1 nA
    * - Register d_sd, c1 and c2
-     - 2.37, 0.33 nA
-     - 2.54, 0.28 nA
-     - 4.22, -0.38 nA
+     - 3.11, 0.10 nA
+     - 1.96, -0.34 nA
+     - 5.05, -0.73 nA
    * - M d_sd, c1 and c2
-     - 17.19, -2.06 nA
-     - 9.65, -2.61 nA
-     - 47.77, -1.57 nA
+     - 16.88, -2.14 nA
+     - 9.30, -2.59 nA
+     - 46.74, -1.93 nA
    * - M d_si at x1, x1/2, x1/4
-     - -10.6, -3.6, -1.0 nA
-     - 26.5, 13.7, 7.1 nA
-     - -64.3, -24.9, -8.8 nA
+     - -11.3, -4.0, -1.1 nA
+     - 28.3, 14.6, 7.6 nA
+     - -63.3, -24.3, -8.6 nA
    * - M g at x1/2, x1/4
-     - -0.049, -0.093 %
+     - -0.049, -0.092 %
      - -0.026, -0.050 %
      - -0.165, -0.320 %
    * - Noise sigma
@@ -596,15 +592,15 @@ hold after which M's x1 read has moved by 20 nA at its fitted rate.
      - 23.3 nA
      - 28.0 nA
    * - Register droop rate
-     - 1.19 nA/us
-     - 0.62 nA/us
-     - 1.75 nA/us
+     - 1.20 nA/us
+     - 0.63 nA/us
+     - 1.94 nA/us
    * - M droop rate
-     - -27.8 nA/us
+     - -27.6 nA/us
      - -13.6 nA/us
-     - -42.6 nA/us
+     - -42.7 nA/us
    * - M's longest hold (20 nA)
-     - 0.72 us
+     - 0.73 us
      - 1.47 us
      - 0.47 us
    * - Copy-mismatch sigma
@@ -612,20 +608,24 @@ hold after which M's x1 read has moved by 20 nA at its fitted rate.
      - 55.8 nA
      - 55.8 nA
    * - Agreement with transistors
-     - 0.080 %FS
-     - 0.027 %FS
-     - 0.415 %FS
+     - 0.094 %FS
+     - 0.018 %FS
+     - 0.430 %FS
    * - Model's own program error
-     - 0.291 %FS
-     - 0.214 %FS
-     - 0.573 %FS
+     - 0.261 %FS
+     - 0.108 %FS
+     - 0.591 %FS
+
+The model's droop rate of M is fitted from M holding -10 uA. A separate
+measurement of the multiplier bench finds that M holding +10 uA at ff_hot
+moves by about +145 nA/us, so it holds 20 nA for only 0.14 us there (design
+notes, 11.5), which the model does not carry.
 
 M's copy-mismatch sigma is computed from the kit's mismatch coefficients and
 M's unit sizes as read from the netlist (NMOS units 6 um by 16 um, PMOS units
 13 um by 4 um). It gives 55.8 nA for the x1/2 + x1/4 copy error,
-against 70.4 nA measured over 10 mismatch samples at tt by the
-multiplier bench (row multiplier_copy_sigma) in the run of section 4. With ten samples that estimate
-is uncertain by about 23 %.
+against 54.9 nA measured over 100 mismatch samples at tt by the multiplier
+bench (row multiplier_copy_sigma) in the run of section 4.
 
 The model is used as below. ``Parameters`` holds the fitted errors of one
 corner, and every function returns currents in amperes.
@@ -680,7 +680,7 @@ the stock flow has 46 cells of the kit's library (10 flip-flops) in 916 um2 of
 placed cell area, on a 140 um by 140 um die that the flow's power ring sets.
 
 The supply power over the example program at tt is 299.5 uW (limit
-400 uW). Seven memories at J = 20 uA take 140 uA of it, and the rest goes to
+400 uW, target 280 uW). Seven memories at J = 20 uA take 140 uA of it, and the rest goes to
 the multiplier's copies, the bias and cascode references (vcn and vcp on their
 own branches of about 13.5 uA and 8 uA), the park driver (26 uA with its error
 amplifier), the comparator and the DAC.
@@ -698,19 +698,25 @@ section 4, and the 10 MHz stretch row is met with M written for two cycles.
 
    * - Item
      - State
+   * - CI time
+     - 188 CPU-minutes in the run of section 4 against at most 180 for a
+       two-core CI, all of it the element's benches against their 120 (README,
+       section 2.2, and design notes, 10.7)
+   * - Trim bench time
+     - about 65 CPU-minutes for its 30 runs in CI against about 30 (design
+       notes, 12.6)
    * - Register zero error in a compare
      - about -25 nA a register at 1.08 V and tt, and -35 to -45 nA at fs,
        0 C, 1.08 V, against 20 nA (design notes, 12.3). The trim over supply
        reads 92.5 nA over 30 samples at tt with the halved fine write switch.
        One memory a compare, with the tester trimming on a zero-written
        register, is not built.
-   * - Multiplier copy sigma (own row)
-     - 70.4 nA over 10 samples at tt against 70 nA (65.9 nA before the bias
-       block gained devices, which most likely redrew the samples). The
-       prediction of design note 1.16 is 64 nA.
-   * - CI time
-     - 392 CPU-minutes against at most 180 for a two-core CI (README,
-       section 2.2).
+   * - M's phase A
+     - leaves 2.07 uA for phase B at ss_cold on a 10 uA step from the clear,
+       against the fine memory's 2 uA (design notes, 11.5)
+   * - M's hold
+     - 0.14 us at ff_hot with M holding +10 uA, against two cycles at 5 MHz
+       (design notes, 11.5)
    * - Register file area
      - 15,834 um2 drawn against an area target of 14,000 um2 (design notes, 3.1 and 7.4)
    * - 4 x 4 array
@@ -719,18 +725,10 @@ section 4, and the 10 MHz stretch row is met with M written for two cycles.
      - a variant of the earlier trim bench read every offset about 7.5 nA
        higher; the present bench does not show it, and its cause is not known
        (design notes, 8.6)
-   * - Operating points
-     - the multiplier bench once converged only by ngspice's transient
-       fallback
-   * - Trim bench time
-     - about 110 to 125 CPU-seconds a run, 64 CPU-minutes for its 33 runs in
-       CI against about 30 (design notes, 12.6)
-   * - Curves of section 5
-     - drawn before the changes of the run of section 4, not redrawn
 
 Other figures that miss a design target but no row of the specification are
 recorded in the design notes. These are the multiplier's NMOS cascode margin
-at ss_cold (48 mV against 50 mV), what phase A of M leaves at ss_cold (up to
-4.3 uA against 2 uA), the supply power at tt against its target of 280 uW, the
+at ss_cold (48 mV against 50 mV), the supply power at tt against its target
+of 280 uW, the
 park driver's 26 uA against about 20 uA, and the model bench's CPU a corner
 against about four minutes.

@@ -1996,6 +1996,56 @@ benches about 9 more. The projection scales the shares of a single clean-clone
 run, and only the next clean-clone run will show what CI really takes.
 
 
+10.7 CPU of the CI, measured
+----------------------------
+
+The clean-clone run of ``.ci/run`` on commit b0a869c, which holds the set-up
+of note 10.2, the faults of note 10.3, the multiplier bench of note 11.2 and
+the trim bench of note 12.6, took 188 CPU-minutes (26.5 minutes on 8 cores),
+against 392 in the run of bbbb9d1. The README gives each bench's share. The
+projection of note 10.6 (266 CPU-minutes) held the trim and multiplier
+benches at their earlier price, and those two benches now take about 65 and
+6 CPU-minutes. The CI is still over its 180 CPU-minutes, and the element's
+benches, which are all of it, over their 120. The attempts are given in the
+table below.
+
+.. table:: Attempts at the CPU of the CI
+
+   =======  ==================================================  ===========================
+   Attempt  Change                                              Result
+   =======  ==================================================  ===========================
+   1        reltol 1e-3 in both configurations, KLU and a 2 ns  392 CPU-minutes, clean-clone
+            step limit in the program deck (notes 8.7, 8.10)    run of bbbb9d1
+   2        ICW drive through 1 kohm, trap, KLU and 20 ns       188 CPU-minutes, clean-clone
+            limits where the check allows, the x1/4 fault on    run of b0a869c
+            multiplier_ratio, the multiplier bench's start and
+            set-up, the trim bench on trap with trtol 14
+   3        20 ns and 5 ns limits in the program deck, trap at  refused, each moved a row's
+            10 MHz and in the pattern deck, a 20 ns limit in    figure by more than
+            the register file bench (note 10.2), trtol 14 in    0.01 %FS at some corner, or
+            the program deck, reltol 1e-3 and a 10 ns limit in  a trim flip by one step
+            the trim bench (note 12.6)
+   =======  ==================================================  ===========================
+
+trtol 14 in the program deck was tried on the tree of commit c05a1a2 with
+``.option klu trtol=14`` in the program's cycle include, with
+``signoff sim signoff/zinap.toml program --corner tt,ss_cold,ff_hot --samples 0
+--at fclk_mhz=5 --at iin_ua=-10,0,10 -j 3`` (290 CPU-seconds for the nine
+runs). In plain ngspice at tt and IN = -10 uA it took the transient from
+6,576 to 5,218 Newton iterations and a run from 50.6 to 37.4 CPU-seconds
+(trtol 30 gave 4,676 and 34.2 s). Against the chosen column of note 10.2 it
+moved error_pct by at most 0.0015 %FS at tt and 0.0074 %FS at ss_cold, but by
+0.0153 %FS at ff_hot and IN = -10 uA (0.1548 to 0.1395) and 0.0120 %FS at
+IN = 0, so it was not taken.
+
+The trim bench (65 CPU-minutes) and the program (52) are 62 % of the CI.
+The trim bench's cost is its 28 cycles a sample on the element's bus at
+reltol 1e-4, and the program's is its 74 runs at 39 to 56 CPU-seconds each
+once the levers that its figures allow are taken. Neither leaves a lever that
+the checks accept, so a further cut must come from what those two benches
+simulate, which has not been tried.
+
+
 11. Multiplier matching margin
 ==============================
 
@@ -2578,9 +2628,10 @@ trtol and xtrtol at 14 in place of 7 again read every flip the same and were
 taken (commit 59eb133). The 30-sample run of note 12.3 was made before that
 change.
 
-With about 110 to 125 CPU-seconds a run, the bench's 33 runs in CI come to
-about 64 CPU-minutes, against about 89 in the CPU table of the README. The
-30-sample run of note 12.3 (trap at reltol 1e-4) took 161 CPU-seconds a sample
+With about 110 to 125 CPU-seconds a run, the bench's 30 runs in CI (its
+mismatch samples at tt) come to about 55 to 63 CPU-minutes, against 89 in the
+clean-clone run of bbbb9d1. The clean-clone run of b0a869c gave about 65
+(README, section 2.2). The 30-sample run of note 12.3 (trap at reltol 1e-4) took 161 CPU-seconds a sample
 on a busier machine, so these prices move by 20 to 30 % with the load. The
 aim of about 30 CPU-minutes is not reached. A sample simulates 28 cycles in
 three transients (the search run with its clear, four compares and five

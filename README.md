@@ -63,13 +63,12 @@ sizes cite the gm/ID, switch and gate-delay tables in `tables/`, which
 
 ## 2. Results
 
-The figures below come from `make test` on a clean clone of commit bbbb9d1 on
-2026-12-20 (`.ci/run` with an empty HOME and ../shared beside the clone, 59 minutes
+The figures below come from `make test` on a clean clone of commit b0a869c on
+2026-12-21 (`.ci/run` with an empty HOME and ../shared beside the clone, 26.5 minutes
 on 8 cores). It runs `signoff run` on signoff/regfile.toml and on signoff/zinap.toml
-side by side. signoff/regfile.toml ends in SIGNOFF PASS. signoff/zinap.toml ends in SIGNOFF
-OPEN, because two own rows fail and both stand on the pending list (section 2.3).
-The worst value over the row's corners, inputs and samples is shown, with where it
-fell. The datasheet ([doc/datasheet.rst](doc/datasheet.rst)) gives the full tables.
+side by side, and both end in SIGNOFF PASS. The worst value over the row's corners,
+inputs and samples is shown, with where it fell. The datasheet
+([doc/datasheet.rst](doc/datasheet.rst)) gives the full tables.
 
 Every bench that contains the register file simulates its extraction (capacitance
 only), with every other block from its schematic, estimated wire loads on the routes
@@ -80,43 +79,44 @@ and the wire loads), with the decoder cut down to the trim bench's words.
 
 | Row | Figure | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| program_tt | Program C against -0.25 IN, typical | at most 2.5 %FS | 0.259 %FS | tt, IN = +10 uA | extracted register file, other blocks schematic | met |
-| program | Program C against -0.25 IN, every corner | at most 2.5 %FS | 0.293 %FS | ff_hot, IN = +10 uA | extracted register file, other blocks schematic | met |
-| pattern | Six currents through M into A..F and back | at most 2.5 %FS | 0.532 %FS | ff_hot | extracted register file, other blocks schematic | met |
-| transfer_sd_error | Single-transfer signal-dependent error | at most 0.5 %FS | 0.061 %FS | ff_hot | extracted register file, other blocks schematic | met |
+| program_tt | Program C against -0.25 IN, typical | at most 2.5 %FS | 0.251 %FS | tt, IN = +10 uA | extracted register file, other blocks schematic | met |
+| program | Program C against -0.25 IN, every corner | at most 2.5 %FS | 0.522 %FS | ff_hot, IN = +10 uA | extracted register file, other blocks schematic | met |
+| pattern | Six currents through M into A..F and back | at most 2.5 %FS | 0.759 %FS | ff_hot | extracted register file, other blocks schematic | met |
+| transfer_sd_error | Single-transfer signal-dependent error | at most 0.5 %FS | 0.071 %FS | ff_hot | extracted register file, other blocks schematic | met |
 | noise | Per-transfer noise (.noise and kT/C estimate) | at most 30 nA | 28.0 nA | ff_hot | extracted register file, other blocks schematic | met |
-| droop | Held-current droop over 5 us, mixed and same-sign data | at most 1 %FS | 0.147 %FS | ff_hot | extracted register file, other blocks schematic | met |
+| droop | Held-current droop over 5 us, mixed and same-sign data | at most 1 %FS | 0.135 %FS | ff_hot | extracted register file, other blocks schematic | met |
 | power | Supply power over the program | at most 400 uW | 299.5 uW | tt, IN = -10 uA | extracted register file, other blocks schematic | met |
 | comparator_stability | Auto-zero loop phase margin | at least 60 deg | 93.5 deg | ff_hot | schematic (comparator, DAC, clamp, bias) | met |
-| comparator_offset_trimmed | Offset after trim, 30 mismatch samples | at most 100 nA | 57.5 nA | tt, sample 9 | reduced element, extracted register file, other blocks schematic | met |
-| comparator_offset_untrimmed | Offset before trim, 3 sigma about the mean | reported | -72 to +79 nA | tt, 30 samples | reduced element, extracted register file, other blocks schematic | reported |
-| model_agreement | Model against transistors, program at -10, 0, +10 uA | at most 0.5 %FS | 0.415 %FS | ff_hot | model fitted on extracted register file, against the transistors | met |
+| comparator_offset_trimmed | Offset after trim, 30 mismatch samples | at most 100 nA | 52.5 nA | tt, sample 9 | reduced element, extracted register file, other blocks schematic | met |
+| comparator_offset_untrimmed | Offset before trim, 3 sigma about the mean | reported | -71 to +78 nA | tt, 30 samples | reduced element, extracted register file, other blocks schematic | reported |
+| model_agreement | Model against transistors, program at -10, 0, +10 uA | at most 0.5 %FS | 0.430 %FS | ff_hot | model fitted on extracted register file, against the transistors | met |
 | sar_bench, sar_reset | Trim search testbench failures, unknown outputs after reset | 0 | 0, 0 | Icarus | logic | met |
 | sar_route | Route violations of the trim search, stock flow | 0 | 0 | ihp-sg13g2 | logic, placed and routed by the stock flow | met |
 | sar_slack_slow, sar_slack_fast | Worst slack, 5 % derate | at least 0 ns | 0.382 ns, 0.132 ns | hold | logic, placed and routed by the stock flow | met |
-| program_10mhz | Program at 10 MHz, M written for two cycles (stretch) | at most 2.5 %FS | 1.02 %FS | ff_hot, IN = +10 uA | extracted register file, other blocks schematic | met, gates nothing |
-| sobel | Model's Sobel edge map (stretch) | at most 5 % | 1.90 % | tt | model | met, gates nothing |
-| regfile_sd_error | Each of A to F from +-10 uA and back (signoff/regfile.toml) | at most 0.5 %FS | 0.054 %FS | ff_hot | extracted register file alone | met |
-| model_program | Model's own program error (own row) | at most 2.5 %FS | 0.573 %FS | ff_hot | model | met |
-| droop_under_compares | Droop while another register is compared 25 times (own row) | at most 1 %FS | 0.139 %FS | ff_hot | extracted register file, other blocks schematic | met |
-| program_mismatch | Program over 10 mismatch samples at +-10 uA (own row) | at most 2.5 %FS | 0.749 %FS | tt, IN = -10 uA, sample 9 | extracted register file, other blocks schematic | met |
-| multiplier_ratio | x1/2 + x1/4 against 0.75 x1 (own row) | at most 40 nA | 20.9 nA | ff_hot | schematic (no register file) | met |
-| multiplier_copy_sigma | Sigma of that copy error over 10 samples (own row) | at most 70 nA | 70.4 nA | tt | schematic (no register file) | missed, listed |
+| program_10mhz | Program at 10 MHz, M written for two cycles (stretch) | at most 2.5 %FS | 1.27 %FS | ff_hot, IN = +10 uA | extracted register file, other blocks schematic | met, gates nothing |
+| sobel | Model's Sobel edge map (stretch) | at most 5 % | 1.89 % | tt | model | met, gates nothing |
+| regfile_sd_error | Each of A to F from +-10 uA and back (signoff/regfile.toml) | at most 0.5 %FS | 0.057 %FS | ff_hot | extracted register file alone | met |
+| model_program | Model's own program error (own row) | at most 2.5 %FS | 0.591 %FS | ff_hot | model | met |
+| droop_under_compares | Droop while another register is compared 25 times (own row) | at most 1 %FS | 0.127 %FS | ff_hot | extracted register file, other blocks schematic | met |
+| program_mismatch | Program over 10 mismatch samples at +-10 uA (own row) | at most 2.5 %FS | 1.24 %FS | tt, IN = -10 uA, sample 3 | extracted register file, other blocks schematic | met |
+| multiplier_ratio | x1/2 + x1/4 against 0.75 x1 (own row) | at most 40 nA | 23.2 nA | ff_hot | schematic (no register file) | met |
+| multiplier_copy_sigma | Sigma of that copy error over 100 samples (own row) | at most 70 nA | 54.9 nA | tt | schematic (no register file) | met |
 | compare_signs | Wrong signs for +5, +0.5, -0.5 uA (own row) | 0 | 0 | every corner | extracted register file, other blocks schematic | met |
-| idle_park | Bus from park after an idle cycle (own row) | at most 10 mV | 9.40 uV | ff_hot | extracted register file, other blocks schematic | met |
-| trim_over_supply | Trimmed offset at 1.08 and 1.32 V with one and two zero-written registers (own row) | at most 100 nA | 112.5 nA | tt, sample 26 | reduced element, extracted register file, other blocks schematic | missed, listed |
-| park_stability | Park driver loop phase margin (own row) | at least 60 deg | 65.4 deg | ff_hot | extracted register file, other blocks schematic | met |
-| park_load | park from vref, every memory at +10 uA, -10 uA and none (own row) | at most 10 mV | 8.78 mV | ff_hot | extracted register file, other blocks schematic | met |
-| hold_under_activity | Held +-10 uA over 10 cycles of M writes and reads (own row) | at most 10 nA | 6.76 nA | ff_hot | extracted register file, other blocks schematic | met |
-| neighbour_write | Held register while its neighbour goes from -10 to +10 uA (own row) | at most 5 nA | 0.810 nA | ff_hot | extracted register file, other blocks schematic | met |
-| io_range | Program at -10 uA, ammeter 20 mV below and above vref (own row) | at most 2.5 %FS | 0.353 %FS | ff_hot, IN = -10 uA, ammeter -20 mV | extracted register file, other blocks schematic | met |
+| idle_park | Bus from park after an idle cycle (own row) | at most 10 mV | 6.0 uV | ff_hot | extracted register file, other blocks schematic | met |
+| trim_over_supply | Trimmed offset at 1.08 and 1.32 V with one and two zero-written registers (own row) | at most 100 nA | 92.5 nA | tt, sample 26 | reduced element, extracted register file, other blocks schematic | met |
+| park_stability | Park driver loop phase margin (own row) | at least 60 deg | 65.5 deg | ff_hot | extracted register file, other blocks schematic | met |
+| park_load | park from vref, every memory at +10 uA, -10 uA and none (own row) | at most 10 mV | 8.77 mV | ff_hot | extracted register file, other blocks schematic | met |
+| hold_under_activity | Held +-10 uA over 10 cycles of M writes and reads (own row) | at most 10 nA | 6.25 nA | ff_hot | extracted register file, other blocks schematic | met |
+| neighbour_write | Held register while its neighbour goes from -10 to +10 uA (own row) | at most 5 nA | 1.13 nA | ff_hot | extracted register file, other blocks schematic | met |
+| io_range | Program at -10 uA, ammeter 20 mV below and above vref (own row) | at most 2.5 %FS | 0.287 %FS | ff_hot, IN = -10 uA, ammeter +20 mV | extracted register file, other blocks schematic | met |
 
 The four planted faults of signoff/zinap.toml are caught: the x1/4 branch built from two
-units fails program_tt (25.0 %FS), register A's fine write switch driven by pha fails
-transfer_sd_error (19.8 %FS) and, as a second entry, the model's own program row
-(65.6 %FS), and trim_half held after the search fails sar_bench (62 failed checks).
-The layout script with the fine write switch's NMOS tap drawn to the drain side of the
-select switch fails LVS in signoff/regfile.toml.
+units fails multiplier_ratio (2,511 nA at ss_cold), register A's fine write switch driven
+by pha fails transfer_sd_error (18.7 %FS) and, as a second entry, the model's own
+program row (64.0 %FS), and trim_half held after the search fails sar_bench (62 failed
+checks). The layout script with the fine write switch's NMOS tap drawn to the drain side
+of the select switch fails LVS in signoff/regfile.toml. No operating point of the run
+converged by ngspice's transient fallback.
 
 The 10 MHz mode runs the same cycle at 100 ns, with one rule of its own: a write of M
 holds its word for two cycles (design notes, 9.2). The bus is parked in the gap between
@@ -140,48 +140,58 @@ in `signoff/pending`.
 
 ### 2.2 CI time
 
-The run above took 392 CPU-minutes (user and system time of `.ci/run` under
-`/usr/bin/time`), against at most 180 for a CI machine with two cores and a 120-minute
-limit (aim 120). It is over, and the item stands on the pending list. The shares below
-were estimated from each run folder's wall time in that run, scaled to the measured
-total. The model and Sobel benches run their decks side by side, so their shares and
-that of the model's fault come from the CPU seconds that each run records for its decks.
+The run above took 188 CPU-minutes (user and system time of `make test` under
+`/usr/bin/time`, which `.ci/run` prints), against at most 180 for a CI machine with two
+cores and a 120-minute limit (aim 120), and all of it is the element's benches, against
+their 120. It is over, and the item ci_cpu stands on the pending list with the attempts
+of design notes 10.7. The installs, the unit tests and the layout took 0.75 CPU-minutes
+of it in a separate clean clone. The model and Sobel benches and the model's fault
+print the CPU seconds of their own decks, which are used as printed. The other shares
+were estimated from the wall time of each ngspice run in that run, scaled to the rest
+of the measured total (by 0.945), because signoff records no CPU time.
 
 | Bench | Runs | CPU-minutes | Share |
 |---|---|---|---|
-| program | 74 | 97.5 | 25 % |
-| trim | 30 | 89.0 | 23 % |
-| fault fine_write_on_pha (transfer) | 4 | 26.9 | 7 % |
-| model | 3 | 25.1 | 6 % |
-| fault fine_write_on_pha_model (model) | 4 | 22.3 | 6 % |
-| hold | 3 | 18.0 | 5 % |
-| droop | 1 | 17.2 | 4 % |
-| fault x4_branch_two_units (program_tt) | 10 | 16.5 | 4 % |
-| transfer | 3 | 15.2 | 4 % |
-| pattern | 3 | 10.5 | 3 % |
-| multiplier | 13 | 9.8 | 2 % |
-| regfile (signoff/regfile.toml) | 3 | 8.5 | 2 % |
-| io_range | 6 | 8.0 | 2 % |
-| compare | 3 | 6.8 | 2 % |
-| droop_compare | 1 | 5.3 | 1 % |
-| sobel | 1 | 4.2 | 1 % |
-| sar_flow | 1 | 2.1 | 1 % |
-| noise | 3 | 1.0 | 0 % |
-| park_loop | 3 | 0.7 | 0 % |
-| fault fine_tap_on_drain (LVS) | 1 | 0.1 | 0 % |
+| trim | 30 | 65.2 | 35 % |
+| program | 74 | 52.0 | 28 % |
+| model | 3 (15 decks) | 11.0 | 6 % |
+| fault fine_write_on_pha_model (model_program) | 3 (15 decks) | 10.1 | 5 % |
+| fault fine_write_on_pha (transfer_sd_error) | 3 | 5.7 | 3 % |
+| multiplier | 103 | 5.7 | 3 % |
+| droop | 1 | 5.6 | 3 % |
+| hold | 3 | 5.6 | 3 % |
+| transfer | 3 | 5.2 | 3 % |
+| pattern | 3 | 5.1 | 3 % |
+| regfile (signoff/regfile.toml) | 3 | 3.9 | 2 % |
+| io_range | 6 | 3.2 | 2 % |
+| compare | 3 | 2.1 | 1 % |
+| droop_compare | 1 | 2.0 | 1 % |
+| sobel | 1 (2 decks) | 1.7 | 1 % |
+| sar_flow | 1 | 1.6 | 1 % |
+| installs, unit tests and layout | | 0.8 | 0 % |
+| noise | 3 | 0.6 | 0 % |
+| park_loop | 3 | 0.4 | 0 % |
+| fault x4_branch_two_units (multiplier_ratio) | 3 | 0.2 | 0 % |
 | comparator | 3 | 0.1 | 0 % |
-| fault trim_half_held (sar_bench) | 2 | 0.0 | 0 % |
-| sar_bench | 1 | 0.0 | 0 % |
-| whole CI (make test, with installs and the layout) | | 392 | 100 % |
+| fault fine_tap_on_drain (LVS), fault trim_half_held (sar_bench), sar_bench | 3 | 0.0 | 0 % |
+| whole CI (make test) | | 188 | 100 % |
+
+The earlier clean-clone run of bbbb9d1 took 392 CPU-minutes. The ICW now reaches the
+decoder through 1 kohm from 1 ns edges in place of the bench's inverter pairs, and the
+benches integrate by trap with KLU and longer step limits wherever their figures move by
+no more than 0.01 %FS (or 1 nA, 0.1 mV) at the three corners (design notes, 10.2). The
+multiplier bench costs a tenth of its former CPU, the x1/4 fault reruns it in place of
+the program (design notes, 10.3 and 11.2), and the trim bench runs trap with trtol 14
+(design notes, 12.6).
 
 ### 2.3 Open items
 
-Open items, with their reasons, are listed in `signoff/pending`, which CI prints. Two own
-rows fail in the run above: trim_over_supply (each zero-written register selected at 1.08 V
-moves the trimmed flip by -35 to -45 nA) and multiplier_copy_sigma (70.4 nA over ten samples
-against 70). The others are the CI's CPU, the register file's area, the 4x4 array, the trim
-over supply at a crossed corner, an untraced 7.5 nA shift of an earlier trim bench, and two
-operating points that converged by ngspice's transient fallback.
+Open items, with their reasons, are listed in `signoff/pending`, which CI prints. Every
+row of both configurations is met in the run above. The open items are the CI's CPU and
+the trim bench's share of it, the registers' zero error in a compare against its budget
+of 20 nA a register (trim_over_supply is met with it), what M's phase A leaves at ss_cold
+and M's hold at ff_hot, the register file's area, the 4x4 array, and an untraced 7.5 nA
+shift of an earlier trim bench.
 
 ## 3. Use
 

@@ -218,7 +218,7 @@ Other targets are listed below.
 | Target | What it does |
 |---|---|
 | `make layout` | writes the register file's GDS to build/gds (installs gdstk) |
-| `make figures` | runs the benches and draws the datasheet's plots into doc/, the layout picture and the Sobel maps included |
+| `make figures` | draws the datasheet's plots into doc/ from the logs of a whole `signoff run` of the same tree where they are present, and from its own bench runs otherwise, the layout picture and the Sobel maps included |
 | `make layout-png` | redraws doc/zinap_regfile_layout.png from the GDS with KLayout in batch mode |
 | `make model-linearity`, `make model-trim` | the model's records outside CI |
 | `make sar-bench`, `make sar-flow` | the trim search's testbench, and the stock flow on it |

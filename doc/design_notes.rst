@@ -2006,8 +2006,11 @@ against 392 in the run of bbbb9d1. The README gives each bench's share. The
 projection of note 10.6 (266 CPU-minutes) held the trim and multiplier
 benches at their earlier price, and those two benches now take about 65 and
 6 CPU-minutes. The CI is still over its 180 CPU-minutes, and the element's
-benches, which are all of it, over their 120. The attempts are given in the
-table below.
+benches, which are all of it, over their 120. A second clean-clone run of
+aba7fc4, which differs from b0a869c in one design note's wording, was pinned
+to two cores with taskset and took 233 CPU-minutes and 118.5 minutes of wall
+time, with both configurations in SIGNOFF PASS. It fits a two-core CI's 120
+minutes by 1.5 minutes only. The attempts are given in the table below.
 
 .. table:: Attempts at the CPU of the CI
 

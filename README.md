@@ -144,7 +144,12 @@ The run above took 188 CPU-minutes (user and system time of `make test` under
 `/usr/bin/time`, which `.ci/run` prints), against at most 180 for a CI machine with two
 cores and a 120-minute limit (aim 120), and all of it is the element's benches, against
 their 120. It is over, and the item ci_cpu stands on the pending list with the attempts
-of design notes 10.7. The installs, the unit tests and the layout took 0.75 CPU-minutes
+of design notes 10.7. A second clean-clone run of aba7fc4 (the circuits and benches of b0a869c)
+pinned to two cores with taskset, as a two-core CI machine would run it, took
+233 CPU-minutes and 118.5 minutes of wall time, 1.5 minutes inside the 120-minute
+limit, and both configurations ended in SIGNOFF PASS again. On two cores the same
+work cost about a quarter more CPU than on eight, which was not traced. The
+installs, the unit tests and the layout took 0.75 CPU-minutes
 of it in a separate clean clone. The model and Sobel benches and the model's fault
 print the CPU seconds of their own decks, which are used as printed. The other shares
 were estimated from the wall time of each ngspice run in that run, scaled to the rest

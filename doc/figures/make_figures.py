@@ -24,6 +24,7 @@ CORNERS = ["tt", "ss_cold", "ff_hot"]
 SIGNOFF_RUN = ROOT / "build" / "signoff" / "zinap"
 COMMIT = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                         capture_output=True, text=True).stdout.strip() or "an uncommitted tree"
+SIGNOFF_ORIGIN = f"signoff run {CONFIG} on {COMMIT}"
 SIZE_LIMIT = 150_000
 # the droop deck's hold starts when B's first read-out ends
 HOLD_START = 2.0e-6
@@ -56,7 +57,7 @@ def runs_of(bench, corners, jobs, reuse, at=None):
     """The folder and origin of a bench's nominal runs: the whole signoff run's
     where it holds every corner, otherwise runs made here."""
     if all(list((SIGNOFF_RUN / "spec" / bench).glob(f"{corner}*/run.log")) for corner in corners):
-        return SIGNOFF_RUN, f"signoff run signoff/zinap.toml on {COMMIT}"
+        return SIGNOFF_RUN, SIGNOFF_ORIGIN
     out = RUNS / bench
     return out, simulate(bench, corners, out, jobs, reuse=reuse, at=at)
 
@@ -126,7 +127,7 @@ def sample_logs(folder):
 def trim_offsets(out, jobs, reuse, samples):
     """Offsets before and after trim per sample, from a signoff run or our own."""
     logs = sample_logs(SIGNOFF_RUN / "spec" / "trim")
-    origin = f"signoff run signoff/zinap.toml on {COMMIT}"
+    origin = SIGNOFF_ORIGIN
     if len(logs) != samples:
         simulate("trim", ["tt"], out, jobs, samples=samples, reuse=reuse)
         logs = sample_logs(out / "spec" / "trim")

@@ -64,3 +64,30 @@ def test_droop_reads_are_five_microseconds_apart():
     cases = dict(droop.CASES)
     assert cases["mixed"]["a"] == 10 and cases["mixed"]["b"] == -10
     assert set(cases["plus"].values()) == {10} and set(cases["minus"].values()) == {-10}
+
+
+def test_power_up_decks_are_generated():
+    power_up = load("power_up")
+    for name, deck in power_up.DECKS.items():
+        assert deck() == (ROOT / "benches" / f"{name}.sp").read_text()
+
+
+def test_power_up_sources_start_low():
+    power_up = load("power_up")
+    for deck in (power_up.program_deck(), power_up.transfer_deck()):
+        joined = deck.replace("\n+ ", " ")
+        for line in re.findall(r"^v\w+ \w+ 0 .*pwl\((.*?)\)", joined, re.M):
+            assert line.startswith("0 0 ")
+
+
+def test_power_up_sweeps_run_both_ways():
+    power_up = load("power_up")
+    writes_a = [row[1] for row in power_up.TRANSFER if "w_a" in row[0] and row[1] is not None]
+    writes_f = [row[1] for row in power_up.TRANSFER if "w_f" in row[0] and row[1] is not None]
+    assert writes_a == [-10, -5, 0, 5, 10]
+    assert writes_f == [10, 5, 0, -5, -10]
+    # every write is read back in the next cycle, from the register it wrote
+    for number, row in enumerate(power_up.TRANSFER):
+        if row[2]:
+            written = power_up.TRANSFER[number - 1][0]
+            assert "s_" + written[1][-1] in row[0]

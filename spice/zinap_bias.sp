@@ -2,7 +2,7 @@
 * zinap_bias.sp   reference, cascode and park bias from ibias
 * ------------------------------------------------------------------------------
 
-.subckt zinap_bias ibias vref vref_m vcn vcp park vbn_dac vbp_dac vdd vss
+.subckt zinap_bias ibias vref vcn vcp park vbn_dac vbp_dac vdd vss
 
 * Every mirror ratio is a count of identical fingers, because a single wide
 * device carries up to twice the current of its narrow fingers added up.
@@ -14,16 +14,14 @@
 
 * 0.5 uA/um at L 4, L long for low channel-length modulation
 XMref  ibias   ibias   vss     vss     sg13_lv_nmos w=20u  l=4u ng=20 as=4.1p ad=3.8p ps=30.2u pd=27.6u
-* 10 uA, the replica currents
+* 10 uA, the replica current
 XMsref nref    ibias   vss     vss     sg13_lv_nmos w=20u  l=4u ng=20 as=4.1p ad=3.8p ps=30.2u pd=27.6u
-XMsrm  nrefm   ibias   vss     vss     sg13_lv_nmos w=20u  l=4u ng=20 as=4.1p ad=3.8p ps=30.2u pd=27.6u
 * 1.5 uA for the DAC PMOS diode
 XMsdac ndac    ibias   vss     vss     sg13_lv_nmos w=3u   l=4u ng=3  as=0.72p ad=0.72p ps=5.44u pd=5.44u
 
 * Cascodes on vcn hold both sinks near the reference's own drain voltage, because
 * channel-length modulation alone put 12 to 14 % on their currents.
 XMkref vref    vcn     nref    vss     sg13_lv_nmos w=8u   l=1u   as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMkrm  vref_m  vcn     nrefm   vss     sg13_lv_nmos w=8u   l=1u   as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMkdac vbp_dac vcn     ndac    vss     sg13_lv_nmos w=1u   l=1u   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ------------------------------------------------------------------------------
@@ -34,17 +32,6 @@ XMkdac vbp_dac vcn     ndac    vss     sg13_lv_nmos w=1u   l=1u   as=0.34p ad=0.
 XMfr   prep    vref    vdd     vdd     sg13_lv_pmos w=4u   l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * half of the register's cascode
 XMcpr  vref    vcp     prep    vdd     sg13_lv_pmos w=8u   l=0.3u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-
-* ------------------------------------------------------------------------------
-* vref_m, two of the multiplier's fine units and their cascodes at 10 uA
-* ------------------------------------------------------------------------------
-
-* M's fine units are drawn at L 4, so they need their own gate voltage for J
-XMfra  prepm   vref_m  vdd     vdd     sg13_lv_pmos w=13u  l=4u   as=4.42p ad=4.42p ps=26.68u pd=26.68u
-XMfrb  prepm   vref_m  vdd     vdd     sg13_lv_pmos w=13u  l=4u   as=4.42p ad=4.42p ps=26.68u pd=26.68u
-* two of M's unit cascodes
-XMcpma vref_m  vcp     prepm   vdd     sg13_lv_pmos w=4u   l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMcpmb vref_m  vcp     prepm   vdd     sg13_lv_pmos w=4u   l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * ------------------------------------------------------------------------------
 * trim DAC diodes, ten 1u/4u fingers at 150 nA

@@ -57,37 +57,60 @@ xphb_2 phb  sphb_b vdd vss sg13g2_inv_1
 * ------------------------------------------------------------------------------
 * Every ICW bit and phase reaches the decoder from its 1 ns edge source through
 * 1 kohm, in place of the two inverters above, which cost about 15 % of a run.
+* level scales every source, so the controller's outputs rise with its supply
+* (level follows vdd) or stay low until it starts (level steps to one).
 .subckt zinap_drive s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15
-+ s16 s17 spha sphb icw0 icw1 icw2 icw3 icw4 icw5 icw6 icw7 icw8 icw9 icw10
++ s16 s17 spha sphb level icw0 icw1 icw2 icw3 icw4 icw5 icw6 icw7 icw8 icw9 icw10
 + icw11 icw12 icw13 icw14 icw15 icw16 icw17 pha phb
-rs0   s0     icw0    1k
-rs1   s1     icw1    1k
-rs2   s2     icw2    1k
-rs3   s3     icw3    1k
-rs4   s4     icw4    1k
-rs5   s5     icw5    1k
-rs6   s6     icw6    1k
-rs7   s7     icw7    1k
-rs8   s8     icw8    1k
-rs9   s9     icw9    1k
-rs10  s10    icw10   1k
-rs11  s11    icw11   1k
-rs12  s12    icw12   1k
-rs13  s13    icw13   1k
-rs14  s14    icw14   1k
-rs15  s15    icw15   1k
-rs16  s16    icw16   1k
-rs17  s17    icw17   1k
-rpha  spha   pha     1k
-rphb  sphb   phb     1k
+bs0    ds0    0 v = v(s0) * v(level)
+rs0    ds0    icw0   1k
+bs1    ds1    0 v = v(s1) * v(level)
+rs1    ds1    icw1   1k
+bs2    ds2    0 v = v(s2) * v(level)
+rs2    ds2    icw2   1k
+bs3    ds3    0 v = v(s3) * v(level)
+rs3    ds3    icw3   1k
+bs4    ds4    0 v = v(s4) * v(level)
+rs4    ds4    icw4   1k
+bs5    ds5    0 v = v(s5) * v(level)
+rs5    ds5    icw5   1k
+bs6    ds6    0 v = v(s6) * v(level)
+rs6    ds6    icw6   1k
+bs7    ds7    0 v = v(s7) * v(level)
+rs7    ds7    icw7   1k
+bs8    ds8    0 v = v(s8) * v(level)
+rs8    ds8    icw8   1k
+bs9    ds9    0 v = v(s9) * v(level)
+rs9    ds9    icw9   1k
+bs10   ds10   0 v = v(s10) * v(level)
+rs10   ds10   icw10  1k
+bs11   ds11   0 v = v(s11) * v(level)
+rs11   ds11   icw11  1k
+bs12   ds12   0 v = v(s12) * v(level)
+rs12   ds12   icw12  1k
+bs13   ds13   0 v = v(s13) * v(level)
+rs13   ds13   icw13  1k
+bs14   ds14   0 v = v(s14) * v(level)
+rs14   ds14   icw14  1k
+bs15   ds15   0 v = v(s15) * v(level)
+rs15   ds15   icw15  1k
+bs16   ds16   0 v = v(s16) * v(level)
+rs16   ds16   icw16  1k
+bs17   ds17   0 v = v(s17) * v(level)
+rs17   ds17   icw17  1k
+bspha  dspha  0 v = v(spha) * v(level)
+rspha  dspha  pha    1k
+bsphb  dsphb  0 v = v(sphb) * v(level)
+rsphb  dsphb  phb    1k
 .ends zinap_drive
 
 * ------------------------------------------------------------------------------
 * bias current source
 * ------------------------------------------------------------------------------
-* 10 uA from the supply into ibias, with 100 Mohm of source resistance
+* 10 uA from the supply into ibias, with 100 Mohm of source resistance, rising
+* from zero with the supply over tramp
 .subckt zinap_bias_source ibias vdd
-ibias vdd ibias 10u
+ibias vdd ibias dc 10u pwl(0 0 {tramp} 10u)
 rbias vdd ibias 100meg
 .ends zinap_bias_source
 

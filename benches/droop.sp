@@ -37,27 +37,38 @@ ZINAP droop: +10 uA and -10 uA held 5 us deselected, mixed and same-sign
 * ------------------------------------------------------------------------------
 * controller
 * ------------------------------------------------------------------------------
-* pha starts high, so that the operating point sees the clear cycle in phase A
-* with every hold node defined
-vpha spha 0 pulse({vdd} 0 {0.30*tc} {tr} {tr} {0.75*tc-tr} {tc})
-vphb sphb 0 pulse(0 {vdd} {0.35*tc} {tr} {tr} {0.575*tc-tr} {tc})
+* pha and the clear word hold through the reset, until t0
+vpha spha 0 pulse({vdd} 0 {t0+0.30*tc} {tr} {tr} {0.75*tc-tr} {tc})
+vphb sphb 0 pulse(0 {vdd} {t0+0.35*tc} {tr} {tr} {0.575*tc-tr} {tc})
 vs0 s0 0 pwl(0 0 {1*tc} 0 {1*tc+tr} {vdd} {10*tc} {vdd} {10*tc+tr} 0 {34*tc} 0 {34*tc+tr} {vdd})
-vs1 s1 0 pwl(0 {vdd} {2*tc} {vdd} {2*tc+tr} 0)
++ td={t0}
+vs1 s1 0 pwl(0 {vdd} {2*tc} {vdd} {2*tc+tr} 0) td={t0}
 vs2 s2 0 pwl(0 {vdd} {1*tc} {vdd} {1*tc+tr} 0 {2*tc} 0 {2*tc+tr} {vdd} {3*tc} {vdd} {3*tc+tr} 0)
++ td={t0}
 vs3 s3 0 pwl(0 {vdd} {1*tc} {vdd} {1*tc+tr} 0 {3*tc} 0 {3*tc+tr} {vdd} {4*tc} {vdd} {4*tc+tr} 0)
++ td={t0}
 vs4 s4 0 pwl(0 {vdd} {1*tc} {vdd} {1*tc+tr} 0 {4*tc} 0 {4*tc+tr} {vdd} {5*tc} {vdd} {5*tc+tr} 0)
++ td={t0}
 vs5 s5 0 pwl(0 {vdd} {1*tc} {vdd} {1*tc+tr} 0 {5*tc} 0 {5*tc+tr} {vdd} {6*tc} {vdd} {6*tc+tr} 0)
++ td={t0}
 vs6 s6 0 pwl(0 {vdd} {1*tc} {vdd} {1*tc+tr} 0 {6*tc} 0 {6*tc+tr} {vdd} {7*tc} {vdd} {7*tc+tr} 0)
++ td={t0}
 vs7 s7 0 pwl(0 {vdd} {2*tc} {vdd} {2*tc+tr} 0 {8*tc} 0 {8*tc+tr} {vdd} {9*tc} {vdd} {9*tc+tr} 0
-+ {34*tc} 0 {34*tc+tr} {vdd} {35*tc} {vdd} {35*tc+tr} 0)
++ {34*tc} 0 {34*tc+tr} {vdd} {35*tc} {vdd} {35*tc+tr} 0) td={t0}
 vs8 s8 0 pwl(0 {vdd} {1*tc} {vdd} {1*tc+tr} 0 {2*tc} 0 {2*tc+tr} {vdd} {3*tc} {vdd} {3*tc+tr} 0
-+ {9*tc} 0 {9*tc+tr} {vdd} {10*tc} {vdd} {10*tc+tr} 0 {35*tc} 0 {35*tc+tr} {vdd})
++ {9*tc} 0 {9*tc+tr} {vdd} {10*tc} {vdd} {10*tc+tr} 0 {35*tc} 0 {35*tc+tr} {vdd}) td={t0}
 vs9 s9 0 pwl(0 {vdd} {1*tc} {vdd} {1*tc+tr} 0 {3*tc} 0 {3*tc+tr} {vdd} {4*tc} {vdd} {4*tc+tr} 0)
++ td={t0}
 vs10 s10 0 pwl(0 {vdd} {1*tc} {vdd} {1*tc+tr} 0 {4*tc} 0 {4*tc+tr} {vdd} {5*tc} {vdd} {5*tc+tr} 0)
++ td={t0}
 vs11 s11 0 pwl(0 {vdd} {1*tc} {vdd} {1*tc+tr} 0 {5*tc} 0 {5*tc+tr} {vdd} {6*tc} {vdd} {6*tc+tr} 0)
++ td={t0}
 vs12 s12 0 pwl(0 {vdd} {1*tc} {vdd} {1*tc+tr} 0 {6*tc} 0 {6*tc+tr} {vdd} {7*tc} {vdd} {7*tc+tr} 0)
++ td={t0}
 vs13 s13 0 pwl(0 {vdd} {1*tc} {vdd} {1*tc+tr} 0 {7*tc} 0 {7*tc+tr} {vdd} {8*tc} {vdd} {8*tc+tr} 0)
++ td={t0}
 vs14 s14 0 pwl(0 {vdd} {1*tc} {vdd} {1*tc+tr} 0 {7*tc} 0 {7*tc+tr} {vdd} {8*tc} {vdd} {8*tc+tr} 0)
++ td={t0}
 vs15 s15 0 0
 vs16 s16 0 0
 vs17 s17 0 0
@@ -67,8 +78,8 @@ vs17 s17 0 0
 * ------------------------------------------------------------------------------
 viin iin 0 pwl(0 0 {1*tc} {0} {1*tc+tr} {in_a} {2*tc} {in_a} {2*tc+tr} {in_b} {3*tc} {in_b}
 + {3*tc+tr} {in_c} {4*tc} {in_c} {4*tc+tr} {in_d} {5*tc} {in_d} {5*tc+tr} {in_e} {6*tc} {in_e}
-+ {6*tc+tr} {in_f} {7*tc} {in_f} {7*tc+tr} {in_m} {8*tc} {in_m} {8*tc+tr} {0})
-vread read 0 pwl(0 0 {8*tc} 0 {8*tc+tr} 1 {10*tc} 1 {10*tc+tr} 0 {34*tc} 0 {34*tc+tr} 1)
++ {6*tc+tr} {in_f} {7*tc} {in_f} {7*tc+tr} {in_m} {8*tc} {in_m} {8*tc+tr} {0}) td={t0}
+vread read 0 pwl(0 0 {8*tc} 0 {8*tc+tr} 1 {10*tc} 1 {10*tc+tr} 0 {34*tc} 0 {34*tc+tr} 1) td={t0}
 
 .save v(io) v(vref) i(vmeter) v(xcore.bus)
 .save v(xcore.xregfile.xa_d) v(xcore.xregfile.xa_gc) v(xcore.xregfile.xa_gf) v(xcore.xregfile.xb_d) v(xcore.xregfile.xb_gc) v(xcore.xregfile.xb_gf) v(xcore.wa_a) v(xcore.wa_n_a) v(xcore.wb_a) v(xcore.wb_n_a) v(xcore.wa_b) v(xcore.wa_n_b) v(xcore.wb_b) v(xcore.wb_n_b)
@@ -83,15 +94,24 @@ vread read 0 pwl(0 0 {8*tc} 0 {8*tc+tr} 1 {10*tc} 1 {10*tc+tr} 0 {34*tc} 0 {34*t
 * ------------------------------------------------------------------------------
 * mixed run
 * ------------------------------------------------------------------------------
-tran 1n 7200n 0 20n
+let t_stop = t0 + 7200n
+tran 1n $&t_stop 0 20n
 let a_before = 1e99
 let b_before = 1e99
 let a_after = 1e99
 let b_after = 1e99
-meas tran a_before avg i(vmeter) from=1780n to=1800n
-meas tran b_before avg i(vmeter) from=1980n to=2000n
-meas tran a_after avg i(vmeter) from=6980n to=7000n
-meas tran b_after avg i(vmeter) from=7180n to=7200n
+let t_from = t0 + 1780n
+let t_to = t0 + 1800n
+meas tran a_before avg i(vmeter) from=$&t_from to=$&t_to
+let t_from = t0 + 1980n
+let t_to = t0 + 2000n
+meas tran b_before avg i(vmeter) from=$&t_from to=$&t_to
+let t_from = t0 + 6980n
+let t_to = t0 + 7000n
+meas tran a_after avg i(vmeter) from=$&t_from to=$&t_to
+let t_from = t0 + 7180n
+let t_to = t0 + 7200n
+meas tran b_after avg i(vmeter) from=$&t_from to=$&t_to
 if a_before > 1e98 | b_before > 1e98 | a_after > 1e98 | b_after > 1e98
   echo "droop: a measure failed in the mixed run"
   set failed_mixed = 1
@@ -109,25 +129,26 @@ set wr_singlescale
 set wr_vecnames
 wrdata droop_hold.txt i(vmeter) v(xcore.xregfile.xa_gc) v(xcore.xregfile.xa_gf) v(xcore.xregfile.xb_gc) v(xcore.xregfile.xb_gf)
 
-* held-node voltages and off write switches at 2.5u
+* held-node voltages and off write switches at 2.5u after t0
+let t_probe = t0 + 2.5u
 * The inner nets carry the extracted register file's flat names (xa_gc for the
 * schematic's xa.gc), so these probes need the extraction.
-meas tran hold_a_d find v(xcore.xregfile.xa_d) at=2.5u
-meas tran hold_a_gc find v(xcore.xregfile.xa_gc) at=2.5u
-meas tran hold_a_gf find v(xcore.xregfile.xa_gf) at=2.5u
-meas tran drive_wa_a find v(xcore.wa_a) at=2.5u
-meas tran drive_wa_n_a find v(xcore.wa_n_a) at=2.5u
-meas tran drive_wb_a find v(xcore.wb_a) at=2.5u
-meas tran drive_wb_n_a find v(xcore.wb_n_a) at=2.5u
-meas tran hold_b_d find v(xcore.xregfile.xb_d) at=2.5u
-meas tran hold_b_gc find v(xcore.xregfile.xb_gc) at=2.5u
-meas tran hold_b_gf find v(xcore.xregfile.xb_gf) at=2.5u
-meas tran drive_wa_b find v(xcore.wa_b) at=2.5u
-meas tran drive_wa_n_b find v(xcore.wa_n_b) at=2.5u
-meas tran drive_wb_b find v(xcore.wb_b) at=2.5u
-meas tran drive_wb_n_b find v(xcore.wb_n_b) at=2.5u
-meas tran hold_bus find v(xcore.bus) at=2.5u
-meas tran hold_vref find v(vref) at=2.5u
+meas tran hold_a_d find v(xcore.xregfile.xa_d) at=$&t_probe
+meas tran hold_a_gc find v(xcore.xregfile.xa_gc) at=$&t_probe
+meas tran hold_a_gf find v(xcore.xregfile.xa_gf) at=$&t_probe
+meas tran drive_wa_a find v(xcore.wa_a) at=$&t_probe
+meas tran drive_wa_n_a find v(xcore.wa_n_a) at=$&t_probe
+meas tran drive_wb_a find v(xcore.wb_a) at=$&t_probe
+meas tran drive_wb_n_a find v(xcore.wb_n_a) at=$&t_probe
+meas tran hold_b_d find v(xcore.xregfile.xb_d) at=$&t_probe
+meas tran hold_b_gc find v(xcore.xregfile.xb_gc) at=$&t_probe
+meas tran hold_b_gf find v(xcore.xregfile.xb_gf) at=$&t_probe
+meas tran drive_wa_b find v(xcore.wa_b) at=$&t_probe
+meas tran drive_wa_n_b find v(xcore.wa_n_b) at=$&t_probe
+meas tran drive_wb_b find v(xcore.wb_b) at=$&t_probe
+meas tran drive_wb_n_b find v(xcore.wb_n_b) at=$&t_probe
+meas tran hold_bus find v(xcore.bus) at=$&t_probe
+meas tran hold_park find v(xcore.park) at=$&t_probe
 * register A: NMOS gate to the lower terminal, PMOS gate to the higher one
 let low = hold_a_gc
 if hold_bus < low
@@ -142,12 +163,12 @@ let vgs_a_coarse_p = drive_wa_n_a - high
 echo "vgs_a_coarse_n = $&vgs_a_coarse_n"
 echo "vgs_a_coarse_p = $&vgs_a_coarse_p"
 let low = hold_a_gf
-if hold_vref < low
-  let low = hold_vref
+if hold_park < low
+  let low = hold_park
 end
 let high = hold_a_gf
-if hold_vref > high
-  let high = hold_vref
+if hold_park > high
+  let high = hold_park
 end
 let vgs_a_reference_n = drive_wa_a - low
 let vgs_a_reference_p = drive_wa_n_a - high
@@ -179,12 +200,12 @@ let vgs_b_coarse_p = drive_wa_n_b - high
 echo "vgs_b_coarse_n = $&vgs_b_coarse_n"
 echo "vgs_b_coarse_p = $&vgs_b_coarse_p"
 let low = hold_b_gf
-if hold_vref < low
-  let low = hold_vref
+if hold_park < low
+  let low = hold_park
 end
 let high = hold_b_gf
-if hold_vref > high
-  let high = hold_vref
+if hold_park > high
+  let high = hold_park
 end
 let vgs_b_reference_n = drive_wa_b - low
 let vgs_b_reference_p = drive_wa_n_b - high
@@ -214,15 +235,24 @@ alterparam in_e = 10
 alterparam in_f = 10
 alterparam in_m = 10
 reset
-tran 1n 7200n 0 20n
+let t_stop = t0 + 7200n
+tran 1n $&t_stop 0 20n
 let a_before = 1e99
 let b_before = 1e99
 let a_after = 1e99
 let b_after = 1e99
-meas tran a_before avg i(vmeter) from=1780n to=1800n
-meas tran b_before avg i(vmeter) from=1980n to=2000n
-meas tran a_after avg i(vmeter) from=6980n to=7000n
-meas tran b_after avg i(vmeter) from=7180n to=7200n
+let t_from = t0 + 1780n
+let t_to = t0 + 1800n
+meas tran a_before avg i(vmeter) from=$&t_from to=$&t_to
+let t_from = t0 + 1980n
+let t_to = t0 + 2000n
+meas tran b_before avg i(vmeter) from=$&t_from to=$&t_to
+let t_from = t0 + 6980n
+let t_to = t0 + 7000n
+meas tran a_after avg i(vmeter) from=$&t_from to=$&t_to
+let t_from = t0 + 7180n
+let t_to = t0 + 7200n
+meas tran b_after avg i(vmeter) from=$&t_from to=$&t_to
 if a_before > 1e98 | b_before > 1e98 | a_after > 1e98 | b_after > 1e98
   echo "droop: a measure failed in the plus run"
   set failed_plus = 1
@@ -246,15 +276,24 @@ alterparam in_e = -10
 alterparam in_f = -10
 alterparam in_m = -10
 reset
-tran 1n 7200n 0 20n
+let t_stop = t0 + 7200n
+tran 1n $&t_stop 0 20n
 let a_before = 1e99
 let b_before = 1e99
 let a_after = 1e99
 let b_after = 1e99
-meas tran a_before avg i(vmeter) from=1780n to=1800n
-meas tran b_before avg i(vmeter) from=1980n to=2000n
-meas tran a_after avg i(vmeter) from=6980n to=7000n
-meas tran b_after avg i(vmeter) from=7180n to=7200n
+let t_from = t0 + 1780n
+let t_to = t0 + 1800n
+meas tran a_before avg i(vmeter) from=$&t_from to=$&t_to
+let t_from = t0 + 1980n
+let t_to = t0 + 2000n
+meas tran b_before avg i(vmeter) from=$&t_from to=$&t_to
+let t_from = t0 + 6980n
+let t_to = t0 + 7000n
+meas tran a_after avg i(vmeter) from=$&t_from to=$&t_to
+let t_from = t0 + 7180n
+let t_to = t0 + 7200n
+meas tran b_after avg i(vmeter) from=$&t_from to=$&t_to
 if a_before > 1e98 | b_before > 1e98 | a_after > 1e98 | b_after > 1e98
   echo "droop: a measure failed in the minus run"
   set failed_minus = 1

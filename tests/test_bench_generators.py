@@ -17,7 +17,7 @@ def load(name):
     return module
 
 
-@pytest.mark.parametrize("name", ["hold", "droop"])
+@pytest.mark.parametrize("name", ["hold", "droop", "transfer_power_up"])
 def test_committed_deck_is_generated(name):
     assert load(name).deck() == (ROOT / "benches" / f"{name}.sp").read_text()
 
@@ -66,28 +66,22 @@ def test_droop_reads_are_five_microseconds_apart():
     assert set(cases["plus"].values()) == {10} and set(cases["minus"].values()) == {-10}
 
 
-def test_power_up_decks_are_generated():
-    power_up = load("power_up")
-    for name, deck in power_up.DECKS.items():
-        assert deck() == (ROOT / "benches" / f"{name}.sp").read_text()
 
-
-def test_power_up_sources_start_low():
-    power_up = load("power_up")
-    for deck in (power_up.program_deck(), power_up.transfer_deck()):
-        joined = deck.replace("\n+ ", " ")
-        for line in re.findall(r"^v\w+ \w+ 0 .*pwl\((.*?)\)", joined, re.M):
-            assert line.startswith("0 0 ")
-
-
-def test_power_up_sweeps_run_both_ways():
-    power_up = load("power_up")
-    writes_a = [row[1] for row in power_up.TRANSFER if "w_a" in row[0] and row[1] is not None]
-    writes_f = [row[1] for row in power_up.TRANSFER if "w_f" in row[0] and row[1] is not None]
+def test_transfer_power_up_sweeps_run_both_ways():
+    transfer = load("transfer_power_up")
+    deck = transfer.deck()
+    writes_a = [row[1] for row in transfer.TABLE if "w_a" in row[0] and "s_b" not in row[0]]
+    writes_f = [row[1] for row in transfer.TABLE if "w_f" in row[0] and "s_b" not in row[0]]
     assert writes_a == [-10, -5, 0, 5, 10]
     assert writes_f == [10, 5, 0, -5, -10]
-    # every write is read back in the next cycle, from the register it wrote
-    for number, row in enumerate(power_up.TRANSFER):
+    # every write is read back in the next cycle from the register it wrote
+    for number, row in enumerate(transfer.TABLE):
         if row[2]:
-            written = power_up.TRANSFER[number - 1][0]
+            written = transfer.TABLE[number - 1][0]
             assert "s_" + written[1][-1] in row[0]
+            assert level_at(deck, "vs" + str(7 if written[1] == "w_a" else 12), number * 200 + 100) == "{vdd}"
+            assert level_at(deck, "vread", number * 200 + 100) == "1"
+    # the controller idles before the reset, and every source counts from t0
+    assert ".param tidle = 2u" in deck
+    for line in re.findall(r"^v\w+ \w+ 0 pwl\(.*?\).*$", deck.replace("\n+ ", " "), re.M):
+        assert line.endswith("td={t0}")

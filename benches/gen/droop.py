@@ -36,7 +36,7 @@ def gate_checks(register):
     """Vgs of the held register's off write switches: NMOS gate to the lower
     terminal, PMOS gate to the higher one."""
     out = [f"* register {register.upper()}: NMOS gate to the lower terminal, PMOS gate to the higher one"]
-    for switch, hold, other, drive in (("coarse", "gc", "bus", "wa"), ("reference", "gf", "vref", "wa"),
+    for switch, hold, other, drive in (("coarse", "gc", "bus", "wa"), ("reference", "gf", "park", "wa"),
                                        ("fine", "gf", "bus", "wb")):
         out += [f"let low = hold_{register}_{hold}",
                 f"if hold_{other} < low", f"  let low = hold_{other}", "end",
@@ -81,8 +81,8 @@ def deck():
         if TABLE[cycle][2] != TABLE[cycle - 1][2]:
             before, after = int(TABLE[cycle - 1][2]), int(TABLE[cycle][2])
             reads.append(f"{{{cycle}*tc}} {before} {{{cycle}*tc+tr}} {after}")
-    out.append(wrap(f"viin iin 0 pwl({' '.join(points)})"))
-    out.append(wrap(f"vread read 0 pwl({' '.join(reads)})"))
+    out.append(wrap(f"viin iin 0 pwl({' '.join(points)}) td={{t0}}"))
+    out.append(wrap(f"vread read 0 pwl({' '.join(reads)}) td={{t0}}"))
     out += ["", ".save v(io) v(vref) i(vmeter) v(xcore.bus)",
             ".save v(xcore.xregfile.xa_d) v(xcore.xregfile.xa_gc) v(xcore.xregfile.xa_gf) "
             "v(xcore.xregfile.xb_d) v(xcore.xregfile.xb_gc) v(xcore.xregfile.xb_gf) v(xcore.wa_a) "
@@ -97,12 +97,13 @@ def deck():
         if number:
             out += [f"alterparam in_{name} = {value}" for name, value in currents.items()]
             out.append("reset")
-        out.append(f"tran 1n {stop}n 0 20n")
+        out += [f"let t_stop = t0 + {stop}n", "tran 1n $&t_stop 0 20n"]
         for name in READS:
             out.append(f"let {name} = 1e99")
         for name, cycle in READS.items():
             end = (cycle + 1) * 200
-            out.append(f"meas tran {name} avg i(vmeter) from={end - 20}n to={end}n")
+            out += [f"let t_from = t0 + {end - 20}n", f"let t_to = t0 + {end}n",
+                    f"meas tran {name} avg i(vmeter) from=$&t_from to=$&t_to"]
         out.append("if " + " | ".join(f"{name} > 1e98" for name in READS))
         out.append(f'  echo "droop: a measure failed in the {case} run"')
         out.append(f'  set failed_{case} = 1')
@@ -119,16 +120,17 @@ def deck():
                     "set wr_singlescale", "set wr_vecnames",
                     "wrdata droop_hold.txt i(vmeter) v(xcore.xregfile.xa_gc) v(xcore.xregfile.xa_gf) "
                     "v(xcore.xregfile.xb_gc) v(xcore.xregfile.xb_gf)",
-                    "", f"* held-node voltages and off write switches at {PROBE}",
+                    "", f"* held-node voltages and off write switches at {PROBE} after t0",
+                    f"let t_probe = t0 + {PROBE}",
                     "* The inner nets carry the extracted register file's flat names (xa_gc for the",
                     "* schematic's xa.gc), so these probes need the extraction."]
             for register in "ab":
                 for node in ("d", "gc", "gf"):
-                    out.append(f"meas tran hold_{register}_{node} find v(xcore.xregfile.x{register}_{node}) at={PROBE}")
+                    out.append(f"meas tran hold_{register}_{node} find v(xcore.xregfile.x{register}_{node}) at=$&t_probe")
                 for drive in ("wa", "wa_n", "wb", "wb_n"):
-                    out.append(f"meas tran drive_{drive}_{register} find v(xcore.{drive}_{register}) at={PROBE}")
-            out.append(f"meas tran hold_bus find v(xcore.bus) at={PROBE}")
-            out.append(f"meas tran hold_vref find v(vref) at={PROBE}")
+                    out.append(f"meas tran drive_{drive}_{register} find v(xcore.{drive}_{register}) at=$&t_probe")
+            out.append("meas tran hold_bus find v(xcore.bus) at=$&t_probe")
+            out.append("meas tran hold_park find v(xcore.park) at=$&t_probe")
             for register in "ab":
                 out += gate_checks(register)
     out += ["", "* " + "-" * 78, "* figures", "* " + "-" * 78,

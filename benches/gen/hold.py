@@ -74,11 +74,11 @@ def deck():
         if TABLE[cycle][2] != TABLE[cycle - 1][2]:
             before, after = int(TABLE[cycle - 1][2]), int(TABLE[cycle][2])
             reads.append(f"{{{cycle}*tc}} {before} {{{cycle}*tc+tr}} {after}")
-    out.append(wrap(f"viin iin 0 pwl({' '.join(points)})"))
-    out.append(wrap(f"vread read 0 pwl({' '.join(reads)})"))
+    out.append(wrap(f"viin iin 0 pwl({' '.join(points)}) td={{t0}}"))
+    out.append(wrap(f"vread read 0 pwl({' '.join(reads)}) td={{t0}}"))
     out += ["", ".save v(io) v(vref) i(vmeter) v(xcore.bus) v(xcore.park) v(xcore.vcn) v(xcore.vcp)",
             "", "* KLU and a 20 ns step limit between the PWL breakpoints (design notes, 10.2)",
-            ".option klu", "", ".control", f"tran 1n {cycles * 200}n 0 20n",
+            ".option klu", "", ".control", f"let t_stop = t0 + {cycles * 200}n", "tran 1n $&t_stop 0 20n",
             "let park_from_vref = v(xcore.park) - v(vref)"]
     names = list(MARKS)
     for name in names:
@@ -86,7 +86,8 @@ def deck():
     for name, cycle in MARKS.items():
         end = (cycle + 1) * 200
         signal = "park_from_vref" if name.startswith("park") else "i(vmeter)"
-        out.append(f"meas tran {name} avg {signal} from={end - 20}n to={end}n")
+        out += [f"let t_from = t0 + {end - 20}n", f"let t_to = t0 + {end}n",
+                f"meas tran {name} avg {signal} from=$&t_from to=$&t_to"]
     out.append("if " + " | ".join(f"{name} > 1e98" for name in names))
     out.append('  echo "hold: a measure failed"')
     out.append("else")

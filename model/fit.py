@@ -85,32 +85,37 @@ def pwl(levels, period, edge=1e-9):
 def block_deck(cycles, period=zm.CYCLE, step=2e-9):
     """Deck body (after the title line) that runs the cycles through zinap_core.
 
-    The phases follow the program bench (pha 0.05 to 0.30, phb 0.35 to 0.925 of
-    the cycle) and stop in hold cycles. The step may grow to 20 ns between the
-    PWL breakpoints, which crosses the hold cycles in a few steps (design
-    notes, 10.2).
+    The deck starts from power-up. Every source holds its first level (the
+    clear word with pha high) until t0, the end of the reset, and the cycles,
+    the reads and the stop time count from there. The phases follow the
+    program bench (pha 0.05 to 0.30, phb 0.35 to 0.925 of the cycle) and stop
+    in hold cycles. The step may grow to 20 ns between the PWL breakpoints,
+    which crosses the hold cycles in a few steps (design notes, 10.2).
     """
     count = len(cycles)
     lines = [
         "* written by model/fit.py",
         ".include benches/include/harness.sp",
-        "vpha spha 0 " + phase_pwl(cycles, period, 0.05, 0.30, high_at_zero=True),
-        "vphb sphb 0 " + phase_pwl(cycles, period, 0.35, 0.925),
+        "vpha spha 0 " + phase_pwl(cycles, period, 0.05, 0.30, high_at_zero=True) + " td={t0}",
+        "vphb sphb 0 " + phase_pwl(cycles, period, 0.35, 0.925) + " td={t0}",
     ]
     for bit in range(18):
         levels = ["{vdd}" if bits and bit in bits else "0" for bits, _, _ in cycles]
-        lines.append(f"vs{bit} s{bit} 0 {pwl(levels, period)}")
-    lines.append("viin iin 0 " + pwl([value for _, value, _ in cycles], period))
-    lines.append("vread read 0 " + pwl([1 if name else 0 for _, _, name in cycles], period))
+        lines.append(f"vs{bit} s{bit} 0 {pwl(levels, period)} td={{t0}}")
+    lines.append("viin iin 0 " + pwl([value for _, value, _ in cycles], period) + " td={t0}")
+    lines.append("vread read 0 " + pwl([1 if name else 0 for _, _, name in cycles], period) + " td={t0}")
+    lines.append(f".csparam tstop = {{t0 + {count * period:.4g}}}")
     lines.append(".save v(io) v(vref) i(vmeter) v(xcore.bus)")
     lines.append(".option klu")
     lines.append(".control")
-    lines.append(f"tran {step:.4g} {count * period:.4g} 0 20n")
+    lines.append(f"tran {step:.4g} $&tstop 0 20n")
     for k, (_, _, name) in enumerate(cycles):
         if name:
             end = (k + 1) * period
             lines.append(f"let {name} = 1e99")
-            lines.append(f"meas tran {name} avg i(vmeter) from={end - 20e-9:.4g} to={end:.4g}")
+            lines.append(f"let tfrom = t0 + {end - 20e-9:.4g}")
+            lines.append(f"let tto = t0 + {end:.4g}")
+            lines.append(f"meas tran {name} avg i(vmeter) from=$&tfrom to=$&tto")
             lines.append(f'echo "{name} = $&{name}"')
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -172,7 +172,22 @@ def test_block_deck_reads_every_output():
                      "a_2", "m1_2", "m2_2", "m4_2", "a_before_hold", "m1_after_hold", "a_after_hold"]
     deck = fit.block_deck(cycles)
     assert deck.count("meas tran") == len(names)
-    assert "tran 2e-09 5.6e-06" in deck
+    assert ".csparam tstop = {t0 + 5.6e-06}" in deck
+    assert "tran 2e-09 $&tstop 0 20n" in deck
+
+
+def test_block_deck_holds_the_clear_word_until_t0():
+    deck = fit.block_deck(fit.block_cycles())
+    sources = {line.split()[0]: line for line in deck.splitlines() if line.startswith("v")}
+    assert len(sources) == 22
+    first = {}
+    for name, line in sources.items():
+        assert line.endswith(") td={t0}")
+        first[name] = line.split("pwl(", 1)[1].split()[1]
+    assert first["vpha"] == "{vdd}" and first["vphb"] == "0"
+    assert {name for name, level in first.items() if level == "{vdd}"} == (
+        {"vpha"} | {f"vs{bit}" for bit in fit.CLEAR})
+    assert "let tfrom = t0 + 5.8e-07" in deck and "let tto = t0 + 6e-07" in deck
 
 
 def test_hold_has_no_write_between_the_reads():

@@ -9,10 +9,13 @@ park driver loop gain
 * elements, the comparator bench's, whose margins are 90.5 and 70.9 degrees
 * by hand calculation.
 *
-* Every memory is parked with its hold gates pinned off (coarse gate at vss,
-* fine gate at vdd), so park carries the drains, park switches and junctions
-* of all seven memories. Their held current is replaced by a DC load on park
-* of 0, +77.5 and -77.5 uA in three runs.
+* In the first three cases every memory is parked with its hold gates pinned
+* off (coarse gate at vss, fine gate at vdd), so park carries the drains, park
+* switches and junctions of all seven memories. Their held current is replaced
+* by a DC load on park of 0, +77.5 and -77.5 uA. Two more cases put fine gates
+* on park through their reference switches, with no DC load: register A in
+* phase A of a write, and the reset, in which all seven memories are in phase
+* A of the clear word.
 
 * ------------------------------------------------------------------------------
 * supplies and bias
@@ -21,25 +24,60 @@ vdd    vdd  0 {vdd}
 vss    vss  0 0
 ibias  vdd ibias 10u
 rbias  vdd ibias 100meg
-xbias  ibias vref vref_m vcn vcp park_bias vbn_dac vbp_dac vdd vss zinap_bias
+xbias  ibias vref vcn vcp park_bias vbn_dac vbp_dac vdd vss zinap_bias
+.csparam supply = {vdd}
 
 * driver under test, sense apart from park
 xdut   vref sense park xbias.vbp vbn_dac vbp_dac vdd vss zinap_park_driver
 
 * ------------------------------------------------------------------------------
-* drives: every memory parked, bus idle on park, no compare
+* drives
 * ------------------------------------------------------------------------------
-von    on   0 {vdd}
-voff   off  0 0
-xregfile bus park vref vcn vcp off on off on off on off on off on off on
-+ off on off on off on off on off on off on
-+ off on off on off on off on off on off on vdd vss zinap_regfile
-xmultiplier bus park vref_m vcn vcp off on off on off on off on off on vdd vss
+* Every memory starts parked and the bus idle on park, with no compare. The
+* control section closes the write and select switches of each case, and no
+* phase B switch is ever closed.
+von      on      0 {vdd}
+voff     off     0 0
+
+* register A
+vwa_a    wa_a    0 0
+vwa_n_a  wa_n_a  0 {vdd}
+vsel_a   sel_a   0 0
+vsel_n_a sel_n_a 0 {vdd}
+
+* registers B to F
+vwa_bf    wa_bf    0 0
+vwa_n_bf  wa_n_bf  0 {vdd}
+vsel_bf   sel_bf   0 0
+vsel_n_bf sel_n_bf 0 {vdd}
+
+* M and its x1 select
+vwa_m    wa_m    0 0
+vwa_n_m  wa_n_m  0 {vdd}
+vsm1     sm1     0 0
+vsm1_n   sm1_n   0 {vdd}
+
+* idle park of the bus
+vidle    idle    0 {vdd}
+vidle_n  idle_n  0 0
+
+* ------------------------------------------------------------------------------
+* core's load on park
+* ------------------------------------------------------------------------------
+xregfile bus park vcn vcp
++ wa_a  wa_n_a  off on sel_a  sel_n_a
++ wa_bf wa_n_bf off on sel_bf sel_n_bf
++ wa_bf wa_n_bf off on sel_bf sel_n_bf
++ wa_bf wa_n_bf off on sel_bf sel_n_bf
++ wa_bf wa_n_bf off on sel_bf sel_n_bf
++ wa_bf wa_n_bf off on sel_bf sel_n_bf
++ vdd vss zinap_regfile
+xmultiplier bus park vcn vcp wa_m wa_n_m off on sm1 sm1_n off on off on vdd vss
 + zinap_multiplier
 xcomparator bus park off on cmp_out vdd vss zinap_comparator
 xtrim_dac bus off off off on off off on vbn_dac vbp_dac vdd vss zinap_trim_dac
 xio_switch io bus off on vdd vss zinap_io_switch
-xbus_clamp bus park off on on off vbn_dac vbp_dac vdd vss zinap_bus_clamp
+xbus_clamp bus park off on idle idle_n vbn_dac vbp_dac vdd vss zinap_bus_clamp
 cload_out cmp_out 0 5f
 
 * input source behind the open I/O switch
@@ -50,21 +88,22 @@ csource io 0 0.5p
 cest_bus  bus  0 20f
 cest_park park 0 20f
 
-* hold gates pinned off
-vpin_a_gc xregfile.xa_gc 0 0
-vpin_a_gf xregfile.xa_gf 0 {vdd}
-vpin_b_gc xregfile.xb_gc 0 0
-vpin_b_gf xregfile.xb_gf 0 {vdd}
-vpin_c_gc xregfile.xc_gc 0 0
-vpin_c_gf xregfile.xc_gf 0 {vdd}
-vpin_d_gc xregfile.xd_gc 0 0
-vpin_d_gf xregfile.xd_gf 0 {vdd}
-vpin_e_gc xregfile.xe_gc 0 0
-vpin_e_gf xregfile.xe_gf 0 {vdd}
-vpin_f_gc xregfile.xf_gc 0 0
-vpin_f_gf xregfile.xf_gf 0 {vdd}
-vpin_m_gc xmultiplier.gc 0 0
-vpin_m_gf xmultiplier.gf 0 {vdd}
+* Hold gates pinned off through 1 ohm. A memory in phase A has its pins
+* raised to 1e15 ohm, which leaves its gates to its write switches.
+rpin_a_gc xregfile.xa_gc 0   1
+rpin_a_gf xregfile.xa_gf vdd 1
+rpin_b_gc xregfile.xb_gc 0   1
+rpin_b_gf xregfile.xb_gf vdd 1
+rpin_c_gc xregfile.xc_gc 0   1
+rpin_c_gf xregfile.xc_gf vdd 1
+rpin_d_gc xregfile.xd_gc 0   1
+rpin_d_gf xregfile.xd_gf vdd 1
+rpin_e_gc xregfile.xe_gc 0   1
+rpin_e_gf xregfile.xe_gf vdd 1
+rpin_f_gc xregfile.xf_gc 0   1
+rpin_f_gf xregfile.xf_gf vdd 1
+rpin_m_gc xmultiplier.gc 0   1
+rpin_m_gf xmultiplier.gf vdd 1
 
 * held current of the parked memories
 iload  0 park dc 0
@@ -341,7 +380,196 @@ set pm_k1_minus = "$&pm_k1"
 set pm_k2_minus = "$&pm_k2"
 
 * ------------------------------------------------------------------------------
-* figures: the worst of the three loads
+* register A in phase A of a write, the others parked, no DC load
+* ------------------------------------------------------------------------------
+* A writes from an empty bus, so the bus is its coarse memory's diode node
+alter iload dc = 0
+alter vwa_a    dc = $&supply
+alter vwa_n_a  dc = 0
+alter vsel_a   dc = $&supply
+alter vsel_n_a dc = 0
+alter vidle    dc = 0
+alter vidle_n  dc = $&supply
+alter rpin_a_gc = 1e15
+alter rpin_a_gf = 1e15
+op
+let offset_mv = (v(park) - v(vref)) * 1000
+echo "park at write of A: $&offset_mv mV from vref"
+set offset_write = "$&offset_mv"
+
+* first run: voltage in series
+alter vinj   ac = 1
+alter vk1inj ac = 1
+alter vk2inj ac = 1
+alter iinj   ac = 0
+alter ik1inj ac = 0
+alter ik2inj ac = 0
+ac dec 50 1k 10g
+
+* second run: current into the break
+alter vinj   ac = 0
+alter vk1inj ac = 0
+alter vk2inj ac = 0
+alter iinj   ac = 1
+alter ik1inj ac = 1
+alter ik2inj ac = 1
+ac dec 50 1k 10g
+alter iinj   ac = 0
+alter ik1inj ac = 0
+alter ik2inj ac = 0
+
+* loop gain from both runs
+let tv   = -ac7.v(park)/ac7.v(sense)
+let tvk1 = -ac7.v(k1out)/ac7.v(k1mid)
+let tvk2 = -ac7.v(k2out)/ac7.v(k2mid)
+let ti   = (1 + i(vinj))/(-i(vinj))
+let tik1 = (1 + i(vk1inj))/(-i(vk1inj))
+let tik2 = (1 + i(vk2inj))/(-i(vk2inj))
+let t   = (tv*ti - 1)/(tv + ti + 2)
+let tk1 = (tvk1*tik1 - 1)/(tvk1 + tik1 + 2)
+let tk2 = (tvk2*tik2 - 1)/(tvk2 + tik2 + 2)
+let mag_t = mag(t)
+let phase_t = 180/pi*cph(t)
+let mag_k1 = mag(tk1)
+let phase_k1 = 180/pi*cph(tk1)
+let mag_k2 = mag(tk2)
+let phase_k2 = 180/pi*cph(tk2)
+let gain = -1
+let ugf = -1
+let ph = 0
+meas ac gain find mag_t at=1k
+meas ac ugf when mag_t=1 fall=1
+meas ac ph find phase_t at=ugf
+let pm = 180 + ph
+if ugf <= 0 | gain <= 1
+  echo "park loop: no unity-gain crossing found"
+  let pm = 0
+end
+let ugf_k1 = -1
+let ph_k1 = 0
+meas ac ugf_k1 when mag_k1=1 fall=1
+meas ac ph_k1 find phase_k1 at=ugf_k1
+let pm_k1 = 180 + ph_k1
+let ugf_k2 = -1
+let ph_k2 = 0
+meas ac ugf_k2 when mag_k2=1 fall=1
+meas ac ph_k2 find phase_k2 at=ugf_k2
+let pm_k2 = 180 + ph_k2
+echo "park at write of A: phase margin $&pm deg at $&ugf Hz, loop gain $&gain at 1 kHz"
+
+* the method must reproduce both known loops, or no margin is reported
+if ugf_k1 <= 0 | ugf_k2 <= 0 | abs(pm_k1 - 90.5) > 1 | abs(pm_k2 - 70.9) > 1
+  echo "error: known loops not reproduced"
+  let pm = 0
+end
+set pm_write = "$&pm"
+set ugf_write = "$&ugf"
+set gain_write = "$&gain"
+set pm_k1_write = "$&pm_k1"
+set pm_k2_write = "$&pm_k2"
+
+* ------------------------------------------------------------------------------
+* reset: every memory in phase A of the clear word
+* ------------------------------------------------------------------------------
+* A stays in phase A, and B to F and M join it
+alter vwa_bf    dc = $&supply
+alter vwa_n_bf  dc = 0
+alter vsel_bf   dc = $&supply
+alter vsel_n_bf dc = 0
+alter vwa_m     dc = $&supply
+alter vwa_n_m   dc = 0
+alter vsm1      dc = $&supply
+alter vsm1_n    dc = 0
+alter rpin_b_gc = 1e15
+alter rpin_b_gf = 1e15
+alter rpin_c_gc = 1e15
+alter rpin_c_gf = 1e15
+alter rpin_d_gc = 1e15
+alter rpin_d_gf = 1e15
+alter rpin_e_gc = 1e15
+alter rpin_e_gf = 1e15
+alter rpin_f_gc = 1e15
+alter rpin_f_gf = 1e15
+alter rpin_m_gc = 1e15
+alter rpin_m_gf = 1e15
+op
+let offset_mv = (v(park) - v(vref)) * 1000
+echo "park at reset: $&offset_mv mV from vref"
+set offset_reset = "$&offset_mv"
+
+* first run: voltage in series
+alter vinj   ac = 1
+alter vk1inj ac = 1
+alter vk2inj ac = 1
+alter iinj   ac = 0
+alter ik1inj ac = 0
+alter ik2inj ac = 0
+ac dec 50 1k 10g
+
+* second run: current into the break
+alter vinj   ac = 0
+alter vk1inj ac = 0
+alter vk2inj ac = 0
+alter iinj   ac = 1
+alter ik1inj ac = 1
+alter ik2inj ac = 1
+ac dec 50 1k 10g
+alter iinj   ac = 0
+alter ik1inj ac = 0
+alter ik2inj ac = 0
+
+* loop gain from both runs
+let tv   = -ac9.v(park)/ac9.v(sense)
+let tvk1 = -ac9.v(k1out)/ac9.v(k1mid)
+let tvk2 = -ac9.v(k2out)/ac9.v(k2mid)
+let ti   = (1 + i(vinj))/(-i(vinj))
+let tik1 = (1 + i(vk1inj))/(-i(vk1inj))
+let tik2 = (1 + i(vk2inj))/(-i(vk2inj))
+let t   = (tv*ti - 1)/(tv + ti + 2)
+let tk1 = (tvk1*tik1 - 1)/(tvk1 + tik1 + 2)
+let tk2 = (tvk2*tik2 - 1)/(tvk2 + tik2 + 2)
+let mag_t = mag(t)
+let phase_t = 180/pi*cph(t)
+let mag_k1 = mag(tk1)
+let phase_k1 = 180/pi*cph(tk1)
+let mag_k2 = mag(tk2)
+let phase_k2 = 180/pi*cph(tk2)
+let gain = -1
+let ugf = -1
+let ph = 0
+meas ac gain find mag_t at=1k
+meas ac ugf when mag_t=1 fall=1
+meas ac ph find phase_t at=ugf
+let pm = 180 + ph
+if ugf <= 0 | gain <= 1
+  echo "park loop: no unity-gain crossing found"
+  let pm = 0
+end
+let ugf_k1 = -1
+let ph_k1 = 0
+meas ac ugf_k1 when mag_k1=1 fall=1
+meas ac ph_k1 find phase_k1 at=ugf_k1
+let pm_k1 = 180 + ph_k1
+let ugf_k2 = -1
+let ph_k2 = 0
+meas ac ugf_k2 when mag_k2=1 fall=1
+meas ac ph_k2 find phase_k2 at=ugf_k2
+let pm_k2 = 180 + ph_k2
+echo "park at reset: phase margin $&pm deg at $&ugf Hz, loop gain $&gain at 1 kHz"
+
+* the method must reproduce both known loops, or no margin is reported
+if ugf_k1 <= 0 | ugf_k2 <= 0 | abs(pm_k1 - 90.5) > 1 | abs(pm_k2 - 70.9) > 1
+  echo "error: known loops not reproduced"
+  let pm = 0
+end
+set pm_reset = "$&pm"
+set ugf_reset = "$&ugf"
+set gain_reset = "$&gain"
+set pm_k1_reset = "$&pm_k1"
+set pm_k2_reset = "$&pm_k2"
+
+* ------------------------------------------------------------------------------
+* figures: the worst of the five cases
 * ------------------------------------------------------------------------------
 let phase_margin_deg = $pm_none
 let unity_gain_hz = $ugf_none
@@ -356,6 +584,17 @@ if $pm_minus < phase_margin_deg
   let unity_gain_hz = $ugf_minus
   let dc_loop_gain = $gain_minus
 end
+if $pm_write < phase_margin_deg
+  let phase_margin_deg = $pm_write
+  let unity_gain_hz = $ugf_write
+  let dc_loop_gain = $gain_write
+end
+if $pm_reset < phase_margin_deg
+  let phase_margin_deg = $pm_reset
+  let unity_gain_hz = $ugf_reset
+  let dc_loop_gain = $gain_reset
+end
+* park's offset under the three DC loads, which the hold bench also measures
 let park_offset_mv = abs($offset_none)
 if abs($offset_plus) > park_offset_mv
   let park_offset_mv = abs($offset_plus)
@@ -363,8 +602,8 @@ end
 if abs($offset_minus) > park_offset_mv
   let park_offset_mv = abs($offset_minus)
 end
-let known_one_pole_pm_deg = $pm_k1_minus
-let known_two_pole_pm_deg = $pm_k2_minus
+let known_one_pole_pm_deg = $pm_k1_reset
+let known_two_pole_pm_deg = $pm_k2_reset
 echo "phase_margin_deg = $&phase_margin_deg"
 echo "unity_gain_hz = $&unity_gain_hz"
 echo "dc_loop_gain = $&dc_loop_gain"

@@ -15,68 +15,75 @@ ZINAP register file alone: A to F each written with +10, -10 and 0 uA and read b
 .param tr = 1n
 
 * ------------------------------------------------------------------------------
-* supplies, bias and ICW drive
+* power-up, reset and ICW drive
 * ------------------------------------------------------------------------------
-vdd    vdd    0 {vdd}
+* vdd and ibias rise from zero over tramp, and the ICW drive rises with vdd.
+* Every source holds its first level until t0, so the clear word stays in
+* phase A for treset after the ramp. The cycles count from t0.
+.param tramp  = 200n
+.param treset = 1u
+.param t0     = {tramp + treset}
+.csparam t0   = {t0}
+
+vdd    vdd    0 dc {vdd} pwl(0 0 {tramp} {vdd})
 xibias ibias vdd zinap_bias_source
-xbias  ibias vref vref_m vcn vcp park vbn_dac vbp_dac vdd 0 zinap_bias
+vlevel level  0 dc 1 pwl(0 0 {tramp} 1)
+xbias  ibias vref vcn vcp park vbn_dac vbp_dac vdd 0 zinap_bias
 
 xdrive s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 spha sphb
-+ icw0 icw1 icw2 icw3 icw4 icw5 icw6 icw7 icw8 icw9 icw10 icw11 icw12 icw13
++ level icw0 icw1 icw2 icw3 icw4 icw5 icw6 icw7 icw8 icw9 icw10 icw11 icw12 icw13
 + icw14 icw15 icw16 icw17 pha phb zinap_drive
 
-* pha starts high, so that the operating point sees the clear cycle in phase A
-* with every hold node defined
-vpha spha 0 pulse({vdd} 0 {0.30*tc} {tr} {tr} {0.75*tc-tr} {tc})
-vphb sphb 0 pulse(0 {vdd} {0.35*tc} {tr} {tr} {0.575*tc-tr} {tc})
+vpha spha 0 pulse({vdd} 0 {t0+0.30*tc} {tr} {tr} {0.75*tc-tr} {tc})
+vphb sphb 0 pulse(0 {vdd} {t0+0.35*tc} {tr} {tr} {0.575*tc-tr} {tc})
 * sio: cycles 1 to 36
-vs0  s0   0 pwl(0 0 {tc} 0 {tc+tr} {vdd})
+vs0  s0   0 pwl(0 0 {tc} 0 {tc+tr} {vdd}) td={t0}
 * w_a: cycles 0, 1, 13, 25
 vs1  s1   0 pwl(0 {vdd} {2*tc} {vdd} {2*tc+tr} 0 {13*tc} 0 {13*tc+tr} {vdd} {14*tc} {vdd} {14*tc+tr}
-+ 0 {25*tc} 0 {25*tc+tr} {vdd} {26*tc} {vdd} {26*tc+tr} 0)
++ 0 {25*tc} 0 {25*tc+tr} {vdd} {26*tc} {vdd} {26*tc+tr} 0) td={t0}
 * w_b: cycles 0, 3, 15, 27
 vs2  s2   0 pwl(0 {vdd} {1*tc} {vdd} {1*tc+tr} 0 {3*tc} 0 {3*tc+tr} {vdd} {4*tc} {vdd} {4*tc+tr} 0
 + {15*tc} 0 {15*tc+tr} {vdd} {16*tc} {vdd} {16*tc+tr} 0 {27*tc} 0 {27*tc+tr} {vdd} {28*tc} {vdd}
-+ {28*tc+tr} 0)
++ {28*tc+tr} 0) td={t0}
 * w_c: cycles 0, 5, 17, 29
 vs3  s3   0 pwl(0 {vdd} {1*tc} {vdd} {1*tc+tr} 0 {5*tc} 0 {5*tc+tr} {vdd} {6*tc} {vdd} {6*tc+tr} 0
 + {17*tc} 0 {17*tc+tr} {vdd} {18*tc} {vdd} {18*tc+tr} 0 {29*tc} 0 {29*tc+tr} {vdd} {30*tc} {vdd}
-+ {30*tc+tr} 0)
++ {30*tc+tr} 0) td={t0}
 * w_d: cycles 0, 7, 19, 31
 vs4  s4   0 pwl(0 {vdd} {1*tc} {vdd} {1*tc+tr} 0 {7*tc} 0 {7*tc+tr} {vdd} {8*tc} {vdd} {8*tc+tr} 0
 + {19*tc} 0 {19*tc+tr} {vdd} {20*tc} {vdd} {20*tc+tr} 0 {31*tc} 0 {31*tc+tr} {vdd} {32*tc} {vdd}
-+ {32*tc+tr} 0)
++ {32*tc+tr} 0) td={t0}
 * w_e: cycles 0, 9, 21, 33
 vs5  s5   0 pwl(0 {vdd} {1*tc} {vdd} {1*tc+tr} 0 {9*tc} 0 {9*tc+tr} {vdd} {10*tc} {vdd} {10*tc+tr} 0
 + {21*tc} 0 {21*tc+tr} {vdd} {22*tc} {vdd} {22*tc+tr} 0 {33*tc} 0 {33*tc+tr} {vdd} {34*tc} {vdd}
-+ {34*tc+tr} 0)
++ {34*tc+tr} 0) td={t0}
 * w_f: cycles 0, 11, 23, 35
 vs6  s6   0 pwl(0 {vdd} {1*tc} {vdd} {1*tc+tr} 0 {11*tc} 0 {11*tc+tr} {vdd} {12*tc} {vdd} {12*tc+tr}
 + 0 {23*tc} 0 {23*tc+tr} {vdd} {24*tc} {vdd} {24*tc+tr} 0 {35*tc} 0 {35*tc+tr} {vdd} {36*tc} {vdd}
-+ {36*tc+tr} 0)
++ {36*tc+tr} 0) td={t0}
 * s_a: cycles 0, 1, 2, 13, 14, 25, 26
 vs7  s7   0 pwl(0 {vdd} {3*tc} {vdd} {3*tc+tr} 0 {13*tc} 0 {13*tc+tr} {vdd} {15*tc} {vdd} {15*tc+tr}
-+ 0 {25*tc} 0 {25*tc+tr} {vdd} {27*tc} {vdd} {27*tc+tr} 0)
++ 0 {25*tc} 0 {25*tc+tr} {vdd} {27*tc} {vdd} {27*tc+tr} 0) td={t0}
 * s_b: cycles 0, 3, 4, 15, 16, 27, 28
 vs8  s8   0 pwl(0 {vdd} {1*tc} {vdd} {1*tc+tr} 0 {3*tc} 0 {3*tc+tr} {vdd} {5*tc} {vdd} {5*tc+tr} 0
 + {15*tc} 0 {15*tc+tr} {vdd} {17*tc} {vdd} {17*tc+tr} 0 {27*tc} 0 {27*tc+tr} {vdd} {29*tc} {vdd}
-+ {29*tc+tr} 0)
++ {29*tc+tr} 0) td={t0}
 * s_c: cycles 0, 5, 6, 17, 18, 29, 30
 vs9  s9   0 pwl(0 {vdd} {1*tc} {vdd} {1*tc+tr} 0 {5*tc} 0 {5*tc+tr} {vdd} {7*tc} {vdd} {7*tc+tr} 0
 + {17*tc} 0 {17*tc+tr} {vdd} {19*tc} {vdd} {19*tc+tr} 0 {29*tc} 0 {29*tc+tr} {vdd} {31*tc} {vdd}
-+ {31*tc+tr} 0)
++ {31*tc+tr} 0) td={t0}
 * s_d: cycles 0, 7, 8, 19, 20, 31, 32
 vs10 s10  0 pwl(0 {vdd} {1*tc} {vdd} {1*tc+tr} 0 {7*tc} 0 {7*tc+tr} {vdd} {9*tc} {vdd} {9*tc+tr} 0
 + {19*tc} 0 {19*tc+tr} {vdd} {21*tc} {vdd} {21*tc+tr} 0 {31*tc} 0 {31*tc+tr} {vdd} {33*tc} {vdd}
-+ {33*tc+tr} 0)
++ {33*tc+tr} 0) td={t0}
 * s_e: cycles 0, 9, 10, 21, 22, 33, 34
 vs11 s11  0 pwl(0 {vdd} {1*tc} {vdd} {1*tc+tr} 0 {9*tc} 0 {9*tc+tr} {vdd} {11*tc} {vdd} {11*tc+tr} 0
 + {21*tc} 0 {21*tc+tr} {vdd} {23*tc} {vdd} {23*tc+tr} 0 {33*tc} 0 {33*tc+tr} {vdd} {35*tc} {vdd}
-+ {35*tc+tr} 0)
++ {35*tc+tr} 0) td={t0}
 * s_f: cycles 0, 11, 12, 23, 24, 35, 36
 vs12 s12  0 pwl(0 {vdd} {1*tc} {vdd} {1*tc+tr} 0 {11*tc} 0 {11*tc+tr} {vdd} {13*tc} {vdd} {13*tc+tr}
 + 0 {23*tc} 0 {23*tc+tr} {vdd} {25*tc} {vdd} {25*tc+tr} 0 {35*tc} 0 {35*tc+tr} {vdd} {37*tc} {vdd}
-+ {37*tc+tr} 0)
++ {37*tc+tr} 0) td={t0}
 vs13 s13  0 0
 vs14 s14  0 0
 vs15 s15  0 0
@@ -109,17 +116,17 @@ xsio     sio   sio_n vdd 0 sg13g2_inv_2
 * ------------------------------------------------------------------------------
 * register file, I/O switch and port
 * ------------------------------------------------------------------------------
-xregfile bus park vref vcn vcp wa_a wa_n_a wb_a wb_n_a sel_a sel_n_a wa_b wa_n_b
+xregfile bus park vcn vcp wa_a wa_n_a wb_a wb_n_a sel_a sel_n_a wa_b wa_n_b
 + wb_b wb_n_b sel_b sel_n_b wa_c wa_n_c wb_c wb_n_c sel_c sel_n_c wa_d wa_n_d
 + wb_d wb_n_d sel_d sel_n_d wa_e wa_n_e wb_e wb_n_e sel_e sel_n_e wa_f wa_n_f
 + wb_f wb_n_f sel_f sel_n_f vdd 0 zinap_regfile
 xio_switch io bus sio sio_n vdd 0 zinap_io_switch
 
 * IN in write cycles only, +10 then -10 then 0 uA
-vwrite write 0 pulse(0 1 {tc} {tr} {tr} {tc-tr} {2*tc})
-vlevel level 0 pwl(0 10 {13*tc} 10 {13*tc+tr} -10 {25*tc} -10 {25*tc+tr} 0)
-biin   iin   0 v = v(write) * v(level)
-vread  read  0 pulse(0 1 {2*tc} {tr} {tr} {tc-tr} {2*tc})
+vwrite write 0 pulse(0 1 {t0+tc} {tr} {tr} {tc-tr} {2*tc})
+vinput input 0 pwl(0 10 {13*tc} 10 {13*tc+tr} -10 {25*tc} -10 {25*tc+tr} 0) td={t0}
+biin   iin   0 v = v(write) * v(input)
+vread  read  0 pulse(0 1 {t0+2*tc} {tr} {tr} {tc-tr} {2*tc})
 .include benches/include/ammeter.sp
 
 .save i(vmeter) v(bus) v(vref)
@@ -129,14 +136,15 @@ vread  read  0 pulse(0 1 {2*tc} {tr} {tr} {tc-tr} {2*tc})
 .option klu method=trap
 
 .control
-tran 2n 7.4u
+let tstop = t0 + 7.4u
+tran 2n $&tstop
 let failed = 0
 let sdmax = 0
 foreach register 0 1 2 3 4 5
   let error = vector(3)
   let index = 0
   foreach value 10 -10 0
-    let finish = (3 + 2 * $register + 12 * index) * 200n
+    let finish = t0 + (3 + 2 * $register + 12 * index) * 200n
     let start = finish - 20n
     let out = 1e99
     meas tran out avg i(vmeter) from=$&start to=$&finish

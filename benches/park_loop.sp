@@ -2,6 +2,9 @@ park driver loop gain
 * ------------------------------------------------------------------------------
 * park_loop.sp   loop gain of the park driver in the core's load
 * ------------------------------------------------------------------------------
+* Written by benches/gen/park_loop.py from its table of loads; edit the table
+* there.
+
 * The loop is broken between the driver's output and its sense input, which
 * is a gate. Two AC runs inject first a voltage in series and then a current
 * at the break (the general double-injection method), so the loading of both
@@ -12,10 +15,10 @@ park driver loop gain
 * In the first three cases every memory is parked with its hold gates pinned
 * off (coarse gate at vss, fine gate at vdd), so park carries the drains, park
 * switches and junctions of all seven memories. Their held current is replaced
-* by a DC load on park of 0, +77.5 and -77.5 uA. Two more cases put fine gates
-* on park through their reference switches, with no DC load: register A in
-* phase A of a write, and the reset, in which all seven memories are in phase
-* A of the clear word.
+* by a DC load on park of 0, +77.5 and -77.5 uA. Three more cases put fine
+* gates on park through their reference switches, with no DC load: register A
+* in phase A of a write, M in phase A of a write, and the reset, in which all
+* seven memories are in phase A of the clear word.
 
 * ------------------------------------------------------------------------------
 * supplies and bias
@@ -384,12 +387,12 @@ set pm_k2_minus = "$&pm_k2"
 * ------------------------------------------------------------------------------
 * A writes from an empty bus, so the bus is its coarse memory's diode node
 alter iload dc = 0
+alter vidle    dc = 0
+alter vidle_n  dc = $&supply
 alter vwa_a    dc = $&supply
 alter vwa_n_a  dc = 0
 alter vsel_a   dc = $&supply
 alter vsel_n_a dc = 0
-alter vidle    dc = 0
-alter vidle_n  dc = $&supply
 alter rpin_a_gc = 1e15
 alter rpin_a_gf = 1e15
 op
@@ -469,33 +472,24 @@ set pm_k1_write = "$&pm_k1"
 set pm_k2_write = "$&pm_k2"
 
 * ------------------------------------------------------------------------------
-* reset: every memory in phase A of the clear word
+* M in phase A of a write, the registers parked, no DC load
 * ------------------------------------------------------------------------------
-* A stays in phase A, and B to F and M join it
-alter vwa_bf    dc = $&supply
-alter vwa_n_bf  dc = 0
-alter vsel_bf   dc = $&supply
-alter vsel_n_bf dc = 0
+alter vwa_a    dc = 0
+alter vwa_n_a  dc = $&supply
+alter vsel_a   dc = 0
+alter vsel_n_a dc = $&supply
+alter rpin_a_gc = 1
+alter rpin_a_gf = 1
 alter vwa_m     dc = $&supply
 alter vwa_n_m   dc = 0
 alter vsm1      dc = $&supply
 alter vsm1_n    dc = 0
-alter rpin_b_gc = 1e15
-alter rpin_b_gf = 1e15
-alter rpin_c_gc = 1e15
-alter rpin_c_gf = 1e15
-alter rpin_d_gc = 1e15
-alter rpin_d_gf = 1e15
-alter rpin_e_gc = 1e15
-alter rpin_e_gf = 1e15
-alter rpin_f_gc = 1e15
-alter rpin_f_gf = 1e15
 alter rpin_m_gc = 1e15
 alter rpin_m_gf = 1e15
 op
 let offset_mv = (v(park) - v(vref)) * 1000
-echo "park at reset: $&offset_mv mV from vref"
-set offset_reset = "$&offset_mv"
+echo "park at write of M: $&offset_mv mV from vref"
+set offset_write_m = "$&offset_mv"
 
 * first run: voltage in series
 alter vinj   ac = 1
@@ -555,6 +549,105 @@ let ph_k2 = 0
 meas ac ugf_k2 when mag_k2=1 fall=1
 meas ac ph_k2 find phase_k2 at=ugf_k2
 let pm_k2 = 180 + ph_k2
+echo "park at write of M: phase margin $&pm deg at $&ugf Hz, loop gain $&gain at 1 kHz"
+
+* the method must reproduce both known loops, or no margin is reported
+if ugf_k1 <= 0 | ugf_k2 <= 0 | abs(pm_k1 - 90.5) > 1 | abs(pm_k2 - 70.9) > 1
+  echo "error: known loops not reproduced"
+  let pm = 0
+end
+set pm_write_m = "$&pm"
+set ugf_write_m = "$&ugf"
+set gain_write_m = "$&gain"
+set pm_k1_write_m = "$&pm_k1"
+set pm_k2_write_m = "$&pm_k2"
+
+* ------------------------------------------------------------------------------
+* reset: every memory in phase A of the clear word, no DC load
+* ------------------------------------------------------------------------------
+alter vwa_a    dc = $&supply
+alter vwa_n_a  dc = 0
+alter vsel_a   dc = $&supply
+alter vsel_n_a dc = 0
+alter rpin_a_gc = 1e15
+alter rpin_a_gf = 1e15
+alter vwa_bf    dc = $&supply
+alter vwa_n_bf  dc = 0
+alter vsel_bf   dc = $&supply
+alter vsel_n_bf dc = 0
+alter rpin_b_gc = 1e15
+alter rpin_b_gf = 1e15
+alter rpin_c_gc = 1e15
+alter rpin_c_gf = 1e15
+alter rpin_d_gc = 1e15
+alter rpin_d_gf = 1e15
+alter rpin_e_gc = 1e15
+alter rpin_e_gf = 1e15
+alter rpin_f_gc = 1e15
+alter rpin_f_gf = 1e15
+op
+let offset_mv = (v(park) - v(vref)) * 1000
+echo "park at reset: $&offset_mv mV from vref"
+set offset_reset = "$&offset_mv"
+
+* first run: voltage in series
+alter vinj   ac = 1
+alter vk1inj ac = 1
+alter vk2inj ac = 1
+alter iinj   ac = 0
+alter ik1inj ac = 0
+alter ik2inj ac = 0
+ac dec 50 1k 10g
+
+* second run: current into the break
+alter vinj   ac = 0
+alter vk1inj ac = 0
+alter vk2inj ac = 0
+alter iinj   ac = 1
+alter ik1inj ac = 1
+alter ik2inj ac = 1
+ac dec 50 1k 10g
+alter iinj   ac = 0
+alter ik1inj ac = 0
+alter ik2inj ac = 0
+
+* loop gain from both runs
+let tv   = -ac11.v(park)/ac11.v(sense)
+let tvk1 = -ac11.v(k1out)/ac11.v(k1mid)
+let tvk2 = -ac11.v(k2out)/ac11.v(k2mid)
+let ti   = (1 + i(vinj))/(-i(vinj))
+let tik1 = (1 + i(vk1inj))/(-i(vk1inj))
+let tik2 = (1 + i(vk2inj))/(-i(vk2inj))
+let t   = (tv*ti - 1)/(tv + ti + 2)
+let tk1 = (tvk1*tik1 - 1)/(tvk1 + tik1 + 2)
+let tk2 = (tvk2*tik2 - 1)/(tvk2 + tik2 + 2)
+let mag_t = mag(t)
+let phase_t = 180/pi*cph(t)
+let mag_k1 = mag(tk1)
+let phase_k1 = 180/pi*cph(tk1)
+let mag_k2 = mag(tk2)
+let phase_k2 = 180/pi*cph(tk2)
+let gain = -1
+let ugf = -1
+let ph = 0
+meas ac gain find mag_t at=1k
+meas ac ugf when mag_t=1 fall=1
+meas ac ph find phase_t at=ugf
+let pm = 180 + ph
+if ugf <= 0 | gain <= 1
+  echo "park loop: no unity-gain crossing found"
+  let pm = 0
+end
+let ugf_k1 = -1
+let ph_k1 = 0
+meas ac ugf_k1 when mag_k1=1 fall=1
+meas ac ph_k1 find phase_k1 at=ugf_k1
+let pm_k1 = 180 + ph_k1
+let ugf_k2 = -1
+let ph_k2 = 0
+meas ac ugf_k2 when mag_k2=1 fall=1
+meas ac ph_k2 find phase_k2 at=ugf_k2
+let pm_k2 = 180 + ph_k2
 echo "park at reset: phase margin $&pm deg at $&ugf Hz, loop gain $&gain at 1 kHz"
 
 * the method must reproduce both known loops, or no margin is reported
@@ -569,7 +662,7 @@ set pm_k1_reset = "$&pm_k1"
 set pm_k2_reset = "$&pm_k2"
 
 * ------------------------------------------------------------------------------
-* figures: the worst of the five cases
+* figures: the worst of the 6 cases
 * ------------------------------------------------------------------------------
 let phase_margin_deg = $pm_none
 let unity_gain_hz = $ugf_none
@@ -588,6 +681,11 @@ if $pm_write < phase_margin_deg
   let phase_margin_deg = $pm_write
   let unity_gain_hz = $ugf_write
   let dc_loop_gain = $gain_write
+end
+if $pm_write_m < phase_margin_deg
+  let phase_margin_deg = $pm_write_m
+  let unity_gain_hz = $ugf_write_m
+  let dc_loop_gain = $gain_write_m
 end
 if $pm_reset < phase_margin_deg
   let phase_margin_deg = $pm_reset

@@ -93,8 +93,10 @@ XMin2  va      sense   ntail   ntail   sg13_lv_pmos w=64u  l=1u ng=8  as=14.6p a
 * 0.5 V apart and a wide pair at L 4 mirrored 8 to 12 % high
 XMld1  nout1   nout1   vss     vss     sg13_lv_nmos w=2u   l=8u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMld2  va      nout1   vss     vss     sg13_lv_nmos w=2u   l=8u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* dominant pole, 2.4 pF for a 60 degree margin (1.2 pF gave 53 degrees at tt)
-XCc    va      vss     cap_cmim w=40u l=40u
+* dominant pole. Every fine gate loads park through its reference switch in
+* phase A, seven at once in the reset, where 2.4 pF left 40 degrees at ff_hot
+* and 7.8 pF leaves 66 (design notes, 13.3).
+XCc    va      vss     cap_cmim w=72u l=72u
 
 * 1.5 uA into each level shift
 XMsgn  vgn     vbp_dac vdd     vdd     sg13_lv_pmos w=10u  l=4u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u

@@ -17,7 +17,7 @@ def load(name):
     return module
 
 
-@pytest.mark.parametrize("name", ["hold", "droop", "transfer_power_up"])
+@pytest.mark.parametrize("name", ["hold", "droop", "transfer_power_up", "park_loop"])
 def test_committed_deck_is_generated(name):
     assert load(name).deck() == (ROOT / "benches" / f"{name}.sp").read_text()
 
@@ -85,3 +85,18 @@ def test_transfer_power_up_sweeps_run_both_ways():
     assert ".param tidle = 2u" in deck
     for line in re.findall(r"^v\w+ \w+ 0 pwl\(.*?\).*$", deck.replace("\n+ ", " "), re.M):
         assert line.endswith("td={t0}")
+
+
+def test_park_loop_cases_reach_every_fine_reference():
+    park_loop = load("park_loop")
+    names = [case[0] for case in park_loop.CASES]
+    assert names[:3] == park_loop.DC_LOADS
+    # every memory ends in phase A with its gates free for the reset
+    reset = [line for case in park_loop.CASES for line in case[3]]
+    for register in "abcdef":
+        assert f"rpin_{register}_gf = 1e15" in " ".join(reset)
+    assert "rpin_m_gf = 1e15" in " ".join(reset)
+    # each case's plot is the first of its two AC runs
+    deck = park_loop.deck()
+    for number in range(len(names)):
+        assert f"-ac{2 * number + 1}.v(park)" in deck

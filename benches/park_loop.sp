@@ -12,14 +12,10 @@ park driver loop gain
 * elements, the comparator bench's, whose margins are 90.5 and 70.9 degrees
 * by hand calculation.
 *
-* In the first three cases every memory is parked with its hold gates pinned
-* off (coarse gate at vss, fine gate at vdd), so park carries the drains, park
-* switches and junctions of all seven memories. Their held current is replaced
-* by a DC load on park of 0, +77.5 and -77.5 uA. Three more cases put fine
-* gates on park through their reference switches, with no DC load: register A
-* in phase A of a write, M in phase A of a write, and the reset, in which all
-* seven memories are in phase A of the clear word.
-
+* Every memory is parked with its hold gates pinned off (coarse gate at vss,
+* fine gate at vdd), so park carries the drains, park switches and junctions
+* of all seven memories. Their held current is replaced by a DC load on park
+* of 0, +77.5 and -77.5 uA in three runs.
 * ------------------------------------------------------------------------------
 * supplies and bias
 * ------------------------------------------------------------------------------
@@ -27,11 +23,11 @@ vdd    vdd  0 {vdd}
 vss    vss  0 0
 ibias  vdd ibias 10u
 rbias  vdd ibias 100meg
-xbias  ibias vref vcn vcp park_bias vbn_dac vbp_dac vdd vss zinap_bias
+xbias  ibias vref vref_f vcn vcp park_bias vbn_dac vbp_dac vdd vss zinap_bias
 .csparam supply = {vdd}
 
-* driver under test, sense apart from park
-xdut   vref sense park xbias.vbp vbn_dac vbp_dac vdd vss zinap_park_driver
+* driver under test, sense apart from its output
+xdut   vref sense park xbias.vbp vbn_dac vbp_dac vdd vss zinap_park_driver cc_side=40u
 
 * ------------------------------------------------------------------------------
 * drives
@@ -65,9 +61,9 @@ vidle    idle    0 {vdd}
 vidle_n  idle_n  0 0
 
 * ------------------------------------------------------------------------------
-* core's load on park
+* core's load
 * ------------------------------------------------------------------------------
-xregfile bus park vcn vcp
+xregfile bus park vref_f vcn vcp
 + wa_a  wa_n_a  off on sel_a  sel_n_a
 + wa_bf wa_n_bf off on sel_bf sel_n_bf
 + wa_bf wa_n_bf off on sel_bf sel_n_bf
@@ -75,7 +71,7 @@ xregfile bus park vcn vcp
 + wa_bf wa_n_bf off on sel_bf sel_n_bf
 + wa_bf wa_n_bf off on sel_bf sel_n_bf
 + vdd vss zinap_regfile
-xmultiplier bus park vcn vcp wa_m wa_n_m off on sm1 sm1_n off on off on vdd vss
+xmultiplier bus park vref_f vcn vcp wa_m wa_n_m off on sm1 sm1_n off on off on vdd vss
 + zinap_multiplier
 xcomparator bus park off on cmp_out vdd vss zinap_comparator
 xtrim_dac bus off off off on off off on vbn_dac vbp_dac vdd vss zinap_trim_dac
@@ -88,8 +84,9 @@ rsource io 0 100meg
 csource io 0 0.5p
 
 * wiring between blocks, as estimated in the core
-cest_bus  bus  0 20f
-cest_park park 0 20f
+cest_bus    bus    0 20f
+cest_park   park   0 20f
+cest_vref_f vref_f 0 20f
 
 * Hold gates pinned off through 1 ohm. A memory in phase A has its pins
 * raised to 1e15 ohm, which leaves its gates to its write switches.
@@ -383,286 +380,7 @@ set pm_k1_minus = "$&pm_k1"
 set pm_k2_minus = "$&pm_k2"
 
 * ------------------------------------------------------------------------------
-* register A in phase A of a write, the others parked, no DC load
-* ------------------------------------------------------------------------------
-* A writes from an empty bus, so the bus is its coarse memory's diode node
-alter iload dc = 0
-alter vidle    dc = 0
-alter vidle_n  dc = $&supply
-alter vwa_a    dc = $&supply
-alter vwa_n_a  dc = 0
-alter vsel_a   dc = $&supply
-alter vsel_n_a dc = 0
-alter rpin_a_gc = 1e15
-alter rpin_a_gf = 1e15
-op
-let offset_mv = (v(park) - v(vref)) * 1000
-echo "park at write of A: $&offset_mv mV from vref"
-set offset_write = "$&offset_mv"
-
-* first run: voltage in series
-alter vinj   ac = 1
-alter vk1inj ac = 1
-alter vk2inj ac = 1
-alter iinj   ac = 0
-alter ik1inj ac = 0
-alter ik2inj ac = 0
-ac dec 50 1k 10g
-
-* second run: current into the break
-alter vinj   ac = 0
-alter vk1inj ac = 0
-alter vk2inj ac = 0
-alter iinj   ac = 1
-alter ik1inj ac = 1
-alter ik2inj ac = 1
-ac dec 50 1k 10g
-alter iinj   ac = 0
-alter ik1inj ac = 0
-alter ik2inj ac = 0
-
-* loop gain from both runs
-let tv   = -ac7.v(park)/ac7.v(sense)
-let tvk1 = -ac7.v(k1out)/ac7.v(k1mid)
-let tvk2 = -ac7.v(k2out)/ac7.v(k2mid)
-let ti   = (1 + i(vinj))/(-i(vinj))
-let tik1 = (1 + i(vk1inj))/(-i(vk1inj))
-let tik2 = (1 + i(vk2inj))/(-i(vk2inj))
-let t   = (tv*ti - 1)/(tv + ti + 2)
-let tk1 = (tvk1*tik1 - 1)/(tvk1 + tik1 + 2)
-let tk2 = (tvk2*tik2 - 1)/(tvk2 + tik2 + 2)
-let mag_t = mag(t)
-let phase_t = 180/pi*cph(t)
-let mag_k1 = mag(tk1)
-let phase_k1 = 180/pi*cph(tk1)
-let mag_k2 = mag(tk2)
-let phase_k2 = 180/pi*cph(tk2)
-let gain = -1
-let ugf = -1
-let ph = 0
-meas ac gain find mag_t at=1k
-meas ac ugf when mag_t=1 fall=1
-meas ac ph find phase_t at=ugf
-let pm = 180 + ph
-if ugf <= 0 | gain <= 1
-  echo "park loop: no unity-gain crossing found"
-  let pm = 0
-end
-let ugf_k1 = -1
-let ph_k1 = 0
-meas ac ugf_k1 when mag_k1=1 fall=1
-meas ac ph_k1 find phase_k1 at=ugf_k1
-let pm_k1 = 180 + ph_k1
-let ugf_k2 = -1
-let ph_k2 = 0
-meas ac ugf_k2 when mag_k2=1 fall=1
-meas ac ph_k2 find phase_k2 at=ugf_k2
-let pm_k2 = 180 + ph_k2
-echo "park at write of A: phase margin $&pm deg at $&ugf Hz, loop gain $&gain at 1 kHz"
-
-* the method must reproduce both known loops, or no margin is reported
-if ugf_k1 <= 0 | ugf_k2 <= 0 | abs(pm_k1 - 90.5) > 1 | abs(pm_k2 - 70.9) > 1
-  echo "error: known loops not reproduced"
-  let pm = 0
-end
-set pm_write = "$&pm"
-set ugf_write = "$&ugf"
-set gain_write = "$&gain"
-set pm_k1_write = "$&pm_k1"
-set pm_k2_write = "$&pm_k2"
-
-* ------------------------------------------------------------------------------
-* M in phase A of a write, the registers parked, no DC load
-* ------------------------------------------------------------------------------
-alter vwa_a    dc = 0
-alter vwa_n_a  dc = $&supply
-alter vsel_a   dc = 0
-alter vsel_n_a dc = $&supply
-alter rpin_a_gc = 1
-alter rpin_a_gf = 1
-alter vwa_m     dc = $&supply
-alter vwa_n_m   dc = 0
-alter vsm1      dc = $&supply
-alter vsm1_n    dc = 0
-alter rpin_m_gc = 1e15
-alter rpin_m_gf = 1e15
-op
-let offset_mv = (v(park) - v(vref)) * 1000
-echo "park at write of M: $&offset_mv mV from vref"
-set offset_write_m = "$&offset_mv"
-
-* first run: voltage in series
-alter vinj   ac = 1
-alter vk1inj ac = 1
-alter vk2inj ac = 1
-alter iinj   ac = 0
-alter ik1inj ac = 0
-alter ik2inj ac = 0
-ac dec 50 1k 10g
-
-* second run: current into the break
-alter vinj   ac = 0
-alter vk1inj ac = 0
-alter vk2inj ac = 0
-alter iinj   ac = 1
-alter ik1inj ac = 1
-alter ik2inj ac = 1
-ac dec 50 1k 10g
-alter iinj   ac = 0
-alter ik1inj ac = 0
-alter ik2inj ac = 0
-
-* loop gain from both runs
-let tv   = -ac9.v(park)/ac9.v(sense)
-let tvk1 = -ac9.v(k1out)/ac9.v(k1mid)
-let tvk2 = -ac9.v(k2out)/ac9.v(k2mid)
-let ti   = (1 + i(vinj))/(-i(vinj))
-let tik1 = (1 + i(vk1inj))/(-i(vk1inj))
-let tik2 = (1 + i(vk2inj))/(-i(vk2inj))
-let t   = (tv*ti - 1)/(tv + ti + 2)
-let tk1 = (tvk1*tik1 - 1)/(tvk1 + tik1 + 2)
-let tk2 = (tvk2*tik2 - 1)/(tvk2 + tik2 + 2)
-let mag_t = mag(t)
-let phase_t = 180/pi*cph(t)
-let mag_k1 = mag(tk1)
-let phase_k1 = 180/pi*cph(tk1)
-let mag_k2 = mag(tk2)
-let phase_k2 = 180/pi*cph(tk2)
-let gain = -1
-let ugf = -1
-let ph = 0
-meas ac gain find mag_t at=1k
-meas ac ugf when mag_t=1 fall=1
-meas ac ph find phase_t at=ugf
-let pm = 180 + ph
-if ugf <= 0 | gain <= 1
-  echo "park loop: no unity-gain crossing found"
-  let pm = 0
-end
-let ugf_k1 = -1
-let ph_k1 = 0
-meas ac ugf_k1 when mag_k1=1 fall=1
-meas ac ph_k1 find phase_k1 at=ugf_k1
-let pm_k1 = 180 + ph_k1
-let ugf_k2 = -1
-let ph_k2 = 0
-meas ac ugf_k2 when mag_k2=1 fall=1
-meas ac ph_k2 find phase_k2 at=ugf_k2
-let pm_k2 = 180 + ph_k2
-echo "park at write of M: phase margin $&pm deg at $&ugf Hz, loop gain $&gain at 1 kHz"
-
-* the method must reproduce both known loops, or no margin is reported
-if ugf_k1 <= 0 | ugf_k2 <= 0 | abs(pm_k1 - 90.5) > 1 | abs(pm_k2 - 70.9) > 1
-  echo "error: known loops not reproduced"
-  let pm = 0
-end
-set pm_write_m = "$&pm"
-set ugf_write_m = "$&ugf"
-set gain_write_m = "$&gain"
-set pm_k1_write_m = "$&pm_k1"
-set pm_k2_write_m = "$&pm_k2"
-
-* ------------------------------------------------------------------------------
-* reset: every memory in phase A of the clear word, no DC load
-* ------------------------------------------------------------------------------
-alter vwa_a    dc = $&supply
-alter vwa_n_a  dc = 0
-alter vsel_a   dc = $&supply
-alter vsel_n_a dc = 0
-alter rpin_a_gc = 1e15
-alter rpin_a_gf = 1e15
-alter vwa_bf    dc = $&supply
-alter vwa_n_bf  dc = 0
-alter vsel_bf   dc = $&supply
-alter vsel_n_bf dc = 0
-alter rpin_b_gc = 1e15
-alter rpin_b_gf = 1e15
-alter rpin_c_gc = 1e15
-alter rpin_c_gf = 1e15
-alter rpin_d_gc = 1e15
-alter rpin_d_gf = 1e15
-alter rpin_e_gc = 1e15
-alter rpin_e_gf = 1e15
-alter rpin_f_gc = 1e15
-alter rpin_f_gf = 1e15
-op
-let offset_mv = (v(park) - v(vref)) * 1000
-echo "park at reset: $&offset_mv mV from vref"
-set offset_reset = "$&offset_mv"
-
-* first run: voltage in series
-alter vinj   ac = 1
-alter vk1inj ac = 1
-alter vk2inj ac = 1
-alter iinj   ac = 0
-alter ik1inj ac = 0
-alter ik2inj ac = 0
-ac dec 50 1k 10g
-
-* second run: current into the break
-alter vinj   ac = 0
-alter vk1inj ac = 0
-alter vk2inj ac = 0
-alter iinj   ac = 1
-alter ik1inj ac = 1
-alter ik2inj ac = 1
-ac dec 50 1k 10g
-alter iinj   ac = 0
-alter ik1inj ac = 0
-alter ik2inj ac = 0
-
-* loop gain from both runs
-let tv   = -ac11.v(park)/ac11.v(sense)
-let tvk1 = -ac11.v(k1out)/ac11.v(k1mid)
-let tvk2 = -ac11.v(k2out)/ac11.v(k2mid)
-let ti   = (1 + i(vinj))/(-i(vinj))
-let tik1 = (1 + i(vk1inj))/(-i(vk1inj))
-let tik2 = (1 + i(vk2inj))/(-i(vk2inj))
-let t   = (tv*ti - 1)/(tv + ti + 2)
-let tk1 = (tvk1*tik1 - 1)/(tvk1 + tik1 + 2)
-let tk2 = (tvk2*tik2 - 1)/(tvk2 + tik2 + 2)
-let mag_t = mag(t)
-let phase_t = 180/pi*cph(t)
-let mag_k1 = mag(tk1)
-let phase_k1 = 180/pi*cph(tk1)
-let mag_k2 = mag(tk2)
-let phase_k2 = 180/pi*cph(tk2)
-let gain = -1
-let ugf = -1
-let ph = 0
-meas ac gain find mag_t at=1k
-meas ac ugf when mag_t=1 fall=1
-meas ac ph find phase_t at=ugf
-let pm = 180 + ph
-if ugf <= 0 | gain <= 1
-  echo "park loop: no unity-gain crossing found"
-  let pm = 0
-end
-let ugf_k1 = -1
-let ph_k1 = 0
-meas ac ugf_k1 when mag_k1=1 fall=1
-meas ac ph_k1 find phase_k1 at=ugf_k1
-let pm_k1 = 180 + ph_k1
-let ugf_k2 = -1
-let ph_k2 = 0
-meas ac ugf_k2 when mag_k2=1 fall=1
-meas ac ph_k2 find phase_k2 at=ugf_k2
-let pm_k2 = 180 + ph_k2
-echo "park at reset: phase margin $&pm deg at $&ugf Hz, loop gain $&gain at 1 kHz"
-
-* the method must reproduce both known loops, or no margin is reported
-if ugf_k1 <= 0 | ugf_k2 <= 0 | abs(pm_k1 - 90.5) > 1 | abs(pm_k2 - 70.9) > 1
-  echo "error: known loops not reproduced"
-  let pm = 0
-end
-set pm_reset = "$&pm"
-set ugf_reset = "$&ugf"
-set gain_reset = "$&gain"
-set pm_k1_reset = "$&pm_k1"
-set pm_k2_reset = "$&pm_k2"
-
-* ------------------------------------------------------------------------------
-* figures: the worst of the 6 cases
+* figures: the worst of the 3 cases
 * ------------------------------------------------------------------------------
 let phase_margin_deg = $pm_none
 let unity_gain_hz = $ugf_none
@@ -677,35 +395,20 @@ if $pm_minus < phase_margin_deg
   let unity_gain_hz = $ugf_minus
   let dc_loop_gain = $gain_minus
 end
-if $pm_write < phase_margin_deg
-  let phase_margin_deg = $pm_write
-  let unity_gain_hz = $ugf_write
-  let dc_loop_gain = $gain_write
+* park's offset over the cases
+let offset_worst_mv = abs($offset_none)
+if abs($offset_plus) > offset_worst_mv
+  let offset_worst_mv = abs($offset_plus)
 end
-if $pm_write_m < phase_margin_deg
-  let phase_margin_deg = $pm_write_m
-  let unity_gain_hz = $ugf_write_m
-  let dc_loop_gain = $gain_write_m
+if abs($offset_minus) > offset_worst_mv
+  let offset_worst_mv = abs($offset_minus)
 end
-if $pm_reset < phase_margin_deg
-  let phase_margin_deg = $pm_reset
-  let unity_gain_hz = $ugf_reset
-  let dc_loop_gain = $gain_reset
-end
-* park's offset under the three DC loads, which the hold bench also measures
-let park_offset_mv = abs($offset_none)
-if abs($offset_plus) > park_offset_mv
-  let park_offset_mv = abs($offset_plus)
-end
-if abs($offset_minus) > park_offset_mv
-  let park_offset_mv = abs($offset_minus)
-end
-let known_one_pole_pm_deg = $pm_k1_reset
-let known_two_pole_pm_deg = $pm_k2_reset
+let known_one_pole_pm_deg = $pm_k1_minus
+let known_two_pole_pm_deg = $pm_k2_minus
 echo "phase_margin_deg = $&phase_margin_deg"
 echo "unity_gain_hz = $&unity_gain_hz"
 echo "dc_loop_gain = $&dc_loop_gain"
-echo "park_offset_mv = $&park_offset_mv"
+echo "offset_worst_mv = $&offset_worst_mv"
 echo "known_one_pole_pm_deg = $&known_one_pole_pm_deg"
 echo "known_two_pole_pm_deg = $&known_two_pole_pm_deg"
 .endc

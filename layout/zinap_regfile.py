@@ -54,10 +54,10 @@ N_GATE_TRACK = {"gc": 4.5, "vcn": 3.8, "sel": 3.1, "sel_n": 2.4, "wa": 1.7, "wb"
 # P gate channel, above the PMOS row; gf sits next to the row
 P_GATE_TRACK = {"gf": 23.3, "vcp": 24.0, "sel": 24.7, "sel_n": 25.4, "wa_n": 26.1, "wb_n": 26.8}
 # source and drain channel between the rows
-SD_TRACK     = {"vss": 10.8, "nc": 11.5, "gc": 12.2, "bus": 13.6,
+SD_TRACK     = {"vss": 10.8, "nc": 11.5, "gc": 12.2, "vref": 12.9, "bus": 13.6,
                 "park": 14.4, "d": 15.1, "gf": 15.8, "pf": 16.5, "vdd": 17.25}
 
-RAILS        = {"vss", "vdd", "vcn", "vcp"}
+RAILS        = {"vss", "vdd", "vref", "vcn", "vcp"}
 STACKED      = {"bus", "park"}
 TRACK_WIDTH  = 0.32
 RAIL_WIDTH   = 0.5
@@ -83,9 +83,9 @@ DEVICES = [
     ("Mc",   "n",  3.0, 2.0, 1.0, 1, ["vss", "nc"],                "gc"),
     ("Swcn", "n",  6.6, 4.0, 0.3, 1, ["gc", "bus"],                "wa"),
     ("Swcp", "p",  8.6, 2.0, 0.3, 1, ["gc", "bus"],                "wa_n"),
-    ("Srn",  "n", 15.5, 2.0, 0.3, 1, ["park", "gf"],               "wa"),
+    ("Srn",  "n", 15.5, 2.0, 0.3, 1, ["vref", "gf"],               "wa"),
     ("Swfn", "n", 17.5, 1.0, 0.3, 1, ["gf", "bus"],                "wb"),
-    ("Srp",  "p", 21.0, 1.0, 0.3, 1, ["gf", "park"],               "wa_n"),
+    ("Srp",  "p", 21.0, 1.0, 0.3, 1, ["gf", "vref"],               "wa_n"),
     ("Mf",   "p", 23.5, 4.0, 0.5, 2, ["vdd", "pf", "vdd"],         "gf"),
     ("Swfp", "p", 26.5, 1.0, 0.3, 1, ["gf", "bus"],                "wb_n"),
     ("Mcn",  "n", 32.0, 4.0, 0.3, 4, ["nc", "d", "nc", "d", "nc"], "vcn"),
@@ -350,7 +350,7 @@ def regfile():
     rect(top, BOUNDARY, 0.0, 0.0, width, CELL_HEIGHT)
     for net in ("bus", "park"):
         label(top, METAL4, net, 0.5, SD_TRACK[net])
-    for net in ("vss", "vdd"):
+    for net in ("vss", "vdd", "vref"):
         label(top, METAL2, net, 0.5, SD_TRACK[net])
     label(top, METAL2, "vcn", 0.5, N_GATE_TRACK["vcn"])
     label(top, METAL2, "vcp", 0.5, P_GATE_TRACK["vcp"])

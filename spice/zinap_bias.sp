@@ -2,7 +2,7 @@
 * zinap_bias.sp   reference, cascode and park bias from ibias
 * ------------------------------------------------------------------------------
 
-.subckt zinap_bias ibias vref vcn vcp park vbn_dac vbp_dac vdd vss
+.subckt zinap_bias ibias vref vref_f vcn vcp park vbn_dac vbp_dac vdd vss
 
 * Every mirror ratio is a count of identical fingers, because a single wide
 * device carries up to twice the current of its narrow fingers added up.
@@ -69,9 +69,12 @@ XMdcn  vcn     vcn     vss     vss     sg13_lv_nmos w=2.7u l=8u ng=9 as=0.558p a
 XCcn   vcn     vss     cap_cmim w=12u l=12u
 
 * ------------------------------------------------------------------------------
-* park driver
+* park and fine reference drivers
 * ------------------------------------------------------------------------------
-xpark  vref park park vbp vbn_dac vbp_dac vdd vss zinap_park_driver
+xpark  vref park   park   vbp vbn_dac vbp_dac vdd vss zinap_park_driver cc_side=40u
+* vref_f takes the fine gates in phase A, seven at once in the reset, and 2.4 pF
+* left 40 degrees there at ff_hot, where 7.8 pF leaves 66 (design notes, 13.5)
+xfine  vref vref_f vref_f vbp vbn_dac vbp_dac vdd vss zinap_park_driver cc_side=72u
 
 .ends zinap_bias
 
@@ -81,7 +84,7 @@ xpark  vref park park vbp vbn_dac vbp_dac vdd vss zinap_park_driver
 * The amplifier moves the followers' level-shift node (va) until sense sits at
 * vref. sense and park are separate pins only so that a testbench can break
 * the loop; the bias block joins them.
-.subckt zinap_park_driver vref sense park vbp vbn_dac vbp_dac vdd vss
+.subckt zinap_park_driver vref sense park vbp vbn_dac vbp_dac vdd vss cc_side=40u
 
 * 8 uA tail from the PMOS line
 XMtail ntail   vbp     vdd     vdd     sg13_lv_pmos w=16u  l=2u ng=8  as=3.64p ad=3.04p ps=23.64u pd=19.04u
@@ -93,10 +96,9 @@ XMin2  va      sense   ntail   ntail   sg13_lv_pmos w=64u  l=1u ng=8  as=14.6p a
 * 0.5 V apart and a wide pair at L 4 mirrored 8 to 12 % high
 XMld1  nout1   nout1   vss     vss     sg13_lv_nmos w=2u   l=8u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMld2  va      nout1   vss     vss     sg13_lv_nmos w=2u   l=8u ng=1  as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* dominant pole. Every fine gate loads park through its reference switch in
-* phase A, seven at once in the reset, where 2.4 pF left 40 degrees at ff_hot
-* and 7.8 pF leaves 66 (design notes, 13.3).
-XCc    va      vss     cap_cmim w=72u l=72u
+* dominant pole, a square MIM of side cc_side: 2.4 pF for park gives 60
+* degrees (1.2 pF gave 53 degrees at tt)
+XCc    va      vss     cap_cmim w={cc_side} l={cc_side}
 
 * 1.5 uA into each level shift
 XMsgn  vgn     vbp_dac vdd     vdd     sg13_lv_pmos w=10u  l=4u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u

@@ -2,12 +2,12 @@
 * zinap_multiplier.sp   S2I memory M with x1/2 and x1/4 copies
 * ------------------------------------------------------------------------------
 
-.subckt zinap_multiplier bus park vcn vcp wa wa_n wb wb_n sm1 sm1_n sm2 sm2_n sm4 sm4_n vdd vss
+.subckt zinap_multiplier bus park vref vcn vcp wa wa_n wb wb_n sm1 sm1_n sm2 sm2_n sm4 sm4_n vdd vss
 
 * Every unit is its own instance, so that each draws its own mismatch. The
 * units are long, 96 um2 (NMOS) and 52 um2 (PMOS), to buy matching with area
-* at the register's gm/ID. The fine units are sized so that park, which is
-* vref buffered, gives them J = 20 uA as it gives a register's Mf.
+* at the register's gm/ID. The fine units take J from the registers' vref in
+* phase A, which their size turns into 19.9 to 21.5 uA over the corners.
 
 * ------------------------------------------------------------------------------
 * memory M, x1 output
@@ -100,10 +100,10 @@ XSp4p   d4    sm4    park  vdd  sg13_lv_pmos w=0.25u l=0.3u as=0.085p ad=0.085p 
 XSwcn   gc    wa     bus   vss  sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XSwcp   gc    wa_n   bus   vdd  sg13_lv_pmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* fine reference to park, at the coarse write's width, because the unit gates
-* load it with 2.8 pF; its charge is rewritten in phase B
-XSrn    gf    wa     park  vss  sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XSrp    gf    wa_n   park  vdd  sg13_lv_pmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* fine reference at the coarse write's width, because the unit gates load it
+* with 2.8 pF; its charge is rewritten in phase B
+XSrn    gf    wa     vref  vss  sg13_lv_nmos w=4u l=0.3u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XSrp    gf    wa_n   vref  vdd  sg13_lv_pmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * fine write, equal halves as in the register: its charge is the one error
 * that phase B leaves, and a PMOS of half the width left M 145 nA off

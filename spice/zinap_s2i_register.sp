@@ -2,7 +2,7 @@
 * zinap_s2i_register.sp   cascoded S2I current memory register
 * ------------------------------------------------------------------------------
 
-.subckt zinap_s2i_register bus park vcn vcp wa wa_n wb wb_n sel sel_n vdd vss
+.subckt zinap_s2i_register bus park vref vcn vcp wa wa_n wb wb_n sel sel_n vdd vss
 
 * coarse memory
 
@@ -29,15 +29,13 @@ XSwcn gc   wa   bus  vss  sg13_lv_nmos w=4u  l=0.3u as=1.36p ad=1.36p ps=8.68u  
 * minor half of an NMOS-dominated gate
 XSwcp gc   wa_n bus  vdd  sg13_lv_pmos w=2u  l=0.3u as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 
-* fine reference, gate of Mf to park
-* park is vref buffered by the bias block's amplifier and class-AB followers,
-* so it takes back the charge of a fine gate that starts far from vref, which
-* the vref replica's 10 uA could not (design notes, 13.1). 9.5 kohm at ss_cold
-* settles a gate that starts near park within phase A, and the switch's charge
-* is rewritten in phase B.
-XSrn  gf   wa   park vss  sg13_lv_nmos w=2u  l=0.3u as=0.68p ad=0.68p ps=4.68u  pd=4.68u
+* fine reference, gate of Mf to vref (the buffered vref_f of the bias block)
+* 9.5 kohm at ss_cold settles a gate that starts near vref within phase A, and
+* its charge is rewritten in phase B. The reset holds phase A through
+* power-up, where every fine gate starts at vdd (design notes, 13.4).
+XSrn  gf   wa   vref vss  sg13_lv_nmos w=2u  l=0.3u as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 * minor half
-XSrp  gf   wa_n park vdd  sg13_lv_pmos w=1u  l=0.3u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
+XSrp  gf   wa_n vref vdd  sg13_lv_pmos w=1u  l=0.3u as=0.34p ad=0.34p ps=2.68u  pd=2.68u
 
 * fine write, gate of Mf to the bus
 * The residue of this switch is the one error that phase B does not correct.

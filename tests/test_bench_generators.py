@@ -17,7 +17,7 @@ def load(name):
     return module
 
 
-@pytest.mark.parametrize("name", ["hold", "droop", "transfer_power_up", "park_loop"])
+@pytest.mark.parametrize("name", ["hold", "droop", "transfer_power_up"])
 def test_committed_deck_is_generated(name):
     assert load(name).deck() == (ROOT / "benches" / f"{name}.sp").read_text()
 
@@ -87,16 +87,27 @@ def test_transfer_power_up_sweeps_run_both_ways():
         assert line.endswith("td={t0}")
 
 
-def test_park_loop_cases_reach_every_fine_reference():
+
+@pytest.mark.parametrize("name", ["park_loop", "fine_loop"])
+def test_committed_loop_deck_is_generated(name):
+    assert load("park_loop").deck(name) == (ROOT / "benches" / f"{name}.sp").read_text()
+
+
+def test_loop_decks_break_their_own_driver():
     park_loop = load("park_loop")
-    names = [case[0] for case in park_loop.CASES]
-    assert names[:3] == park_loop.DC_LOADS
+    park, fine = park_loop.deck("park_loop"), park_loop.deck("fine_loop")
+    assert "xdut   vref sense park " in park and "cc_side=40u" in park
+    assert "xdut   vref sense vref_f " in fine and "cc_side=72u" in fine
+    # the driver under test owns its output, the bias block drives the other line
+    assert "zinap_bias" in park and " park_bias " in park
+    assert " vref_f_bias " in fine
     # every memory ends in phase A with its gates free for the reset
-    reset = [line for case in park_loop.CASES for line in case[3]]
+    reset = " ".join(line for case in park_loop.FINE_CASES for line in case[3])
     for register in "abcdef":
-        assert f"rpin_{register}_gf = 1e15" in " ".join(reset)
-    assert "rpin_m_gf = 1e15" in " ".join(reset)
+        assert f"rpin_{register}_gf = 1e15" in reset
+    assert "rpin_m_gf = 1e15" in reset
     # each case's plot is the first of its two AC runs
-    deck = park_loop.deck()
-    for number in range(len(names)):
-        assert f"-ac{2 * number + 1}.v(park)" in deck
+    for number in range(len(park_loop.FINE_CASES)):
+        assert f"-ac{2 * number + 1}.v(vref_f)" in fine
+    for number in range(len(park_loop.PARK_CASES)):
+        assert f"-ac{2 * number + 1}.v(park)" in park

@@ -124,7 +124,8 @@ set droop_a_mixed = "$&a_na"
 set droop_b_mixed = "$&b_na"
 echo "mixed: A moved $&a_na nA, B moved $&b_na nA"
 
-* hold-node waveforms for the datasheet figure
+* hold-node waveforms for the datasheet figure, which counts from t0
+echo "reset_end_s = $&t0"
 set wr_singlescale
 set wr_vecnames
 wrdata droop_hold.txt i(vmeter) v(xcore.xregfile.xa_gc) v(xcore.xregfile.xa_gf) v(xcore.xregfile.xb_gc) v(xcore.xregfile.xb_gf)

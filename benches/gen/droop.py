@@ -116,7 +116,8 @@ def deck():
         out.append(f'set droop_b_{case} = "$&b_na"')
         out.append(f'echo "{case}: A moved $&a_na nA, B moved $&b_na nA"')
         if number == 0:
-            out += ["", "* hold-node waveforms for the datasheet figure",
+            out += ["", "* hold-node waveforms for the datasheet figure, which counts from t0",
+                    'echo "reset_end_s = $&t0"',
                     "set wr_singlescale", "set wr_vecnames",
                     "wrdata droop_hold.txt i(vmeter) v(xcore.xregfile.xa_gc) v(xcore.xregfile.xa_gf) "
                     "v(xcore.xregfile.xb_gc) v(xcore.xregfile.xb_gf)",

@@ -26,7 +26,8 @@ COMMIT = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                         capture_output=True, text=True).stdout.strip() or "an uncommitted tree"
 SIGNOFF_ORIGIN = f"signoff run {CONFIG} on {COMMIT}"
 SIZE_LIMIT = 150_000
-# the droop deck's hold starts when B's first read-out ends
+# the droop deck's hold starts when B's first read-out ends, 2 us after the
+# reset ends
 HOLD_START = 2.0e-6
 SOURCE = "extracted register file, other blocks schematic"
 
@@ -116,7 +117,7 @@ def droop_waveform(out):
     if len(names) != 6 or len(rows) < 100 or any(len(row) != 6 for row in rows):
         raise FigureError(f"{table}: expected time and five columns")
     columns = list(zip(*[[float(value) for value in row] for row in rows]))
-    reads = {name: figure_value(log, name) for name in ("droop_a_na", "droop_b_na", "droop_pct")}
+    reads = {name: figure_value(log, name) for name in ("droop_a_na", "droop_b_na", "droop_pct", "reset_end_s")}
     return columns, reads
 
 
@@ -195,6 +196,11 @@ def plot_transfer(out, origin):
 
 def plot_droop(out, origin):
     (time, current, a_coarse, a_fine, b_coarse, b_fine), reads = droop_waveform(out)
+    # from the end of the reset on
+    first = next(index for index, t in enumerate(time) if t >= reads["reset_end_s"])
+    time = [t - reads["reset_end_s"] for t in time[first:]]
+    current, a_coarse, a_fine, b_coarse, b_fine = (trace[first:] for trace in
+                                                   (current, a_coarse, a_fine, b_coarse, b_fine))
     time_us = [t * 1e6 for t in time]
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5.2), sharex=True)
     top.plot(time_us, [i * 1e6 for i in current], linewidth=0.8)
@@ -210,7 +216,7 @@ def plot_droop(out, origin):
         bottom.plot(time_us[start:], [(v - trace[start]) * 1e3 for v in trace[start:]],
                     linewidth=0.8, label=label)
     bottom.set_ylabel(f"change from {HOLD_START * 1e6:.1f} us (mV)")
-    bottom.set_xlabel("time (us)")
+    bottom.set_xlabel("time from the end of the reset (us)")
     bottom.legend(fontsize=7, ncol=2)
     bottom.grid(alpha=0.3)
     caption(figure, f"{origin}, ff_hot; {SOURCE}")

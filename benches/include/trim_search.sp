@@ -16,20 +16,29 @@
 * ------------------------------------------------------------------------------
 * timing
 * ------------------------------------------------------------------------------
-* Cycle 0 is the clear word. With writes = 2, cycles 1 and 2 write zero into A
-* and then into B from the empty bus, because a joint clear zeroes only the
-* memories' sum. Compares follow back to back at 5 MHz, as the tester issues
-* them. phb is issued only in the cycles that write, because no compare uses it.
+* Cycle 0 is the clear word, whose phase A is held through power-up as the
+* reset, and every source time below counts from t0, the end of the reset.
+* With writes = 2, cycles 1 and 2 write zero into A and then into B from the
+* empty bus, because a joint clear zeroes only the memories' sum. Compares
+* follow back to back at 5 MHz, as the tester issues them. phb is issued only
+* in the cycles that write, because no compare uses it.
 .param tc = 200n
 .param tr = 1n
 .param wr = {min(writes, 1)}
 .param tcmp = {(1 + writes)*tc}
 
+.param tramp  = 200n
+.param treset = 1u
+.param t0     = {tramp + treset}
+
 * ------------------------------------------------------------------------------
-* supplies, bias, input port
+* power-up, bias, input port
 * ------------------------------------------------------------------------------
-vdd    vdd  0 {vdd}
+* vdd and ibias rise from zero over tramp, and level follows vdd, so the ICW
+* drive and the trim levels rise with the supply.
+vdd    vdd   0 dc {vdd} pwl(0 0 {tramp} {vdd})
 xibias ibias vdd zinap_bias_source
+vlevel level 0 dc 1 pwl(0 0 {tramp} 1)
 * No input: the pixel source sits on io behind the open I/O switch.
 vnoin  noin 0 0
 xport  io vref noin 0 0 zinap_port
@@ -37,39 +46,41 @@ xport  io vref noin 0 0 zinap_port
 * ------------------------------------------------------------------------------
 * controller: clear word, writes, compares
 * ------------------------------------------------------------------------------
-* pha starts high, so that the operating point sees the clear in phase A. cmp
-* is also high for the first nanosecond, so the comparator starts in auto-zero
-* with its inner nodes, the DAC output and the clamps defined: with them
-* floating the operating point fell back to a transient one in some samples.
-vpha  spha 0 pulse({vdd} 0 {0.30*tc} {tr} {tr} {0.75*tc-tr} {tc})
+* Every source holds its first level until t0, which is the clear word with pha
+* high and phb low. cmp stays low in the reset, as in the clear word, because
+* the operating point at zero supply needs no auto-zero to define the
+* comparator's inner nodes.
+vpha  spha 0 pulse({vdd} 0 {t0+0.30*tc} {tr} {tr} {0.75*tc-tr} {tc})
 vphb  sphb 0 pwl(0 0 {0.35*tc} 0 {0.35*tc+tr} {vdd} {0.925*tc} {vdd} {0.925*tc+tr} 0
 + {1.35*tc} 0 {1.35*tc+tr} {vdd*wr} {1.925*tc} {vdd*wr} {1.925*tc+tr} 0
-+ {2.35*tc} 0 {2.35*tc+tr} {vdd*wr} {2.925*tc} {vdd*wr} {2.925*tc+tr} 0)
++ {2.35*tc} 0 {2.35*tc+tr} {vdd*wr} {2.925*tc} {vdd*wr} {2.925*tc+tr} 0) td={t0}
 vs0   s0   0 0
 * w_a: clear, write A
-vs1   s1   0 pwl(0 {vdd} {tc} {vdd} {tc+tr} {vdd*wr} {2*tc} {vdd*wr} {2*tc+tr} 0)
+vs1   s1   0 pwl(0 {vdd} {tc} {vdd} {tc+tr} {vdd*wr} {2*tc} {vdd*wr} {2*tc+tr} 0) td={t0}
 * w_b: clear, write B
 vs2   s2   0 pwl(0 {vdd} {tc} {vdd} {tc+tr} 0 {2*tc} 0 {2*tc+tr} {vdd*wr} {3*tc} {vdd*wr}
-+ {3*tc+tr} 0)
++ {3*tc+tr} 0) td={t0}
 * w_c..w_f: clear
-vs3   s3   0 pwl(0 {vdd} {tc} {vdd} {tc+tr} 0)
+vs3   s3   0 pwl(0 {vdd} {tc} {vdd} {tc+tr} 0) td={t0}
 * s_a: clear, write A, every compare after writes
 vs7   s7   0 pwl(0 {vdd} {tc} {vdd} {tc+tr} {vdd*wr} {2*tc} {vdd*wr} {2*tc+tr} 0 {3*tc} 0
-+ {3*tc+tr} {vdd*wr})
++ {3*tc+tr} {vdd*wr}) td={t0}
 * s_b: clear, write B, and the compares that the control section adds it to
 vs8w  s8w  0 pwl(0 {vdd} {tc} {vdd} {tc+tr} 0 {2*tc} 0 {2*tc+tr} {vdd*wr} {3*tc} {vdd*wr}
-+ {3*tc+tr} 0)
++ {3*tc+tr} 0) td={t0}
 vs8   s8   s8w 0
 * s_c..s_f: clear
-vs9   s9   0 pwl(0 {vdd} {tc} {vdd} {tc+tr} 0)
+vs9   s9   0 pwl(0 {vdd} {tc} {vdd} {tc+tr} 0) td={t0}
 * w_m, s_m1: clear
-vs13  s13  0 pwl(0 {vdd} {tc} {vdd} {tc+tr} 0)
-vs14  s14  0 pwl(0 {vdd} {tc} {vdd} {tc+tr} 0)
+vs13  s13  0 pwl(0 {vdd} {tc} {vdd} {tc+tr} 0) td={t0}
+vs14  s14  0 pwl(0 {vdd} {tc} {vdd} {tc+tr} 0) td={t0}
 vs15  s15  0 0
 
 * ------------------------------------------------------------------------------
 * element
 * ------------------------------------------------------------------------------
+* The bench controller's inverters run from vdd, so their outputs rise with it.
+* The reduced element takes the sources scaled by level instead.
 .if (element == 1)
 xctl s0 s1 s2 s3 s3 s3 s3 s7 s8 s9 s9 s9 s9 s13 s14 s15 s15 s17 spha sphb
 + icw0 icw1 icw2 icw3 icw4 icw5 icw6 icw7 icw8 icw9 icw10 icw11 icw12 icw13
@@ -78,8 +89,12 @@ xcore io ibias vref icw0 icw1 icw2 icw3 icw4 icw5 icw6 icw7 icw8 icw9 icw10
 + icw11 icw12 icw13 icw14 icw15 icw16 icw17 pha phb cmp_out trim0 trim1 trim2
 + trim3 trim_half vdd 0 zinap_core
 .else
-xcore io ibias vref s0 s1 s2 s3 s3 s3 s3 s7 s8 s9 s9 s9 s9 s13 s14 s15 s15 s17
-+ spha sphb cmp_out trim0 trim1 trim2 trim3 trim_half vdd 0 zinap_trim_bus
+xdrive s0 s1 s2 s3 s3 s3 s3 s7 s8 s9 s9 s9 s9 s13 s14 s15 s15 s17 spha sphb
++ level icw0 icw1 icw2 icw3 icw4 icw5 icw6 icw7 icw8 icw9 icw10 icw11 icw12 icw13
++ icw14 icw15 icw16 icw17 pha phb zinap_drive
+xcore io ibias vref icw0 icw1 icw2 icw3 icw4 icw5 icw6 icw7 icw8 icw9 icw10
++ icw11 icw12 icw13 icw14 icw15 icw16 icw17 pha phb cmp_out trim0 trim1 trim2
++ trim3 trim_half vdd 0 zinap_trim_bus
 .endif
 
 * The test current enters the bus from an ideal source, which adds no load, so
@@ -102,18 +117,25 @@ xhalf  trim_half half_in  vdd 0 sg13g2_inv_1
 * ------------------------------------------------------------------------------
 * Both branches follow every other instance, so a mismatch sample draws the
 * same values for the blocks in the search run and in the bisections.
+
+* static code, complemented by the DAC's inverters
+.param trim3_level = {vdd*(1 - floor(code_bits/8))}
+.param trim2_level = {vdd*(1 - floor(code_bits/4) + 2*floor(code_bits/8))}
+.param trim1_level = {vdd*(1 - floor(code_bits/2) + 2*floor(code_bits/4))}
+.param trim0_level = {vdd*(1 - code_bits + 2*floor(code_bits/2))}
+
 .if (search == 1)
-* The RTL runs from the compiled image in the run folder. Reset falls in the
-* clear word, and the clock edge that ends the clear takes start, so the four
-* compare cycles begin at tc. After them the bench issues its own compares,
-* ORed into the cmp bit as the controller does, first with the code the search
-* left and then, where that code is not 8, with the logic held in reset.
-vclk    clk       0 pulse(0 {vdd} {tc-1n} 1n 1n {tc/2-1n} {tc})
-vrst_in rst_in    0 pwl(0 0 5n 0 6n {vdd})
+* The RTL runs from the compiled image in the run folder. The logic is held in
+* reset through power-up and released in the clear word, and the clock edge
+* that ends the clear takes start, so the four compare cycles begin at t0 + tc.
+* After them the bench issues its own compares, ORed into the cmp bit as the
+* controller does, first with the code the search left and then, where that
+* code is not 8, with the logic held in reset.
+vclk    clk       0 pulse(0 {vdd} {t0+tc-1n} 1n 1n {tc/2-1n} {tc})
+vrst_in rst_in    0 pwl(0 0 5n 0 6n {vdd}) td={t0}
 vrst    rst_n     rst_in 0
-vstart  start     0 pwl(0 0 10n 0 11n {vdd} {tc+60n} {vdd} {tc+61n} 0)
-vcmp    cmp_bench cmp_start 0
-vcmp_start cmp_start 0 pwl(0 {vdd} {tr} {vdd} {2*tr} 0)
+vstart  start     0 pwl(0 0 10n 0 11n {vdd} {tc+60n} {vdd} {tc+61n} 0) td={t0}
+vcmp    cmp_bench 0 0
 xcmp_or s17 cmp_rtl cmp_bench vdd 0 sg13g2_or2_1
 
 .model logic_in  adc_bridge(in_low = {vdd/2} in_high = {vdd/2})
@@ -133,33 +155,35 @@ xtrim1_n trim1_in trim1_rtl vdd 0 sg13g2_inv_1
 xtrim0_n trim0_in trim0_rtl vdd 0 sg13g2_inv_1
 xhalf_n  half_in  half_rtl  vdd 0 sg13g2_inv_1
 .else
-vtrim3_in trim3_in 0 {vdd*(1 - floor(code_bits/8))}
-vtrim2_in trim2_in 0 {vdd*(1 - floor(code_bits/4) + 2*floor(code_bits/8))}
-vtrim1_in trim1_in 0 {vdd*(1 - floor(code_bits/2) + 2*floor(code_bits/4))}
-vtrim0_in trim0_in 0 {vdd*(1 - code_bits + 2*floor(code_bits/2))}
-vhalf_in  half_in  0 {vdd}
-vs17      s17      0 pwl(0 {vdd} {tr} {vdd} {2*tr} 0 {tcmp} 0 {tcmp+tr} {vdd})
+vtrim3_in trim3_in 0 dc {trim3_level} pwl(0 0 {tramp} {trim3_level})
+vtrim2_in trim2_in 0 dc {trim2_level} pwl(0 0 {tramp} {trim2_level})
+vtrim1_in trim1_in 0 dc {trim1_level} pwl(0 0 {tramp} {trim1_level})
+vtrim0_in trim0_in 0 dc {trim0_level} pwl(0 0 {tramp} {trim0_level})
+vhalf_in  half_in  0 dc {vdd} pwl(0 0 {tramp} {vdd})
+vs17      s17      0 pwl(0 0 {tcmp} 0 {tcmp+tr} {vdd}) td={t0}
 .endif
 
 .csparam cycle_time = {tc}
 .csparam fine_steps = {2*fine}
+.csparam t0 = {t0}
 
 .control
 save v(vdd) v(cmp_out) v(trim3_rtl) v(trim2_rtl) v(trim1_rtl) v(trim0_rtl) v(busy) v(done)
 set cycle_time = "$&cycle_time"
 set fine_steps = "$&fine_steps"
+set t0 = "$&t0"
 shell iverilog -g2012 -o zinap_trim_sar.vvp $ROOT/rtl/zinap_trim_sar.sv
 
 * ------------------------------------------------------------------------------
 * trim search by the RTL, then offset by bisection
 * ------------------------------------------------------------------------------
-* One transient a run. From the first compare of the bench on, it stops at
-* every cycle edge, reads cmp_out at 195 ns of the compare that ended, sets the
-* test current for the next one and resumes, so every decision follows a full
-* cycle.
-* Run 0 holds reset and the clear word, then start with no memory and no input
-* on the bus, the four compares of the search and the bench's compares with the
-* code found. Where that code is not 8 the logic is then held in reset, which
+* One transient a run, from power-up. From the first compare of the bench on,
+* it stops at every cycle edge, reads cmp_out at 195 ns of the compare that
+* ended, sets the test current for the next one and resumes, so every decision
+* follows a full cycle. Cycle edges fall at t0 + n tc.
+* Run 0 holds reset and the clear word through power-up, then start with no
+* memory and no input on the bus, the four compares of the search and the
+* bench's compares with the code found. Where that code is not 8 the logic is then held in reset, which
 * gives code 8 with the search sink off, for the untrimmed offset. Runs 1 and 2
 * keep the code at 1.08 V and 1.32 V with A selected in the first case and A
 * and B in the second.
@@ -205,16 +229,17 @@ foreach run 0 1 2
   delete all
   let edge = $first
   while edge < $first + 41
-    let at = edge*$cycle_time
+    let at = $t0 + edge*$cycle_time
     set stop_at = "$&at"
     stop when time = $stop_at
     let edge = edge + 1
   end
-  let stop = ($first + 42)*$cycle_time
+  let stop = $t0 + ($first + 42)*$cycle_time
   set run_stop = "$&stop"
   tran 4n $run_stop
   set cycle = $first
-  let level = v(vdd)[0]
+  * vdd at the first stop, because the run starts from zero supply
+  let level = v(vdd)[length(v(vdd)) - 1]
   set level_v = "$&level"
   if $run = 0
     alter vcmp dc = $level_v
@@ -307,7 +332,7 @@ foreach run 0 1 2
         resume
         let next = $cycle + 1
         set cycle = "$&next"
-        let decide = $cycle*$cycle_time - 5e-9
+        let decide = $t0 + $cycle*$cycle_time - 5e-9
         set decide_at = "$&decide"
         let decision = -10
         meas tran decision find v(cmp_out) at=$decide_at
@@ -315,7 +340,7 @@ foreach run 0 1 2
           echo "error: cmp_out not read in the bisection"
           quit 1
         end
-        if decision > 0.5*v(vdd)[0]
+        if decision > 0.5*$level_v
           set high_na = $mid_na
         else
           set low_na = $mid_na
@@ -336,7 +361,7 @@ foreach run 0 1 2
     * the search's code, read in the first compare after it
     if $run = 0
       if $case = 1
-        let read = 5.5*$cycle_time
+        let read = $t0 + 5.5*$cycle_time
         set read_at = "$&read"
         let bit3 = -10
         let bit2 = -10
@@ -350,7 +375,7 @@ foreach run 0 1 2
         meas tran bit0 find v(trim0_rtl) at=$read_at
         meas tran finished find v(done) at=$read_at
         meas tran searching find v(busy) at=$read_at
-        let threshold = 0.5*v(vdd)[0]
+        let threshold = 0.5*$level_v
         if bit3 < -5 | bit2 < -5 | bit1 < -5 | bit0 < -5 | finished < -5 | searching < -5
           echo "error: the search outputs were not read"
           quit 1

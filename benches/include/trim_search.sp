@@ -39,9 +39,15 @@
 vdd    vdd   0 dc {vdd} pwl(0 0 {tramp} {vdd})
 xibias ibias vdd zinap_bias_source
 vlevel level 0 dc 1 pwl(0 0 {tramp} 1)
-* No input: the pixel source sits on io behind the open I/O switch.
-vnoin  noin 0 0
-xport  io vref noin 0 0 zinap_port
+
+* No input: the pixel source sits on io behind the open I/O switch. Its node
+* would take about 50 us (100 Mohm, 0.5 pF) to rise from zero to vref, and
+* with io near 0 V the open switch's leakage moved the flips at ff_hot by up
+* to 25 nA. The read-out switch therefore holds io on vref until 20 ns before
+* t0, as a tester's pin driver would.
+vnoin    noin    0 0
+vio_hold io_hold 0 pwl(0 1 {t0-20n} 1 {t0-19n} 0)
+xport    io vref noin io_hold vref zinap_port
 
 * ------------------------------------------------------------------------------
 * controller: clear word, writes, compares

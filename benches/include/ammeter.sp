@@ -19,8 +19,8 @@ vmeter meter hold 0
 * The tester holds io on the ammeter through the reset and lets it go 20 ns
 * before t0, because the input source alone (100 Mohm, 0.5 pF) would take tens
 * of microseconds to bring io up from where the supply ramp left it.
-vpin_en pin_en 0 pwl(0 1 {t0-20n} 1 {t0-19n} 0)
-spin    io meter pin_en 0 pin_driver
+vio_hold io_hold 0 pwl(0 1 {t0-20n} 1 {t0-19n} 0)
+sio_hold io meter io_hold 0 pin_driver
 .model pin_driver sw vt=0.5 vh=0.1 ron=1 roff=1e13
 
 * ------------------------------------------------------------------------------

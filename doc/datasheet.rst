@@ -40,9 +40,9 @@ The blocks and the trim logic are shown below.
          |                            |                           |
     +----v-------+             +------v-------+            +------v-----+
     | decoder    |--drives--+  | bias         |            | io_switch  |
-    | ICW x phase|          |  | vref vref_m  |            | S_IO       |
+    | ICW x phase|          |  | vref vref_f  |            | S_IO       |
     | gap park   |          |  | vcn vcp park |            +------+-----+
-    +------------+          |  | (amplifier)  |                   |
+    +------------+          |  | (amplifiers) |                   |
                             |  +--------------+                   |
      =========== analogue bus =====================================+========
         |  ^park      |  ^park      |              |              |
@@ -72,12 +72,13 @@ controller.
    ============  =========  ===================================================
    io            analogue   current input and read-out (+-10 uA full scale),
                             held within vref +-20 mV by the source or the
-                            ammeter
+                            ammeter, also through the reset
    ibias         analogue   10 uA bias current into the macro from vdd
    vref          output     memory reference voltage (about 0.66 V at tt),
                             for the read-out ammeter and the input source
    icw0..icw17   input      instruction-code word, bit order in section 3
-   pha           input      phase A (coarse write, auto-zero in a compare)
+   pha           input      phase A (coarse write, auto-zero in a compare),
+                            held high through the reset
    phb           input      phase B (fine write)
    cmp_out       output     comparator decision, high when the net bus current
                             flows into the bus, valid at 195 ns
@@ -131,9 +132,33 @@ near vref. The cycle at 5 MHz is given below, and it scales with the period.
    cycle ends                                             200 ns
    =====================================================  ============
 
-After reset the controller issues the clear word, which writes a zero into
-every memory. The example program below computes C = -0.25 IN and is the
-program that the main rows are judged on.
+The element has no power-on reset of its own. Each fine gate is tied to vdd
+by its hold plate and rises with the supply, and each coarse gate stays near
+vss, so no memory has its J until a phase A has held every fine gate on the
+fine reference vref_f and every coarse gate on the bus for long enough. The
+controller therefore runs the reset below before the first program.
+
+.. table:: Power-up and reset
+
+   ====  ======================================================================
+   Step  Condition
+   ====  ======================================================================
+   1     While vdd and ibias rise, the controller drives the clear word
+         (0x07FFE) with pha high and phb low, and io is held within
+         vref +-20 mV.
+   2     This state is held for at least 1 us after vdd and ibias are within
+         their ranges. A controller whose outputs stay low after the supply
+         has risen holds it for 1 us from its own start.
+   3     The clear cycle ends at its own timing (pha falls at 60 ns, phb runs
+         from 70 to 185 ns at 5 MHz), and the program starts with the next
+         cycle. Every memory then holds zero with its J set.
+   ====  ======================================================================
+
+One clear word at the cycle's own timing is not enough after power-up. Its
+50 ns of phase A cannot bring the seven fine gates down from vdd and the
+seven coarse gates up from vss, and the program then missed by up to 37 %FS
+at ss_cold (design notes, 13.1). The example program below computes
+C = -0.25 IN and is the program that the main rows are judged on.
 
 .. table:: Example program
 
@@ -491,7 +516,8 @@ for one compare cycle a bit. Its ports are listed below.
 The tester sequence is run at 1.20 V and 27 C:
 
 1. Assert rst_n low, then release it. The code is 8 and trim_half is low.
-2. Issue the clear word (0x07FFE), so that every memory holds zero.
+2. Run the reset of section 3 (the clear word with pha high for at least
+   1 us after power-up, then its cycle), so that every memory holds zero.
 3. Assert start for one cycle with no memory and no input on the bus.
 4. For each of the next four cycles icw_cmp is high, and the controller
    issues the compare word 0x20000 with nothing else selected. The search

@@ -84,7 +84,7 @@ point, so Mc is off and each fine memory pushes its 20 uA into park. With six
 registers and M unwritten, park rose to 0.89 V against 0.66 V for vref. Every
 bench now starts with a clear cycle, in which all seven memories write
 together from an empty bus and each stores zero, as a controller does after
-reset.
+reset. Section 13 replaces that start with the reset from power-up.
 
 1.9 Operating point with floating hold nodes
 --------------------------------------------
@@ -298,7 +298,8 @@ the others, and M's fine reference switch has the coarse write switch's width
 (W 4 um NMOS, 2 um PMOS), which its rewritten charge allows. At ss_cold the
 first writes after the clear still find J near 12 uA in phase A, and the
 fine memory takes the difference in phase B. The program testbench starts
-with every hold node defined in the operating point, so it does not see this.
+with every hold node defined in the operating point, so it does not see this
+(until section 13, which starts every bench from a supply ramp).
 
 1.18 Coarse unit margin at ss_cold
 ----------------------------------
@@ -371,7 +372,8 @@ floating there, because az was low at t = 0. The bench now holds az high for
 the first nanosecond, so the operating point sees the comparator in auto-zero
 with every hold node defined, while all registers are in phase A of a clear.
 The compare cycle follows a shortened clear of 40 ns. Sample 19 and the
-nominal run now converge by dynamic gmin stepping with no fallback.
+nominal run now converge by dynamic gmin stepping with no fallback. From
+section 13 on, the bench starts from a supply ramp instead.
 
 2.5 Short phase B in a bench write
 ----------------------------------
@@ -408,7 +410,7 @@ bench converged only through ngspice's transient fallback (a sign-off
 note). The bench starts with a clear cycle, and its figures met both of its
 rows. The start has not been reworked yet, so a node may be unsettled at
 t = 0 in that run. The bench now starts in the clear's phase A (note
-11.1).
+11.1), and from section 13 on from a supply ramp through the reset.
 
 
 3. Layout
@@ -2075,7 +2077,8 @@ write was 44 nA off, against 8.8 nA with a defined start (scratch copies of
 the testbench with the gate voltages probed, tt).
 
 The drive wa is now high from t = 0, so the operating point sees the clear
-in phase A, with M's coarse gate on the bus and its fine gate on vref_m. It
+in phase A, with M's coarse gate on the bus and its fine gate on vref_m
+(section 13 later moved the bench to a supply ramp and vref_f). It
 converges by dynamic gmin stepping alone at the three corners and in every
 mismatch run of this section, and no run.log of them holds a
 transient operating point. The figures that the start moved are given below
@@ -2593,7 +2596,9 @@ operating point sees the comparator in auto-zero and the clear in phase A,
 with every hold node defined. In the 30-sample run of note 12.3 each of the
 90 operating points converged by dynamic gmin stepping, and no run.log holds
 a transient fallback. The nominal runs at tt, ss_cold, ff_hot and fs_cold_low
-and samples 1 and 2 of the pricing runs of note 12.6 did the same.
+and samples 1 and 2 of the pricing runs of note 12.6 did the same. Section 13
+later replaced this start with the supply ramp and the reset, from which cmp
+stays low.
 
 12.6 Bench time
 ---------------
@@ -2644,3 +2649,138 @@ resolution of each figure and were kept. A maximum step of 10 ns in place of
 4 ns (``tran 4n STOP 0 10n``) saved 15 to 21 % here, where note 8.3 found no
 saving with gear, but it read two flips at 1.08 V one step lower and both in
 the same direction, so it was not taken.
+
+
+13. Power-up
+============
+
+Every bench used to start from an operating point solved with the clear word
+set and pha high at t = 0, which puts every fine gate on its reference and
+every coarse gate on the bus before the first time step. A chip never has that
+state after power-up. Each fine plate is tied to vdd, so every fine gate
+rises with the supply and every fine memory is off, while each coarse gate
+stays near vss. This section records the fault that this start hid, the
+attempts to cure it within one clear word, and the reset that the element
+now takes. Figures come from the extracted register file with every other
+block on its schematic, nominal devices, unless a note names a scratch deck.
+
+13.1 One clear word after power-up
+----------------------------------
+
+The own rows program_power_up and transfer_power_up were added on commit
+d3ac08f to run the element as a chip starts. vdd, ibias and the trim levels
+rise from zero in 0.2 us, the controller's outputs stay low for 2 us, and the
+clear word then runs at the 5 MHz timing, followed by the example program (at
+IN = -10 and +10 uA) or by A written up and F written down -10, -5, 0, +5 and
++10 uA, each write read back. The results are given in the table below.
+
+.. table:: One clear word after power-up, commit d3ac08f
+
+   ========  ==============================  =========================
+   Corner    Program at -10 and +10 uA       Transfer sweep, sd error
+   ========  ==============================  =========================
+   tt        14.0 and 1.57 %FS               6.06 %FS
+   ss_cold   37.1 and 5.87 %FS               11.8 %FS
+   ff_hot    9.83 and 0.80 %FS               1.85 %FS
+   ========  ==============================  =========================
+
+In the program run at tt the phase A of the clear put the seven fine gates,
+at about 1.2 V, on vref and vref_m through their reference switches. vref
+rose to 1.23 V within 2 ns, because its only source is the replica's 10 uA,
+and it was still at 1.20 V when phase A ended. vref_m went to 0.94 V. The
+bus, which carries every coarse gate in phase A, stayed at 0.16 V, so every
+coarse memory sampled almost nothing, and phase B then matched the fine
+memories to that. Every memory left the clear without its J, and each later
+write restored J in its own memory only.
+
+13.2 Attempts within one clear word
+-----------------------------------
+
+The attempts below were scratch variants of the program deck of commit
+d3ac08f (not in the project), with the same power-up and one clear word, at
+tt and ss_cold and IN = -10 uA unless named. The last one is a trace aid
+only, because it puts an ideal buffer into the element. The results are given
+in the table below.
+
+.. table:: Attempts to set J with one clear word after power-up
+
+   ===  ===================================================  ====================  ====================
+   No.  Variant                                              Program, tt and       Fine gate after the
+                                                             ss_cold               clear, tt and ss_cold
+   ===  ===================================================  ====================  ====================
+   1    fine references on park, reference switch 6/3 um     0.38 and 0.59 %FS     +175 mV, not read
+   2    as 1, with 3 or 6 pF on park's PMOS follower gate    0.24 to 0.54 %FS      +122 and +171 mV
+   3    as 1, park's PMOS follower and level shift 4 x wide  0.66 and 0.74 %FS     +193 and +193 mV
+   4    as 1, park's level shifts at 4 x their current       0.014 and 0.28 %FS    not read
+   5    fine references on an ideal buffer of vref, 100 ohm  0.0025 and 0.14 %FS   +24 and +44 mV
+   ===  ===================================================  ====================  ====================
+
+The fine gate is register F's (E's in attempts 1 and 5), against its settled
+value, and every 10 mV above it takes about 2 uA off J.
+
+park's driver takes back the fine gates' 8 pC at about 180 uA, because its
+PMOS follower's gate rides up with park, so the fine gates reach their
+reference only at the end of phase A (attempts 1 to 3). More quiescent current
+in the followers helps (attempt 4), but it draws about four times the
+followers' quiescent current, and the program's supply power reached 343 uW at
+tt. Even the ideal buffer of attempt 5 leaves J 5 to 9 uA short: the fine gates
+take about 20 ns through their switches, and the seven coarse gates (11.6 pF,
+5.3 pF of it M's) must then charge from near 0 V with the memories' own
+140 uA. One phase A of 50 ns cannot set J from power-up whatever the
+reference, so the reset was changed (note 13.3).
+
+13.3 Reset
+----------
+
+The controller now holds the clear word with pha high and phb low from
+power-up, its outputs rising with vdd, and for at least treset = 1 us after
+vdd and ibias are within their ranges. The clear cycle then ends at its own
+timing (pha falls at 0.30 of the cycle, phb runs from 0.35 to 0.925), and the
+program follows. Every transient bench runs exactly this from a supply ramp of
+0.2 us, with its own times counted from t0, the end of the reset. The .ac,
+.noise and operating-point benches (comparator, park_loop, fine_loop, noise)
+run no sequence. The tester also holds io on vref through the reset, because
+the input source alone (100 Mohm, 0.5 pF) leaves io near 0.15 V for tens of
+microseconds, and with io there the open I/O switch moved the trim bench's
+flips at ff_hot by up to 25 nA.
+
+The length of the reset was checked with the program deck of commit
+39a0ff8 and treset overridden in a scratch deck, at IN = -10 and +10 uA. At
+0.25 us the program missed by 2.8 to 17.5 %FS, and at 0.5 us it read 0.23 to
+1.34 %FS with the supply current not yet settled. 0.75 us came within 1.6 nA
+of 2 us at every corner and input, and 1 us within 0.9 nA. With the vref
+replica as the reference (the circuit of commit cc23ff7, scratch deck), 1 us
+was not enough at ss_cold (0.29 %FS, and the supply power at 194 uW against
+255 uW from the old operating-point start), because the fine plates pull vref
+up through the ramp (about 90 uA at 6 V/us) and the replica has only its
+10 uA to bring it back.
+
+13.4 The fine reference vref_f
+------------------------------
+
+The first repair (commit 0d901d5) put every fine reference on park. The reset
+then settled, but the bus at the end of each write followed park's value at
+the end of that write's phase A, and park moves with what the other memories
+hold. A and F written up and down the inputs in one transient (the sweep of
+transfer_power_up, with tidle = 0 in a scratch deck) read 0.169 and
+0.239 %FS of signal-dependent error at tt and ff_hot with park's dominant pole
+at 7.8 pF, and 0.070 and 0.126 %FS at 2.4 pF, against 0.032 and 0.073 %FS on
+the vref replica from the old start. The park loop with the fine gates on it
+(park_loop with two more cases) kept only 40.1 to 44.7 degrees in the reset
+and 59.3 degrees with M in phase A at ff_hot.
+
+vref_f is vref buffered by a second instance of the park driver, which carries
+no parked current. Its dominant pole is 7.8 pF (a 72 um square MIM), set for
+the reset, where all seven fine gates hang on it through their switches, and
+park keeps its 2.4 pF. The register file's reference line and M's reference
+switch take vref_f in the core, and the vref_m replica is gone, because
+vref_f gives M's fine units a J of 20.96, 20.03 and 21.52 uA at the end of
+the reset at tt, ss_cold and ff_hot (multiplier bench, against 20.35, 19.67
+and 21.26 uA from vref_m before). The register file's layout is unchanged.
+The same sweep reads 0.027, 0.025 and 0.059 %FS. The new loop is measured by
+fine_loop.sp (own row fine_reference_stability, at least 60 degrees), written
+by the same generator as park_loop.sp, with no fine gate, a write of A, a write
+of M and the reset: 69.4, 70.7 and 69.0 degrees at tt, ss_cold and ff_hot,
+each from the reset case, and vref_f sits within 2.1, 1.8 and 6.3 mV of vref.
+The driver adds about 26 uA to the supply, and the program's power at tt rose
+from 299.5 uW to 318.7 uW with the vref_m replica's 10 uA removed.

@@ -18,7 +18,7 @@ vdd    vdd  0 {vdd}
 vss    vss  0 0
 ibias  vdd ibias 10u
 rbias  vdd ibias 100meg
-xbias  ibias vref vref_f vcn vcp park vbn_dac vbp_dac vdd vss zinap_bias
+xbias  ibias vref vcn vcp park vbn_dac vbp_dac vdd vss zinap_bias
 
 * ------------------------------------------------------------------------------
 * auto-zero state: az and cmp high, trim code 8

@@ -81,7 +81,7 @@ viin iin 0 pwl(0 0 {1*tc} {0} {1*tc+tr} {in_a} {2*tc} {in_a} {2*tc+tr} {in_b} {3
 + {6*tc+tr} {in_f} {7*tc} {in_f} {7*tc+tr} {in_m} {8*tc} {in_m} {8*tc+tr} {0}) td={t0}
 vread read 0 pwl(0 0 {8*tc} 0 {8*tc+tr} 1 {10*tc} 1 {10*tc+tr} 0 {34*tc} 0 {34*tc+tr} 1) td={t0}
 
-.save v(io) v(vref) i(vmeter) v(xcore.bus)
+.save v(io) v(vref) i(vmeter) v(xcore.bus) v(xcore.park)
 .save v(xcore.xregfile.xa_d) v(xcore.xregfile.xa_gc) v(xcore.xregfile.xa_gf) v(xcore.xregfile.xb_d) v(xcore.xregfile.xb_gc) v(xcore.xregfile.xb_gf) v(xcore.wa_a) v(xcore.wa_n_a) v(xcore.wb_a) v(xcore.wb_n_a) v(xcore.wa_b) v(xcore.wa_n_b) v(xcore.wb_b) v(xcore.wb_n_b)
 
 * KLU and a 20 ns step limit between the PWL breakpoints (design notes, 10.2)

@@ -1,15 +1,16 @@
-fine reference driver loop gain
+vref driver loop gain
 * ------------------------------------------------------------------------------
-* fine_loop.sp   loop gain of the vref_f driver in the core's load
+* fine_loop.sp   loop gain of the vref driver in the core's load
 * ------------------------------------------------------------------------------
 * Written by benches/gen/park_loop.py from its table of loads; edit the table
 * there.
 
-* The vref_f driver is the park driver's circuit with its own compensation.
-* Its loop is broken and measured as in the park loop deck. vref_f carries
-* only the fine gates through their reference switches: none while every
-* memory is parked, one register's or M's in phase A of a write, and all
-* seven in the reset. park is driven by the bias block's own park driver.
+* vref is the bias block's replica (vref_r) buffered by the park driver's
+* circuit with its own compensation, and its loop is broken and measured as in
+* the park loop deck. vref carries only the fine gates through their reference
+* switches: none while every memory is parked, one register's or M's in phase
+* A of a write, and all seven in the reset. park is driven by the bias block's
+* own park driver.
 * ------------------------------------------------------------------------------
 * supplies and bias
 * ------------------------------------------------------------------------------
@@ -17,11 +18,11 @@ vdd    vdd  0 {vdd}
 vss    vss  0 0
 ibias  vdd ibias 10u
 rbias  vdd ibias 100meg
-xbias  ibias vref vref_f_bias vcn vcp park vbn_dac vbp_dac vdd vss zinap_bias
+xbias  ibias vref_bias vcn vcp park vbn_dac vbp_dac vdd vss zinap_bias
 .csparam supply = {vdd}
 
 * driver under test, sense apart from its output
-xdut   vref sense vref_f xbias.vbp vbn_dac vbp_dac vdd vss zinap_park_driver cc_side=72u
+xdut   xbias.vref_r sense vref xbias.vbp vbn_dac vbp_dac vdd vss zinap_park_driver cc_side=72u
 
 * ------------------------------------------------------------------------------
 * drives
@@ -57,7 +58,7 @@ vidle_n  idle_n  0 0
 * ------------------------------------------------------------------------------
 * core's load
 * ------------------------------------------------------------------------------
-xregfile bus park vref_f vcn vcp
+xregfile bus park vref vcn vcp
 + wa_a  wa_n_a  off on sel_a  sel_n_a
 + wa_bf wa_n_bf off on sel_bf sel_n_bf
 + wa_bf wa_n_bf off on sel_bf sel_n_bf
@@ -65,7 +66,7 @@ xregfile bus park vref_f vcn vcp
 + wa_bf wa_n_bf off on sel_bf sel_n_bf
 + wa_bf wa_n_bf off on sel_bf sel_n_bf
 + vdd vss zinap_regfile
-xmultiplier bus park vref_f vcn vcp wa_m wa_n_m off on sm1 sm1_n off on off on vdd vss
+xmultiplier bus park vref vcn vcp wa_m wa_n_m off on sm1 sm1_n off on off on vdd vss
 + zinap_multiplier
 xcomparator bus park off on cmp_out vdd vss zinap_comparator
 xtrim_dac bus off off off on off off on vbn_dac vbp_dac vdd vss zinap_trim_dac
@@ -78,9 +79,9 @@ rsource io 0 100meg
 csource io 0 0.5p
 
 * wiring between blocks, as estimated in the core
-cest_bus    bus    0 20f
-cest_park   park   0 20f
-cest_vref_f vref_f 0 20f
+cest_bus  bus  0 20f
+cest_park park 0 20f
+cest_vref vref 0 20f
 
 * Hold gates pinned off through 1 ohm. A memory in phase A has its pins
 * raised to 1e15 ohm, which leaves its gates to its write switches.
@@ -105,8 +106,8 @@ iload  0 park dc 0
 * ------------------------------------------------------------------------------
 * break: series voltage and shunt current
 * ------------------------------------------------------------------------------
-vinj   sense vref_f dc 0 ac 0
-iinj   0 vref_f     dc 0 ac 0
+vinj   sense vref dc 0 ac 0
+iinj   0 vref     dc 0 ac 0
 
 * ------------------------------------------------------------------------------
 * known loops: transconductor, output pole, resistive feedback
@@ -134,11 +135,11 @@ ck2in  k2in  0 200f
 * are kept in set variables
 
 * ------------------------------------------------------------------------------
-* every memory parked, no fine gate on vref_f
+* every memory parked, no fine gate on vref
 * ------------------------------------------------------------------------------
 op
-let offset_mv = (v(vref_f) - v(vref)) * 1000
-echo "vref_f at idle: $&offset_mv mV from vref"
+let offset_mv = (v(vref) - v(xbias.vref_r)) * 1000
+echo "vref at idle: $&offset_mv mV from the replica"
 set offset_idle = "$&offset_mv"
 
 * first run: voltage in series
@@ -163,7 +164,7 @@ alter ik1inj ac = 0
 alter ik2inj ac = 0
 
 * loop gain from both runs
-let tv   = -ac1.v(vref_f)/ac1.v(sense)
+let tv   = -ac1.v(vref)/ac1.v(sense)
 let tvk1 = -ac1.v(k1out)/ac1.v(k1mid)
 let tvk2 = -ac1.v(k2out)/ac1.v(k2mid)
 let ti   = (1 + i(vinj))/(-i(vinj))
@@ -186,7 +187,7 @@ meas ac ugf when mag_t=1 fall=1
 meas ac ph find phase_t at=ugf
 let pm = 180 + ph
 if ugf <= 0 | gain <= 1
-  echo "vref_f loop: no unity-gain crossing found"
+  echo "vref loop: no unity-gain crossing found"
   let pm = 0
 end
 let ugf_k1 = -1
@@ -199,7 +200,7 @@ let ph_k2 = 0
 meas ac ugf_k2 when mag_k2=1 fall=1
 meas ac ph_k2 find phase_k2 at=ugf_k2
 let pm_k2 = 180 + ph_k2
-echo "vref_f at idle: phase margin $&pm deg at $&ugf Hz, loop gain $&gain at 1 kHz"
+echo "vref at idle: phase margin $&pm deg at $&ugf Hz, loop gain $&gain at 1 kHz"
 
 * the method must reproduce both known loops, or no margin is reported
 if ugf_k1 <= 0 | ugf_k2 <= 0 | abs(pm_k1 - 90.5) > 1 | abs(pm_k2 - 70.9) > 1
@@ -225,8 +226,8 @@ alter vsel_n_a dc = 0
 alter rpin_a_gc = 1e15
 alter rpin_a_gf = 1e15
 op
-let offset_mv = (v(vref_f) - v(vref)) * 1000
-echo "vref_f at write of A: $&offset_mv mV from vref"
+let offset_mv = (v(vref) - v(xbias.vref_r)) * 1000
+echo "vref at write of A: $&offset_mv mV from the replica"
 set offset_write = "$&offset_mv"
 
 * first run: voltage in series
@@ -251,7 +252,7 @@ alter ik1inj ac = 0
 alter ik2inj ac = 0
 
 * loop gain from both runs
-let tv   = -ac3.v(vref_f)/ac3.v(sense)
+let tv   = -ac3.v(vref)/ac3.v(sense)
 let tvk1 = -ac3.v(k1out)/ac3.v(k1mid)
 let tvk2 = -ac3.v(k2out)/ac3.v(k2mid)
 let ti   = (1 + i(vinj))/(-i(vinj))
@@ -274,7 +275,7 @@ meas ac ugf when mag_t=1 fall=1
 meas ac ph find phase_t at=ugf
 let pm = 180 + ph
 if ugf <= 0 | gain <= 1
-  echo "vref_f loop: no unity-gain crossing found"
+  echo "vref loop: no unity-gain crossing found"
   let pm = 0
 end
 let ugf_k1 = -1
@@ -287,7 +288,7 @@ let ph_k2 = 0
 meas ac ugf_k2 when mag_k2=1 fall=1
 meas ac ph_k2 find phase_k2 at=ugf_k2
 let pm_k2 = 180 + ph_k2
-echo "vref_f at write of A: phase margin $&pm deg at $&ugf Hz, loop gain $&gain at 1 kHz"
+echo "vref at write of A: phase margin $&pm deg at $&ugf Hz, loop gain $&gain at 1 kHz"
 
 * the method must reproduce both known loops, or no margin is reported
 if ugf_k1 <= 0 | ugf_k2 <= 0 | abs(pm_k1 - 90.5) > 1 | abs(pm_k2 - 70.9) > 1
@@ -316,8 +317,8 @@ alter vsm1_n    dc = 0
 alter rpin_m_gc = 1e15
 alter rpin_m_gf = 1e15
 op
-let offset_mv = (v(vref_f) - v(vref)) * 1000
-echo "vref_f at write of M: $&offset_mv mV from vref"
+let offset_mv = (v(vref) - v(xbias.vref_r)) * 1000
+echo "vref at write of M: $&offset_mv mV from the replica"
 set offset_write_m = "$&offset_mv"
 
 * first run: voltage in series
@@ -342,7 +343,7 @@ alter ik1inj ac = 0
 alter ik2inj ac = 0
 
 * loop gain from both runs
-let tv   = -ac5.v(vref_f)/ac5.v(sense)
+let tv   = -ac5.v(vref)/ac5.v(sense)
 let tvk1 = -ac5.v(k1out)/ac5.v(k1mid)
 let tvk2 = -ac5.v(k2out)/ac5.v(k2mid)
 let ti   = (1 + i(vinj))/(-i(vinj))
@@ -365,7 +366,7 @@ meas ac ugf when mag_t=1 fall=1
 meas ac ph find phase_t at=ugf
 let pm = 180 + ph
 if ugf <= 0 | gain <= 1
-  echo "vref_f loop: no unity-gain crossing found"
+  echo "vref loop: no unity-gain crossing found"
   let pm = 0
 end
 let ugf_k1 = -1
@@ -378,7 +379,7 @@ let ph_k2 = 0
 meas ac ugf_k2 when mag_k2=1 fall=1
 meas ac ph_k2 find phase_k2 at=ugf_k2
 let pm_k2 = 180 + ph_k2
-echo "vref_f at write of M: phase margin $&pm deg at $&ugf Hz, loop gain $&gain at 1 kHz"
+echo "vref at write of M: phase margin $&pm deg at $&ugf Hz, loop gain $&gain at 1 kHz"
 
 * the method must reproduce both known loops, or no margin is reported
 if ugf_k1 <= 0 | ugf_k2 <= 0 | abs(pm_k1 - 90.5) > 1 | abs(pm_k2 - 70.9) > 1
@@ -415,8 +416,8 @@ alter rpin_e_gf = 1e15
 alter rpin_f_gc = 1e15
 alter rpin_f_gf = 1e15
 op
-let offset_mv = (v(vref_f) - v(vref)) * 1000
-echo "vref_f at reset: $&offset_mv mV from vref"
+let offset_mv = (v(vref) - v(xbias.vref_r)) * 1000
+echo "vref at reset: $&offset_mv mV from the replica"
 set offset_reset = "$&offset_mv"
 
 * first run: voltage in series
@@ -441,7 +442,7 @@ alter ik1inj ac = 0
 alter ik2inj ac = 0
 
 * loop gain from both runs
-let tv   = -ac7.v(vref_f)/ac7.v(sense)
+let tv   = -ac7.v(vref)/ac7.v(sense)
 let tvk1 = -ac7.v(k1out)/ac7.v(k1mid)
 let tvk2 = -ac7.v(k2out)/ac7.v(k2mid)
 let ti   = (1 + i(vinj))/(-i(vinj))
@@ -464,7 +465,7 @@ meas ac ugf when mag_t=1 fall=1
 meas ac ph find phase_t at=ugf
 let pm = 180 + ph
 if ugf <= 0 | gain <= 1
-  echo "vref_f loop: no unity-gain crossing found"
+  echo "vref loop: no unity-gain crossing found"
   let pm = 0
 end
 let ugf_k1 = -1
@@ -477,7 +478,7 @@ let ph_k2 = 0
 meas ac ugf_k2 when mag_k2=1 fall=1
 meas ac ph_k2 find phase_k2 at=ugf_k2
 let pm_k2 = 180 + ph_k2
-echo "vref_f at reset: phase margin $&pm deg at $&ugf Hz, loop gain $&gain at 1 kHz"
+echo "vref at reset: phase margin $&pm deg at $&ugf Hz, loop gain $&gain at 1 kHz"
 
 * the method must reproduce both known loops, or no margin is reported
 if ugf_k1 <= 0 | ugf_k2 <= 0 | abs(pm_k1 - 90.5) > 1 | abs(pm_k2 - 70.9) > 1
@@ -511,7 +512,7 @@ if $pm_reset < phase_margin_deg
   let unity_gain_hz = $ugf_reset
   let dc_loop_gain = $gain_reset
 end
-* vref_f's offset over the cases
+* vref's offset over the cases
 let offset_worst_mv = abs($offset_idle)
 if abs($offset_write) > offset_worst_mv
   let offset_worst_mv = abs($offset_write)

@@ -18,13 +18,13 @@ Vlevel    level 0   dc 1 pwl(0 0 {tramp} 1)
 * ibias from a real source
 Ibias     vdd  ibias dc 10u pwl(0 0 {tramp} 10u)
 Rbias     vdd  ibias 100meg
-Xbias     ibias vref vref_f vcn vcp park vbn_dac vbp_dac vdd vss zinap_bias
+Xbias     ibias vref vcn vcp park vbn_dac vbp_dac vdd vss zinap_bias
 
 * ------------------------------------------------------------------------------
 * multiplier under test
 * ------------------------------------------------------------------------------
 
-Xdut      bus park vref_f vcn vcp wa wa_n wb wb_n sm1 sm1_n sm2 sm2_n sm4 sm4_n vdd vss zinap_multiplier
+Xdut      bus park vref vcn vcp wa wa_n wb wb_n sm1 sm1_n sm2 sm2_n sm4 sm4_n vdd vss zinap_multiplier
 
 * ------------------------------------------------------------------------------
 * bus: input source, wiring and read-out ammeter
@@ -62,7 +62,7 @@ Vread read 0 PWL(
 
 * Each drive is a PWL source with 1 ns edges, scaled by level and behind
 * 2 kohm. Before t0 the drives hold the clear in phase A, with M's coarse gate
-* on the bus and its fine gate on vref_f.
+* on the bus and its fine gate on vref.
 .param rdrive = 2k
 
 Vwa       wa_src    0  PWL(
@@ -151,7 +151,7 @@ let tstop = t0 + 3200n
 tran 0.2n $&tstop 0 2n
 let failed = 0
 
-* J of M's x1 fine units at the end of the reset, with their gate on vref_f.
+* J of M's x1 fine units at the end of the reset, with their gate on vref.
 * The probe names the device inside the kit's subcircuit, so it holds only
 * while M is simulated from its schematic.
 let j_m = @n.xdut.xmf1a.nsg13_lv_pmos[ids] + @n.xdut.xmf1b.nsg13_lv_pmos[ids]

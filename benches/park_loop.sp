@@ -23,11 +23,11 @@ vdd    vdd  0 {vdd}
 vss    vss  0 0
 ibias  vdd ibias 10u
 rbias  vdd ibias 100meg
-xbias  ibias vref vref_f vcn vcp park_bias vbn_dac vbp_dac vdd vss zinap_bias
+xbias  ibias vref vcn vcp park_bias vbn_dac vbp_dac vdd vss zinap_bias
 .csparam supply = {vdd}
 
 * driver under test, sense apart from its output
-xdut   vref sense park xbias.vbp vbn_dac vbp_dac vdd vss zinap_park_driver cc_side=40u
+xdut   xbias.vref_r sense park xbias.vbp vbn_dac vbp_dac vdd vss zinap_park_driver cc_side=40u
 
 * ------------------------------------------------------------------------------
 * drives
@@ -63,7 +63,7 @@ vidle_n  idle_n  0 0
 * ------------------------------------------------------------------------------
 * core's load
 * ------------------------------------------------------------------------------
-xregfile bus park vref_f vcn vcp
+xregfile bus park vref vcn vcp
 + wa_a  wa_n_a  off on sel_a  sel_n_a
 + wa_bf wa_n_bf off on sel_bf sel_n_bf
 + wa_bf wa_n_bf off on sel_bf sel_n_bf
@@ -71,7 +71,7 @@ xregfile bus park vref_f vcn vcp
 + wa_bf wa_n_bf off on sel_bf sel_n_bf
 + wa_bf wa_n_bf off on sel_bf sel_n_bf
 + vdd vss zinap_regfile
-xmultiplier bus park vref_f vcn vcp wa_m wa_n_m off on sm1 sm1_n off on off on vdd vss
+xmultiplier bus park vref vcn vcp wa_m wa_n_m off on sm1 sm1_n off on off on vdd vss
 + zinap_multiplier
 xcomparator bus park off on cmp_out vdd vss zinap_comparator
 xtrim_dac bus off off off on off off on vbn_dac vbp_dac vdd vss zinap_trim_dac
@@ -84,9 +84,9 @@ rsource io 0 100meg
 csource io 0 0.5p
 
 * wiring between blocks, as estimated in the core
-cest_bus    bus    0 20f
-cest_park   park   0 20f
-cest_vref_f vref_f 0 20f
+cest_bus  bus  0 20f
+cest_park park 0 20f
+cest_vref vref 0 20f
 
 * Hold gates pinned off through 1 ohm. A memory in phase A has its pins
 * raised to 1e15 ohm, which leaves its gates to its write switches.
@@ -144,8 +144,8 @@ ck2in  k2in  0 200f
 * ------------------------------------------------------------------------------
 alter iload dc = 0
 op
-let offset_mv = (v(park) - v(vref)) * 1000
-echo "park at none: $&offset_mv mV from vref"
+let offset_mv = (v(park) - v(xbias.vref_r)) * 1000
+echo "park at none: $&offset_mv mV from the replica"
 set offset_none = "$&offset_mv"
 
 * first run: voltage in series
@@ -224,8 +224,8 @@ set pm_k2_none = "$&pm_k2"
 * ------------------------------------------------------------------------------
 alter iload dc = 77.5u
 op
-let offset_mv = (v(park) - v(vref)) * 1000
-echo "park at +77.5 uA: $&offset_mv mV from vref"
+let offset_mv = (v(park) - v(xbias.vref_r)) * 1000
+echo "park at +77.5 uA: $&offset_mv mV from the replica"
 set offset_plus = "$&offset_mv"
 
 * first run: voltage in series
@@ -304,8 +304,8 @@ set pm_k2_plus = "$&pm_k2"
 * ------------------------------------------------------------------------------
 alter iload dc = -77.5u
 op
-let offset_mv = (v(park) - v(vref)) * 1000
-echo "park at -77.5 uA: $&offset_mv mV from vref"
+let offset_mv = (v(park) - v(xbias.vref_r)) * 1000
+echo "park at -77.5 uA: $&offset_mv mV from the replica"
 set offset_minus = "$&offset_mv"
 
 * first run: voltage in series

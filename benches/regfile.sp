@@ -28,7 +28,7 @@ ZINAP register file alone: A to F each written with +10, -10 and 0 uA and read b
 vdd    vdd    0 dc {vdd} pwl(0 0 {tramp} {vdd})
 xibias ibias vdd zinap_bias_source
 vlevel level  0 dc 1 pwl(0 0 {tramp} 1)
-xbias  ibias vref vref_f vcn vcp park vbn_dac vbp_dac vdd 0 zinap_bias
+xbias  ibias vref vcn vcp park vbn_dac vbp_dac vdd 0 zinap_bias
 
 xdrive s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 s17 spha sphb
 + level icw0 icw1 icw2 icw3 icw4 icw5 icw6 icw7 icw8 icw9 icw10 icw11 icw12 icw13
@@ -116,7 +116,7 @@ xsio     sio   sio_n vdd 0 sg13g2_inv_2
 * ------------------------------------------------------------------------------
 * register file, I/O switch and port
 * ------------------------------------------------------------------------------
-xregfile bus park vref_f vcn vcp wa_a wa_n_a wb_a wb_n_a sel_a sel_n_a wa_b wa_n_b
+xregfile bus park vref vcn vcp wa_a wa_n_a wb_a wb_n_a sel_a sel_n_a wa_b wa_n_b
 + wb_b wb_n_b sel_b sel_n_b wa_c wa_n_c wb_c wb_n_c sel_c sel_n_c wa_d wa_n_d
 + wb_d wb_n_d sel_d sel_n_d wa_e wa_n_e wb_e wb_n_e sel_e sel_n_e wa_f wa_n_f
 + wb_f wb_n_f sel_f sel_n_f vdd 0 zinap_regfile

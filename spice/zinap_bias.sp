@@ -2,7 +2,7 @@
 * zinap_bias.sp   reference, cascode and park bias from ibias
 * ------------------------------------------------------------------------------
 
-.subckt zinap_bias ibias vref vref_f vcn vcp park vbn_dac vbp_dac vdd vss
+.subckt zinap_bias ibias vref vcn vcp park vbn_dac vbp_dac vdd vss
 
 * Every mirror ratio is a count of identical fingers, because a single wide
 * device carries up to twice the current of its narrow fingers added up.
@@ -21,17 +21,17 @@ XMsdac ndac    ibias   vss     vss     sg13_lv_nmos w=3u   l=4u ng=3  as=0.72p a
 
 * Cascodes on vcn hold both sinks near the reference's own drain voltage, because
 * channel-length modulation alone put 12 to 14 % on their currents.
-XMkref vref    vcn     nref    vss     sg13_lv_nmos w=8u   l=1u   as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMkref vref_r  vcn     nref    vss     sg13_lv_nmos w=8u   l=1u   as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMkdac vbp_dac vcn     ndac    vss     sg13_lv_nmos w=1u   l=1u   as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ------------------------------------------------------------------------------
-* vref, half-width replica of Mf and its cascode at 10 uA
+* vref_r, half-width replica of Mf and its cascode at 10 uA
 * ------------------------------------------------------------------------------
 
 * same current density as the register's Mf at J = 20 uA
-XMfr   prep    vref    vdd     vdd     sg13_lv_pmos w=4u   l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMfr   prep    vref_r  vdd     vdd     sg13_lv_pmos w=4u   l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * half of the register's cascode
-XMcpr  vref    vcp     prep    vdd     sg13_lv_pmos w=8u   l=0.3u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMcpr  vref_r  vcp     prep    vdd     sg13_lv_pmos w=8u   l=0.3u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * ------------------------------------------------------------------------------
 * trim DAC diodes, ten 1u/4u fingers at 150 nA
@@ -69,12 +69,14 @@ XMdcn  vcn     vcn     vss     vss     sg13_lv_nmos w=2.7u l=8u ng=9 as=0.558p a
 XCcn   vcn     vss     cap_cmim w=12u l=12u
 
 * ------------------------------------------------------------------------------
-* park and fine reference drivers
+* vref and park drivers
 * ------------------------------------------------------------------------------
-xpark  vref park   park   vbp vbn_dac vbp_dac vdd vss zinap_park_driver cc_side=40u
-* vref_f takes the fine gates in phase A, seven at once in the reset, and 2.4 pF
-* left 40 degrees there at ff_hot, where 7.8 pF leaves 66 (design notes, 13.5)
-xfine  vref vref_f vref_f vbp vbn_dac vbp_dac vdd vss zinap_park_driver cc_side=72u
+* vref is the replica buffered, because every fine gate takes it in phase A,
+* all seven at once in the reset, where the replica's 10 uA could not bring
+* them down from vdd (design notes, 13). Those gates need 7.8 pF where park's
+* 2.4 pF left 40 degrees at ff_hot.
+xvref  vref_r vref vref vbp vbn_dac vbp_dac vdd vss zinap_park_driver cc_side=72u
+xpark  vref_r park park vbp vbn_dac vbp_dac vdd vss zinap_park_driver cc_side=40u
 
 .ends zinap_bias
 

@@ -11,18 +11,18 @@
 * ------------------------------------------------------------------------------
 * blocks
 * ------------------------------------------------------------------------------
-xbias ibias vref vref_f vcn vcp park vbn_dac vbp_dac vdd vss zinap_bias
+xbias ibias vref vcn vcp park vbn_dac vbp_dac vdd vss zinap_bias
 xdecoder icw0 icw1 icw2 icw3 icw4 icw5 icw6 icw7 icw8 icw9 icw10 icw11 icw12
 + icw13 icw14 icw15 icw16 icw17 pha phb wa_a wa_n_a wb_a wb_n_a sel_a sel_n_a
 + wa_b wa_n_b wb_b wb_n_b sel_b sel_n_b wa_c wa_n_c wb_c wb_n_c sel_c sel_n_c
 + wa_d wa_n_d wb_d wb_n_d sel_d sel_n_d wa_e wa_n_e wb_e wb_n_e sel_e sel_n_e
 + wa_f wa_n_f wb_f wb_n_f sel_f sel_n_f wa_m wa_n_m wb_m wb_n_m sm1 sm1_n sm2
 + sm2_n sm4 sm4_n sio sio_n cmp cmp_n az az_n idle idle_n vdd vss zinap_decoder
-xregfile bus park vref_f vcn vcp wa_a wa_n_a wb_a wb_n_a sel_a sel_n_a wa_b wa_n_b
+xregfile bus park vref vcn vcp wa_a wa_n_a wb_a wb_n_a sel_a sel_n_a wa_b wa_n_b
 + wb_b wb_n_b sel_b sel_n_b wa_c wa_n_c wb_c wb_n_c sel_c sel_n_c wa_d wa_n_d
 + wb_d wb_n_d sel_d sel_n_d wa_e wa_n_e wb_e wb_n_e sel_e sel_n_e wa_f wa_n_f
 + wb_f wb_n_f sel_f sel_n_f vdd vss zinap_regfile
-xmultiplier bus park vref_f vcn vcp wa_m wa_n_m wb_m wb_n_m sm1 sm1_n sm2 sm2_n
+xmultiplier bus park vref vcn vcp wa_m wa_n_m wb_m wb_n_m sm1 sm1_n sm2 sm2_n
 + sm4 sm4_n vdd vss zinap_multiplier
 xcomparator bus park az az_n cmp_out vdd vss zinap_comparator
 xtrim_dac bus trim0 trim1 trim2 trim3 trim_half cmp cmp_n vbn_dac vbp_dac vdd
@@ -33,17 +33,16 @@ xbus_clamp bus park cmp cmp_n idle idle_n vbn_dac vbp_dac vdd vss zinap_bus_clam
 * ------------------------------------------------------------------------------
 * estimated wire loads
 * ------------------------------------------------------------------------------
-* The register file's own wiring (bus, park, vref_f, vcn, vcp and its drive lines
+* The register file's own wiring (bus, park, vref, vcn, vcp and its drive lines
 * along the row) comes from its extracted layout. What is left below is the
 * routing between blocks.
 * bus: about 100 um from the register file's end to the multiplier, the
 * comparator, the DAC and S_IO
 cest_bus      bus      vss 20f
-* park, vref_f, vcn, vcp: about 100 um each from the bias block to the register
-* file's end and along the multiplier, vref about 100 um to the macro's pin
+* park, vref, vcn, vcp: about 100 um each from the bias block to the register
+* file's end and along the multiplier
 cest_park     park     vss 20f
 cest_vref     vref     vss 20f
-cest_vref_f   vref_f   vss 20f
 cest_vcn      vcn      vss 20f
 cest_vcp      vcp      vss 20f
 * DAC bias lines

@@ -29,7 +29,7 @@ XSwcn gc   wa   bus  vss  sg13_lv_nmos w=4u  l=0.3u as=1.36p ad=1.36p ps=8.68u  
 * minor half of an NMOS-dominated gate
 XSwcp gc   wa_n bus  vdd  sg13_lv_pmos w=2u  l=0.3u as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 
-* fine reference, gate of Mf to vref (the buffered vref_f of the bias block)
+* fine reference, gate of Mf to vref
 * 9.5 kohm at ss_cold settles a gate that starts near vref within phase A, and
 * its charge is rewritten in phase B. The reset holds phase A through
 * power-up, where every fine gate starts at vdd (design notes, 13.4).

@@ -96,11 +96,11 @@ def test_committed_loop_deck_is_generated(name):
 def test_loop_decks_break_their_own_driver():
     park_loop = load("park_loop")
     park, fine = park_loop.deck("park_loop"), park_loop.deck("fine_loop")
-    assert "xdut   vref sense park " in park and "cc_side=40u" in park
-    assert "xdut   vref sense vref_f " in fine and "cc_side=72u" in fine
+    assert "xdut   xbias.vref_r sense park " in park and "cc_side=40u" in park
+    assert "xdut   xbias.vref_r sense vref " in fine and "cc_side=72u" in fine
     # the driver under test owns its output, the bias block drives the other line
     assert "zinap_bias" in park and " park_bias " in park
-    assert " vref_f_bias " in fine
+    assert " vref_bias " in fine
     # every memory ends in phase A with its gates free for the reset
     reset = " ".join(line for case in park_loop.FINE_CASES for line in case[3])
     for register in "abcdef":
@@ -108,6 +108,6 @@ def test_loop_decks_break_their_own_driver():
     assert "rpin_m_gf = 1e15" in reset
     # each case's plot is the first of its two AC runs
     for number in range(len(park_loop.FINE_CASES)):
-        assert f"-ac{2 * number + 1}.v(vref_f)" in fine
+        assert f"-ac{2 * number + 1}.v(vref)" in fine
     for number in range(len(park_loop.PARK_CASES)):
         assert f"-ac{2 * number + 1}.v(park)" in park

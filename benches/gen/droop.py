@@ -83,7 +83,7 @@ def deck():
             reads.append(f"{{{cycle}*tc}} {before} {{{cycle}*tc+tr}} {after}")
     out.append(wrap(f"viin iin 0 pwl({' '.join(points)}) td={{t0}}"))
     out.append(wrap(f"vread read 0 pwl({' '.join(reads)}) td={{t0}}"))
-    out += ["", ".save v(io) v(vref) i(vmeter) v(xcore.bus)",
+    out += ["", ".save v(io) v(vref) i(vmeter) v(xcore.bus) v(xcore.park)",
             ".save v(xcore.xregfile.xa_d) v(xcore.xregfile.xa_gc) v(xcore.xregfile.xa_gf) "
             "v(xcore.xregfile.xb_d) v(xcore.xregfile.xb_gc) v(xcore.xregfile.xb_gf) v(xcore.wa_a) "
             "v(xcore.wa_n_a) v(xcore.wb_a) v(xcore.wb_n_a) v(xcore.wa_b) v(xcore.wa_n_b) v(xcore.wb_b) "

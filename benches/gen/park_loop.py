@@ -25,7 +25,7 @@ IDLE_OFF = ["vidle    dc = 0", "vidle_n  dc = $&supply"]
 PARK_CASES = [("none", "parked load none", "none", ["iload dc = 0"]),
               ("plus", "parked load +77.5 uA", "+77.5 uA", ["iload dc = 77.5u"]),
               ("minus", "parked load -77.5 uA", "-77.5 uA", ["iload dc = -77.5u"])]
-FINE_CASES = [("idle", "every memory parked, no fine gate on vref_f", "idle", []),
+FINE_CASES = [("idle", "every memory parked, no fine gate on vref", "idle", []),
               ("write", "register A in phase A of a write, the others parked", "write of A",
                IDLE_OFF + PHASE_A_A),
               ("write_m", "M in phase A of a write, the registers parked", "write of M",
@@ -53,18 +53,19 @@ PARK_HEAD = """park driver loop gain
 * of 0, +77.5 and -77.5 uA in three runs.
 """
 
-FINE_HEAD = """fine reference driver loop gain
+FINE_HEAD = """vref driver loop gain
 * ------------------------------------------------------------------------------
-* fine_loop.sp   loop gain of the vref_f driver in the core's load
+* fine_loop.sp   loop gain of the vref driver in the core's load
 * ------------------------------------------------------------------------------
 * Written by benches/gen/park_loop.py from its table of loads; edit the table
 * there.
 
-* The vref_f driver is the park driver's circuit with its own compensation.
-* Its loop is broken and measured as in the park loop deck. vref_f carries
-* only the fine gates through their reference switches: none while every
-* memory is parked, one register's or M's in phase A of a write, and all
-* seven in the reset. park is driven by the bias block's own park driver.
+* vref is the bias block's replica (vref_r) buffered by the park driver's
+* circuit with its own compensation, and its loop is broken and measured as in
+* the park loop deck. vref carries only the fine gates through their reference
+* switches: none while every memory is parked, one register's or M's in phase
+* A of a write, and all seven in the reset. park is driven by the bias block's
+* own park driver.
 """
 
 BODY = """* ------------------------------------------------------------------------------
@@ -74,11 +75,11 @@ vdd    vdd  0 {{vdd}}
 vss    vss  0 0
 ibias  vdd ibias 10u
 rbias  vdd ibias 100meg
-xbias  ibias vref {bias_fine} vcn vcp {bias_park} vbn_dac vbp_dac vdd vss zinap_bias
+xbias  ibias {bias_ref} vcn vcp {bias_park} vbn_dac vbp_dac vdd vss zinap_bias
 .csparam supply = {{vdd}}
 
 * driver under test, sense apart from its output
-xdut   vref sense {out} xbias.vbp vbn_dac vbp_dac vdd vss zinap_park_driver cc_side={cc_side}
+xdut   xbias.vref_r sense {out} xbias.vbp vbn_dac vbp_dac vdd vss zinap_park_driver cc_side={cc_side}
 
 * ------------------------------------------------------------------------------
 * drives
@@ -114,7 +115,7 @@ vidle_n  idle_n  0 0
 * ------------------------------------------------------------------------------
 * core's load
 * ------------------------------------------------------------------------------
-xregfile bus park vref_f vcn vcp
+xregfile bus park vref vcn vcp
 + wa_a  wa_n_a  off on sel_a  sel_n_a
 + wa_bf wa_n_bf off on sel_bf sel_n_bf
 + wa_bf wa_n_bf off on sel_bf sel_n_bf
@@ -122,7 +123,7 @@ xregfile bus park vref_f vcn vcp
 + wa_bf wa_n_bf off on sel_bf sel_n_bf
 + wa_bf wa_n_bf off on sel_bf sel_n_bf
 + vdd vss zinap_regfile
-xmultiplier bus park vref_f vcn vcp wa_m wa_n_m off on sm1 sm1_n off on off on vdd vss
+xmultiplier bus park vref vcn vcp wa_m wa_n_m off on sm1 sm1_n off on off on vdd vss
 + zinap_multiplier
 xcomparator bus park off on cmp_out vdd vss zinap_comparator
 xtrim_dac bus off off off on off off on vbn_dac vbp_dac vdd vss zinap_trim_dac
@@ -135,9 +136,9 @@ rsource io 0 100meg
 csource io 0 0.5p
 
 * wiring between blocks, as estimated in the core
-cest_bus    bus    0 20f
-cest_park   park   0 20f
-cest_vref_f vref_f 0 20f
+cest_bus  bus  0 20f
+cest_park park 0 20f
+cest_vref vref 0 20f
 
 * Hold gates pinned off through 1 ohm. A memory in phase A has its pins
 * raised to 1e15 ohm, which leaves its gates to its write switches.
@@ -187,9 +188,9 @@ rk2fb  k2mid k2in 50k
 ck2in  k2in  0 200f
 """
 
-DECKS = {"park_loop": (PARK_HEAD, {"bias_fine": "vref_f", "bias_park": "park_bias", "out": "park",
+DECKS = {"park_loop": (PARK_HEAD, {"bias_ref": "vref", "bias_park": "park_bias", "out": "park",
                                    "cc_side": "40u"}, PARK_CASES),
-         "fine_loop": (FINE_HEAD, {"bias_fine": "vref_f_bias", "bias_park": "park", "out": "vref_f",
+         "fine_loop": (FINE_HEAD, {"bias_ref": "vref_bias", "bias_park": "park", "out": "vref",
                                    "cc_side": "72u"}, FINE_CASES)}
 
 
@@ -203,8 +204,8 @@ def case(number, name, title, text, alters, out):
         lines.append("* A writes from an empty bus, so the bus is its coarse memory's diode node")
     lines += [f"alter {line}" for line in alters]
     lines += ["op",
-              f"let offset_mv = (v({out}) - v(vref)) * 1000",
-              f'echo "{out} at {text}: $&offset_mv mV from vref"',
+              f"let offset_mv = (v({out}) - v(xbias.vref_r)) * 1000",
+              f'echo "{out} at {text}: $&offset_mv mV from the replica"',
               f'set offset_{name} = "$&offset_mv"',
               "",
               "* first run: voltage in series",

@@ -13,12 +13,12 @@
 * ------------------------------------------------------------------------------
 * blocks
 * ------------------------------------------------------------------------------
-xbias ibias vref vref_f vcn vcp park vbn_dac vbp_dac vdd vss zinap_bias
-xregfile bus park vref_f vcn vcp wa_a wa_n_a wb_a wb_n_a sel_a sel_n_a wa_b wa_n_b
+xbias ibias vref vcn vcp park vbn_dac vbp_dac vdd vss zinap_bias
+xregfile bus park vref vcn vcp wa_a wa_n_a wb_a wb_n_a sel_a sel_n_a wa_b wa_n_b
 + wb_b wb_n_b sel_b sel_n_b wa_c wa_n_c wb_c wb_n_c sel_c sel_n_c wa_c wa_n_c
 + wb_c wb_n_c sel_c sel_n_c wa_c wa_n_c wb_c wb_n_c sel_c sel_n_c wa_c wa_n_c
 + wb_c wb_n_c sel_c sel_n_c vdd vss zinap_regfile
-xmultiplier bus park vref_f vcn vcp wa_m wa_n_m wb_m wb_n_m sm1 sm1_n vss vdd
+xmultiplier bus park vref vcn vcp wa_m wa_n_m wb_m wb_n_m sm1 sm1_n vss vdd
 + vss vdd vdd vss zinap_multiplier
 xcomparator bus park az az_n cmp_out vdd vss zinap_comparator
 xtrim_dac bus trim0 trim1 trim2 trim3 trim_half cmp cmp_n vbn_dac vbp_dac vdd
@@ -87,7 +87,6 @@ xidle_inv  idle_n idle                    vdd vss sg13g2_inv_2
 cest_bus      bus      vss 20f
 cest_park     park     vss 20f
 cest_vref     vref     vss 20f
-cest_vref_f   vref_f   vss 20f
 cest_vcn      vcn      vss 20f
 cest_vcp      vcp      vss 20f
 cest_vbn_dac  vbn_dac  vss 10f

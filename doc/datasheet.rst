@@ -40,7 +40,7 @@ The blocks and the trim logic are shown below.
          |                            |                           |
     +----v-------+             +------v-------+            +------v-----+
     | decoder    |--drives--+  | bias         |            | io_switch  |
-    | ICW x phase|          |  | vref vref_f  |            | S_IO       |
+    | ICW x phase|          |  | vref (buffer)|            | S_IO       |
     | gap park   |          |  | vcn vcp park |            +------+-----+
     +------------+          |  | (amplifiers) |                   |
                             |  +--------------+                   |
@@ -75,7 +75,8 @@ controller.
                             ammeter, also through the reset
    ibias         analogue   10 uA bias current into the macro from vdd
    vref          output     memory reference voltage (about 0.66 V at tt),
-                            for the read-out ammeter and the input source
+                            buffered, for the read-out ammeter and the input
+                            source
    icw0..icw17   input      instruction-code word, bit order in section 3
    pha           input      phase A (coarse write, auto-zero in a compare),
                             held high through the reset
@@ -134,8 +135,8 @@ near vref. The cycle at 5 MHz is given below, and it scales with the period.
 
 The element has no power-on reset of its own. Each fine gate is tied to vdd
 by its hold plate and rises with the supply, and each coarse gate stays near
-vss, so no memory has its J until a phase A has held every fine gate on the
-fine reference vref_f and every coarse gate on the bus for long enough. The
+vss, so no memory has its J until a phase A has held every fine gate on vref
+and every coarse gate on the bus for long enough. The
 controller therefore runs the reset below before the first program.
 
 .. table:: Power-up and reset

@@ -2078,7 +2078,7 @@ the testbench with the gate voltages probed, tt).
 
 The drive wa is now high from t = 0, so the operating point sees the clear
 in phase A, with M's coarse gate on the bus and its fine gate on vref_m
-(section 13 later moved the bench to a supply ramp and vref_f). It
+(section 13 later moved the bench to a supply ramp and a buffered vref). It
 converges by dynamic gmin stepping alone at the three corners and in every
 mismatch run of this section, and no run.log of them holds a
 transient operating point. The figures that the start moved are given below
@@ -2755,8 +2755,8 @@ was not enough at ss_cold (0.29 %FS, and the supply power at 194 uW against
 up through the ramp (about 90 uA at 6 V/us) and the replica has only its
 10 uA to bring it back.
 
-13.4 The fine reference vref_f
-------------------------------
+13.4 A buffered vref
+--------------------
 
 The first repair (commit 0d901d5) put every fine reference on park. The reset
 then settled, but the bus at the end of each write followed park's value at
@@ -2769,18 +2769,28 @@ the vref replica from the old start. The park loop with the fine gates on it
 (park_loop with two more cases) kept only 40.1 to 44.7 degrees in the reset
 and 59.3 degrees with M in phase A at ff_hot.
 
-vref_f is vref buffered by a second instance of the park driver, which carries
-no parked current. Its dominant pole is 7.8 pF (a 72 um square MIM), set for
-the reset, where all seven fine gates hang on it through their switches, and
-park keeps its 2.4 pF. The register file's reference line and M's reference
-switch take vref_f in the core, and the vref_m replica is gone, because
-vref_f gives M's fine units a J of 20.96, 20.03 and 21.52 uA at the end of
-the reset at tt, ss_cold and ff_hot (multiplier bench, against 20.35, 19.67
-and 21.26 uA from vref_m before). The register file's layout is unchanged.
-The same sweep reads 0.027, 0.025 and 0.059 %FS. The new loop is measured by
-fine_loop.sp (own row fine_reference_stability, at least 60 degrees), written
-by the same generator as park_loop.sp, with no fine gate, a write of A, a write
-of M and the reset: 69.4, 70.7 and 69.0 degrees at tt, ss_cold and ff_hot,
-each from the reset case, and vref_f sits within 2.1, 1.8 and 6.3 mV of vref.
-The driver adds about 26 uA to the supply, and the program's power at tt rose
-from 299.5 uW to 318.7 uW with the vref_m replica's 10 uA removed.
+The second (commit 0da7813) gave the fine references vref_f, the replica
+buffered by a second instance of the park driver, which carries no parked
+current, beside the unbuffered vref that the pin and the ammeter took. Its
+dominant pole is 7.8 pF (a 72 um square MIM), set for the reset, where all
+seven fine gates hang on it through their switches, and park keeps its
+2.4 pF. The sweep then read 0.027, 0.025 and 0.059 %FS at tt, ss_cold and
+ff_hot. But vref_f sat 2.1, 1.8 and 6.3 mV from the replica, every internal
+transfer wrote and read near vref_f while the ammeter held io at the
+replica's value, and the model, which is fitted from reads into io, missed the
+transistors by 0.5076 %FS at ff_hot in the CI run of commit 62fefef (row
+model_agreement, at most 0.5 %FS).
+
+The bias block's replica is now its inner node vref_r, and its port vref is
+the buffered line, which takes every fine gate, goes to the macro's pin and
+sets the ammeter (commit b764935). park's driver takes vref_r. The core, the
+register file's layout and the benches keep their former port lists, and the
+layout fault is as it was. The vref_m replica is gone, because vref gives M's
+fine units a J of 20.96, 20.03 and 21.52 uA at the end of the reset at tt,
+ss_cold and ff_hot (multiplier bench, against 20.35, 19.67 and 21.26 uA from
+vref_m before). The driver's loop is measured by fine_loop.sp (own row
+fine_reference_stability, at least 60 degrees), written by the same generator
+as park_loop.sp, with no fine gate, a write of A, a write of M and the reset:
+69.4, 70.7 and 69.0 degrees at tt, ss_cold and ff_hot, each from the reset
+case. The driver adds about 26 uA to the supply, and the program's power at
+tt rose from 299.5 uW to 318.7 uW with the vref_m replica's 10 uA removed.

@@ -79,8 +79,9 @@ Nine findings came from the first review, and the table below holds them.
 ===============================
 
 Three cases came from a second reading of the plan and the specification
-after the first landing. They are kept as rows or benches of the project's
-own configuration and numbered apart from the review findings.
+after the first landing, and a fourth from a run of the element from a supply
+ramp. They are kept as rows or benches of the project's own configuration and
+numbered apart from the review findings.
 
 .. list-table::
    :header-rows: 1
@@ -106,6 +107,11 @@ own configuration and numbered apart from the review findings.
      - Misses the trimmed offset
      - Fixed in the design: the inverter is coupled through a capacitor and the bus is reset to park (vref) during auto-zero.
      - Row comparator_offset_trimmed (60 nA worst of 30 samples) and own row trim_over_supply, the code found at 1.20 V kept at 1.08 V and 1.32 V with one and two zero-written registers selected (90 nA worst of 30 samples at tt, met; at the crossed corner fs_cold_low with nominal devices 105 to 107.5 nA, missed and listed in signoff/pending).
+   * - C4
+     - After a supply ramp every fine gate sits at vdd, and one clear word left each memory without J (program 37 %FS at ss_cold).
+     - Blocks the function
+     - vref buffered for the fine references; the reset holds the clear word in phase A for 1 us (design notes, 13).
+     - Own rows program_power_up and transfer_power_up, met.
 
 
 3. Second review

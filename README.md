@@ -27,7 +27,7 @@ The supply is 1.08 to 1.32 V, the temperature 0 to 85 C and the clock 5 MHz.
       |                             |                          |
  +----v-------+              +------v-------+           +------v-----+
  | decoder    |--drives--+   | bias         |           | io_switch  |
- | ICW x phase|          |   | vref vref_f  |           | S_IO       |
+ | ICW x phase|          |   | vref (buffer)|           | S_IO       |
  | gap park   |          |   | vcn vcp park |           +------+-----+
  +------------+          |   | (amplifiers) |                  |
                          |   +--------------+                  |
@@ -53,7 +53,7 @@ sizes cite the gm/ID, switch and gate-delay tables in `tables/`, which
 | zinap_multiplier | spice/zinap_multiplier.sp | S2I memory of four units with x1/2 and x1/4 copies of both memories, units of 96 um2 (NMOS) and 52 um2 (PMOS) for matching |
 | zinap_comparator | spice/zinap_comparator.sp | two capacitor-coupled auto-zeroed inverters, bus reset to park during auto-zero |
 | zinap_trim_dac | spice/zinap_trim_dac.sp | offset-binary 4-bit DAC of 150 nA (code 8 = zero), 75 nA search sink |
-| zinap_bias | spice/zinap_bias.sp | vref, DAC references, vcn and vcp from their own branches of the 10 uA ibias, and park and the fine reference vref_f, each from an error amplifier on vref driving class-AB followers |
+| zinap_bias | spice/zinap_bias.sp | vref and park, each from an error amplifier on a replica of Mf driving class-AB followers, DAC references, and vcn and vcp from their own branches of the 10 uA ibias |
 | zinap_io_switch | spice/zinap_io_switch.sp | S_IO transmission gate |
 | zinap_bus_clamp | spice/zinap_bus_clamp.sp | weak-inversion clamps that hold the bus within about 0.3 V of park in compares, and the switch that parks the idle bus |
 | zinap_decoder | spice/zinap_decoder.sp | ICW and phases to switch drives and the idle drive, which also parks the bus in the gap between the phases of every write, from kit sg13g2 cells |

@@ -192,9 +192,10 @@ the operating point is 663 mV at tt, 495 mV at ss_cold and 850 mV at ff_hot.
 =============================
 
 The characteristics below come from the clean-clone CI run of commit
-b0a869c on 2026-12-21 (``.ci/run``, which runs ``signoff run`` on both
-configurations, and both ended in SIGNOFF PASS). Each figure is the worst over the corners, inputs and samples
-of its row. The corners are tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, 0 C,
+b49f8b3 on 2026-12-21 (``.ci/run``, which runs ``signoff run`` on both
+configurations, and both ended in SIGNOFF PASS). Every transient bench starts
+from a supply ramp from zero and runs the reset of section 3. Each figure is
+the worst over the corners, inputs and samples of its row. The corners are tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, 0 C,
 worst-case resistors and capacitors) and ff_hot (ff, 1.32 V, 85 C,
 best-case). Mismatch rows draw fixed-seed samples at tt. In the Source column
 "extracted" means the register file simulated from its drawn layout
@@ -216,103 +217,116 @@ whole element's load, with the decoder cut down to the trim bench's words.
    * - Program error, C + IN/4
      - 5 MHz, tt
      - <= 2.5 %FS
-     - 0.251 %FS
+     - 0.264 %FS
      - tt, IN = +10 uA
      - extracted
    * - Program error
      - 5 MHz, corners
      - <= 2.5 %FS
-     - 0.522 %FS
+     - 0.488 %FS
      - ff_hot, IN = +10 uA
      - extracted
    * - Program error, mismatch
      - 10 samples, +-10 uA
      - <= 2.5 %FS
-     - 1.24 %FS
-     - tt, IN = -10 uA, sample 3
+     - 0.915 %FS
+     - tt, IN = +10 uA, sample 9
      - extracted
    * - Program error (stretch)
      - 10 MHz, corners
      - <= 2.5 %FS
-     - 1.27 %FS
+     - 1.34 %FS
      - ff_hot, IN = +10 uA
      - extracted
    * - Program error, io range
      - io at vref +-20 mV, IN = -10 uA
      - <= 2.5 %FS
-     - 0.287 %FS
-     - ff_hot, IN = -10 uA, ammeter +20 mV
+     - 0.269 %FS
+     - ss_cold, IN = -10 uA, ammeter -20 mV
+     - extracted
+   * - Program error after power-up
+     - controller idle 2 us, then the reset, +-10 uA
+     - <= 2.5 %FS
+     - 0.495 %FS
+     - ff_hot, IN = +10 uA
      - extracted
    * - Register pattern
      - six currents
      - <= 2.5 %FS
-     - 0.759 %FS
+     - 0.606 %FS
      - ff_hot
      - extracted
    * - Transfer signal-dependent error
      - +-10 uA
      - <= 0.5 %FS
-     - 0.071 %FS
+     - 0.062 %FS
+     - ff_hot
+     - extracted
+   * - Transfers after power-up
+     - A up and F down +-10 uA in one run
+     - <= 0.5 %FS
+     - 0.061 %FS
      - ff_hot
      - extracted
    * - Each register A to F
      - +-10 uA
      - <= 0.5 %FS
-     - 0.057 %FS
+     - 0.045 %FS
      - ff_hot
      - extracted
    * - Noise per transfer
      - .noise and kT/C
      - <= 30 nA
-     - 28.0 nA
+     - 28.8 nA
      - ff_hot
      - extracted
    * - Droop over 5 us
      - mixed and same-sign data
      - <= 1 %FS
-     - 0.135 %FS
+     - 0.144 %FS
      - ff_hot
      - extracted
    * - Droop under 25 compares
      - another register compared
      - <= 1 %FS
-     - 0.127 %FS
+     - 0.156 %FS
      - ff_hot
      - extracted
    * - Held move under M activity
      - 10 cycles of M writes and reads
      - <= 10 nA
-     - 6.25 nA
+     - 6.64 nA
      - ff_hot
      - extracted
    * - Held move, neighbour written
      - -10 to +10 uA
      - <= 5 nA
-     - 1.13 nA
+     - 1.22 nA
      - ff_hot
      - extracted
    * - Multiplier ratio
      - x1/2 + x1/4 against 0.75 x1
      - <= 40 nA
-     - 23.2 nA
+     - 20.9 nA
      - ff_hot
      - schematic
    * - Multiplier copy sigma
      - 100 samples
      - <= 70 nA
-     - 54.9 nA
+     - 52.2 nA
      - tt
      - schematic
    * - Supply power
      - program, tt
      - <= 400 uW
-     - 299.5 uW
+     - 318.7 uW
      - tt, IN = -10 uA
      - extracted
 
-The comparator, its trim and the park are characterised in the table below.
+The comparator, its trim, park and the vref driver are characterised in the
+table below.
 
-.. list-table:: Comparator, trim and park
+.. list-table:: Comparator, trim, park and vref
    :header-rows: 1
    :widths: 24 18 12 12 20 14
 
@@ -325,26 +339,26 @@ The comparator, its trim and the park are characterised in the table below.
    * - Auto-zero loop phase margin
      - .ac loop gain
      - >= 60 deg
-     - 93.5 deg
+     - 93.4 deg
      - ff_hot
      - schematic
    * - Offset before trim
      - 30 samples, tt
      - reported
-     - -71 to +78 nA
+     - -65 to +72 nA
      - 3 sigma about the mean
      - extracted
    * - Offset after trim
      - 30 samples, tt
      - <= 100 nA
-     - 52.5 nA
-     - tt, sample 9
+     - 47.5 nA
+     - tt, sample 12
      - extracted
    * - Offset over supply after trim
      - 1.08 and 1.32 V, one and two registers
      - <= 100 nA
-     - 92.5 nA
-     - tt, sample 26
+     - 97.5 nA
+     - tt, sample 12
      - extracted
    * - Wrong compare signs
      - +5, +0.5, -0.5 uA
@@ -361,14 +375,20 @@ The comparator, its trim and the park are characterised in the table below.
    * - Park from vref
      - every memory at +10 uA, at -10 uA, none
      - <= 10 mV
-     - 8.77 mV
-     - ff_hot
+     - 4.79 mV
+     - ss_cold
      - extracted
    * - Park loop phase margin
      - 0 and +-77.5 uA into park
      - >= 60 deg
-     - 65.5 deg
+     - 65.9 deg
      - ff_hot
+     - extracted
+   * - vref loop phase margin
+     - up to seven fine gates on vref
+     - >= 60 deg
+     - 69.0 deg
+     - ff_hot, in the reset
      - extracted
 
 The model and the trim logic are judged by the rows below.
@@ -386,19 +406,19 @@ The model and the trim logic are judged by the rows below.
    * - Model against transistors
      - program, IN = -10, 0, +10 uA
      - <= 0.5 %FS
-     - 0.430 %FS
+     - 0.454 %FS
      - ff_hot
      - model
    * - Model's own program error
      - same, noise off
      - <= 2.5 %FS
-     - 0.591 %FS
+     - 0.455 %FS
      - ff_hot
      - model
    * - Sobel edge map (stretch)
      - 40 x 40 image
      - <= 5 % rms
-     - 1.89 %
+     - 1.94 %
      - tt
      - model
    * - Trim search testbench
@@ -440,29 +460,29 @@ parts that no row of the specification covers.
 =================
 
 The curves below were drawn by ``make figures`` from the logs of the
-clean-clone run of section 4 (commit b0a869c), and the Sobel maps from a
+clean-clone run of section 4 (commit b49f8b3), and the Sobel maps from a
 ``signoff sim`` run of the Sobel bench on the same commit. The register file
 is extracted from its layout (capacitance only), every other block comes from
 its schematic, and devices are nominal unless a caption says otherwise. Each
 plot names its run in its caption.
 
 The program output follows -0.25 IN at the three corners. Its error is
-largest at ff_hot, 0.30 %FS at zero input and 0.52 %FS at +10 uA.
+largest at ff_hot, 0.25 %FS at zero input and 0.49 %FS at +10 uA.
 
 .. image:: zinap_program.png
    :alt: Program output C and its error against IN at tt, ss_cold and ff_hot
 
 The single-transfer error against IN carries an offset that depends on the
-corner (about +7 nA at tt, +24 nA at ss_cold and -27 nA at ff_hot at zero
-input), and it moves by at most 7.1 nA from that value over the full scale
-(0.071 %FS, at ff_hot).
+corner (about +7 nA at tt, +23 nA at ss_cold and -26 nA at ff_hot at zero
+input), and it moves by at most 6.2 nA from that value over the full scale
+(0.062 %FS, at ff_hot).
 
 .. image:: zinap_transfer.png
    :alt: Single-transfer error against IN at tt, ss_cold and ff_hot
 
-At ff_hot a held current moves by at most 13.5 nA (0.135 %FS) over 5 us, and
-the plot shows the read-out and the change of the four hold nodes of A and B
-from the end of B's first read.
+At ff_hot a held current moves by at most 14.4 nA (0.144 %FS) over 5 us, and
+the plot shows the read-out from the end of the reset and the change of the
+four hold nodes of A and B from the end of B's first read.
 
 .. image:: zinap_droop.png
    :alt: Held current and hold-node voltages against time at ff_hot
@@ -575,10 +595,10 @@ whenever the model is compared with the transistors, whose transients are
 noiseless.
 
 The model bench fits every parameter at the corner it runs, from one 28-cycle
-transient through zinap_core at IN = -10, 0 and +10 uA (A written from IN and
-read, M written from A and read at each weight, then an idle hold of six
-cycles with the phases stopped, after which A and M are read again), and from
-the noise bench's deck. The register's droop rate comes from A's reads across
+transient through zinap_core after the reset of section 3, at IN = -10, 0 and
++10 uA (A written from IN and read, M written from A and read at each weight,
+then an idle hold of six cycles with the phases stopped, after which A and M
+are read again), and from the noise bench's deck. The register's droop rate comes from A's reads across
 the idle hold and M's own rate from its x1 reads two microseconds apart, never
 from a difference taken across other memories' writes, which measures the
 settling of the bias lines instead. It then runs the example program on the
@@ -595,53 +615,53 @@ hold after which M's x1 read has moved by 20 nA at its fitted rate.
      - ss_cold
      - ff_hot
    * - Register d_si
-     - 6.3 nA
-     - 24.3 nA
-     - -28.1 nA
+     - 7.1 nA
+     - 23.4 nA
+     - -25.4 nA
    * - Register d_sd, c1 and c2
-     - 3.11, 0.10 nA
-     - 1.96, -0.34 nA
-     - 5.05, -0.73 nA
+     - 3.08, 0.01 nA
+     - 1.50, -0.61 nA
+     - 5.13, -1.21 nA
    * - M d_sd, c1 and c2
-     - 16.88, -2.14 nA
-     - 9.30, -2.59 nA
-     - 46.74, -1.93 nA
+     - 15.08, -0.36 nA
+     - 9.41, -1.72 nA
+     - 41.63, 2.19 nA
    * - M d_si at x1, x1/2, x1/4
      - -11.3, -4.0, -1.1 nA
-     - 28.3, 14.6, 7.6 nA
-     - -63.3, -24.3, -8.6 nA
+     - 24.8, 12.9, 6.7 nA
+     - -55.4, -19.1, -4.6 nA
    * - M g at x1/2, x1/4
-     - -0.049, -0.092 %
-     - -0.026, -0.050 %
-     - -0.165, -0.320 %
+     - -0.050, -0.094 %
+     - -0.026, -0.051 %
+     - -0.177, -0.344 %
    * - Noise sigma
-     - 25.4 nA
-     - 23.3 nA
-     - 28.0 nA
+     - 25.7 nA
+     - 23.1 nA
+     - 28.8 nA
    * - Register droop rate
-     - 1.20 nA/us
+     - 1.22 nA/us
      - 0.63 nA/us
-     - 1.94 nA/us
+     - 2.00 nA/us
    * - M droop rate
-     - -27.6 nA/us
+     - -27.5 nA/us
      - -13.6 nA/us
-     - -42.7 nA/us
+     - -43.6 nA/us
    * - M's longest hold (20 nA)
      - 0.73 us
-     - 1.47 us
-     - 0.47 us
+     - 1.48 us
+     - 0.46 us
    * - Copy-mismatch sigma
      - 55.8 nA
      - 55.8 nA
      - 55.8 nA
    * - Agreement with transistors
-     - 0.094 %FS
-     - 0.018 %FS
-     - 0.430 %FS
+     - 0.089 %FS
+     - 0.016 %FS
+     - 0.454 %FS
    * - Model's own program error
-     - 0.261 %FS
-     - 0.108 %FS
-     - 0.591 %FS
+     - 0.241 %FS
+     - 0.104 %FS
+     - 0.455 %FS
 
 The model's droop rate of M is fitted from M holding -10 uA. A separate
 measurement of the multiplier bench finds that M holding +10 uA at ff_hot
@@ -651,7 +671,7 @@ notes, 11.5), which the model does not carry.
 M's copy-mismatch sigma is computed from the kit's mismatch coefficients and
 M's unit sizes as read from the netlist (NMOS units 6 um by 16 um, PMOS units
 13 um by 4 um). It gives 55.8 nA for the x1/2 + x1/4 copy error,
-against 54.9 nA measured over 100 mismatch samples at tt by the multiplier
+against 52.2 nA measured over 100 mismatch samples at tt by the multiplier
 bench (row multiplier_copy_sigma) in the run of section 4.
 
 The model is used as below. ``Parameters`` holds the fitted errors of one
@@ -706,11 +726,12 @@ schematics and have no drawn area yet. The trim search placed and routed by
 the stock flow has 46 cells of the kit's library (10 flip-flops) in 916 um2 of
 placed cell area, on a 140 um by 140 um die that the flow's power ring sets.
 
-The supply power over the example program at tt is 299.5 uW (limit
-400 uW, target 280 uW). Seven memories at J = 20 uA take 140 uA of it, and the rest goes to
-the multiplier's copies, the bias and cascode references (vcn and vcp on their
-own branches of about 13.5 uA and 8 uA), the park driver (26 uA with its error
-amplifier), the comparator and the DAC.
+The supply power over the example program at tt is 318.7 uW (limit
+400 uW, target 280 uW). Seven memories at J = 20 uA take 140 uA of it, and
+the rest goes to the multiplier's copies, the bias and cascode references (vcn
+and vcp on their own branches of about 13.5 uA and 8 uA), the vref and park
+drivers (about 26 uA each with its error amplifier), the comparator and the
+DAC.
 
 9. Open items
 =============
@@ -757,5 +778,5 @@ Other figures that miss a design target but no row of the specification are
 recorded in the design notes. These are the multiplier's NMOS cascode margin
 at ss_cold (48 mV against 50 mV), the supply power at tt against its target
 of 280 uW, the
-park driver's 26 uA against about 20 uA, and the model bench's CPU a corner
+park and vref drivers' 26 uA each against about 20 uA, and the model bench's CPU a corner
 against about four minutes.

@@ -2794,3 +2794,34 @@ as park_loop.sp, with no fine gate, a write of A, a write of M and the reset:
 69.4, 70.7 and 69.0 degrees at tt, ss_cold and ff_hot, each from the reset
 case. The driver adds about 26 uA to the supply, and the program's power at
 tt rose from 299.5 uW to 318.7 uW with the vref_m replica's 10 uA removed.
+
+13.5 Rows after the reset
+-------------------------
+
+The rows below come from the clean-clone CI run of commit b49f8b3, in which
+every transient bench started from the supply ramp and the reset, and both
+configurations ended in SIGNOFF PASS. The worst of each row at each corner is
+given in the table below, beside its worst in the clean-clone run of commit
+b0a869c, which started from the operating point.
+
+.. table:: Rows from power-up, CI run of b49f8b3
+
+   ===================  =========  =========  =========  ===============
+   Row                  tt         ss_cold    ff_hot     b0a869c, worst
+   ===================  =========  =========  =========  ===============
+   program              0.264 %FS  0.100 %FS  0.488 %FS  0.522 %FS
+   program_10mhz        0.616 %FS  0.336 %FS  1.340 %FS  1.27 %FS
+   transfer_sd_error    0.031 %FS  0.021 %FS  0.062 %FS  0.071 %FS
+   program_power_up     0.263 %FS  0.091 %FS  0.495 %FS  (new row)
+   transfer_power_up    0.032 %FS  0.022 %FS  0.061 %FS  (new row)
+   hold_under_activity  2.99 nA    1.52 nA    6.64 nA    6.25 nA
+   model_agreement      0.089 %FS  0.016 %FS  0.454 %FS  0.430 %FS
+   model_program        0.241 %FS  0.104 %FS  0.455 %FS  0.591 %FS
+   ===================  =========  =========  =========  ===============
+
+The model was fitted again from power-up at each corner, and its parameters
+are listed in the datasheet, section 7. At ff_hot it still reads C 45 nA
+higher than the transistors at IN = -10 uA (43 nA in the run of b0a869c), so
+model_agreement keeps 0.046 %FS of margin. trim_over_supply reads 97.5 nA
+over the 30 samples at tt (92.5 nA before), and comparator_offset_trimmed
+47.5 nA (52.5 nA before). No log of the run holds a transient fallback.

@@ -63,57 +63,62 @@ sizes cite the gm/ID, switch and gate-delay tables in `tables/`, which
 
 ## 2. Results
 
-The figures below come from `make test` on a clean clone of commit b0a869c on
-2026-12-21 (`.ci/run` with an empty HOME and ../shared beside the clone, 26.5 minutes
+The figures below come from `make test` on a clean clone of commit b49f8b3 on
+2026-12-21 (`.ci/run` with an empty HOME and ../shared beside the clone, 41.3 minutes
 on 8 cores). It runs `signoff run` on signoff/regfile.toml and on signoff/zinap.toml
 side by side, and both end in SIGNOFF PASS. The worst value over the row's corners,
 inputs and samples is shown, with where it fell. The datasheet
 ([doc/datasheet.rst](doc/datasheet.rst)) gives the full tables.
 
-Every bench that contains the register file simulates its extraction (capacitance
-only), with every other block from its schematic, estimated wire loads on the routes
-outside the register file and junction areas on every device. The "Source" column
-says which. The trim rows run on a reduced element whose bus carries the whole
-element's load (every block, the open I/O switch with the input source behind it
-and the wire loads), with the decoder cut down to the trim bench's words.
+Every bench that runs a transient starts from a supply ramp from zero and runs the
+reset of section 4 before its own cycles. Every bench that contains the register file
+simulates its extraction (capacitance only), with every other block from its
+schematic, estimated wire loads on the routes outside the register file and junction
+areas on every device. The "Source" column says which. The trim rows run on a reduced
+element whose bus carries the whole element's load (every block, the open I/O switch
+with the input source behind it and the wire loads), with the decoder cut down to the
+trim bench's words.
 
 | Row | Figure | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|
-| program_tt | Program C against -0.25 IN, typical | at most 2.5 %FS | 0.251 %FS | tt, IN = +10 uA | extracted register file, other blocks schematic | met |
-| program | Program C against -0.25 IN, every corner | at most 2.5 %FS | 0.522 %FS | ff_hot, IN = +10 uA | extracted register file, other blocks schematic | met |
-| pattern | Six currents through M into A..F and back | at most 2.5 %FS | 0.759 %FS | ff_hot | extracted register file, other blocks schematic | met |
-| transfer_sd_error | Single-transfer signal-dependent error | at most 0.5 %FS | 0.071 %FS | ff_hot | extracted register file, other blocks schematic | met |
-| noise | Per-transfer noise (.noise and kT/C estimate) | at most 30 nA | 28.0 nA | ff_hot | extracted register file, other blocks schematic | met |
-| droop | Held-current droop over 5 us, mixed and same-sign data | at most 1 %FS | 0.135 %FS | ff_hot | extracted register file, other blocks schematic | met |
-| power | Supply power over the program | at most 400 uW | 299.5 uW | tt, IN = -10 uA | extracted register file, other blocks schematic | met |
-| comparator_stability | Auto-zero loop phase margin | at least 60 deg | 93.5 deg | ff_hot | schematic (comparator, DAC, clamp, bias) | met |
-| comparator_offset_trimmed | Offset after trim, 30 mismatch samples | at most 100 nA | 52.5 nA | tt, sample 9 | reduced element, extracted register file, other blocks schematic | met |
-| comparator_offset_untrimmed | Offset before trim, 3 sigma about the mean | reported | -71 to +78 nA | tt, 30 samples | reduced element, extracted register file, other blocks schematic | reported |
-| model_agreement | Model against transistors, program at -10, 0, +10 uA | at most 0.5 %FS | 0.430 %FS | ff_hot | model fitted on extracted register file, against the transistors | met |
+| program_tt | Program C against -0.25 IN, typical | at most 2.5 %FS | 0.264 %FS | tt, IN = +10 uA | extracted register file, other blocks schematic | met |
+| program | Program C against -0.25 IN, every corner | at most 2.5 %FS | 0.488 %FS | ff_hot, IN = +10 uA | extracted register file, other blocks schematic | met |
+| pattern | Six currents through M into A..F and back | at most 2.5 %FS | 0.606 %FS | ff_hot | extracted register file, other blocks schematic | met |
+| transfer_sd_error | Single-transfer signal-dependent error | at most 0.5 %FS | 0.062 %FS | ff_hot | extracted register file, other blocks schematic | met |
+| noise | Per-transfer noise (.noise and kT/C estimate) | at most 30 nA | 28.8 nA | ff_hot | extracted register file, other blocks schematic | met |
+| droop | Held-current droop over 5 us, mixed and same-sign data | at most 1 %FS | 0.144 %FS | ff_hot | extracted register file, other blocks schematic | met |
+| power | Supply power over the program | at most 400 uW | 318.7 uW | tt, IN = -10 uA | extracted register file, other blocks schematic | met |
+| comparator_stability | Auto-zero loop phase margin | at least 60 deg | 93.4 deg | ff_hot | schematic (comparator, DAC, clamp, bias) | met |
+| comparator_offset_trimmed | Offset after trim, 30 mismatch samples | at most 100 nA | 47.5 nA | tt, sample 12 | reduced element, extracted register file, other blocks schematic | met |
+| comparator_offset_untrimmed | Offset before trim, 3 sigma about the mean | reported | -65 to +72 nA | tt, 30 samples | reduced element, extracted register file, other blocks schematic | reported |
+| model_agreement | Model against transistors, program at -10, 0, +10 uA | at most 0.5 %FS | 0.454 %FS | ff_hot | model fitted on extracted register file, against the transistors | met |
 | sar_bench, sar_reset | Trim search testbench failures, unknown outputs after reset | 0 | 0, 0 | Icarus | logic | met |
 | sar_route | Route violations of the trim search, stock flow | 0 | 0 | ihp-sg13g2 | logic, placed and routed by the stock flow | met |
 | sar_slack_slow, sar_slack_fast | Worst slack, 5 % derate | at least 0 ns | 0.382 ns, 0.132 ns | hold | logic, placed and routed by the stock flow | met |
-| program_10mhz | Program at 10 MHz, M written for two cycles (stretch) | at most 2.5 %FS | 1.27 %FS | ff_hot, IN = +10 uA | extracted register file, other blocks schematic | met, gates nothing |
-| sobel | Model's Sobel edge map (stretch) | at most 5 % | 1.89 % | tt | model | met, gates nothing |
-| regfile_sd_error | Each of A to F from +-10 uA and back (signoff/regfile.toml) | at most 0.5 %FS | 0.057 %FS | ff_hot | extracted register file alone | met |
-| model_program | Model's own program error (own row) | at most 2.5 %FS | 0.591 %FS | ff_hot | model | met |
-| droop_under_compares | Droop while another register is compared 25 times (own row) | at most 1 %FS | 0.127 %FS | ff_hot | extracted register file, other blocks schematic | met |
-| program_mismatch | Program over 10 mismatch samples at +-10 uA (own row) | at most 2.5 %FS | 1.24 %FS | tt, IN = -10 uA, sample 3 | extracted register file, other blocks schematic | met |
-| multiplier_ratio | x1/2 + x1/4 against 0.75 x1 (own row) | at most 40 nA | 23.2 nA | ff_hot | schematic (no register file) | met |
-| multiplier_copy_sigma | Sigma of that copy error over 100 samples (own row) | at most 70 nA | 54.9 nA | tt | schematic (no register file) | met |
+| program_10mhz | Program at 10 MHz, M written for two cycles (stretch) | at most 2.5 %FS | 1.34 %FS | ff_hot, IN = +10 uA | extracted register file, other blocks schematic | met, gates nothing |
+| sobel | Model's Sobel edge map (stretch) | at most 5 % | 1.94 % | tt | model | met, gates nothing |
+| regfile_sd_error | Each of A to F from +-10 uA and back (signoff/regfile.toml) | at most 0.5 %FS | 0.045 %FS | ff_hot | extracted register file alone | met |
+| model_program | Model's own program error (own row) | at most 2.5 %FS | 0.455 %FS | ff_hot | model | met |
+| droop_under_compares | Droop while another register is compared 25 times (own row) | at most 1 %FS | 0.156 %FS | ff_hot | extracted register file, other blocks schematic | met |
+| program_mismatch | Program over 10 mismatch samples at +-10 uA (own row) | at most 2.5 %FS | 0.915 %FS | tt, IN = +10 uA, sample 9 | extracted register file, other blocks schematic | met |
+| multiplier_ratio | x1/2 + x1/4 against 0.75 x1 (own row) | at most 40 nA | 20.9 nA | ff_hot | schematic (no register file) | met |
+| multiplier_copy_sigma | Sigma of that copy error over 100 samples (own row) | at most 70 nA | 52.2 nA | tt | schematic (no register file) | met |
 | compare_signs | Wrong signs for +5, +0.5, -0.5 uA (own row) | 0 | 0 | every corner | extracted register file, other blocks schematic | met |
 | idle_park | Bus from park after an idle cycle (own row) | at most 10 mV | 6.0 uV | ff_hot | extracted register file, other blocks schematic | met |
-| trim_over_supply | Trimmed offset at 1.08 and 1.32 V with one and two zero-written registers (own row) | at most 100 nA | 92.5 nA | tt, sample 26 | reduced element, extracted register file, other blocks schematic | met |
-| park_stability | Park driver loop phase margin (own row) | at least 60 deg | 65.5 deg | ff_hot | extracted register file, other blocks schematic | met |
-| park_load | park from vref, every memory at +10 uA, -10 uA and none (own row) | at most 10 mV | 8.77 mV | ff_hot | extracted register file, other blocks schematic | met |
-| hold_under_activity | Held +-10 uA over 10 cycles of M writes and reads (own row) | at most 10 nA | 6.25 nA | ff_hot | extracted register file, other blocks schematic | met |
-| neighbour_write | Held register while its neighbour goes from -10 to +10 uA (own row) | at most 5 nA | 1.13 nA | ff_hot | extracted register file, other blocks schematic | met |
-| io_range | Program at -10 uA, ammeter 20 mV below and above vref (own row) | at most 2.5 %FS | 0.287 %FS | ff_hot, IN = -10 uA, ammeter +20 mV | extracted register file, other blocks schematic | met |
+| trim_over_supply | Trimmed offset at 1.08 and 1.32 V with one and two zero-written registers (own row) | at most 100 nA | 97.5 nA | tt, sample 12 | reduced element, extracted register file, other blocks schematic | met |
+| park_stability | Park driver loop phase margin (own row) | at least 60 deg | 65.9 deg | ff_hot | extracted register file, other blocks schematic | met |
+| fine_reference_stability | vref driver loop phase margin, up to seven fine gates on vref (own row) | at least 60 deg | 69.0 deg | ff_hot, in the reset | extracted register file, other blocks schematic | met |
+| park_load | park from vref, every memory at +10 uA, -10 uA and none (own row) | at most 10 mV | 4.79 mV | ss_cold | extracted register file, other blocks schematic | met |
+| hold_under_activity | Held +-10 uA over 10 cycles of M writes and reads (own row) | at most 10 nA | 6.64 nA | ff_hot | extracted register file, other blocks schematic | met |
+| neighbour_write | Held register while its neighbour goes from -10 to +10 uA (own row) | at most 5 nA | 1.22 nA | ff_hot | extracted register file, other blocks schematic | met |
+| io_range | Program at -10 uA, ammeter 20 mV below and above vref (own row) | at most 2.5 %FS | 0.269 %FS | ss_cold, IN = -10 uA, ammeter -20 mV | extracted register file, other blocks schematic | met |
+| program_power_up | Program at +-10 uA, controller idle for 2 us after the supply ramp, then the reset (own row) | at most 2.5 %FS | 0.495 %FS | ff_hot, IN = +10 uA | extracted register file, other blocks schematic | met |
+| transfer_power_up | A written up and F down -10 to +10 uA in one run after the same start (own row) | at most 0.5 %FS | 0.061 %FS | ff_hot | extracted register file, other blocks schematic | met |
 
 The four planted faults of signoff/zinap.toml are caught: the x1/4 branch built from two
 units fails multiplier_ratio (2,511 nA at ss_cold), register A's fine write switch driven
-by pha fails transfer_sd_error (18.7 %FS) and, as a second entry, the model's own
-program row (64.0 %FS), and trim_half held after the search fails sar_bench (62 failed
+by pha fails transfer_sd_error (36.1 %FS) and, as a second entry, the model's own
+program row (37.0 %FS), and trim_half held after the search fails sar_bench (62 failed
 checks). The layout script with the fine write switch's NMOS tap drawn to the drain side
 of the select switch fails LVS in signoff/regfile.toml. No operating point of the run
 converged by ngspice's transient fallback.

@@ -84,7 +84,7 @@ controller.
    cmp_out       output     comparator decision, high when the net bus current
                             flows into the bus, valid at 195 ns
    trim0..trim3  input      comparator trim code, offset binary (8 is zero)
-   trim_half     input      75 nA half-LSB sink, asserted only during the
+   trim_half     input      half-LSB sink, asserted only during the
                             trim search
    vdd, vss      supply     1.08 to 1.32 V
    ============  =========  ===================================================
@@ -528,7 +528,7 @@ for one compare cycle a bit. Its ports are listed below.
    cmp_out     input      the comparator's decision, taken at the edge that
                           ends each compare cycle
    trim[3:0]   output     DAC code, offset binary (8 is zero)
-   trim_half   output     75 nA sink, asserted during the search only
+   trim_half   output     half-LSB sink, asserted during the search only
    icw_cmp     output     the controller issues the compare word this cycle
    busy        output     search in progress
    done        output     final code held
@@ -542,14 +542,14 @@ The tester sequence is run at 1.20 V and 27 C:
 3. Assert start for one cycle with no memory and no input on the bus.
 4. For each of the next four cycles icw_cmp is high, and the controller
    issues the compare word 0x20000 with nothing else selected. The search
-   tries each bit from the MSB with the 75 nA sink on, and keeps the bit when
+   tries each bit from the MSB with the half-LSB sink on, and keeps the bit when
    cmp_out is low (the net current still flows out of the bus).
 5. After the fourth compare, trim_half is released, done is asserted and the
    final code is held until the next reset or start.
 
-The half-LSB sink centres the search, so the residual after trim lies within
-+-75 nA for an ideal DAC, and within the 100 nA limit with the DAC's 25 nA
-step error.
+For an ideal DAC whose sink is exactly half a step, the sink centres the
+search and the residual after trim lies within +-75 nA. The offset after trim
+of the element on transistors, DAC included, is given in section 4.
 
 The search was checked in three ways, listed below.
 
@@ -558,10 +558,12 @@ The search was checked in three ways, listed below.
    ==========================  ==========================================================
    Check                       Result
    ==========================  ==========================================================
-   Icarus testbench            offsets of +-20, +-130, +74 and -76 nA, two cases with a
-                               25 nA DAC step error and one with start held, run forward
-                               then backward without reset: 0 failures, every residual
-                               within +-75 nA (within 100 nA with the step error)
+   Icarus testbench            offsets of +-20, +-130, +74 and -76 nA, two cases whose
+                               DAC model carries a 25 nA step error and one with start
+                               held, run forward then backward without reset: 0
+                               failures, every residual within +-75 nA (within 100 nA
+                               in the two step-error cases); the testbench's DAC model
+                               has an exact 75 nA half-LSB sink
    Reset test                  power-up with unknown inputs, reset mid-search and after
                                done: no unknown output
    Stock flow                  46 cells, no route violation, worst slack 0.382 ns (slow)

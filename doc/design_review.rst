@@ -46,7 +46,7 @@ Nine findings came from the first review, and the table below holds them.
    * - 4
      - A sign-only search with code 8 as zero truncates, leaving up to one LSB (150 nA).
      - Misses the trimmed offset
-     - A 75 nA sink (trim_half) is on during the search only.
+     - A half-LSB sink (trim_half) is on during the search only.
      - Row comparator_offset_trimmed over 30 samples (60 nA worst of 30 samples). The SystemVerilog search and its cases are not built yet.
    * - 5
      - Output conductance was in no error line: 0.55 uA per transfer at 11 uS uncascoded.

@@ -193,11 +193,11 @@ shell iverilog -g2012 -o zinap_trim_sar.vvp $ROOT/rtl/zinap_trim_sar.sv
 * gives code 8 with the search sink off, for the untrimmed offset. Runs 1 and 2
 * keep the code at 1.08 V and 1.32 V with A selected in the first case and A
 * and B in the second.
-* The search leaves the flip within 75 nA and one DAC step error of zero, and
-* the flip at code 8 within a step error of the trimmed flip plus
-* (code - 8) x 150 nA. The trimmed flip is bisected in 5 steps over +-80 nA and
-* the flip at code 8 in 4 over +-40 nA (5 nA each). The supply cases take 3
-* steps over +-40 nA (10 nA), each centred on the nearest case already
+* With an ideal DAC and an exact half-LSB sink the search leaves the flip within
+* 75 nA of zero, and the flip at code 8 lies within a step error of the trimmed
+* flip plus (code - 8) x 150 nA. The trimmed flip is bisected in 5 steps over
+* +-80 nA and the flip at code 8 in 4 over +-40 nA (5 nA each). The supply cases
+* take 3 steps over +-40 nA (10 nA), each centred on the nearest case already
 * measured: 1.08 V with A 30 nA below the trimmed flip, with A and B 30 nA below
 * that (what a zero-written register adds at tt), 1.32 V with A on the trimmed
 * flip and with A and B on 1.32 V with A.

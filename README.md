@@ -52,7 +52,7 @@ sizes cite the gm/ID, switch and gate-delay tables in `tables/`, which
 | zinap_regfile | spice/zinap_regfile.sp, layout/zinap_regfile.py | registers A to F on one bus, drawn, with a TopMetal1 shield between neighbouring cells |
 | zinap_multiplier | spice/zinap_multiplier.sp | S2I memory of four units with x1/2 and x1/4 copies of both memories, units of 96 um2 (NMOS) and 52 um2 (PMOS) for matching |
 | zinap_comparator | spice/zinap_comparator.sp | two capacitor-coupled auto-zeroed inverters, bus reset to park during auto-zero |
-| zinap_trim_dac | spice/zinap_trim_dac.sp | offset-binary 4-bit DAC of 150 nA (code 8 = zero), 75 nA search sink |
+| zinap_trim_dac | spice/zinap_trim_dac.sp | offset-binary 4-bit DAC of 150 nA (code 8 = zero), half-LSB search sink |
 | zinap_bias | spice/zinap_bias.sp | vref and park, each from an error amplifier on a replica of Mf driving class-AB followers, DAC references, and vcn and vcp from their own branches of the 10 uA ibias |
 | zinap_io_switch | spice/zinap_io_switch.sp | S_IO transmission gate |
 | zinap_bus_clamp | spice/zinap_bus_clamp.sp | weak-inversion clamps that hold the bus within about 0.3 V of park in compares, and the switch that parks the idle bus |

@@ -749,16 +749,17 @@ section 4, and the 10 MHz stretch row is met with M written for two cycles.
    * - Item
      - State
    * - CI time
-     - 188 CPU-minutes in the run of section 4 against at most 180 for a
-       two-core CI, all of it the element's benches against their 120 (README,
-       section 2.2, and design notes, 10.7)
+     - 295 CPU-minutes in the run of section 4 against at most 180 for a
+       two-core CI, all but about 3 of them the element's benches against
+       their 120 (README, section 2.2, and design notes, 10.7 and 13.6)
    * - Trim bench time
-     - about 65 CPU-minutes for its 30 runs in CI against about 30 (design
+     - about 91 CPU-minutes for its 30 runs in CI against about 30 (design
        notes, 12.6)
    * - Register zero error in a compare
      - about -25 nA a register at 1.08 V and tt, and -35 to -45 nA at fs,
-       0 C, 1.08 V, against 20 nA (design notes, 12.3). The trim over supply
-       reads 92.5 nA over 30 samples at tt with the halved fine write switch.
+       0 C, 1.08 V, against 20 nA (design notes, 12.3, before the power-up
+       reset). The trim over supply reads 97.5 nA over 30 samples at tt in
+       the run of section 4.
        One memory a compare, with the tester trimming on a zero-written
        register, is not built.
    * - M's phase A

@@ -192,7 +192,7 @@ the operating point is 663 mV at tt, 495 mV at ss_cold and 850 mV at ff_hot.
 =============================
 
 The characteristics below come from the clean-clone CI run of commit
-b49f8b3 on 2026-12-21 (``.ci/run``, which runs ``signoff run`` on both
+84f5efe on 2026-12-21 (``.ci/run``, which runs ``signoff run`` on both
 configurations, and both ended in SIGNOFF PASS). Every transient bench starts
 from a supply ramp from zero and runs the reset of section 3. Each figure is
 the worst over the corners, inputs and samples of its row. The corners are tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, 0 C,
@@ -460,7 +460,7 @@ parts that no row of the specification covers.
 =================
 
 The curves below were drawn by ``make figures`` from the logs of the
-clean-clone run of section 4 (commit b49f8b3), and the Sobel maps from a
+clean-clone run of section 4 (commit 84f5efe), and the Sobel maps from a
 ``signoff sim`` run of the Sobel bench on the same commit. The register file
 is extracted from its layout (capacitance only), every other block comes from
 its schematic, and devices are nominal unless a caption says otherwise. Each
@@ -749,11 +749,11 @@ section 4, and the 10 MHz stretch row is met with M written for two cycles.
    * - Item
      - State
    * - CI time
-     - 295 CPU-minutes in the run of section 4 against at most 180 for a
+     - 298.5 CPU-minutes in the run of section 4 against at most 180 for a
        two-core CI, all but about 3 of them the element's benches against
        their 120 (README, section 2.2, and design notes, 10.7 and 13.6)
    * - Trim bench time
-     - about 91 CPU-minutes for its 30 runs in CI against about 30 (design
+     - about 90 CPU-minutes for its 30 runs in CI against about 30 (design
        notes, 12.6)
    * - Register zero error in a compare
      - about -25 nA a register at 1.08 V and tt, and -35 to -45 nA at fs,

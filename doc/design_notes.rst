@@ -2798,13 +2798,14 @@ tt rose from 299.5 uW to 318.7 uW with the vref_m replica's 10 uA removed.
 13.5 Rows after the reset
 -------------------------
 
-The rows below come from the clean-clone CI run of commit b49f8b3, in which
+The rows below come from the clean-clone CI run of commit 84f5efe, in which
 every transient bench started from the supply ramp and the reset, and both
-configurations ended in SIGNOFF PASS. The worst of each row at each corner is
+configurations ended in SIGNOFF PASS. The run of b49f8b3, with the same
+circuits and benches, printed the same figures. The worst of each row at each corner is
 given in the table below, beside its worst in the clean-clone run of commit
 b0a869c, which started from the operating point.
 
-.. table:: Rows from power-up, CI run of b49f8b3
+.. table:: Rows from power-up, CI run of 84f5efe
 
    ===================  =========  =========  =========  ===============
    Row                  tt         ss_cold    ff_hot     b0a869c, worst
@@ -2825,3 +2826,42 @@ higher than the transistors at IN = -10 uA (43 nA in the run of b0a869c), so
 model_agreement keeps 0.046 %FS of margin. trim_over_supply reads 97.5 nA
 over the 30 samples at tt (92.5 nA before), and comparator_offset_trimmed
 47.5 nA (52.5 nA before). No log of the run holds a transient fallback.
+
+13.6 Cost of the reset
+----------------------
+
+Every transient bench now simulates the 0.2 us ramp and the 1 us reset ahead
+of its own cycles, six cycles at 5 MHz in which the phases stand still, and
+the two power-up rows add nine runs with a further 2 us of idle controller.
+The clean-clone run of commit 84f5efe took 298.5 CPU-minutes (42.0 minutes
+on 8 cores). To tell the reset's cost from the machine's, the clean-clone run
+of commit cc23ff7, whose circuits and benches are those of b0a869c, was
+repeated on the same machine straight after it: 264.5 CPU-minutes
+(38.0 minutes), with both configurations in SIGNOFF PASS, against the
+188 CPU-minutes that b0a869c took on the machine that ran it earlier. The
+shares below are estimated as in the README, section 2.2, for both runs.
+
+.. table:: CPU-minutes before and after the reset, same machine
+
+   ====================================  =======  =======  ======
+   Bench                                 cc23ff7  84f5efe  Change
+   ====================================  =======  =======  ======
+   trim                                  87.4     90.1     +2.7
+   program                               72.7     87.0     +14.3
+   multiplier                            7.2      11.6     +4.4
+   program_power_up (new)                         7.7      +7.7
+   transfer_power_up (new)                        5.5      +5.5
+   fine_loop (new)                                0.8      +0.8
+   hold                                  6.9      8.0      +1.1
+   every other bench and fault           90.3     87.8     -2.5
+   whole CI (make test)                  264.5    298.5    +34.0
+   ====================================  =======  =======  ======
+
+The other benches move by up to 1.6 CPU-minutes either way, which is the
+spread of these estimates from one run to the next (the model bench printed
+14.9 and 13.3 CPU-minutes of its own decks in the two runs). The program took
+20 % more, and its deck runs the 1.2 us of ramp and reset under the same 2 ns
+step limit as its cycles; the multiplier took 61 % more, and each of its 103
+short runs carries the same 1.2 us. The reset's length was not cut to save CPU: 0.75 us
+came within 1.6 nA of 2 us in the program (note 13.3), and the reset is the
+controller's, which every bench runs as the chip does.

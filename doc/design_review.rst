@@ -111,7 +111,7 @@ numbered apart from the review findings.
      - After a supply ramp every fine gate sits at vdd, and one clear word left each memory without J (program 37 %FS at ss_cold).
      - Blocks the function
      - vref buffered for the fine references; the reset holds the clear word in phase A for 1 us (design notes, 13).
-     - Own rows program_power_up and transfer_power_up, met.
+     - Own rows program_power_up (0.495 %FS worst) and transfer_power_up (0.061 %FS worst), met in the clean-clone run of 84f5efe, with fine_reference_stability (69.0 degrees).
 
 
 3. Second review

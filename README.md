@@ -63,8 +63,8 @@ sizes cite the gm/ID, switch and gate-delay tables in `tables/`, which
 
 ## 2. Results
 
-The figures below come from `make test` on a clean clone of commit b49f8b3 on
-2026-12-21 (`.ci/run` with an empty HOME and ../shared beside the clone, 41.3 minutes
+The figures below come from `make test` on a clean clone of commit 84f5efe on
+2026-12-21 (`.ci/run` with an empty HOME and ../shared beside the clone, 42.0 minutes
 on 8 cores). It runs `signoff run` on signoff/regfile.toml and on signoff/zinap.toml
 side by side, and both end in SIGNOFF PASS. The worst value over the row's corners,
 inputs and samples is shown, with where it fell. The datasheet
@@ -145,46 +145,53 @@ in `signoff/pending`.
 
 ### 2.2 CI time
 
-The run above took 188 CPU-minutes (user and system time of `make test` under
+The run above took 298.5 CPU-minutes (user and system time of `make test` under
 `/usr/bin/time`, which `.ci/run` prints), against at most 180 for a CI machine with two
-cores and a 120-minute limit (aim 120), and all of it is the element's benches, against
-their 120. It is over, and the item ci_cpu stands on the pending list with the attempts
-of design notes 10.7. A second clean-clone run of aba7fc4 (the circuits and benches of b0a869c)
-pinned to two cores with taskset, as a two-core CI machine would run it, took
-233 CPU-minutes and 118.5 minutes of wall time, 1.5 minutes inside the 120-minute
-limit, and both configurations ended in SIGNOFF PASS again. On two cores the same
-work cost about a quarter more CPU than on eight, which was not traced. The
-installs, the unit tests and the layout took 0.75 CPU-minutes
-of it in a separate clean clone. The model and Sobel benches and the model's fault
-print the CPU seconds of their own decks, which are used as printed. The other shares
-were estimated from the wall time of each ngspice run in that run, scaled to the rest
-of the measured total (by 0.945), because signoff records no CPU time.
+cores and a 120-minute limit (aim 120), and all but about 3 of them are the element's
+benches, against their 120. It is over, and the item ci_cpu stands on the pending list.
+On two cores the run would need at least 149 minutes of wall time, so a two-core CI
+machine would stop it at its 120-minute limit. The installs, the unit tests and the
+layout took 1.0 CPU-minute and the trim search's stock flow 2.3 in a separate clean
+clone of the same commit. The model and Sobel benches and the model's fault print the
+CPU seconds of their own decks, which are used as printed. The other shares were
+estimated from the wall time of each run folder in the run above, scaled to the rest of
+the measured total (by 0.917), because signoff records no CPU time.
 
 | Bench | Runs | CPU-minutes | Share |
 |---|---|---|---|
-| trim | 30 | 65.2 | 35 % |
-| program | 74 | 52.0 | 28 % |
-| model | 3 (15 decks) | 11.0 | 6 % |
-| fault fine_write_on_pha_model (model_program) | 3 (15 decks) | 10.1 | 5 % |
-| fault fine_write_on_pha (transfer_sd_error) | 3 | 5.7 | 3 % |
-| multiplier | 103 | 5.7 | 3 % |
-| droop | 1 | 5.6 | 3 % |
-| hold | 3 | 5.6 | 3 % |
-| transfer | 3 | 5.2 | 3 % |
-| pattern | 3 | 5.1 | 3 % |
-| regfile (signoff/regfile.toml) | 3 | 3.9 | 2 % |
-| io_range | 6 | 3.2 | 2 % |
-| compare | 3 | 2.1 | 1 % |
-| droop_compare | 1 | 2.0 | 1 % |
-| sobel | 1 (2 decks) | 1.7 | 1 % |
-| sar_flow | 1 | 1.6 | 1 % |
-| installs, unit tests and layout | | 0.8 | 0 % |
-| noise | 3 | 0.6 | 0 % |
-| park_loop | 3 | 0.4 | 0 % |
-| fault x4_branch_two_units (multiplier_ratio) | 3 | 0.2 | 0 % |
+| trim | 30 | 90.1 | 30 % |
+| program | 74 | 87.0 | 29 % |
+| fault fine_write_on_pha_model (model_program) | 3 (15 decks) | 13.9 | 5 % |
+| model | 3 (15 decks) | 13.3 | 4 % |
+| fault fine_write_on_pha (transfer_sd_error) | 3 | 11.9 | 4 % |
+| multiplier | 103 | 11.6 | 4 % |
+| pattern | 3 | 8.0 | 3 % |
+| hold | 3 | 8.0 | 3 % |
+| transfer | 3 | 7.9 | 3 % |
+| program_power_up | 6 | 7.7 | 3 % |
+| droop | 1 | 7.0 | 2 % |
+| regfile (signoff/regfile.toml, with its DRC, LVS and extraction) | 3 | 6.8 | 2 % |
+| transfer_power_up | 3 | 5.5 | 2 % |
+| io_range | 6 | 5.5 | 2 % |
+| compare | 3 | 3.0 | 1 % |
+| droop_compare | 1 | 2.5 | 1 % |
+| sobel | 1 (2 decks) | 2.4 | 1 % |
+| sar_flow | 1 | 2.3 | 1 % |
+| installs, unit tests and layout | | 1.0 | 0 % |
+| noise | 3 | 0.8 | 0 % |
+| fault x4_branch_two_units (multiplier_ratio) | 3 | 0.8 | 0 % |
+| fine_loop | 3 | 0.8 | 0 % |
+| park_loop | 3 | 0.6 | 0 % |
+| fault fine_tap_on_drain (LVS), fault trim_half_held (sar_bench), sar_bench | 3 | 0.1 | 0 % |
 | comparator | 3 | 0.1 | 0 % |
-| fault fine_tap_on_drain (LVS), fault trim_half_held (sar_bench), sar_bench | 3 | 0.0 | 0 % |
-| whole CI (make test) | | 188 | 100 % |
+| whole CI (make test) | | 298.5 | 100 % |
+
+A clean-clone run of commit cc23ff7 (the circuits and benches of b0a869c, before the
+power-up reset) on the same machine took 264.5 CPU-minutes, against 188 for b0a869c on
+the machine that ran it earlier. The reset ahead of every transient, the vref driver
+and the three new own rows therefore cost about 34 CPU-minutes, most of it in the
+program (about 14 more), the two power-up rows (13) and the multiplier (4), and the
+rest of the rise is the machine's (design notes, 13.6).
 
 The earlier clean-clone run of bbbb9d1 took 392 CPU-minutes. The ICW now reaches the
 decoder through 1 kohm from 1 ns edges in place of the bench's inverter pairs, and the

@@ -2862,6 +2862,6 @@ spread of these estimates from one run to the next (the model bench printed
 14.9 and 13.3 CPU-minutes of its own decks in the two runs). The program took
 20 % more, and its deck runs the 1.2 us of ramp and reset under the same 2 ns
 step limit as its cycles; the multiplier took 61 % more, and each of its 103
-short runs carries the same 1.2 us. The reset's length was not cut to save CPU: 0.75 us
-came within 1.6 nA of 2 us in the program (note 13.3), and the reset is the
-controller's, which every bench runs as the chip does.
+short runs carries the same 1.2 us. The reset's length was not cut to save
+CPU: 0.75 us came within 1.6 nA of 2 us in the program (note 13.3), and the
+reset is the controller's, which every bench runs as the chip does.

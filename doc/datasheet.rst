@@ -558,12 +558,11 @@ The search was checked in three ways, listed below.
    ==========================  ==========================================================
    Check                       Result
    ==========================  ==========================================================
-   Icarus testbench            offsets of +-20, +-130, +74 and -76 nA, two cases whose
-                               DAC model carries a 25 nA step error and one with start
-                               held, run forward then backward without reset: 0
-                               failures, every residual within +-75 nA (within 100 nA
-                               in the two step-error cases); the testbench's DAC model
-                               has an exact 75 nA half-LSB sink
+   Icarus testbench            on the testbench's own DAC model (an exact 75 nA sink):
+                               offsets of +-20, +-130, +74 and -76 nA, two cases with a
+                               25 nA step error and one with start held, run forward
+                               then backward without reset: 0 failures, every residual
+                               within +-75 nA (within 100 nA with the step error)
    Reset test                  power-up with unknown inputs, reset mid-search and after
                                done: no unknown output
    Stock flow                  46 cells, no route violation, worst slack 0.382 ns (slow)

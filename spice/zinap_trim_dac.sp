@@ -88,7 +88,7 @@ XMcas      dac      cas_gate sink    vss sg13_lv_nmos w=4u   l=0.5u as=1.36p ad=
 * ------------------------------------------------------------------------------
 * half-LSB sink for the search
 * ------------------------------------------------------------------------------
-* two units in series, half of one unit's W/L, for the half-LSB sink
+* two units in series: half of one unit's W/L
 XMhalf_a half vbn_dac half_mid vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMhalf_b half_mid vbn_dac vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMswh_n half trim_half   sink vss sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -186,12 +186,8 @@ the measured total (by 0.917), because signoff records no CPU time.
 | comparator | 3 | 0.1 | 0 % |
 | whole CI (make test) | | 298.5 | 100 % |
 
-A clean-clone run of commit cc23ff7 (the circuits and benches of b0a869c, before the
-power-up reset) on the same machine took 264.5 CPU-minutes, against 188 for b0a869c on
-the machine that ran it earlier. The reset ahead of every transient, the vref driver
-and the three new own rows therefore cost about 34 CPU-minutes, most of it in the
-program (about 14 more), the two power-up rows (13) and the multiplier (4), and the
-rest of the rise is the machine's (design notes, 13.6).
+The power-up reset and its three own rows cost about 34 of these CPU-minutes, measured
+against the tree before them on the same machine (design notes, 13.6).
 
 The earlier clean-clone run of bbbb9d1 took 392 CPU-minutes. The ICW now reaches the
 decoder through 1 kohm from 1 ns edges in place of the bench's inverter pairs, and the

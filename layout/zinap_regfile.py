@@ -43,8 +43,13 @@ CELL_WIDTH   = 69.0
 CELL_HEIGHT  = 38.2
 REGISTERS    = "abcdef"
 
+# The two plates' Metal5 bottom plates are both wider than 10 um and run side
+# by side for 27 um, so they keep 0.6 um apart (Mn.f): 1.8 um from MIM to MIM.
 COARSE_MIM   = (0.6, 0.6, 26.6, 26.6)
-FINE_MIM     = (28.1, 0.6, 65.1, 37.6)
+FINE_MIM     = (28.4, 0.6, 65.4, 37.6)
+# the fine plate's Vmim array sits 0.2 um left of centre, so that its
+# TopMetal1 keeps 1.64 um from the shield
+FINE_VIA_SHIFT = -0.2
 
 N_TOP        = 10.0
 P_BOTTOM     = 18.2
@@ -71,7 +76,7 @@ RISER_X      = {"vss": 1.5, "gc": 5.6, "gf": 22.5, "vdd": 26.3}
 
 # vdd shield on TopMetal1 between the fine plate and the next cell's coarse
 # plate, at the TopMetal1 width and spacing of 1.64 um
-SHIELD_X     = (66.6, 68.3)
+SHIELD_X     = (66.65, 68.33)
 
 # ------------------------------------------------------------------------------
 # devices: name, type, x, W per finger, L, fingers, net of each diffusion column
@@ -207,22 +212,24 @@ def tap(cell, kind, x0):
 
 
 # ------------------------------------------------------------------------------
-# MIM capacitor as the kit's cap_cmim draws it
+# MIM capacitor as the kit's cap_cmim draws it; shift moves the Vmim array and
+# its TopMetal1 off centre along x
 # ------------------------------------------------------------------------------
-def mim(cell, x0, y0, x1, y1):
+def mim(cell, x0, y0, x1, y1, shift=0.0):
     rect(cell, MIM, x0, y0, x1, y1)
     pitch, inset, size = 1.26, 0.36, 0.42
     count_x = int((x1 - x0 - 2 * inset + 0.84) / pitch + 1e-6)
     count_y = int((y1 - y0 - 2 * inset + 0.84) / pitch + 1e-6)
-    offset_x = snap((x1 - x0 - (count_x * pitch - 0.84 + 2 * inset)) / 2)
+    offset_x = snap((x1 - x0 - (count_x * pitch - 0.84 + 2 * inset)) / 2 + shift)
     offset_y = snap((y1 - y0 - (count_y * pitch - 0.84 + 2 * inset)) / 2)
+    first_x, first_y = x0 + inset + offset_x, y0 + inset + offset_y
     for i in range(count_x):
         for j in range(count_y):
-            vx = x0 + inset + offset_x + i * pitch
-            vy = y0 + inset + offset_y + j * pitch
+            vx = first_x + i * pitch
+            vy = first_y + j * pitch
             rect(cell, VMIM, vx, vy, vx + size, vy + size)
-    rect(cell, TOPMETAL1, x0 + inset + offset_x - 0.42, y0 + inset + offset_y - 0.42,
-         x1 - inset - offset_x + 0.42, y1 - inset - offset_y + 0.42)
+    rect(cell, TOPMETAL1, first_x - 0.42, first_y - 0.42,
+         first_x + (count_x - 1) * pitch + size + 0.42, first_y + (count_y - 1) * pitch + size + 0.42)
 
 
 def plate_via(cell, x, y):
@@ -304,11 +311,11 @@ def register_cell():
 
     # hold capacitors: coarse plate on vss, fine plate on vdd
     mim(cell, *COARSE_MIM)
-    mim(cell, *FINE_MIM)
-    rect(cell, METAL5, 0.0, 0.0, 27.2, 27.2)
-    rect(cell, METAL5, 0.9, 27.2, 2.1, 29.0)
-    rect(cell, METAL5, 27.5, 0.0, CELL_WIDTH - 0.3, CELL_HEIGHT)
-    rect(cell, METAL5, 25.6, 28.0, 27.5, 29.2)
+    mim(cell, *FINE_MIM, shift=FINE_VIA_SHIFT)
+    rect(cell, METAL5, 0.0, 0.0, COARSE_MIM[2] + 0.6, COARSE_MIM[3] + 0.6)
+    rect(cell, METAL5, 0.9, COARSE_MIM[3] + 0.6, 2.1, 29.0)
+    rect(cell, METAL5, FINE_MIM[0] - 0.6, 0.0, CELL_WIDTH - 0.6, CELL_HEIGHT)
+    rect(cell, METAL5, 25.6, 28.0, FINE_MIM[0] - 0.6, 29.2)
     via_stack(cell, RISER_X["vss"], riser_top["vss"], 4, 5)
     via_stack(cell, RISER_X["vdd"], riser_top["vdd"], 4, 5)
 

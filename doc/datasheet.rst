@@ -192,7 +192,7 @@ the operating point is 663 mV at tt, 495 mV at ss_cold and 850 mV at ff_hot.
 =============================
 
 The characteristics below come from the clean-clone CI run of commit
-84f5efe on 2026-12-21 (``.ci/run``, which runs ``signoff run`` on both
+a9ce2c3 on 2026-12-24 (``.ci/run``, which runs ``signoff run`` on both
 configurations, and both ended in SIGNOFF PASS). Every transient bench starts
 from a supply ramp from zero and runs the reset of section 3. Each figure is
 the worst over the corners, inputs and samples of its row. The corners are tt (1.20 V, 27 C), ss_cold (ss, 1.08 V, 0 C,
@@ -223,13 +223,13 @@ whole element's load, with the decoder cut down to the trim bench's words.
    * - Program error
      - 5 MHz, corners
      - <= 2.5 %FS
-     - 0.488 %FS
+     - 0.487 %FS
      - ff_hot, IN = +10 uA
      - extracted
    * - Program error, mismatch
      - 10 samples, +-10 uA
      - <= 2.5 %FS
-     - 0.915 %FS
+     - 0.901 %FS
      - tt, IN = +10 uA, sample 9
      - extracted
    * - Program error (stretch)
@@ -247,7 +247,7 @@ whole element's load, with the decoder cut down to the trim bench's words.
    * - Program error after power-up
      - controller idle 2 us, then the reset, +-10 uA
      - <= 2.5 %FS
-     - 0.495 %FS
+     - 0.496 %FS
      - ff_hot, IN = +10 uA
      - extracted
    * - Register pattern
@@ -259,7 +259,7 @@ whole element's load, with the decoder cut down to the trim bench's words.
    * - Transfer signal-dependent error
      - +-10 uA
      - <= 0.5 %FS
-     - 0.062 %FS
+     - 0.063 %FS
      - ff_hot
      - extracted
    * - Transfers after power-up
@@ -460,7 +460,7 @@ parts that no row of the specification covers.
 =================
 
 The curves below were drawn by ``make figures`` from the logs of the
-clean-clone run of section 4 (commit 84f5efe), and the Sobel maps from a
+clean-clone run of section 4 (commit a9ce2c3), and the Sobel maps from a
 ``signoff sim`` run of the Sobel bench on the same commit. The register file
 is extracted from its layout (capacitance only), every other block comes from
 its schematic, and devices are nominal unless a caption says otherwise. Each
@@ -474,8 +474,8 @@ largest at ff_hot, 0.25 %FS at zero input and 0.49 %FS at +10 uA.
 
 The single-transfer error against IN carries an offset that depends on the
 corner (about +7 nA at tt, +23 nA at ss_cold and -26 nA at ff_hot at zero
-input), and it moves by at most 6.2 nA from that value over the full scale
-(0.062 %FS, at ff_hot).
+input), and it moves by at most 6.3 nA from that value over the full scale
+(0.063 %FS, at ff_hot).
 
 .. image:: zinap_transfer.png
    :alt: Single-transfer error against IN at tt, ss_cold and ff_hot
@@ -633,14 +633,14 @@ hold after which M's x1 read has moved by 20 nA at its fitted rate.
      - -55.4, -19.1, -4.6 nA
    * - M g at x1/2, x1/4
      - -0.050, -0.094 %
-     - -0.026, -0.051 %
-     - -0.177, -0.344 %
+     - -0.027, -0.051 %
+     - -0.177, -0.343 %
    * - Noise sigma
      - 25.7 nA
      - 23.1 nA
      - 28.8 nA
    * - Register droop rate
-     - 1.22 nA/us
+     - 1.21 nA/us
      - 0.63 nA/us
      - 2.00 nA/us
    * - M droop rate
@@ -657,7 +657,7 @@ hold after which M's x1 read has moved by 20 nA at its fitted rate.
      - 55.8 nA
    * - Agreement with transistors
      - 0.089 %FS
-     - 0.016 %FS
+     - 0.015 %FS
      - 0.454 %FS
    * - Model's own program error
      - 0.241 %FS
@@ -748,8 +748,8 @@ section 4, and the 10 MHz stretch row is met with M written for two cycles.
    * - Item
      - State
    * - CI time
-     - 298.5 CPU-minutes in the run of section 4 against at most 180 for a
-       two-core CI, all but about 3 of them the element's benches against
+     - 285.4 CPU-minutes in the run of section 4 (298.5 in that of 84f5efe)
+       against at most 180 for a two-core CI, all but about 3 of them the element's benches against
        their 120 (README, section 2.2, and design notes, 10.7 and 13.6)
    * - Trim bench time
      - about 90 CPU-minutes for its 30 runs in CI against about 30 (design

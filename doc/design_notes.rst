@@ -478,6 +478,32 @@ over the three corners, limit 30 nA) and the droop 0.15 %FS at ff_hot
 ``droop --corner ff_hot``). Both benches now need the extraction and fail with
 ``--schematic``.
 
+3.5 Metal5 between the plates
+-----------------------------
+
+The Metal5 bottom plates of the coarse and fine MIMs are both wider than 10 um
+and run side by side over 27 um, inside a cell and across the edge to the next
+cell, so Mn.f asks for 0.6 um between them. The fine MIM (37 um square) starts
+1.8 um from the coarse MIM, and its Metal5 ends 0.6 um short of the cell edge.
+Its Vmim array sits 0.2 um left of centre, so that its TopMetal1 stays 1.68 um
+from the shield, which is 1.68 um wide and 1.67 um from the next cell's coarse
+TopMetal1. The extraction of commit a9ce2c3 (``signoff extract
+signoff/regfile.toml zinap_regfile``) gives 1.72 fF between a register's own
+coarse and fine top plates.
+
+The kit's KLayout deck as installed does not report Mn.e or Mn.f between two
+lines that are both over the rule's width (an open issue of the kit, "Mn.{e,f}:
+doesn't account for spacing between metals that reach width threshold"). It
+measures each metal against its own wide part. On a test layout with two
+20 um Metal5 plates 0.3 um apart, and a 20 um plate 0.3 um from a 1 um line,
+the kit's run_drc.py reports M5.f for the second pair only. signoff's drc runs
+that deck, so neither signoff nor CI checks these two rules between two such
+lines, the plates among them. A KLayout space check with projection, which
+takes each metal's pairs closer than the rule over more than its run and keeps
+those beside a part over its width, was run once on the layout of commit
+a9ce2c3, outside CI, and found none on Metal1 to Metal5. The kit's deck
+(run_drc.py without density) reports no error on the same layout.
+
 
 4. Crossed corners
 ==================
@@ -959,8 +985,9 @@ The extraction gave 1.74 fF between a register's fine top plate and the next
 register's coarse top plate, whose TopMetal1 edges faced each other 2.1 um
 apart. In the hold bench with the new bias block and this layout, register A
 moved -20.6 nA at tt when B was written from -10 to +10 uA (commit 6a8b906). A
-TopMetal1 strip of 1.7 um on vdd, 1.7 um from each plate, now stands between
-them, with a column of TopVia1 onto the fine plate's Metal5 bottom plate. It
+TopMetal1 strip on vdd, 1.68 um wide and at least 1.67 um from each plate,
+now stands between them, with a column of TopVia1 onto the fine plate's Metal5
+bottom plate (note 3.5 gives the plates' present places). It
 widens the cell from 66.0 to 69.0 um, so the register file is 414.0 um by 38.2
 um, 15,834 um2 as LVS reports it (15,146 um2 before), against the plan's
 14,000 um2.
@@ -998,7 +1025,7 @@ nets of two different registers.
 .. table:: Extracted couplings onto register A's fine gate
 
    ==============================  ============  ============
-   Coupling                        Before        Now
+   Coupling                        Before        At 7bd6326
    ==============================  ============  ============
    B's coarse plate (xb_gc)        1.74 fF       not listed
    wb_a                            31 aF         110 aF
@@ -1007,9 +1034,10 @@ nets of two different registers.
    A's own coarse plate (xa_gc)    1.79 fF       1.79 fF
    ==============================  ============  ============
 
-A's own coarse plate still couples 1.79 fF across the 1.5 um between the two
-plates of one cell. It is written in the same cycle as the fine gate is
-sampled, so it is part of every register's transfer and is not shielded.
+A's own coarse plate coupled 1.79 fF across the 1.5 um then between the two
+plates of one cell (1.72 fF across 1.8 um in the present layout, note 3.5). It
+is written in the same cycle as the fine gate is sampled, so it is part of
+every register's transfer and is not shielded.
 
 In the hold bench A holds +10 uA and B is written from -10 to +10 uA. A then
 moved 0.72 nA at tt, 0.40 nA at ss_cold and 1.04 nA at ff_hot

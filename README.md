@@ -63,8 +63,8 @@ sizes cite the gm/ID, switch and gate-delay tables in `tables/`, which
 
 ## 2. Results
 
-The figures below come from `make test` on a clean clone of commit 84f5efe on
-2026-12-21 (`.ci/run` with an empty HOME and ../shared beside the clone, 42.0 minutes
+The figures below come from `make test` on a clean clone of commit a9ce2c3 on
+2026-12-24 (`.ci/run` with an empty HOME and ../shared beside the clone, 40.4 minutes
 on 8 cores). It runs `signoff run` on signoff/regfile.toml and on signoff/zinap.toml
 side by side, and both end in SIGNOFF PASS. The worst value over the row's corners,
 inputs and samples is shown, with where it fell. The datasheet
@@ -82,9 +82,9 @@ trim bench's words.
 | Row | Figure | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|---|
 | program_tt | Program C against -0.25 IN, typical | at most 2.5 %FS | 0.264 %FS | tt, IN = +10 uA | extracted register file, other blocks schematic | met |
-| program | Program C against -0.25 IN, every corner | at most 2.5 %FS | 0.488 %FS | ff_hot, IN = +10 uA | extracted register file, other blocks schematic | met |
+| program | Program C against -0.25 IN, every corner | at most 2.5 %FS | 0.487 %FS | ff_hot, IN = +10 uA | extracted register file, other blocks schematic | met |
 | pattern | Six currents through M into A..F and back | at most 2.5 %FS | 0.606 %FS | ff_hot | extracted register file, other blocks schematic | met |
-| transfer_sd_error | Single-transfer signal-dependent error | at most 0.5 %FS | 0.062 %FS | ff_hot | extracted register file, other blocks schematic | met |
+| transfer_sd_error | Single-transfer signal-dependent error | at most 0.5 %FS | 0.063 %FS | ff_hot | extracted register file, other blocks schematic | met |
 | noise | Per-transfer noise (.noise and kT/C estimate) | at most 30 nA | 28.8 nA | ff_hot | extracted register file, other blocks schematic | met |
 | droop | Held-current droop over 5 us, mixed and same-sign data | at most 1 %FS | 0.144 %FS | ff_hot | extracted register file, other blocks schematic | met |
 | power | Supply power over the program | at most 400 uW | 318.7 uW | tt, IN = -10 uA | extracted register file, other blocks schematic | met |
@@ -100,7 +100,7 @@ trim bench's words.
 | regfile_sd_error | Each of A to F from +-10 uA and back (signoff/regfile.toml) | at most 0.5 %FS | 0.045 %FS | ff_hot | extracted register file alone | met |
 | model_program | Model's own program error (own row) | at most 2.5 %FS | 0.455 %FS | ff_hot | model | met |
 | droop_under_compares | Droop while another register is compared 25 times (own row) | at most 1 %FS | 0.156 %FS | ff_hot | extracted register file, other blocks schematic | met |
-| program_mismatch | Program over 10 mismatch samples at +-10 uA (own row) | at most 2.5 %FS | 0.915 %FS | tt, IN = +10 uA, sample 9 | extracted register file, other blocks schematic | met |
+| program_mismatch | Program over 10 mismatch samples at +-10 uA (own row) | at most 2.5 %FS | 0.901 %FS | tt, IN = +10 uA, sample 9 | extracted register file, other blocks schematic | met |
 | multiplier_ratio | x1/2 + x1/4 against 0.75 x1 (own row) | at most 40 nA | 20.9 nA | ff_hot | schematic (no register file) | met |
 | multiplier_copy_sigma | Sigma of that copy error over 100 samples (own row) | at most 70 nA | 52.2 nA | tt | schematic (no register file) | met |
 | compare_signs | Wrong signs for +5, +0.5, -0.5 uA (own row) | 0 | 0 | every corner | extracted register file, other blocks schematic | met |
@@ -112,7 +112,7 @@ trim bench's words.
 | hold_under_activity | Held +-10 uA over 10 cycles of M writes and reads (own row) | at most 10 nA | 6.64 nA | ff_hot | extracted register file, other blocks schematic | met |
 | neighbour_write | Held register while its neighbour goes from -10 to +10 uA (own row) | at most 5 nA | 1.22 nA | ff_hot | extracted register file, other blocks schematic | met |
 | io_range | Program at -10 uA, ammeter 20 mV below and above vref (own row) | at most 2.5 %FS | 0.269 %FS | ss_cold, IN = -10 uA, ammeter -20 mV | extracted register file, other blocks schematic | met |
-| program_power_up | Program at +-10 uA, controller idle for 2 us after the supply ramp, then the reset (own row) | at most 2.5 %FS | 0.495 %FS | ff_hot, IN = +10 uA | extracted register file, other blocks schematic | met |
+| program_power_up | Program at +-10 uA, controller idle for 2 us after the supply ramp, then the reset (own row) | at most 2.5 %FS | 0.496 %FS | ff_hot, IN = +10 uA | extracted register file, other blocks schematic | met |
 | transfer_power_up | A written up and F down -10 to +10 uA in one run after the same start (own row) | at most 0.5 %FS | 0.061 %FS | ff_hot | extracted register file, other blocks schematic | met |
 
 The four planted faults of signoff/zinap.toml are caught: the x1/4 branch built from two
@@ -143,19 +143,29 @@ register file's area target of 14,000 um2, because two square plates of 26 and 3
 tighter (design notes, 3.1) and the shield adds 3.0 um a cell (design notes, 7.4). It is listed
 in `signoff/pending`.
 
+The kit's deck as installed does not report Mn.e or Mn.f (the wider spacing beside a wide
+line) between two lines that are both over the rule's width, so neither signoff nor CI checks
+the 0.6 um that Mn.f asks between the two hold plates' Metal5. A KLayout space check of the
+layout of commit a9ce2c3, run once outside CI, found no such pair on Metal1 to Metal5
+(design notes, 3.5).
+
 ### 2.2 CI time
 
-The run above took 298.5 CPU-minutes (user and system time of `make test` under
-`/usr/bin/time`, which `.ci/run` prints), against at most 180 for a CI machine with two
-cores and a 120-minute limit (aim 120), and all but about 3 of them are the element's
-benches, against their 120. It is over, and the item ci_cpu stands on the pending list.
-On two cores the run would need at least 149 minutes of wall time, so a two-core CI
-machine would stop it at its 120-minute limit. The installs, the unit tests and the
-layout took 1.0 CPU-minute and the trim search's stock flow 2.3 in a separate clean
-clone of the same commit. The model and Sobel benches and the model's fault print the
+The run above took 285.4 CPU-minutes (user and system time of `make test` under
+`/usr/bin/time`, which `.ci/run` prints) and 40.4 minutes on 8 cores, against at most 180
+for a CI machine with two cores and a 120-minute limit (aim 120), and all but about 3 of
+them are the element's benches, against their 120. It is over, and the item ci_cpu stands
+on the pending list. On two cores the run would need at least 143 minutes of wall time, so
+a two-core CI machine would stop it at its 120-minute limit.
+
+The shares below come from the clean-clone run of 84f5efe, which took 298.5 CPU-minutes
+and 42.0 minutes on 8 cores. Its circuits differ from the present ones only in the register
+file's plate places, and the shares were not estimated again. The installs, the unit tests
+and the layout took 1.0 CPU-minute and the trim search's stock flow 2.3 in a separate
+clean clone of that commit. The model and Sobel benches and the model's fault print the
 CPU seconds of their own decks, which are used as printed. The other shares were
-estimated from the wall time of each run folder in the run above, scaled to the rest of
-the measured total (by 0.917), because signoff records no CPU time.
+estimated from the wall time of each run folder in that run, scaled to the rest of the
+measured total (by 0.917), because signoff records no CPU time.
 
 | Bench | Runs | CPU-minutes | Share |
 |---|---|---|---|

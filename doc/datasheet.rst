@@ -749,8 +749,9 @@ section 4, and the 10 MHz stretch row is met with M written for two cycles.
      - State
    * - CI time
      - 285.4 CPU-minutes in the run of section 4 (298.5 in that of 84f5efe)
-       against at most 180 for a two-core CI, all but about 3 of them the element's benches against
-       their 120 (README, section 2.2, and design notes, 10.7 and 13.6)
+       against at most 180 for a two-core CI, all but about 3 of them the
+       element's benches against their 120 (README, section 2.2, and design
+       notes, 10.7 and 13.6)
    * - Trim bench time
      - about 90 CPU-minutes for its 30 runs in CI against about 30 (design
        notes, 12.6)

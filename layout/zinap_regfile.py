@@ -48,7 +48,7 @@ REGISTERS    = "abcdef"
 COARSE_MIM   = (0.6, 0.6, 26.6, 26.6)
 FINE_MIM     = (28.4, 0.6, 65.4, 37.6)
 # the fine plate's Vmim array sits 0.2 um left of centre, so that its
-# TopMetal1 keeps 1.64 um from the shield
+# TopMetal1 keeps the TopMetal1 spacing of 1.64 um from the shield
 FINE_VIA_SHIFT = -0.2
 
 N_TOP        = 10.0
@@ -75,7 +75,8 @@ DRIVE_X      = {"wa": 11.0, "wa_n": 11.8, "wb": 14.2, "wb_n": 12.6, "sel": 42.0,
 RISER_X      = {"vss": 1.5, "gc": 5.6, "gf": 22.5, "vdd": 26.3}
 
 # vdd shield on TopMetal1 between the fine plate and the next cell's coarse
-# plate, at the TopMetal1 width and spacing of 1.64 um
+# plate, 1.68 um wide and 1.68 and 1.67 um from the two plates' TopMetal1,
+# against the TopMetal1 width and spacing of 1.64 um
 SHIELD_X     = (66.65, 68.33)
 
 # ------------------------------------------------------------------------------

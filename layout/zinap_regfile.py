@@ -43,8 +43,12 @@ CELL_WIDTH   = 69.0
 CELL_HEIGHT  = 38.2
 REGISTERS    = "abcdef"
 
-# The two plates' Metal5 bottom plates are both wider than 10 um and run side
-# by side for 27 um, so they keep 0.6 um apart (Mn.f): 1.8 um from MIM to MIM.
+# Metal5 encloses each MIM by 0.6 um (MIM.c). The two plates' Metal5 bottom
+# plates are both wider than 10 um and run side by side for 27 um, within the
+# cell and across its edge, so they keep 0.6 um apart (Mn.f): 1.8 um from MIM
+# to MIM.
+PLATE_ENCLOSURE = 0.6
+WIDE_SPACE      = 0.6
 COARSE_MIM   = (0.6, 0.6, 26.6, 26.6)
 FINE_MIM     = (28.4, 0.6, 65.4, 37.6)
 # the fine plate's Vmim array sits 0.2 um left of centre, so that its
@@ -313,10 +317,10 @@ def register_cell():
     # hold capacitors: coarse plate on vss, fine plate on vdd
     mim(cell, *COARSE_MIM)
     mim(cell, *FINE_MIM, shift=FINE_VIA_SHIFT)
-    rect(cell, METAL5, 0.0, 0.0, COARSE_MIM[2] + 0.6, COARSE_MIM[3] + 0.6)
-    rect(cell, METAL5, 0.9, COARSE_MIM[3] + 0.6, 2.1, 29.0)
-    rect(cell, METAL5, FINE_MIM[0] - 0.6, 0.0, CELL_WIDTH - 0.6, CELL_HEIGHT)
-    rect(cell, METAL5, 25.6, 28.0, FINE_MIM[0] - 0.6, 29.2)
+    rect(cell, METAL5, 0.0, 0.0, COARSE_MIM[2] + PLATE_ENCLOSURE, COARSE_MIM[3] + PLATE_ENCLOSURE)
+    rect(cell, METAL5, 0.9, COARSE_MIM[3] + PLATE_ENCLOSURE, 2.1, 29.0)
+    rect(cell, METAL5, FINE_MIM[0] - PLATE_ENCLOSURE, 0.0, CELL_WIDTH - WIDE_SPACE, CELL_HEIGHT)
+    rect(cell, METAL5, 25.6, 28.0, FINE_MIM[0] - PLATE_ENCLOSURE, 29.2)
     via_stack(cell, RISER_X["vss"], riser_top["vss"], 4, 5)
     via_stack(cell, RISER_X["vdd"], riser_top["vdd"], 4, 5)
 
